@@ -1,0 +1,41 @@
+# Leybal: build, simulate and test.
+#   make        builds what the benches need from source (the sequencer for ngspice's d_cosim)
+#   make sim    the main job: the whole driver at typical; prints gain, P1dB and quiescent current
+#   make test   the measurements' tests, signoff run on every configuration in signoff/, and the
+#               list of what is still open (signoff/pending)
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim test unit signoff pending start clean
+all: build/seq_cosim.vvp
+
+# The test sequencer, compiled for Icarus inside ngspice (d_cosim, simulation="ivlng").
+build/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ rtl/seq.sv rtl/seq_cosim.sv
+
+sim: all
+	signoff sim signoff/leybal.toml rf_sp rf_p1db wake --corner tt | tee build/sim.log
+	@echo "---- the whole driver at typical (schematic):"
+	@grep -Eo '(gain_db|p1db_dbm|pq_mw|iq_ma)=[^,]*' build/sim.log | sort -u
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do echo "==== signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "==== signoff/pending: what is open, with its reason"
+	@cat signoff/pending
+
+test: unit pending signoff
+
+# The benches' start point (benches/start.inc), generated from the typical mission solution.
+start:
+	$(PYTHON) benches/make_start.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,110 @@
+* loop: phase margin of the replica-bias loop, with the array's base current as its load
+*
+* replica_bias with its real loads: test_block in mission mode (tm = 0, every en_k high), so every
+* cell's base line sits on vb; pa_array on the collector rail through the choke; the pre-driver as
+* the load of ipd and the driver of the array's C_F. The loop is broken between vb (OTA output,
+* C_VB and the array) and vbr (the replica's bases) with Middlebrook's two injections (Tian's
+* form): a series voltage source and a shunt current source at the break, each in its own .ac
+* run about one closed-loop operating point. With T_v = -v(vb)/v(vbr) and T_i = -i_y/i_x,
+* T = (T_v T_i - 1) / (T_v + T_i + 2); pm_deg = 180 + phase(T) where |T| falls through 1.
+* Prints pm_deg and ugb_mhz; a measure that fails stops the run with no figure.
+
+.include ../cells/replica_bias.spice
+
+* 1 pS from every node to ground, and nodesets at the array's working point (with replica_bias's
+* own): without them the operating point failed at some corners and temperatures (NaN in the
+* HBTs' self-heating in the first Newton steps); with both, 39 of 39 hand runs converged (three
+* corners, -20 to 90 C). The checks after the op below reject a wrong operating point.
+.option rshunt=1e12
+.nodeset v(col)={vdd} v(vcc_pa)={vdd} v(drv)={vdd}
+.nodeset v(xarr.e0)=0.11 v(xarr.bb0)=0.94 v(b0)=0.95 v(xarr.e1)=0.11 v(xarr.bb1)=0.94 v(b1)=0.95
+.nodeset v(xarr.e2)=0.11 v(xarr.bb2)=0.94 v(b2)=0.95 v(xarr.e3)=0.11 v(xarr.bb3)=0.94 v(b3)=0.95
+.nodeset v(xarr.e4)=0.11 v(xarr.bb4)=0.94 v(b4)=0.95 v(xarr.e5)=0.11 v(xarr.bb5)=0.94 v(b5)=0.95
+.nodeset v(xarr.e6)=0.11 v(xarr.bb6)=0.94 v(b6)=0.95 v(xarr.e7)=0.11 v(xarr.bb7)=0.94 v(b7)=0.95
+
+* supplies through a small source resistance
+Vvcc   vcc_s   0 {vdd}
+Rvcc   vcc_s   vcc 0.1
+Vdvdd  dvdd_s  0 {vdd}
+Rdvdd  dvdd_s  dvdd 1
+Vio    vio_s   0 {vddio}
+Rio    vio_s   vddio 0.5
+
+* logic: mission mode, everything enabled
+Ven    en_s  0 {vdd}
+Ren    en_s  en 300
+Vtm    tm    0 0
+Vstb   strobe 0 0
+Vcen   cen_s 0 {vdd}
+Rcen   cen_s cen 300
+
+* the loop's break: vb (OTA side) -> vbr (replica side)
+Vinj   vbr vb dc 0 ac 0
+Iinj   0   vbr dc 0 ac 0
+
+xrb  vb vbr ipd iwin vcc vddio dvdd en 0 replica_bias
+xtb  vcc vcc_pa vb b0 b1 b2 b3 b4 b5 b6 b7 cen cen cen cen cen cen cen cen tm iwin strobe
++    vddio dvdd win_hi win_lo 0 test_block
+xarr col drv b0 b1 b2 b3 b4 b5 b6 b7 0 0 0 0 0 0 0 0 0 pa_array
+* choke from the sensed rail to the collectors, output through a DC block into 50 ohm
+xlc  vcc_pa col coil l=5n
+xco  col rfout cap_cmim w=65.8u l=65.8u
+Rload rfout 0 50
+* pre-driver: 50 ohm source through C_IN, load coil to vcc, output on the array's drive line
+Rsrc rfin_s in_s 50
+Vrf  rfin_s 0 0
+xci  in_s pdin cap_cmim w=36u l=36u
+xpd  pdin drv ipd vcc en 0 predriver
+xlpd vcc drv coil l=2n
+
+.control
+set num_threads=1
+op
+let vbop = v(vb)
+let iarr = @q.xarr.xq0.qnpn13g2[ic] + @q.xarr.xq1.qnpn13g2[ic] + @q.xarr.xq2.qnpn13g2[ic]
++ + @q.xarr.xq3.qnpn13g2[ic] + @q.xarr.xq4.qnpn13g2[ic] + @q.xarr.xq5.qnpn13g2[ic]
++ + @q.xarr.xq6.qnpn13g2[ic] + @q.xarr.xq7.qnpn13g2[ic]
+echo "loop: operating point vb $&vbop V, array current $&iarr A"
+if vbop < 0.5 or vbop > 1.4
+  echo "loop: vb is off its working range: the operating point is not the loop's"
+  quit 1
+end
+if iarr < 10m or iarr > 40m
+  echo "loop: the array current is off its working range"
+  quit 1
+end
+* run 1: voltage injection
+alter @vinj[acmag] = 1
+alter @iinj[acmag] = 0
+ac dec 40 1k 1g
+let tv = -v(vb)/v(vbr)
+* run 2: current injection, the voltage source now a plain short
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 40 1k 1g
+let iy = -i(vinj)
+let ti = -iy/(iy + 1)
+let tvv = ac1.tv
+let tt = (tvv*ti - 1)/(tvv + ti + 2)
+let tmag = mag(tt)
+let tph = 180/pi*cph(tt)
+let t0 = tmag[0]
+echo "loop: |T| at 1 kHz $&t0"
+if t0 < 10
+  echo "loop: loop gain under 10 at 1 kHz: the loop is not closed"
+  quit 1
+end
+meas ac fu when tmag=1 fall=1
+if length(fu) < 1
+  quit 1
+end
+meas ac phu find tph when tmag=1 fall=1
+if length(phu) < 1
+  quit 1
+end
+let pm = 180 + phu
+let fmhz = fu/1e6
+echo "pm_deg = $&pm"
+echo "ugb_mhz = $&fmhz"
+.endc
+.end

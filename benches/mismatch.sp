@@ -1,0 +1,23 @@
+mismatch: the eight cell currents of the whole driver under the kit's mismatch models
+* One operating point in mission mode, 50 ohm at both RF ports; each sample (a fixed seed that
+* the row's samples set) draws the devices' mismatch. meas.cells_post prints ic_sigma_pct (the
+* eight currents' standard deviation over their mean, no trim) and ic_mean_ma.
+.param vdd=1.2 vddio=3.3
+.include mission.inc
+RSRC rfin 0 50
+RLD  rfout 0 50
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let ic0=@q.xdut.xarr.xq0.qnpn13g2[ic]
+let ic1=@q.xdut.xarr.xq1.qnpn13g2[ic]
+let ic2=@q.xdut.xarr.xq2.qnpn13g2[ic]
+let ic3=@q.xdut.xarr.xq3.qnpn13g2[ic]
+let ic4=@q.xdut.xarr.xq4.qnpn13g2[ic]
+let ic5=@q.xdut.xarr.xq5.qnpn13g2[ic]
+let ic6=@q.xdut.xarr.xq6.qnpn13g2[ic]
+let ic7=@q.xdut.xarr.xq7.qnpn13g2[ic]
+wrdata op.txt ic0 ic1 ic2 ic3 ic4 ic5 ic6 ic7
+.endc
+.end

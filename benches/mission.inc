@@ -1,0 +1,31 @@
+* mission.inc: the Leybal driver in mission mode, as the RF and DC benches drive it.
+* The deck that includes it adds what feeds rfin and what loads rfout.
+* Supplies at the corner's {vdd} (collector rail and the 1.2 V logic rail) and {vddio}, each
+* through a small source resistance; logic pins through 200 ohm: en and the cell enables high,
+* tm and strobe low; the comparator outputs loaded by a logic input.
+.include ../cells/replica_bias.spice
+.include ../cells/leybal.spice
+XDUT rfin rfout vcc vddio dvdd en tm strobe en0 en1 en2 en3 en4 en5 en6 en7 win_hi win_lo 0 leybal
+VCC  vccs 0 {vdd}
+RCC  vccs vcc 0.1
+VIO  vios 0 {vddio}
+RIO  vios vddio 0.5
+VDV  dvs 0 {vdd}
+RDV  dvs dvdd 1
+VHI  hi 0 {vdd}
+REN  hi en 200
+RTM  tm 0 200
+RST  strobe 0 200
+RE0  hi en0 200
+RE1  hi en1 200
+RE2  hi en2 200
+RE3  hi en3 200
+RE4  hi en4 200
+RE5  hi en5 200
+RE6  hi en6 200
+RE7  hi en7 200
+CWH  win_hi 0 5f
+CWL  win_lo 0 5f
+* Start of the operating point: the typical mission solution, as nodesets (generated; from an
+* all-zero start the self-heating HBTs' first Newton steps gave NaN at some corners).
+.include start.inc

@@ -1,0 +1,24 @@
+nodeset: operating points of the whole driver from a cold and from a hot start
+* Run by benches/nodeset.py, which writes two copies of this deck, each with its own .nodeset
+* cards in place of the line NODESETS below (a cold start: no current, junctions at ambient; a
+* hot start: bases high, junctions 60 K above ambient), and runs each at the corner.
+* meas.cells_post nodeset compares the eight cell currents of the two operating points.
+.include mission.inc
+RSRC rfin 0 50
+RLD  rfout 0 50
+* NODESETS
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let ic0=@q.xdut.xarr.xq0.qnpn13g2[ic]
+let ic1=@q.xdut.xarr.xq1.qnpn13g2[ic]
+let ic2=@q.xdut.xarr.xq2.qnpn13g2[ic]
+let ic3=@q.xdut.xarr.xq3.qnpn13g2[ic]
+let ic4=@q.xdut.xarr.xq4.qnpn13g2[ic]
+let ic5=@q.xdut.xarr.xq5.qnpn13g2[ic]
+let ic6=@q.xdut.xarr.xq6.qnpn13g2[ic]
+let ic7=@q.xdut.xarr.xq7.qnpn13g2[ic]
+wrdata OUTFILE ic0 ic1 ic2 ic3 ic4 ic5 ic6 ic7
+.endc
+.end

@@ -1,0 +1,402 @@
+"""Tests of meas.rf and its post scripts: known answers, both orders, missing or garbled input."""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import MeasureError, rf, wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+F0, R = 2.45e9, 50.0
+
+
+def write_wrdata(path, columns):
+    """A file as ngspice's wrdata writes it (wr_singlescale, wr_vecnames): complex as two columns."""
+    names, data = [], []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        parts = [values.real, values.imag] if np.iscomplexobj(values) else [values]
+        names += [name] * len(parts)
+        data += parts
+    lines = [" " + " ".join(f"{name:<15}" for name in names)]
+    lines += [" " + " ".join(f"{v: .8e}" for v in row) for row in np.array(data).T]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run_post(module, folder, *args):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    done = subprocess.run([sys.executable, "-m", module, *args], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120)
+    return done
+
+
+def figures(done):
+    assert done.returncode == 0, done.stderr
+    out = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        out[name] = float(value)
+    return out
+
+
+def fails(done):
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert len(done.stderr.strip().splitlines()) == 1, done.stderr
+
+
+# ---- S-parameters -----------------------------------------------------------------------------
+
+def test_mu_known_two_ports():
+    assert rf.mu_factor(0, 0.5, 0.5, 0) == pytest.approx(4.0)          # matched 6 dB pad: 1/|S21|^2
+    # series 30 ohm between 50 ohm ports: S11 = S22 = 30/130, S21 = 100/130; mu is exactly 1
+    assert rf.mu_factor(30 / 130, 100 / 130, 100 / 130, 30 / 130) == pytest.approx(1.0)
+    # by hand: Delta = 0.1 - 0.2 = -0.1; (1 - 0.25) / (|0.2 + 0.05| + 0.2) = 0.75 / 0.45
+    assert rf.mu_factor(0.5, 0.1, 2, 0.2) == pytest.approx(0.75 / 0.45)
+    # S11 and S22 swapped: (1 - 0.04) / (|0.5 + 0.02| + 0.2) = 0.96 / 0.72
+    assert rf.mu_factor(0.2, 0.1, 2, 0.5) == pytest.approx(0.96 / 0.72)
+    # S12 and S21 swapped: only their product enters mu
+    assert rf.mu_factor(0.5, 2, 0.1, 0.2) == pytest.approx(0.75 / 0.45)
+    # conj(S11) matters: S11 = S22 = 0.5j, S12 = S21 = 0.5: Delta = -0.5, |0.5j - 0.25j| = 0.25
+    assert rf.mu_factor(0.5j, 0.5, 0.5, 0.5j) == pytest.approx(0.75 / 0.5)
+
+
+def test_mu_unilateral_is_one_over_s22():
+    # S12 = 0: Delta = S11 S22, |S22 - conj(S11) S11 S22| = |S22| (1 - |S11|^2), so mu = 1/|S22|
+    assert rf.mu_factor(0.6, 0, 4, 0.5j) == pytest.approx(2.0)
+    assert rf.mu_factor(0.3 - 0.4j, 0, 10, 0.8) == pytest.approx(1.25)
+
+
+def sweep(points):
+    freq = np.array([f for f, _ in points])
+    s = np.array([m for _, m in points], dtype=complex)
+    return {"frequency": freq, "s_1_1": s[:, 0], "s_1_2": s[:, 1], "s_2_1": s[:, 2], "s_2_2": s[:, 3]}
+
+
+GOOD = (0.2, 0.05, 5.0, 0.3)           # mu = 0.96 / (|0.3 - 0.2 (0.06 - 0.25)| + 0.25) = 0.96/0.588
+BAD = (0.9, 0.3, 3.0, 0.8)             # mu = 0.19 / 1.862, below 1
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_sp_figures_least_mu_in_both_orders(order):
+    points = [(10e6, GOOD), (2.45e9, (0.1, 0.01, 8.0, 0.25)), (20e9, GOOD)]
+    points[2 * order] = (points[2 * order][0], BAD)
+    got = rf.sp_figures(sweep(points), 2.45e9, 10e6, 20e9)
+    assert got["mu_min"] == pytest.approx(0.19 / 1.862)
+    assert got["mu_f_ghz"] == pytest.approx([0.01, 20.0][order])
+    assert got["gain_db"] == pytest.approx(20 * math.log10(8))
+    assert got["s11_db"] == pytest.approx(-20)
+    assert got["s22_db"] == pytest.approx(20 * math.log10(0.25))
+
+
+def test_sp_swaps_change_gain_and_match():
+    plain = rf.sp_figures(sweep([(1e9, GOOD), (2.45e9, (0.1, 0.01, 8.0, 0.25))]), 2.45e9)
+    ports = rf.sp_figures(sweep([(1e9, GOOD), (2.45e9, (0.1, 8.0, 0.01, 0.25))]), 2.45e9)
+    match = rf.sp_figures(sweep([(1e9, GOOD), (2.45e9, (0.25, 0.01, 8.0, 0.1))]), 2.45e9)
+    assert ports["gain_db"] == pytest.approx(-40)
+    assert match["s11_db"] == pytest.approx(plain["s22_db"])
+    assert match["s22_db"] == pytest.approx(plain["s11_db"])
+
+
+def test_sp_needs_the_point_and_the_span():
+    data = sweep([(1e9, GOOD), (2.46e9, GOOD), (20e9, GOOD)])          # 2.46 GHz is 0.4% off
+    with pytest.raises(MeasureError, match="0.1%"):
+        rf.sp_figures(data, 2.45e9)
+    data = sweep([(10e6, GOOD), (2.452e9, GOOD)])                       # 0.08% off: accepted
+    assert rf.sp_figures(data, 2.45e9)["gain_db"] == pytest.approx(20 * math.log10(5))
+    with pytest.raises(MeasureError, match="ends at"):
+        rf.sp_figures(data, 2.45e9, 10e6, 20e9)
+    data["s_2_1"] = data["s_2_1"].real                                   # one column, not two
+    with pytest.raises(MeasureError, match="not complex"):
+        rf.sp_figures(data, 2.45e9)
+
+
+def abcd_to_s(a, b, c, d, z0=50.0):
+    den = a + b / z0 + c * z0 + d
+    return ((a + b / z0 - c * z0 - d) / den, 2 * (a * d - b * c) / den, 2 / den,
+            (-a + b / z0 - c * z0 + d) / den)
+
+
+def test_sp_post_on_an_ngspice_file(tmp_path):
+    """meas_sp_rcr.txt: ngspice .sp of 10 ohm, 1 pF shunt, 20 ohm (deck meas_sp_rcr.cir)."""
+    shutil.copy(CASES / "meas_sp_rcr.txt", tmp_path / "sp.txt")
+    got = figures(run_post("meas.rf_sp_post", tmp_path, "--fmax", "4.89e9"))
+    w = 2 * math.pi * 2.45e9
+    y = 1j * w * 1e-12
+    s11, s12, s21, s22 = abcd_to_s(1 + 10 * y, 10 + 20 * (1 + 10 * y), y, 1 + 20 * y)
+    assert got["gain_db"] == pytest.approx(20 * math.log10(abs(s21)), abs=1e-4)
+    assert got["s11_db"] == pytest.approx(20 * math.log10(abs(s11)), abs=1e-4)
+    assert got["s22_db"] == pytest.approx(20 * math.log10(abs(s22)), abs=1e-4)
+    assert got["mu_min"] == pytest.approx(1.0, abs=1e-3)    # at 10 MHz it is nearly a series 30 ohm
+    assert got["mu_f_ghz"] == pytest.approx(0.01)
+    fails(run_post("meas.rf_sp_post", tmp_path))          # the default span reaches 20 GHz
+
+
+def test_sp_post_fails_on_missing_or_garbled(tmp_path):
+    fails(run_post("meas.rf_sp_post", tmp_path))
+    text = (CASES / "meas_sp_rcr.txt").read_text().replace("6.16694293e-01", "6.1669x293e-01")
+    (tmp_path / "sp.txt").write_text(text)
+    fails(run_post("meas.rf_sp_post", tmp_path, "--fmax", "4.89e9"))
+    (tmp_path / "sp.txt").write_text("\n".join(line.rsplit(None, 2)[0] for line in
+                                               (CASES / "meas_sp_rcr.txt").read_text().splitlines()))
+    fails(run_post("meas.rf_sp_post", tmp_path, "--fmax", "4.89e9"))   # s_2_2 cut away
+
+
+# ---- single-bin DFT ---------------------------------------------------------------------------
+
+def test_phasor_amplitude_and_phase():
+    t = np.arange(0, 400) / (16 * F0)
+    x = 0.3 * np.cos(2 * np.pi * F0 * t + 0.4) + 0.7 * np.cos(2 * np.pi * 3 * F0 * t) + 0.2
+    got = rf.phasor(t, x, F0, t[-1] - 20 / F0, t[-1])
+    assert abs(got) == pytest.approx(0.3, rel=1e-9)
+    assert np.angle(got) == pytest.approx(0.4, abs=1e-9)
+    assert rf.window_mean(t, x, t[-1] - 20 / F0, t[-1]).real == pytest.approx(0.2, rel=1e-9)
+    # a window that does not start on a sample: still close
+    got = rf.phasor(t, x, F0, t[-1] - 20 / F0 - 0.37 / (16 * F0), t[-1] - 0.37 / (16 * F0))
+    assert abs(got) == pytest.approx(0.3, rel=2e-3)
+
+
+# ---- stepped drive ----------------------------------------------------------------------------
+
+def tanh_b1(x, n=200001):
+    """Fundamental amplitude of tanh(x sin theta), by midpoint quadrature over a period."""
+    theta = (np.arange(n) + 0.5) * 2 * np.pi / n
+    return float(np.mean(np.tanh(x * np.sin(theta)) * np.sin(theta)) * 2)
+
+
+def solve(fun, target, lo, hi):
+    """x in lo..hi with fun(x) = target, fun rising, by bisection."""
+    for _ in range(80):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if fun(mid) < target else (lo, mid)
+    return (lo + hi) / 2
+
+
+K, VSAT = 2.0, 1.5                      # small-signal vout = K vs: transducer gain 4 K^2 = 12.04 dB
+IB = np.array([5, 7, 2, 9, 6, 8, 4, 3]) * 1e-6
+IC = np.array([3.2, 3.0, 3.1, 3.3, 3.2, 3.4, 2.9, 3.1]) * 1e-3
+
+
+def drive(levels, out=lambda vs: VSAT * np.tanh(K * vs / VSAT), periods=24, spp=16, ib=IB, ic=IC,
+          ib_slope=-0.5, ic_slope=0.8, vcc=1.2):
+    """Columns of a stepped drive: plateaus of `periods` at each level, one-period ramps between;
+    ib_k = ib[k] (1 + ib_slope amp), ic_k = ic[k] (1 + ic_slope amp), each with a 2 f0 ripple."""
+    step = 1 / (spp * F0)
+    amp = []
+    for i, level in enumerate(levels):
+        if i:
+            amp += list(np.linspace(levels[i - 1], level, spp + 1)[1:-1])
+        amp += [level] * (periods * spp)
+    amp = np.array(amp)
+    t = np.arange(len(amp)) * step
+    src = amp * np.sin(2 * np.pi * F0 * t)
+    ripple = np.sin(4 * np.pi * F0 * t)
+    columns = {"time": t, "v(amp)": amp, "v(src)": src, "v(rfout)": out(src),
+               "v(vcc)": vcc + 0.01 * ripple}
+    for k in range(8):
+        columns[f"ib{k}"] = ib[k] * (1 + ib_slope * amp) + 1e-6 * ripple
+        columns[f"ic{k}"] = ic[k] * (1 + ic_slope * amp) + 1e-4 * ripple
+    return columns
+
+
+def pout_dbm(x):
+    """Output power (dBm) of the tanh amplifier at normalised drive x = K |Vs| / VSAT."""
+    return 10 * math.log10((VSAT * tanh_b1(x)) ** 2 / (2 * R) / 1e-3)
+
+
+LEVELS = [0.01, 0.03, 0.1] + list(0.15 * 10 ** (np.arange(37) * 0.5 / 20))   # then 0.5 dB steps to 1.19 V
+
+
+def test_linear_amplifier_gain_and_no_p1db():
+    steps = rf.drive_steps(drive([0.1, 0.3, 0.9], out=lambda vs: K * vs), F0, R, ("ib", "ic"), True)
+    assert steps["gain_db"] == pytest.approx([20 * math.log10(2 * K)] * 3, abs=1e-9)
+    assert steps["pavail_dbm"][0] == pytest.approx(10 * math.log10(0.01 / (8 * R) / 1e-3), abs=1e-9)
+    assert steps["vcc"] == pytest.approx([1.2] * 3, rel=1e-9)
+    assert steps["ib"][2] == pytest.approx(IB * (1 - 0.5 * 0.9), rel=1e-9)
+    got = rf.at_6dbm(rf.drive_steps(drive([0.25, 0.4], out=lambda vs: K * vs), F0, R, ("ib",)))
+    assert got["gain_drop_db"] == pytest.approx(0, abs=1e-9)
+    with pytest.raises(MeasureError, match="no 1 dB compression"):
+        rf.at_p1db(steps)
+
+
+def test_tanh_amplifier_p1db_and_efficiency():
+    steps = rf.drive_steps(drive(LEVELS), F0, R, ("ic",), True)
+    x0 = K * LEVELS[0] / VSAT                                    # G_ss is the lowest plateau's gain
+    x1 = solve(lambda x: -tanh_b1(x) / x, -tanh_b1(x0) / x0 * 10 ** (-1 / 20), 0.01, 3)
+    expect = pout_dbm(x1)
+    got = rf.at_p1db(steps)
+    assert got["gain_ss_db"] == pytest.approx(20 * math.log10(2 * K), abs=0.01)
+    assert got["p1db_dbm"] == pytest.approx(expect, abs=0.02)
+    amp = x1 * VSAT / K
+    pdc = 1.2 * np.sum(IC * (1 + 0.8 * amp))
+    assert got["eff_pct"] == pytest.approx(1e-3 * 10 ** (expect / 10) / pdc * 100, rel=0.01)
+
+
+def test_tanh_amplifier_at_6dbm_and_least_base_current():
+    x6 = solve(pout_dbm, 6.0, 0.01, 3)
+    amp = x6 * VSAT / K
+    for ib in (IB, IB[::-1]):
+        got = rf.at_6dbm(rf.drive_steps(drive(LEVELS, ib=ib), F0, R, ("ib",)))
+        x0 = K * LEVELS[0] / VSAT
+        drop = 20 * math.log10(tanh_b1(x0) / x0 * x6 / tanh_b1(x6))
+        assert drop > 0.2
+        assert got["gain_drop_db"] == pytest.approx(drop, abs=0.01)
+        assert got["ib_min_ua"] == pytest.approx(2.0 * (1 - 0.5 * amp), rel=2e-3)
+        assert got["pout_max_dbm"] == pytest.approx(pout_dbm(K * LEVELS[-1] / VSAT), abs=1e-3)
+
+
+def test_base_current_out_of_the_base_is_negative():
+    ib = IB.copy()
+    ib[5] = -3e-6
+    got = rf.at_6dbm(rf.drive_steps(drive(LEVELS, ib=ib, ib_slope=0), F0, R, ("ib",)))
+    assert got["ib_min_ua"] == pytest.approx(-3.0, rel=1e-6)
+
+
+def test_6dbm_not_bracketed():
+    with pytest.raises(MeasureError, match="not bracketed"):
+        rf.at_6dbm(rf.drive_steps(drive(LEVELS[:8]), F0, R, ("ib",)))    # Pout stays below 6 dBm
+    with pytest.raises(MeasureError, match="not bracketed"):
+        rf.at_6dbm(rf.drive_steps(drive(LEVELS[25:]), F0, R, ("ib",)))   # and here above it
+
+
+def test_plateaus_short_missing_cut_or_not_rising():
+    columns = drive([0.1, 0.2, 0.3], periods=24)
+    assert len(rf.plateaus(columns["time"], columns["v(amp)"], F0)) == 3
+    short = drive([0.1, 0.2, 0.3], periods=19)
+    short["v(amp)"][-1] = 0.31                                         # the next ramp starts
+    with pytest.raises(MeasureError, match="at least two"):
+        rf.drive_steps(short, F0, R)
+    gap = {name: np.delete(values, np.arange(500, 540)) for name, values in columns.items()}
+    with pytest.raises(MeasureError, match="not uniform"):
+        rf.drive_steps(gap, F0, R)                                     # rows of plateau 1 missing
+    cut = {name: values[:-12 * 16] for name, values in columns.items()}
+    with pytest.raises(MeasureError, match="cut short"):
+        rf.drive_steps(cut, F0, R)                                     # the run ended mid-plateau
+    dead = dict(columns)
+    dead["v(rfout)"] = np.where(columns["time"] > 30 / F0, columns["v(rfout)"], 0.0)
+    with pytest.raises(MeasureError, match="output power"):
+        rf.drive_steps(dead, F0, R)                                    # no output on plateau 0
+    falling = drive([0.3, 0.2, 0.1])
+    with pytest.raises(MeasureError, match="do not rise"):
+        rf.drive_steps(falling, F0, R)
+    with pytest.raises(MeasureError, match="3 expected"):
+        rf.drive_steps(drive([0.1, 0.2]), F0, R, plateau_count=3)
+    wrong = dict(columns)
+    wrong["v(src)"] = columns["v(src)"] / 2                            # a node behind the source R
+    with pytest.raises(MeasureError, match="EMF"):
+        rf.drive_steps(wrong, F0, R)
+
+
+def test_drive_posts_on_files(tmp_path):
+    write_wrdata(tmp_path / "tran.txt", drive(LEVELS))
+    got = figures(run_post("meas.rf_p1db_post", tmp_path, "--f0", "2.45e9", "--r", "50"))
+    assert set(got) == {"p1db_dbm", "gain_ss_db", "eff_pct"}
+    got6 = figures(run_post("meas.rf_6dbm_post", tmp_path))
+    assert set(got6) == {"gain_drop_db", "ib_min_ua", "pout_max_dbm"}
+    fails(run_post("meas.rf_6dbm_post", tmp_path, "--plateaus", "39"))
+    half = figures(run_post("meas.rf_p1db_post", tmp_path, "--r", "100"))
+    assert half["p1db_dbm"] == pytest.approx(got["p1db_dbm"] - 10 * math.log10(2), abs=1e-4)
+    assert half["gain_ss_db"] == pytest.approx(got["gain_ss_db"], abs=1e-4)
+    columns = drive(LEVELS)
+    del columns["ic6"]
+    write_wrdata(tmp_path / "tran.txt", columns)
+    done = run_post("meas.rf_p1db_post", tmp_path)
+    fails(done)
+    assert "ic6" in done.stderr
+    figures(run_post("meas.rf_6dbm_post", tmp_path))                # ib columns all there
+    (tmp_path / "tran.txt").write_text("time v(amp)\n0 nan\n")
+    fails(run_post("meas.rf_6dbm_post", tmp_path))
+    (tmp_path / "tran.txt").unlink()
+    fails(run_post("meas.rf_6dbm_post", tmp_path))
+
+
+def test_drive_posts_on_an_ngspice_file(tmp_path):
+    """meas_tran_divider.txt: EMF 1.0 then 1.6 V through 50 ohm into 50 ohm: G = 0 dB exactly;
+    ib_k = 1.2 V / (200 + 10 k) kohm, ic_k = 700 ib_k (deck meas_tran_divider.cir)."""
+    shutil.copy(CASES / "meas_tran_divider.txt", tmp_path / "tran.txt")
+    got = figures(run_post("meas.rf_6dbm_post", tmp_path, "--plateaus", "2"))
+    assert got["gain_drop_db"] == pytest.approx(0, abs=1e-3)
+    assert got["ib_min_ua"] == pytest.approx(1.2 / 270e3 * 1e6, rel=1e-6)
+    assert got["pout_max_dbm"] == pytest.approx(10 * math.log10(0.8 ** 2 / 100 / 1e-3), abs=2e-3)
+    steps = rf.drive_steps(wrdata.read(tmp_path / "tran.txt"), F0, R, ("ic",), True)
+    assert steps["gain_db"] == pytest.approx([0, 0], abs=1e-3)
+    fails(run_post("meas.rf_p1db_post", tmp_path))                  # linear: no 1 dB point
+
+
+# ---- two tones --------------------------------------------------------------------------------
+
+F1, F2, WINDOW = 2.44e9, 2.46e9, 50e-9
+
+
+def tones(amplitudes, n=4000, extra=0.0):
+    """Columns of sum of cosines at f1, f2, 2f1-f2, 2f2-f1 with the given amplitudes; `extra`
+    seconds of data before the window; 2 f0-ish sampling of 80 GHz."""
+    step = WINDOW / n
+    t = np.arange(-round(extra / step), n + 1) * step
+    freqs = (F1, F2, 2 * F1 - F2, 2 * F2 - F1)
+    y = sum(a * np.cos(2 * np.pi * f * t + 0.3 * i) for i, (a, f) in enumerate(zip(amplitudes, freqs)))
+    return {"time": t, "v(rfout)": y}
+
+
+def p(v):
+    return 10 * math.log10(v * v / (2 * R) / 1e-3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_two_tone_weaker_tone_and_stronger_im3(order):
+    amplitudes = [0.2, 0.1, 1e-3, 3e-3] if order == 0 else [0.1, 0.2, 3e-3, 1e-3]
+    got = rf.two_tone(tones(amplitudes, extra=3e-9), F1, F2, WINDOW, R)
+    assert got["p_tone_dbm"] == pytest.approx(p(0.1), abs=1e-6)
+    assert got["p_im3_dbm"] == pytest.approx(p(3e-3), abs=1e-6)
+    assert got["oip3_dbm"] == pytest.approx(p(0.1) + (p(0.1) - p(3e-3)) / 2, abs=1e-6)
+
+
+def test_two_tone_cubic_known_oip3():
+    # y = a1 x - a3 x^3, x = A (cos w1 t + cos w2 t): tone a1 A - 9/4 a3 A^3, IM3 3/4 a3 A^3;
+    # intercept where a1 A = 3/4 a3 A^3: OIP3 = (a1 A)^2 / 2R = 2 a1^3 / (3 a3 R) W
+    a1, a3, big_a = 4.0, 8.0, 0.01
+    t = np.arange(0, 4001) * WINDOW / 4000
+    x = big_a * (np.cos(2 * np.pi * F1 * t) + np.cos(2 * np.pi * F2 * t + 1.0))
+    got = rf.two_tone({"time": t, "v(rfout)": a1 * x - a3 * x ** 3}, F1, F2, WINDOW, R)
+    tone, im3 = a1 * big_a - 9 / 4 * a3 * big_a ** 3, 3 / 4 * a3 * big_a ** 3
+    assert got["p_tone_dbm"] == pytest.approx(p(tone), abs=1e-6)
+    assert got["p_im3_dbm"] == pytest.approx(p(im3), abs=1e-6)
+    assert got["oip3_dbm"] == pytest.approx(p(tone) + (p(tone) - p(im3)) / 2, abs=1e-6)
+    assert got["oip3_dbm"] == pytest.approx(10 * math.log10(2 * a1 ** 3 / (3 * a3 * R) / 1e-3), abs=0.01)
+
+
+def test_two_tone_bad_window_or_data():
+    data = tones([0.1, 0.1, 1e-3, 1e-3], extra=3e-9)
+    with pytest.raises(MeasureError, match="not a whole number"):
+        rf.two_tone(data, F1, F2, 50.5e-9, R)
+    with pytest.raises(MeasureError, match="shorter than the window"):
+        rf.two_tone(data, F1, F2, 100e-9, R)
+    with pytest.raises(MeasureError, match="samples per cycle"):
+        rf.two_tone(tones([0.1, 0.1, 1e-3, 1e-3], n=800), F1, F2, WINDOW, R)
+    with pytest.raises(MeasureError, match="lacks v\\(rfout\\)"):
+        rf.two_tone({"time": data["time"], "v(out)": data["v(rfout)"]}, F1, F2, WINDOW, R)
+
+
+def test_twotone_post_on_an_ngspice_file(tmp_path):
+    """meas_tt_cubic.txt: y = 4 x - 8 x^3, tones of 0.05 V (deck meas_tt_cubic.cir)."""
+    shutil.copy(CASES / "meas_tt_cubic.txt", tmp_path / "tt.txt")
+    got = figures(run_post("meas.twotone_post", tmp_path, "--f1", "2.44e9", "--f2", "2.46e9",
+                           "--window", "50e-9"))
+    tone, im3 = 4 * 0.05 - 9 / 4 * 8 * 0.05 ** 3, 3 / 4 * 8 * 0.05 ** 3
+    assert got["p_tone_dbm"] == pytest.approx(p(tone), abs=0.02)
+    assert got["p_im3_dbm"] == pytest.approx(p(im3), abs=0.1)
+    assert got["oip3_dbm"] == pytest.approx(p(tone) + (p(tone) - p(im3)) / 2, abs=0.1)
+    fails(run_post("meas.twotone_post", tmp_path, "--window", "50.5e-9"))
+    (tmp_path / "tt.txt").unlink()
+    fails(run_post("meas.twotone_post", tmp_path))
+    env_less = subprocess.run([sys.executable, "-m", "meas.twotone_post"], cwd=ROOT, text=True,
+                              capture_output=True, env={k: v for k, v in os.environ.items()
+                                                        if k != "SIGNOFF_DIR"})
+    fails(env_less)

@@ -1,0 +1,185 @@
+"""Tests of meas.settle: waveforms with known answers, and inputs that must fail."""
+
+import math
+
+import numpy as np
+import pytest
+
+from meas import MeasureError
+from meas.settle import final_value, peak_ratio, settle_time, worst
+
+TAU = 100e-9
+T_START = 1e-6
+
+
+def exponential(sign=+1, initial=0.0, final=1.0, points=20001, end=3e-6):
+    """A first-order step response starting at T_START: sign +1 rises, -1 falls (initial above)."""
+    t = np.linspace(0, end, points)
+    y = np.full_like(t, initial)
+    after = t >= T_START
+    y[after] = final + (initial - final) * np.exp(-(t[after] - T_START) / TAU)
+    return t, y
+
+
+def test_rising_exponential_settles_at_tau_ln50():
+    t, y = exponential(initial=0.0, final=25.6e-3)
+    got = settle_time(t, y, T_START)
+    assert got == pytest.approx(TAU * math.log(50), rel=0.01)
+
+
+def test_falling_exponential_from_above_settles_at_tau_ln50():
+    t, y = exponential(initial=60e-3, final=25.6e-3)
+    # from 60 mA to 25.6 mA: the 2% band is reached at tau x ln(34.4 / 0.512)
+    got = settle_time(t, y, T_START)
+    assert got == pytest.approx(TAU * math.log((60e-3 - 25.6e-3) / (0.02 * 25.6e-3)), rel=0.01)
+
+
+def test_a_factor_of_two_in_tau_is_seen():
+    t, y = exponential()
+    t2 = np.linspace(0, 3e-6, 20001)
+    y2 = np.where(t2 >= T_START, 1 - np.exp(-(t2 - T_START) / (2 * TAU)), 0.0)
+    assert settle_time(t2, y2, T_START) / settle_time(t, y, T_START) == pytest.approx(2, rel=0.02)
+
+
+def test_start_time_is_subtracted():
+    t, y = exponential()
+    assert settle_time(t, y, T_START) < 0.5e-6
+    assert settle_time(t, y, 0.5e-6) == pytest.approx(0.5e-6 + TAU * math.log(50), rel=0.01)
+
+
+def test_approach_from_below_and_from_above_with_ringing():
+    """An underdamped response overshoots: the settle time is the last exit from the band."""
+    t = np.linspace(0, 4e-6, 40001)
+    s = np.clip(t - T_START, 0, None)
+    wd, alpha = 2 * math.pi * 5e6, 1 / (150e-9)
+    below = np.where(t >= T_START, 1 - np.exp(-alpha * s) * np.cos(wd * s), 0.0)
+    above = 2 - below
+    for wave, final in ((below, 1.0), (above, 1.0)):
+        got = settle_time(t, wave, T_START)
+        outside = np.abs(wave - final) > 0.02
+        last = t[np.nonzero(outside)[0][-1]]
+        assert got == pytest.approx(last - T_START, abs=2 * (t[1] - t[0]))
+        # the envelope bound: exp(-alpha s) = 0.02 gives the latest possible time
+        assert got <= math.log(50) / alpha + 1e-9
+
+
+def test_peak_ratio_rising_with_overshoot_and_falling():
+    t = np.linspace(0, 3e-6, 3001)
+    y = np.where(t >= T_START, 1.0, 0.0)
+    y[(t > 1.2e-6) & (t < 1.3e-6)] = 1.4
+    assert peak_ratio(t, y, T_START) == pytest.approx(1.4, rel=1e-6)
+    t, y = exponential(initial=3.0, final=1.0)
+    # a falling waveform's peak is its value at the start
+    assert peak_ratio(t, y, T_START) == pytest.approx(3.0, rel=1e-3)
+
+
+def test_final_value_is_the_mean_of_the_tail():
+    t = np.linspace(0, 1, 101)
+    y = np.where(t >= 0.99, 2.0, 1.0)
+    assert final_value(t, y, tail=0.015) == pytest.approx(2.0)
+
+
+def test_worst_picks_the_largest_in_both_orders():
+    assert worst({"a": 1.2, "b": 1.45}) == ("b", 1.45)
+    assert worst({"b": 1.45, "a": 1.2}) == ("b", 1.45)
+    assert worst({"a": 1.45, "b": 1.2}) == ("a", 1.45)
+
+
+@pytest.mark.parametrize(
+    "t, y",
+    [
+        ([], []),
+        ([0.0, 1.0], [0.0, 1.0]),
+        ([0.0, 1.0, 2.0, 3.0], [0.0, float("nan"), 1.0, 1.0]),
+        ([0.0, 1.0, 1.0, 3.0], [0.0, 1.0, 1.0, 1.0]),
+        ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ],
+)
+def test_garbled_input_raises(t, y):
+    with pytest.raises(MeasureError):
+        settle_time(t, y, 0.5)
+    with pytest.raises(MeasureError):
+        peak_ratio(t, y, 0.5)
+
+
+def test_unsettled_record_raises():
+    t = np.linspace(0, 1e-6, 1001)
+    y = np.where(t > 0.1e-6, 1 - np.exp(-(t - 0.1e-6) / 1e-6), 0.0)
+    with pytest.raises(MeasureError):
+        settle_time(t, y, 0.1e-6)
+
+
+def test_start_outside_record_and_zero_final_raise():
+    t, y = exponential()
+    with pytest.raises(MeasureError):
+        settle_time(t, y, 5e-6)
+    with pytest.raises(MeasureError):
+        settle_time(t, np.zeros_like(t), T_START)
+    with pytest.raises(MeasureError):
+        peak_ratio(t, -y, T_START)
+
+
+def test_worst_of_nothing_or_nan_raises():
+    with pytest.raises(MeasureError):
+        worst({})
+    with pytest.raises(MeasureError):
+        worst({"a": 1.0, "b": float("nan")})
+
+
+# ---- meas.wake_post on synthetic wrdata files (written into pytest's tmp_path)
+
+from meas import wake_post  # noqa: E402
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def wake_folder(folder, peak_a=1.2, peak_b=1.4, iq=25.6e-3):
+    t = np.linspace(0, 6e-6, 6001)
+    t_en = 2e-6
+    ven = np.where(t >= t_en, 1.2, 0.0)
+    iarr = np.where(t >= t_en, iq * (1 - np.exp(-(t - t_en) / TAU)), 0.0)
+    ones = np.ones_like(t)
+    write_wrdata(folder / "wake_main.txt", {
+        "time": t, "iarr": iarr, "ipd": 6e-3 * ones, "ven": ven, "vvcc": 1.2 * ones,
+        "vvio": 3.3 * ones, "vdvdd": 1.2 * ones, "vrfout": 1e-6 * ones, "ivcc": 30e-3 * ones,
+        "ivio": 1e-3 * ones, "idvdd": 0 * ones})
+    for run, peak in (("a", peak_a), ("b", peak_b)):
+        bump = np.where((t > 3e-6) & (t < 3.1e-6), peak * iq, iq)
+        write_wrdata(folder / f"wake_{run}.txt", {
+            "time": t, "iarr": bump, "ven": ven, "vvcc": 1.2 * ones, "vvio": 3.3 * ones})
+
+
+def test_wake_post_figures(tmp_path):
+    wake_folder(tmp_path, iq=24.32e-3)
+    got = wake_post.figures(tmp_path)
+    assert got["settle_us"] == pytest.approx(TAU * math.log(50) * 1e6, rel=0.02)
+    assert got["iq_err_pct"] == pytest.approx(5.0, rel=1e-3)
+    assert got["pq_mw"] == pytest.approx(1.2 * 30 + 3.3 * 1, rel=1e-6)
+    assert got["ipd_ma"] == pytest.approx(6.0)
+    assert got["rfout_dc_ua"] == pytest.approx(1e-6 / 50 * 1e6)
+
+
+def test_wake_post_peak_ratio_is_the_worse_run_in_both_orders(tmp_path):
+    (tmp_path / "ab").mkdir()
+    (tmp_path / "ba").mkdir()
+    wake_folder(tmp_path / "ab", peak_a=1.2, peak_b=1.4)
+    wake_folder(tmp_path / "ba", peak_a=1.4, peak_b=1.2)
+    assert wake_post.figures(tmp_path / "ab")["peak_ratio"] == pytest.approx(1.4, rel=1e-3)
+    assert wake_post.figures(tmp_path / "ba")["peak_ratio"] == pytest.approx(1.4, rel=1e-3)
+
+
+def test_wake_post_missing_run_or_vector_raises(tmp_path):
+    wake_folder(tmp_path)
+    (tmp_path / "wake_b.txt").unlink()
+    with pytest.raises(MeasureError):
+        wake_post.figures(tmp_path)
+    wake_folder(tmp_path)
+    text = (tmp_path / "wake_main.txt").read_text().replace("ipd", "ipx", 1)
+    (tmp_path / "wake_main.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        wake_post.figures(tmp_path)

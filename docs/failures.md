@@ -1,0 +1,68 @@
+# Leybal design failures
+
+Each entry is a design that did not work when simulated, with its cause and its fix. Figures are
+from the schematic (no layout exists yet) and name the run that made them. "Hand run of the RF
+chain" means a scratch deck, not kept, holding predriver, pa_array, the coils and the match, with
+the bias given by ideal sources (vb 0.955 V, ipd 100 uA) in place of replica_bias; it was used only
+to choose sizes, and every figure in the README comes from the project's benches instead.
+
+## RF path (first session)
+
+1. **Bare array: negative input resistance, mu below 1.** Hand run of the array alone (50 ohm at
+   drv, choke 6 nH, high-pass match), ngspice .sp at tt: input impedance -4 - j46 ohm at 2.45 GHz,
+   gain 25.7 dB. Cause: with C_E shorting R_E at RF, the cells' C_bc and the inductive collector
+   load give the array a negative input conductance. Fix: R_G, about 69 ohm of rppd in each cell's
+   RF feed after C_F, and shunt feedback R_FB (500 ohm with 4.3 pF) from col to drv.
+2. **High-pass output match: a resonance at 0.8 GHz.** Same hand run: |S21| = 20 and mu = -0.84
+   at 0.79 GHz. Cause: the choke (6 nH) with the series C_OUT and shunt coil of the high-pass match
+   leaves col at a high impedance below the band. Fix: a low-pass match (series coil L_S, shunt C_SH)
+   with C_OUT as a DC block, and a smaller choke.
+3. **Far too much gain, unstable whole chain.** Hand run of the RF chain, tt: 30 to 40 dB, |S22|
+   above 1 (+7.9 dB) near 2.5 GHz. Cause: a pre-driver with a bypassed emitter and a 600 ohm R_F,
+   into an undamped interstage coil. Fix: the pre-driver's emitter resistor left unbypassed, R_F 95
+   ohm, R_PD across the interstage coil; gain 21.6 dB with mu above 1 from 10 MHz to 20 GHz.
+4. **P1dB 5.5 dBm, short of 6 dBm.** Hand run of the RF chain, stepped-drive transient at tt: gain
+   fell 1 dB at about 5.5 dBm while the collector swing was only 0.44 V. Cause: the collectors saw
+   20 + j7 ohm (choke 3 nH, L_S 1.6 nH, C_SH 1.2 pF), so the cells' current clipped first (class A
+   limit). Fix: choke 5 nH, L_S 1.2 nH, C_SH 0.6 pF: 32 ohm at col; P1dB 7.5 dBm in the rf_p1db
+   bench at tt (schematic).
+5. **A larger choke made the chain unstable near 1 GHz.** Hand run, .sp at tt: choke 7 nH gave mu
+   0.91 at 0.94 GHz. Cause: the choke's impedance below the band with the array's negative output
+   conductance there. Fix: choke 5 nH and R_PD lowered from 51 to 35 ohm (mu 1.05).
+
+## Benches and tools (first session)
+
+6. **Operating point failed at -20 C with the hot cell.** hotcell bench, tt at -20 C (`signoff sim
+   signoff/leybal.toml hotcell --corner tt`): after the +10 K offset on cell 3, ngspice's Newton
+   iterations, gmin and source stepping all failed. Cause: the default limit of 100 iterations for
+   the operating point of the whole driver with its self-heating HBTs. Fix: itl1 = 500 in the
+   configuration's ngspice options; it converged with 300.
+7. **nodeset bench could not load the circuit.** The command bench's decks held only the leaf cells
+   that signoff writes; the bias block's kit NAND gate was missing. Fix: the bench includes the kit's
+   standard-cell SPICE after the leaf cells.
+8. **ngspice crashed in a scratch S-parameter run** (segmentation fault) when one control block ran
+   .sp, then computed mu with let and meas on the complex vectors. Not a design failure: the project
+   computes mu in its own measurement (meas.rf) from the S-parameters that ngspice writes.
+9. **No operating point at slow_cold, -20 C.** rf_sp, rf_6dbm, rf_p1db, hotcell and nodeset at
+   slow_cold and -20 C (`signoff sim signoff/leybal.toml rf_sp ...`): "the temperature limiting
+   function received NaN", then gmin and source stepping and the transient fallback failed, with
+   every node at NaN. Cause: the self-heating npn13G2 models' first Newton steps from an all-zero
+   start at the cold, slow corner. Fix: ngspice's rshunt = 1e12 (1 Tohm from every node to
+   ground, far below any leakage in the circuit) in the configuration's options; the operating
+   point then converged (array cell 2.67 mA, vb 0.971 V at that corner).
+10. **Pre-driver current from 2.9 to 7.8 mA over the corners.** rf_6dbm at slow_cold, 85 C, 1.26 V:
+    gain 3.0 dB down at 6 dBm, the pre-driver compressing first at 2.9 mA (a hand run of that
+    deck with the stage's nodes saved); the bias block's report gave 2.85 to 7.8 mA over its
+    corner runs. Cause: a 60:1 mirror at unequal current density (Nx 1 at 0.1 mA against Nx 8 at
+    6 mA), whose ratio rests on a Vbe difference that moves with temperature and process, and Q1's
+    base current dropping 20 to 40 mV in its 2.2 kohm feed. Fix: the mirror diode is an exact 1:8
+    copy of Q1 (emitter and base resistors eight of Q1's units in series), fed with 0.7 mA.
+11. **Operating points still failed at some corner and temperature pairs** after entry 9: with
+    rshunt, tt at 85 C failed; without it, slow_cold at -20 C; option sets (gmin, KLU, pivoting,
+    rshunt values, nodesets on the thermal nodes or on the bias nodes) each failed somewhere (nine
+    op-only runs of the rf_sp deck for each set, all corner and temperature pairs). Cause: the
+    first Newton steps from a far start put the poly resistors beyond their model's voltage range
+    and the self-heating HBTs at NaN. Fix: every bench that includes mission.inc starts from the
+    typical mission solution (benches/start.inc, generated by benches/make_start.py); all nine
+    converged, to the same currents as the runs that had converged before. The nodeset bench keeps
+    its own cold and hot starts for the output cells.
