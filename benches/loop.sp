@@ -11,16 +11,12 @@
 
 .include ../cells/replica_bias.spice
 
-* 1 pS from every node to ground, and nodesets at the array's working point (with replica_bias's
-* own): without them the operating point failed at some corners and temperatures (NaN in the
-* HBTs' self-heating in the first Newton steps); with both, 39 of 39 hand runs converged (three
-* corners, -20 to 90 C). The checks after the op below reject a wrong operating point.
+* 1 pS from every node to ground, and the typical mission operating point as the start of Newton
+* (benches/start_loop.inc, generated): without a start near the solution the operating point
+* failed at some corners and temperatures (NaN in the HBTs' self-heating in the first Newton
+* steps). The checks after the op below reject a wrong operating point.
 .option rshunt=1e12
-.nodeset v(col)={vdd} v(vcc_pa)={vdd} v(drv)={vdd}
-.nodeset v(xarr.e0)=0.11 v(xarr.bb0)=0.94 v(b0)=0.95 v(xarr.e1)=0.11 v(xarr.bb1)=0.94 v(b1)=0.95
-.nodeset v(xarr.e2)=0.11 v(xarr.bb2)=0.94 v(b2)=0.95 v(xarr.e3)=0.11 v(xarr.bb3)=0.94 v(b3)=0.95
-.nodeset v(xarr.e4)=0.11 v(xarr.bb4)=0.94 v(b4)=0.95 v(xarr.e5)=0.11 v(xarr.bb5)=0.94 v(b5)=0.95
-.nodeset v(xarr.e6)=0.11 v(xarr.bb6)=0.94 v(b6)=0.95 v(xarr.e7)=0.11 v(xarr.bb7)=0.94 v(b7)=0.95
+.include start_loop.inc
 
 * supplies through a small source resistance
 Vvcc   vcc_s   0 {vdd}

@@ -3,7 +3,7 @@
 * in:  RF input (after the top's DC block C_IN); the stage's base.
 * out: collector; the top feeds it from vcc through the load coil L_PD (a coil block, outside the
 *      drawn core), which resonates the array's input capacitance at 2.45 GHz.
-* ipd: bias current (about 0.7 mA) sourced by replica_bias into the mirror QD.
+* ipd: bias current (about 1.0 mA) sourced by replica_bias into the mirror QD.
 * en:  1.2 V logic; low pulls the mirror node to ground, so the stage is off with its bias.
 *
 * The stage is a broadband feedback amplifier of modest gain: the array after it has gain to
@@ -12,8 +12,10 @@
 * takes the interstage Q down so that no resonance there can peak the gain out of band.
 *
 * Bias: QD is an exact 1:8 copy of Q1 at the same current density (Nx 1 against Nx 8, R_ED eight
-* of R_E1's unit in series, R_BD eight of R_BB's unit in series), so Q1 carries 8 x ipd = 5.6 mA
+* of R_E1's unit in series, R_BD eight of R_BB's unit in series), so Q1 carries 8 x ipd = 8 mA
 * at every corner and temperature, and both base currents drop the same voltage in their feeds.
+* 8 mA, not the plan's 6 mA: with R_PD and the array's input as its load, 5 mA compressed 0.3 dB
+* at 6 dBm out at slow_cold, 85 C (Leybal design failures, entry 26).
 * A first mirror of 60:1 at unequal density gave 2.9 to 7.8 mA over the corners (Leybal design
 * failures, entry 10).
 .subckt predriver in out ipd vcc en gnd
@@ -40,7 +42,7 @@ XRED8 ed7 gnd gnd rsil w=4u l=2.6u
 XRBB  ipd in gnd rppd w=1u l=8.2u
 * decoupling of the mirror node, 2 pF
 XCD   ipd gnd cap_cmim w=36u l=36u
-* gain device: Nx 8 at 5.6 mA (0.7 mA a unit), near its peak fT inside the model's range
+* gain device: Nx 8 at 8 mA (1 mA a unit), near its peak fT inside the model's range
 XQ1   out in e1 gnd npn13G2 Nx=8
 * emitter resistor, unbypassed series feedback: rsil w=4u l=2.6u, 4.55 + 2.25 ohm = 6.8 ohm
 XRE1  e1 gnd gnd rsil w=4u l=2.6u

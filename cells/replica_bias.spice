@@ -10,7 +10,7 @@
 * runs of the wake bench: 22.9 to 28.4 mA for the array, 25.5 mA at tt, 27 C). A first cut with a
 * plain PTAT over rsil gave 21.3 to 30.6 mA (rsil's +-14% corners).
 * vb is the OTA output (C_VB 18 pF); vbr feeds the replica bases: the top joins them, and the
-* loop bench breaks the loop there. ipd sources 700 uA (a PMOS mirror) into the pre-driver's
+* loop bench breaks the loop there. ipd sources 1.0 mA (a PMOS mirror) into the pre-driver's
 * diode-connected npn; iwin is the collector of one more replica unit (base fed from vb), which
 * sinks 0.4 mA from the test block's window taps.
 * Enable: en (1.2 V logic, high = on) AND vcc (the collector rail, read as a logic input on dvdd:
@@ -30,8 +30,10 @@
 *    mirror ratios within a few % across VSD.
 *  start-up: MPSU (w=0.5u l=10u, about 3 uA) lifts su while the core is off; MS then pulls pb down
 *    until na rises and MNSU grounds su.
-*  R_REF rsil w=1u, 100 uA (two units) from MPREF; its length is set at tt for a 25.6 mA array.
-*  ipd: MPIPD fourteen units, 700 uA: the pre-driver mirrors it 8:1 at equal density.
+*  R_REF rsil w=1u, 100 uA (two units) from MPREF; its length sets a 26.9 mA array at tt (3.36 mA a
+*    cell, 5 % over the plan's 3.2 mA: at slow_cold, 85 C, the array's current is 10 % low and the
+*    cells compressed 1.1 dB at 6 dBm; Leybal design failures, entry 26).
+*  ipd: MPIPD twenty units, 1.0 mA: the pre-driver mirrors it 8:1 at equal density.
 *  replica: R_B rppd w=1u l=30.5u = 8 kohm (260 ohm/sq x 30.5 + 2 x 35 ohm ends); R_E eight
 *    rsil w=2u l=8.71u in series, each the very resistor of a cell's R_E, so the ratio is 8 at
 *    every corner and temperature. The four emitters are averaged for the OTA through 2 kohm rppd
@@ -83,8 +85,8 @@ XMPPB pb ena vddio vddio sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68
 XMNNA na dis gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ---- V_REF, pre-driver current
 XMPREF vref pb vddio vddio sg13_hv_pmos w=40u l=2u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-XRREF vref gnd gnd rsil w=1u l=160.3u
-XMPIPD ipd pb vddio vddio sg13_hv_pmos w=280u l=2u ng=28 as=56.2p ad=53.2p ps=311.24u pd=290.64u
+XRREF vref gnd gnd rsil w=1u l=168.4u
+XMPIPD ipd pb vddio vddio sg13_hv_pmos w=400u l=2u ng=40 as=79p ad=76p ps=435.8u pd=415.2u
 * ---- OTA, C_VB, hold-off and clamp on vb
 XOTA  vref ve vb pb vddio dvdd ena gnd bias_ota
 XCVB1 vb gnd cap_cmim w=63.2u l=63.2u
