@@ -6,7 +6,9 @@
 * C_VB and the array) and vbr (the replica's bases) with Middlebrook's two injections (Tian's
 * form): a series voltage source and a shunt current source at the break, each in its own .ac
 * run about one closed-loop operating point. With T_v = -v(vb)/v(vbr) and T_i = -i_y/i_x,
-* T = (T_v T_i - 1) / (T_v + T_i + 2); pm_deg = 180 + phase(T) where |T| falls through 1.
+* T = (T_v T_i - 1) / (T_v + T_i + 2); pm_deg = 180 + phase(T) where |T| falls through 1, for a
+* loop whose T starts near 0 deg at 1 kHz (negative feedback); see the control block for the
+* other sign.
 * Prints pm_deg and ugb_mhz; a measure that fails stops the run with no figure.
 
 .include ../cells/replica_bias.spice
@@ -98,7 +100,21 @@ meas ac phu find tph when tmag=1 fall=1
 if length(phu) < 1
   quit 1
 end
-let pm = 180 + phu
+* The phase of T is continuous from 1 kHz. A loop that feeds back negatively starts near 0 deg
+* and its margin is 180 + phase at the unity-gain frequency. One that starts near +-180 deg
+* feeds back positively (its closed loop has a right half-plane pole): its margin is taken as
+* the phase at unity gain less that start, which is negative, so the row fails.
+let ph0 = tph[0]
+echo "loop: phase of T at 1 kHz $&ph0 deg"
+if ph0 > 90
+  let pm = phu - 180
+else
+  if ph0 < -90
+    let pm = phu + 180
+  else
+    let pm = 180 + phu
+  end
+end
 let fmhz = fu/1e6
 echo "pm_deg = $&pm"
 echo "ugb_mhz = $&fmhz"

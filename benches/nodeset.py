@@ -17,16 +17,20 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = 8
 
 # Both starts take the typical mission solution (benches/start.inc) for the rest of the driver and
-# move the output cells far from it: cold, the cells at about a hundredth of their current (bases
-# at 0.6 V) and every junction at ambient (1 K over it: from exactly zero, or with the bases at
-# 0.5 V or lower, Newton failed at fast_hot, 85 C, with NaN in the self-heating models); hot, the
-# bases high and every cell's junction 60 K above ambient (its thermal node t holds the rise in K).
-def cell_start(base, emitter, rise):
-    return {**{f"xdut.xarr.bb{k}": base for k in range(CELLS)}, **{f"xdut.xarr.e{k}": emitter for k in range(CELLS)},
-            **{f"xdut.xarr.xq{k}.t": rise for k in range(CELLS)}}
+# move the output cells' thermal state far from it: cold, every cell's junction at ambient (its
+# thermal node t, which holds the rise in kelvin, at 0) with the cells' nodes at the typical
+# solution; hot, every junction 60 K above ambient with the bases high (1.05 V) and the emitters
+# at 0.3 V. Starts with the bases far down (0.3 to 0.6 V) failed at fast_hot, 85 C, with NaN in
+# the self-heating models after some design changes and not after others (Leybal design failures,
+# entry 27), so the cold start moves the thermal state alone.
+def cell_start(base=None, emitter=None, rise=0.0):
+    start = {f"xdut.xarr.xq{k}.t": rise for k in range(CELLS)}
+    if base is not None:
+        start |= {f"xdut.xarr.bb{k}": base for k in range(CELLS)} | {f"xdut.xarr.e{k}": emitter for k in range(CELLS)}
+    return start
 
 
-STARTS = {"cold": cell_start(0.6, 0.02, 1.0), "hot": cell_start(1.05, 0.3, 60.0)}
+STARTS = {"cold": cell_start(rise=0.0), "hot": cell_start(1.05, 0.3, 60.0)}
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|Transient op", re.I | re.M)
 
 

@@ -1,0 +1,68 @@
+"""Print the README's results table from a sign-off run: `python3 tools/results_table.py RUNDIR`.
+
+RUNDIR is the spec folder of a `signoff run signoff/leybal.toml` (build/signoff/leybal/spec),
+whose values.csv holds every row's figure at every corner and condition that it ran. Limits and
+units come from the configuration (signoff/leybal.toml with the locked limits it includes); a row
+that the run did not measure is shown as "not run". The table is generated: paste it under the
+README's Results with the run's date.
+"""
+
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+
+
+def rows():
+    config = tomllib.loads((ROOT / "signoff/leybal.toml").read_text())
+    limits = tomllib.loads((ROOT / config["include"]).read_text())
+    return limits["spec"] + config.get("spec", [])
+
+
+def limit(row):
+    parts = [f">= {row['min']:g}" if "min" in row else "", f"<= {row['max']:g}" if "max" in row else ""]
+    return " and ".join(part for part in parts if part) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def conditions(where):
+    """'temp=-20 vdd=1.26' as '-20 C, 1.26 V'."""
+    units = {"temp": "C", "vdd": "V"}
+    return ", ".join(f"{value} {units.get(name, name)}" for name, _, value in (word.partition("=") for word in where.split()))
+
+
+def main():
+    values = defaultdict(lambda: defaultdict(list))
+    with open(Path(sys.argv[1]) / "values.csv", newline="") as stream:
+        for record in csv.DictReader(stream):
+            corner, _, rest = record["where"].partition(" ")
+            values[record["row"]][corner].append((rest, float(record["value"])))
+    pending = (ROOT / "signoff/pending").read_text()
+    print("| row | figure | limit | tt | slow_cold | fast_hot | status |")
+    print("|---|---|---|---|---|---|---|")
+    for row in rows():
+        name, found = row["name"], values.get(row["name"], {})
+        cells = []
+        for corner in CORNERS:
+            runs = found.get(corner, [])
+            if row.get("samples") and runs:
+                numbers = [value for _, value in runs]
+                cells.append(f"{min(numbers):.3g} to {max(numbers):.3g} ({len(numbers)} samples)")
+            else:
+                cells.append(" / ".join(f"{value:.4g}" + (f" ({conditions(where)})" if where else "") for where, value in runs) or "-")
+        numbers = [value for runs in found.values() for _, value in runs]
+        ok = bool(numbers) and all(("min" not in row or v >= row["min"]) and ("max" not in row or v <= row["max"]) for v in numbers)
+        if row.get("stretch"):
+            status = "stretch, " + ("met" if ok else "unmet" if numbers else "not run")
+        elif not numbers:
+            status = "pending: not built" if f"leybal:spec:{name}" in pending else "not run"
+        else:
+            status = "met" if ok else ("pending: unmet" if f"leybal:spec:{name}" in pending else "MISSED")
+        print(f"| {name} | {row.get('figure', '')} | {limit(row)} | " + " | ".join(cells) + f" | {status} |")
+
+
+if __name__ == "__main__":
+    main()

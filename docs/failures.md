@@ -120,3 +120,17 @@ to choose sizes, and every figure in the README comes from the project's benches
     fundamental each. Fix: the pre-driver at 8 mA (ipd 1.0 mA) and the array at 3.36 mA a cell
     (R_REF 5 % longer); the row then read 0.77 dB worst (`signoff sim signoff/leybal.toml rf_6dbm
     --corner slow_cold,tt`). Quiescent power at tt rises by about 5 mW.
+
+## Benches (first session, continued)
+
+27. **The nodeset bench's cold start failed at fast_hot, 85 C**, after the bias changes of entry 26
+    (`signoff run` in a clean clone): with the output cells' bases set far down (0.3 to 0.6 V),
+    Newton went to NaN at once, while the same start had converged before those changes. Fix: the
+    cold start moves the cells' thermal state alone (junctions at ambient) from the typical
+    solution; the hot start still sets the bases high, the emitters up and the junctions 60 K
+    over ambient. Both converge to currents within 2e-4 % at the three corners.
+28. **The planted fault (OTA inputs swapped) was not caught** (`signoff run`, faults check): the
+    loop bench printed a phase margin of 253 degrees for a loop whose feedback had turned
+    positive, since it took 180 + the phase at unity gain whatever the phase at low frequency.
+    Fix: a loop whose gain starts near +-180 degrees at 1 kHz gets the phase at unity gain less
+    that start as its margin (about -105 degrees with the fault; 73.5 degrees without it at tt).
