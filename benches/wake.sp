@@ -82,14 +82,17 @@ let ven = v(en)
 let vvcc = v(vcc)
 let vvio = v(vddio)
 wrdata wake_a.txt iarr ven vvcc vvio
-* ---- b: dvdd and vcc first, en high, then vddio
+* ---- b: dvdd and vcc first, en high, then vddio. In this order the bias wakes about 4.5 us after
+* vddio is up (26.6 mA at 8 us at tt, -20 C; a hand run of 14 us), and at slow_cold, -20 C it
+* crawls from 6 us and settles near 12 us, so the record runs to 16 us:
+* wake_post refuses a record that has not settled to the main run's current by its end.
 alterparam tcc=0.2u
 alterparam rcc=1u
 alterparam tdv=0.2u
 alterparam ten=1.5u
 alterparam tio=2.5u
 reset
-tran 5n 7u
+tran 5n 16u
 let iarr = @q.xdut.xarr.xq0.qnpn13g2[ic] + @q.xdut.xarr.xq1.qnpn13g2[ic] + @q.xdut.xarr.xq2.qnpn13g2[ic] + @q.xdut.xarr.xq3.qnpn13g2[ic] + @q.xdut.xarr.xq4.qnpn13g2[ic] + @q.xdut.xarr.xq5.qnpn13g2[ic] + @q.xdut.xarr.xq6.qnpn13g2[ic] + @q.xdut.xarr.xq7.qnpn13g2[ic]
 let ven = v(en)
 let vvcc = v(vcc)

@@ -95,6 +95,22 @@ def peak_ratio(t, y, start, final=None, tail=0.02):
     return float(np.max(y[t >= start])) / final
 
 
+def settled_peak_ratio(t, y, start, final, tol=0.02, tail=0.02):
+    """Largest value of y from start on, over final, the settled value that another record gave.
+
+    The record must itself end within tol of that final value; a record that is still moving at its
+    end (a run too short for its order of supplies) raises, rather than dividing by a passing value.
+    """
+    final = float(final)
+    if not math.isfinite(final) or final <= 0:
+        raise MeasureError("the settled final value is not positive: no peak ratio")
+    end = final_value(t, y, tail)
+    if abs(end - final) > tol * final:
+        raise MeasureError(f"the record ends at {end:.6g}, not within {tol:.0%} of the settled {final:.6g}: "
+                           "it is too short for a peak ratio")
+    return peak_ratio(t, y, start, final)
+
+
 def worst(named):
     """(name, value) of the largest value of a {name: value} map; every value must be finite."""
     if not named:

@@ -12,7 +12,8 @@ Prints, as `name = number`:
                0.5 us of the main record (settled: at least 2 us after en)
   ipd_ma       the pre-driver's collector current (its CE transistor), end of the main record
   rfout_dc_ua  |DC current into the 50 ohm load|, end of the main record (design review R2)
-  peak_a, peak_b, peak_ratio   peak-to-final array current ratio of runs a and b, and the larger
+  peak_a, peak_b, peak_ratio   peak array current of runs a and b over the main run's settled current
+               (each run must end within 2 % of it), and the larger
 A file or vector that is missing or garbled, or a waveform that does not settle, raises
 MeasureError: the script exits non-zero and prints no figure for it.
 """
@@ -24,7 +25,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from .settle import final_value, peak_ratio, settle_time, worst
+from .settle import final_value, settle_time, settled_peak_ratio, worst
 from .wrdata import need, read
 
 I_TARGET = 25.6e-3  # eight cells at 3.2 mA
@@ -76,7 +77,8 @@ def figures(folder):
         path = folder / f"wake_{run}.txt"
         data = read(path)
         t_r, i_r = need(data, "time", "iarr", path=path)
-        peaks[f"peak_{run}"] = peak_ratio(t_r, i_r, t_r[0])
+        # over the main run's settled current; the run must itself have settled to it by its end
+        peaks[f"peak_{run}"] = settled_peak_ratio(t_r, i_r, t_r[0], iq)
     out.update(peaks)
     out["peak_ratio"] = worst(peaks)[1]
     return out

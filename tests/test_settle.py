@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from meas import MeasureError
-from meas.settle import final_value, peak_ratio, settle_time, worst
+from meas.settle import final_value, peak_ratio, settle_time, settled_peak_ratio, worst
 
 TAU = 100e-9
 T_START = 1e-6
@@ -183,3 +183,22 @@ def test_wake_post_missing_run_or_vector_raises(tmp_path):
     (tmp_path / "wake_main.txt").write_text(text)
     with pytest.raises(MeasureError):
         wake_post.figures(tmp_path)
+
+
+def test_settled_peak_ratio_against_another_records_final():
+    t = np.linspace(0, 10e-6, 10001)
+    y = 26e-3 * (1 - np.exp(-t / 0.5e-6)) + 13e-3 * np.exp(-((t - 1e-6) / 0.1e-6) ** 2)
+    # peak about 1.43 x 26 mA near 1 us; the record ends settled at 26 mA
+    expected = float(np.max(y)) / 26e-3
+    assert settled_peak_ratio(t, y, 0.0, 26e-3) == pytest.approx(expected, rel=1e-9)
+    # a factor of 2 in the reference shows
+    assert settled_peak_ratio(t, y, 0.0, 26e-3) > 1.3
+
+
+def test_settled_peak_ratio_refuses_a_record_still_moving():
+    t = np.linspace(0, 7e-6, 7001)
+    y = 26e-3 * np.clip((t - 5e-6) / 3e-6, 0, 1)   # a slow wake cut off at 14 of 26 mA
+    with pytest.raises(MeasureError):
+        settled_peak_ratio(t, y, 0.0, 26e-3)
+    with pytest.raises(MeasureError):
+        settled_peak_ratio(t, y, 0.0, 0.0)

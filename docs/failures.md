@@ -134,3 +134,15 @@ to choose sizes, and every figure in the README comes from the project's benches
     positive, since it took 180 + the phase at unity gain whatever the phase at low frequency.
     Fix: a loop whose gain starts near +-180 degrees at 1 kHz gets the phase at unity gain less
     that start as its margin (about -105 degrees with the fault; 73.5 degrees without it at tt).
+29. **The wake-up peak ratio was measured against a record still moving** (`signoff run`, wake at
+    tt, -20 C: peak_b 1.47). Run b (en high before the IO rail rises) ended at 7 us with the array
+    at 14 mA, still rising to its 26.6 mA; its "final" value was the last 2 % of that record. Cause:
+    the measurement took any record's end as settled, and in that order the bias wakes slowly: it
+    starts about 1.5 to 2.5 us after the IO rail is up and then crawls (at slow_cold, -20 C, from
+    6 us to about 12 us) before it settles. Fix: the peak ratio divides by the main run's settled
+    current and refuses a record that has not reached it by its end; run b now lasts 16 us
+    (peak_b 1.00 at every corner). The slow wake-up in that order is itself open (signoff/pending).
+30. **During the collector rail's ramp with the IO rail still at 0 V** (run b), the array drew
+    6 mA (slow_cold, -20 C) to 20 mA (tt, -20 C) for about half a microsecond before en: the cell
+    bases are not held while the bias block has no supply. Under the final current, so the R8 row
+    holds, but it is open (signoff/pending).
