@@ -16,7 +16,7 @@ named in the README's results, a `signoff run signoff/leybal.toml` unless said o
 | R5 | mismatch budget | mismatch row, 30 fixed-seed samples; Nx 8 cells; replica of four Nx 1 units | built; the recorded run of testmode over mismatch samples (least window margin of healthy and doubled-R_E cells) is not built yet: pending |
 | R6 | 13 pF MIM can't be drawn | C_E as two 6.5 pF cap_cmim (4330 um2 each, under 5625 um2); rf_sp gain | built in the schematic; DRC waits for the drawn array |
 | R7 | bias OTA output starved | bias_ota's output stage sources 300 uA; loop_pm and wake at both temperature ends | built; a loop run with the 6 dBm drive's base current and the settle after a cell enable in testmode are not recorded yet: pending |
-| R8 | IO rail first winds up the loop | wake runs (a) vddio first then a fast vcc step and (b) en before vddio; project row wake_peak (peak over final at most 1.5) | built: enable is en AND vcc-good, vb held low and the Miller node clamped until then, vb clamp at about 1.35 V; wake_peak met, its thinnest point 1.47 at tt, -20 C (README's run) |
+| R8 | IO rail first winds up the loop | wake runs (a) vddio first then a fast vcc step and (b) en before vddio; project row wake_peak (peak over final at most 1.5) | built: enable is en AND vcc-good, vb held low and the Miller node clamped until then, vb clamp at about 1.35 V; wake_peak met (at most 1.03, README's run; the ratio is taken over the main run's settled current, Leybal design failures, entry 29); in order b the bias wakes slowly and the bases are not held while the IO rail is down: both open |
 | R9 | comparators sampled asynchronously | comparators latched on strobe with hysteresis; two samples must agree; project row edge_repeat (tests/cases/testmode_edge.toml: a cell at the low window edge, the word twice, no unknown bit) | built |
 | R10 | hot-cell budget used the wrong dVbe/dT | hotcell prints vbe_shift_mv_per_k beside ic_dev_pct | built: about -0.6 to -0.7 mV/K at the hot cell's current |
 | R11 | efficiency stretch out of class-A reach | rf_p1db prints eff_pct at every corner | built: rf_p1db prints eff_pct at every corner; at P1dB (7.9 to 9.3 dBm, higher than the plan's 6.7) the array's average current rises, and the stretch row printed met (21.9 to 22.0 %) in the README's run |
