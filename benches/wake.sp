@@ -82,9 +82,9 @@ let ven = v(en)
 let vvcc = v(vcc)
 let vvio = v(vddio)
 wrdata wake_a.txt iarr ven vvcc vvio
-* ---- b: dvdd and vcc first, en high, then vddio. In this order the bias wakes about 4.5 us after
-* vddio is up (26.6 mA at 8 us at tt, -20 C; a hand run of 14 us), and at slow_cold, -20 C it
-* crawls from 6 us and settles near 12 us, so the record runs to 16 us:
+* ---- b: dvdd and vcc first, en high, then vddio. In this order the bias starts about 1.5 us after
+* vddio is up and settles about 4.5 us after it (26.6 mA at 8 us at tt, -20 C; a hand run of
+* 14 us); at slow_cold, -20 C it crawls from 6 us and settles near 12 us, so the record runs to 16 us:
 * wake_post refuses a record that has not settled to the main run's current by its end.
 alterparam tcc=0.2u
 alterparam rcc=1u

@@ -1,13 +1,16 @@
 """Print the README's results table from a sign-off run: `python3 tools/results_table.py RUNDIR`.
 
 RUNDIR is the spec folder of a `signoff run signoff/leybal.toml` (build/signoff/leybal/spec),
-whose values.csv holds every row's figure at every corner and condition that it ran. Limits and
-units come from the configuration (signoff/leybal.toml with the locked limits it includes); a row
-that the run did not measure is shown as "not run". The table is generated: paste it under the
-README's Results with the run's date.
+whose values.csv holds every row's figure at every corner and condition that it ran. Each row's
+status is signoff's own verdict from that run's report.json (its spec items, and its notes for the
+stretch rows), never judged again here; a failed row is marked pending where signoff/pending holds
+its key. Limits and units come from the configuration (signoff/leybal.toml with the locked limits
+it includes). The table is generated: paste it under the README's Results with the run's date.
 """
 
 import csv
+import json
+import re
 import sys
 import tomllib
 from collections import defaultdict
@@ -40,7 +43,11 @@ def main():
         for record in csv.DictReader(stream):
             corner, _, rest = record["where"].partition(" ")
             values[record["row"]][corner].append((rest, float(record["value"])))
-    pending = (ROOT / "signoff/pending").read_text()
+    pending = {line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines()
+               if line.strip() and not line.lstrip().startswith("#")}
+    report = json.loads((Path(sys.argv[1]).parent / "report.json").read_text())["checks"]["spec"]
+    verdicts = {item["name"]: item["status"] for item in report["items"]}
+    stretch = dict(re.findall(r"stretch row (\S+), (\w+)", " ".join(report["notes"])))
     print("| row | figure | limit | tt | slow_cold | fast_hot | status |")
     print("|---|---|---|---|---|---|---|")
     for row in rows():
@@ -54,13 +61,17 @@ def main():
             else:
                 cells.append(" / ".join(f"{value:.4g}" + (f" ({conditions(where)})" if where else "") for where, value in runs) or "-")
         numbers = [value for runs in found.values() for _, value in runs]
-        ok = bool(numbers) and all(("min" not in row or v >= row["min"]) and ("max" not in row or v <= row["max"]) for v in numbers)
+        listed = f"leybal:spec:{name}" in pending
         if row.get("stretch"):
-            status = "stretch, " + ("met" if ok else "unmet" if numbers else "not run")
+            status = "stretch, " + {"met": "met", "missed": "unmet"}.get(stretch.get(name), "not run")
+        elif verdicts.get(name) == "pass":
+            status = "met"
+        elif name not in verdicts:
+            status = "not run"
         elif not numbers:
-            status = "pending: not built" if f"leybal:spec:{name}" in pending else "not run"
+            status = "pending: not built" if listed else "FAILED, not measured"
         else:
-            status = "met" if ok else ("pending: unmet" if f"leybal:spec:{name}" in pending else "MISSED")
+            status = "pending: unmet" if listed else "MISSED"
         print(f"| {name} | {row.get('figure', '')} | {limit(row)} | " + " | ".join(cells) + f" | {status} |")
 
 
