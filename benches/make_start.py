@@ -12,7 +12,11 @@ the top's instance names (xrb, xtb, xarr, xpd) and nets (vb, vbr on the break, i
 col, drv, b0..b7).
 
 It runs ngspice once, at the typical corner (the kit's typical model sections, 27 C, 1.2 V and
-3.3 V), on benches/mission.inc without its start cards, and keeps every node of the driver.
+3.3 V), on benches/mission.inc without its start cards, and keeps every node of the driver. From an
+all-zero start that operating point fails too (NaN in the self-heating HBTs), and the cells carry no
+seeds of their own, so Newton starts from the point that the committed start.inc holds, with the
+bias core's nodes set anew from SEEDS (rounded from a typical run): a change of the core then
+still converges.
 """
 
 import os
@@ -28,6 +32,17 @@ MODELS = KIT / "libs.tech/ngspice/models"
 SECTIONS = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
             ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
 LEAVES = ["coil", "pa_array", "predriver", "bias_ota", "test_block"]
+SEEDS = {"pb": 2.26, "pc": 2.27, "na": 1.69, "ea": 0.71, "ec": 0.715, "eb": 0.71, "rb": 0.057,
+         "vref": 0.121, "ve": 0.121}
+
+
+def previous():
+    """The .nodeset cards of the committed start.inc, less the nodes that SEEDS sets."""
+    path = ROOT / "benches/start.inc"
+    if not path.is_file():
+        return []
+    return [line for line in path.read_text().split("\n") if line.startswith(".nodeset")
+            and not any(f"(xdut.xrb.{node})" in line for node in SEEDS)]
 
 
 def deck(dump):
@@ -41,6 +56,8 @@ def deck(dump):
         ".option reltol=1e-4 itl1=500 rshunt=1e12",
         ".temp 27", ".param vdd=1.2 vddio=3.3",
         *mission,
+        *previous(),
+        *(f".nodeset v(xdut.xrb.{node})={volts}" for node, volts in SEEDS.items()),
         "RSRC rfin 0 50", "RLD rfout 0 50",
         ".control", "op", f"print all > {dump}", ".endc", ".end", ""])
 

@@ -1,12 +1,13 @@
 * wake: start-up of the whole Leybal driver from discharged supplies
 *
-* Three transients of the whole driver (mission mode, no RF: rfin through 50 ohm from a 0 V source,
+* Four transients of the whole driver (mission mode, no RF: rfin through 50 ohm from a 0 V source,
 * rfout into 50 ohm), each writing its waveforms with wrdata for meas.wake_post:
 *  main: vddio, vcc and dvdd ramp from 0 V (1 us ramps from 0.2 us), en rises at 2 us (100 ps
 *        edge); record to 6 us. Gives settle_us, iq_err_pct, iq_ma, pq_mw, ipd_ma, rfout_dc_ua.
 *  a:    vddio and dvdd first (en high at 1.5 us), then vcc in a 20 ns step at 2.5 us (R8).
-*  b:    dvdd and vcc first, en high at 1.5 us, then vddio ramps at 2.5 us (R8).
-* peak_ratio is the larger of runs a and b's peak-to-final array current ratios.
+*  b:    dvdd and vcc first, en high at 1.5 us, then vddio ramps at 2.5 us (R8, review C1 and C2).
+*  c:    en tied to dvdd; vcc alone first at 0.2 us, vddio at 1.5 us, dvdd last at 2.8 us
+*        (review C1 and C2).
 * Array current: the sum of the eight cells' collector currents. Supplies through small source
 * resistances; logic pins through 300 ohm; en0..en7 follow dvdd (high), tm and strobe low.
 * Only the vectors that the post script needs are saved.
@@ -18,8 +19,8 @@
 * corners (NaN in the HBTs' self-heating in the first Newton steps)
 .option rshunt=1e12 method=gear
 
-* scenario times (main run); the .control block changes them for runs a and b
-.param tio=0.2u rio=1u tcc=0.2u rcc=1u tdv=0.2u rdv=1u ten=2u
+* scenario times (main run); the .control block changes them for runs a, b and c
+.param tio=0.2u rio=1u tcc=0.2u rcc=1u tdv=0.2u rdv=1u ten=2u tie=0
 
 Vio   vios 0 pwl(0 0 {tio} 0 {tio+rio} {vddio})
 Rio   vios vddio 0.5
@@ -28,7 +29,9 @@ Rcc   vccs vcc 0.1
 Vdv   dvs  0 pwl(0 0 {tdv} 0 {tdv+rdv} {vdd})
 Rdv   dvs  dvdd 1
 Ven   ens  0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
-Ren   ens  en 300
+Ren   ens  en {300 + 1e12*tie}
+* run c ties en to the logic rail
+Rtie  dvs  en {300 + 1e12*(1-tie)}
 Rtm   tm 0 300
 Rst   strobe 0 300
 Re0   dvs en0 300
@@ -82,21 +85,33 @@ let ven = v(en)
 let vvcc = v(vcc)
 let vvio = v(vddio)
 wrdata wake_a.txt iarr ven vvcc vvio
-* ---- b: dvdd and vcc first, en high, then vddio. In this order the bias starts about 1.5 us after
-* vddio is up and settles about 4.5 us after it (26.6 mA at 8 us at tt, -20 C; a hand run of
-* 14 us); at slow_cold, -20 C it crawls from 6 us and settles near 12 us, so the record runs to 16 us:
-* wake_post refuses a record that has not settled to the main run's current by its end.
+* ---- b: dvdd and vcc first, en high, then vddio
 alterparam tcc=0.2u
 alterparam rcc=1u
 alterparam tdv=0.2u
 alterparam ten=1.5u
 alterparam tio=2.5u
 reset
-tran 5n 16u
+tran 5n 8u
 let iarr = @q.xdut.xarr.xq0.qnpn13g2[ic] + @q.xdut.xarr.xq1.qnpn13g2[ic] + @q.xdut.xarr.xq2.qnpn13g2[ic] + @q.xdut.xarr.xq3.qnpn13g2[ic] + @q.xdut.xarr.xq4.qnpn13g2[ic] + @q.xdut.xarr.xq5.qnpn13g2[ic] + @q.xdut.xarr.xq6.qnpn13g2[ic] + @q.xdut.xarr.xq7.qnpn13g2[ic]
 let ven = v(en)
 let vvcc = v(vcc)
 let vvio = v(vddio)
-wrdata wake_b.txt iarr ven vvcc vvio
+let vdvdd = v(dvdd)
+wrdata wake_b.txt iarr ven vvcc vvio vdvdd
+* ---- c: en tied to dvdd; vcc alone, then vddio, then dvdd
+alterparam tie=1
+alterparam ten=20u
+alterparam tcc=0.2u
+alterparam tio=1.5u
+alterparam tdv=2.8u
+reset
+tran 5n 7u
+let iarr = @q.xdut.xarr.xq0.qnpn13g2[ic] + @q.xdut.xarr.xq1.qnpn13g2[ic] + @q.xdut.xarr.xq2.qnpn13g2[ic] + @q.xdut.xarr.xq3.qnpn13g2[ic] + @q.xdut.xarr.xq4.qnpn13g2[ic] + @q.xdut.xarr.xq5.qnpn13g2[ic] + @q.xdut.xarr.xq6.qnpn13g2[ic] + @q.xdut.xarr.xq7.qnpn13g2[ic]
+let ven = v(en)
+let vvcc = v(vcc)
+let vvio = v(vddio)
+let vdvdd = v(dvdd)
+wrdata wake_c.txt iarr ven vvcc vvio vdvdd
 .endc
 .end

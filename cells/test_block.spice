@@ -96,6 +96,20 @@ XMOF6  b6 offh6 gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMON7  b7 onh7  vb  gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=42.12u pd=1.52u
 XMOF7  b7 offh7 gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* ---- Base hold while the IO rail is down: the switches above then float every bk, and the
+* collector rail's ramp pumps the bases through C_F. hold follows vcc through R_H until vddio turns
+* MHD on, so no supply but vcc is needed (R_H rhigh 300 kohm, 4 uA from vcc once vddio is up).
+XRH    vcc  hold gnd  rhigh w=0.5u l=110u
+XMHD   hold vddio gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMH0   b0   hold gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMH1   b1   hold gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMH2   b2   hold gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMH3   b3   hold gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMH4   b4   hold gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMH5   b5   hold gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMH6   b6   hold gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMH7   b7   hold gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * ---- Comparator bias, on only in test: hv PMOS diode + rppd 110 kohm (w=0.5u l=211u, 260 ohm/sq)
 * gives about 20 uA from 3.3 V; an hv NMOS in series switches it with tm_h, and an hv PMOS pulls
 * pb to vddio when tm_h is low, so both comparators then draw nothing.

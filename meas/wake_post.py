@@ -1,8 +1,9 @@
 """Figures of the wake bench (benches/wake.sp), from the wrdata files in $SIGNOFF_DIR.
 
 wake_main.txt: supplies ramped together from 0 V, then en. wake_a.txt: vddio and dvdd first, en
-high, then a fast vcc step. wake_b.txt: dvdd and vcc first, en high, then vddio. iarr is the sum of
-the eight cells' collector currents.
+high, then a fast vcc step. wake_b.txt: dvdd and vcc first, en high, then vddio. wake_c.txt: en
+tied to dvdd, vcc alone first, then vddio, then dvdd. iarr is the sum of the eight cells' collector
+currents.
 
 Prints, as `name = number`:
   settle_us    from en rising (50% of its final level) until iarr stays within 2% of its final value
@@ -12,8 +13,13 @@ Prints, as `name = number`:
                0.5 us of the main record (settled: at least 2 us after en)
   ipd_ma       the pre-driver's collector current (its CE transistor), end of the main record
   rfout_dc_ua  |DC current into the 50 ohm load|, end of the main record (design review R2)
-  peak_a, peak_b, peak_ratio   peak array current of runs a and b over the main run's settled current
-               (each run must end within 2 % of it), and the larger
+  peak_a, peak_b, peak_c, peak_ratio   peak array current of runs a, b and c over the main run's
+               settled current (each run must end within 2 % of it), and the largest
+  late_settle_us   runs b and c, the later: from the last supply good (the last of vcc, vddio and
+               dvdd to reach 95 % of its final value) until iarr stays within 2 % of its own final
+  late_err_pct     runs b and c, the larger |final iarr - 26.9 mA| / 26.9 mA x 100
+  off_pct      largest iarr while the bias is meant to be off, over 26.9 mA x 100: before en
+               rises (main, a, c) and while vddio is under a third of its final value (b)
 A file or vector that is missing or garbled, or a waveform that does not settle, raises
 MeasureError: the script exits non-zero and prints no figure for it.
 """
@@ -28,7 +34,9 @@ from . import MeasureError
 from .settle import final_value, settle_time, settled_peak_ratio, worst
 from .wrdata import need, read
 
-I_TARGET = 25.6e-3  # eight cells at 3.2 mA
+I_TARGET = 26.9e-3  # eight cells at 3.36 mA
+SUPPLY_GOOD = 0.95
+IO_DOWN = 1 / 3
 R_LOAD = 50.0
 PQ_WINDOW = 0.5e-6
 SETTLED_AFTER_EN = 2e-6
@@ -44,6 +52,25 @@ def rising_edge(t, v):
         raise MeasureError("en is high from the start of the record: no rising edge")
     i = int(above[0])
     return float(t[i - 1] + (level - v[i - 1]) / (v[i] - v[i - 1]) * (t[i] - t[i - 1]))
+
+
+def first_crossing(t, v, share, what):
+    """Time at which v first reaches share of its final value."""
+    level = share * final_value(t, v)
+    if level <= 0:
+        raise MeasureError(f"{what} never rises")
+    above = np.nonzero(v >= level)[0]
+    if above.size == 0 or above[0] == 0:
+        raise MeasureError(f"{what} is not rising from zero in the record")
+    return float(t[int(above[0])])
+
+
+def off_peak(t, iarr, until):
+    """Largest array current before the time `until` (the bias meant to be off)."""
+    keep = t < until
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("too few samples while the bias is meant to be off")
+    return float(np.max(iarr[keep]))
 
 
 def tail_mean(t, y, window):
@@ -72,15 +99,29 @@ def figures(folder):
     out["pq_mw"] = tail_mean(t, power, PQ_WINDOW) * 1e3
     out["ipd_ma"] = tail_mean(t, ipd, PQ_WINDOW) * 1e3
     out["rfout_dc_ua"] = abs(tail_mean(t, vrfout, PQ_WINDOW)) / R_LOAD * 1e6
-    peaks = {}
-    for run in ("a", "b"):
+    peaks, late, error, off = {}, {}, {}, {"main": off_peak(t, iarr, t_en)}
+    for run in ("a", "b", "c"):
         path = folder / f"wake_{run}.txt"
         data = read(path)
-        t_r, i_r = need(data, "time", "iarr", path=path)
+        names = ("time", "iarr", "ven", "vvcc", "vvio") + (("vdvdd",) if run != "a" else ())
+        t_r, i_r, ven_r, vcc_r, vio_r, *rest = need(data, *names, path=path)
         # over the main run's settled current; the run must itself have settled to it by its end
         peaks[f"peak_{run}"] = settled_peak_ratio(t_r, i_r, t_r[0], iq)
+        if run == "b":
+            off[run] = off_peak(t_r, i_r, first_crossing(t_r, vio_r, IO_DOWN, "vddio"))
+        else:
+            off[run] = off_peak(t_r, i_r, rising_edge(t_r, ven_r))
+        if run != "a":
+            good = max(first_crossing(t_r, v, SUPPLY_GOOD, name)
+                       for v, name in ((vcc_r, "vcc"), (vio_r, "vddio"), (rest[0], "dvdd")))
+            late[run] = settle_time(t_r, i_r, good) * 1e6
+            end = final_value(t_r, i_r)
+            error[run] = abs(end - I_TARGET) / I_TARGET * 100
     out.update(peaks)
     out["peak_ratio"] = worst(peaks)[1]
+    out["late_settle_us"] = worst(late)[1]
+    out["late_err_pct"] = worst(error)[1]
+    out["off_pct"] = worst(off)[1] / I_TARGET * 100
     return out
 
 

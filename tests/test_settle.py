@@ -138,7 +138,10 @@ def write_wrdata(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def wake_folder(folder, peak_a=1.2, peak_b=1.4, iq=25.6e-3):
+def wake_folder(folder, peak_a=1.2, peak_b=1.4, iq=26.9e-3, peak_c=1.1, off_b=0.0, late_c=0.0):
+    """Synthetic records: main with en at 2 us; a, b and c each with a bump at 3 us. In b, vddio
+    rises at 2.5 us (good at 2.6 us) and off_b flows until then; in c, the supplies are good at
+    2.6 us and the current steps to iq late_c seconds later."""
     t = np.linspace(0, 6e-6, 6001)
     t_en = 2e-6
     ven = np.where(t >= t_en, 1.2, 0.0)
@@ -148,14 +151,25 @@ def wake_folder(folder, peak_a=1.2, peak_b=1.4, iq=25.6e-3):
         "time": t, "iarr": iarr, "ipd": 6e-3 * ones, "ven": ven, "vvcc": 1.2 * ones,
         "vvio": 3.3 * ones, "vdvdd": 1.2 * ones, "vrfout": 1e-6 * ones, "ivcc": 30e-3 * ones,
         "ivio": 1e-3 * ones, "idvdd": 0 * ones})
-    for run, peak in (("a", peak_a), ("b", peak_b)):
-        bump = np.where((t > 3e-6) & (t < 3.1e-6), peak * iq, iq)
-        write_wrdata(folder / f"wake_{run}.txt", {
-            "time": t, "iarr": bump, "ven": ven, "vvcc": 1.2 * ones, "vvio": 3.3 * ones})
+    ramp = np.clip((t - 2.5e-6) / 0.1e-6, 0, 1)
+    for run, peak in (("a", peak_a), ("b", peak_b), ("c", peak_c)):
+        bump = np.where((t > 3e-6) & (t < 3.1e-6), peak * iq, np.where(t < t_en, 0.0, iq))
+        columns = {"time": t, "iarr": bump, "ven": ven, "vvcc": 1.2 * ones, "vvio": 3.3 * ones}
+        if run == "b":
+            columns["iarr"] = np.where(t < 2.6e-6, off_b, bump)
+            columns["vvio"] = 3.3 * ramp
+        if run == "c":
+            columns["iarr"] = np.where(t < 2.6e-6 + late_c, 0.0, bump)
+            columns["ven"] = 1.2 * ramp
+            columns["vvio"] = 3.3 * np.clip((t - 1e-6) / 1e-6, 0, 1)
+        if run != "a":
+            columns["vdvdd"] = 1.2 * ramp
+            columns["vvcc"] = 1.2 * np.clip((t - 0.1e-6) / 1e-6, 0, 1)
+        write_wrdata(folder / f"wake_{run}.txt", columns)
 
 
 def test_wake_post_figures(tmp_path):
-    wake_folder(tmp_path, iq=24.32e-3)
+    wake_folder(tmp_path, iq=25.555e-3)
     got = wake_post.figures(tmp_path)
     assert got["settle_us"] == pytest.approx(TAU * math.log(50) * 1e6, rel=0.02)
     assert got["iq_err_pct"] == pytest.approx(5.0, rel=1e-3)
@@ -173,9 +187,46 @@ def test_wake_post_peak_ratio_is_the_worse_run_in_both_orders(tmp_path):
     assert wake_post.figures(tmp_path / "ba")["peak_ratio"] == pytest.approx(1.4, rel=1e-3)
 
 
+def test_wake_post_peak_ratio_sees_run_c(tmp_path):
+    wake_folder(tmp_path, peak_a=1.1, peak_b=1.2, peak_c=1.45)
+    assert wake_post.figures(tmp_path)["peak_ratio"] == pytest.approx(1.45, rel=1e-3)
+
+
+def test_wake_post_off_current_while_vddio_is_down(tmp_path):
+    (tmp_path / "low").mkdir()
+    (tmp_path / "high").mkdir()
+    wake_folder(tmp_path / "low", off_b=0.1e-3)
+    wake_folder(tmp_path / "high", off_b=5.38e-3)
+    # 0.1 mA and 5.38 mA over 26.9 mA; main and c carry nothing before en
+    assert wake_post.figures(tmp_path / "low")["off_pct"] == pytest.approx(0.1 / 26.9 * 100, rel=1e-3)
+    assert wake_post.figures(tmp_path / "high")["off_pct"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_wake_post_late_settle_from_the_last_supply(tmp_path):
+    (tmp_path / "prompt").mkdir()
+    (tmp_path / "late").mkdir()
+    wake_folder(tmp_path / "prompt", late_c=0.3e-6)
+    wake_folder(tmp_path / "late", late_c=1.2e-6)
+    # c's supplies reach 95 % at 2.595 us; its bump at 3 to 3.1 us leaves the band in both
+    prompt = wake_post.figures(tmp_path / "prompt")["late_settle_us"]
+    late = wake_post.figures(tmp_path / "late")["late_settle_us"]
+    assert prompt == pytest.approx(3.1 - 2.595, abs=0.01)
+    assert late == pytest.approx(2.6 + 1.2 - 2.595, abs=0.01)
+
+
+def test_wake_post_final_error_against_26_9_ma(tmp_path):
+    wake_folder(tmp_path, iq=2 * 26.9e-3)
+    assert wake_post.figures(tmp_path)["late_err_pct"] == pytest.approx(100.0, rel=1e-3)
+
+
 def test_wake_post_missing_run_or_vector_raises(tmp_path):
     wake_folder(tmp_path)
     (tmp_path / "wake_b.txt").unlink()
+    with pytest.raises(MeasureError):
+        wake_post.figures(tmp_path)
+    wake_folder(tmp_path)
+    text = (tmp_path / "wake_c.txt").read_text().replace("vdvdd", "vdvxx", 1)
+    (tmp_path / "wake_c.txt").write_text(text)
     with pytest.raises(MeasureError):
         wake_post.figures(tmp_path)
     wake_folder(tmp_path)
