@@ -64,6 +64,7 @@ XQB28  eb   eb    rb    gnd   npn13G2  Nx=1
 XQB29  eb   eb    rb    gnd   npn13G2  Nx=1
 XQB30  eb   eb    rb    gnd   npn13G2  Nx=1
 XQB31  eb   eb    rb    gnd   npn13G2  Nx=1
+* 2.7 kohm: 20 uA of PTAT
 XR1    rb   gnd   gnd         rppd          w=2u    l=20.4u
 
 *------------------------------------------------------------------------------
@@ -72,11 +73,13 @@ XR1    rb   gnd   gnd         rppd          w=2u    l=20.4u
 * NC copies na onto ec at NA's current density, so ec is QA's Vbe
 XMPC   pc   pc    vddio vddio sg13_hv_pmos  w=40u   l=2u    ng=4  as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMNC   pc   na    ec    gnd   sg13_hv_nmos  w=80u   l=4u    ng=8  as=18.2p ad=15.2p ps=103.6u pd=83.04u
+* 17.8 kohm: about twice the PTAT current, for a flat array current
 XR2    ec   gnd   gnd         rppd          w=1u    l=68.2u
 
 *------------------------------------------------------------------------------
 * Start-up and off state
 *------------------------------------------------------------------------------
+* MS pulls pb down until na rises and MNSU lets go; the core alone has no other state
 XMPSU  su   dis   vddio vddio sg13_hv_pmos  w=0.5u  l=10u   ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNSU  su   na    gnd   gnd   sg13_hv_nmos  w=2u    l=1u    ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMS    pb   su    gnd   gnd   sg13_hv_nmos  w=1u    l=2u    ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -90,6 +93,7 @@ XMNNA  na   dis   gnd   gnd   sg13_hv_nmos  w=1u    l=0.5u  ng=1  as=0.34p ad=0.
 *------------------------------------------------------------------------------
 XMRP   vref pb    vddio vddio sg13_hv_pmos  w=40u   l=2u    ng=4  as=10.6p ad=7.6p ps=62.12u pd=41.52u
 XMRC   vref pc    vddio vddio sg13_hv_pmos  w=80u   l=2u    ng=8  as=18.2p ad=15.2p ps=103.6u pd=83.04u
+* length sets the array's 26.9 mA at tt
 XRREF  vref gnd   gnd         rsil          w=1u    l=134.3u
 XMIPDP ipd  pb    vddio vddio sg13_hv_pmos  w=320u  l=2u    ng=32  as=63.8p ad=60.8p ps=352.8u pd=332.2u
 XMIPDC ipd  pc    vddio vddio sg13_hv_pmos  w=640u  l=2u    ng=64  as=124.6p ad=121.6p ps=684.9u pd=664.3u
