@@ -1,44 +1,163 @@
 # Leybal architecture, as built
 
-This is the project's record of the architecture as the circuits now stand. The plan it follows is
-"Leybal architecture" (the steering plan); where the circuits differ from its section "Blocks and
-ports", the change and its reason are below. Figures come from the benches named in the README.
+## 1. Design
 
-## Blocks and ports (one block a file, under cells/)
+Leybal is a class-A driver in two stages. A common-emitter pre-driver with shunt feedback drives an
+array of eight npn13G2 cells on a 1.2 V collector rail, and a low-pass match takes the collectors'
+swing into 50 ohm. Each cell has its own split ballast: the DC ballast is the cell's rsil emitter
+resistor, which its own MIM capacitance shorts at 2.45 GHz, and the base is fed DC through a small
+rppd from its own bias line and RF through its own MIM. The cells share current evenly because of
+R_E, and the RF path sees neither R_E's degeneration nor the bias shift of a large base ballast.
 
-| block | ports (order) | content |
-|---|---|---|
-| coil | a b (param l) | L, R_dc 0.1 ohm/nH in series, R_p = 10 x omega x L in parallel: Q about 10 at 2.45 GHz; outside the drawn core |
-| pa_array | col drv b0..b7 g0..g7 gnd | eight cells, each npn13G2 Nx 8; R_E rsil 35 ohm with C_E two 6.5 pF cap_cmim; R_B rppd 1 kohm from bk; RF feed C_F cap_cmim 1.95 pF then R_G rppd 69 ohm to the base; shunt feedback R_FB rppd 500 ohm with C_FB 4.3 pF from col to drv; wire loads on col and drv |
-| predriver | in out ipd vcc en gnd | CE npn13G2 Nx 8 with an unbypassed 6.8 ohm emitter resistor, shunt feedback R_F 95 ohm through C_FB, bias mirrored from ipd (diode Nx 1), R_PD 35 ohm from out to vcc across the load coil; en low turns the mirror off |
-| bias_ota | inp inn out pbias vddio dis gnd | two-stage Miller OTA, sg13_hv, PMOS input pair, 300 uA output source; pbias from the reference; dis (3.3 V, high = off) clamps the Miller node |
-| replica_bias | vb vbr ipd iwin vcc vddio dvdd en gnd | PTAT reference with start-up, V_REF = I_REF x R_REF (rsil); replica of four Nx 1 units (R_E x 8, R_B x 8); bias_ota drives vb (C_VB 18 pF); vb clamp; enable = en AND vcc-good, shifted to 3.3 V; ipd (100 uA) for the pre-driver, iwin (a fifth replica unit, 0.4 mA) for the window |
-| test_block | vcc vcc_pa vb b0..b7 en0..en7 tm iwin strobe vddio dvdd win_hi win_lo gnd | R_S rsil 50 ohm with its bypass (hv NMOS, gate at vddio in mission); per-cell switches vb -> bk and bk -> gnd, every bk on vb while tm = 0; window taps from iwin; two comparators with hysteresis latched on strobe, outputs on dvdd |
-| leybal | rfin rfout vcc vddio dvdd en tm strobe en0..en7 win_hi win_lo gnd | the blocks above; C_IN; L_PD (coil 2 nH) from drv to vcc; choke L_C (coil 5 nH) from vcc_pa; low-pass match L_S (coil 1.2 nH), C_SH 0.6 pF, DC block C_OUT 8 pF; R_BL 1 kohm at rfout; decoupling; two kit inverters on every logic pin |
-| seq | clk rst_n start win_hi win_lo tm strobe en[7:0] sdo done | test sequencer (rtl/seq.sv), co-simulated in ngspice through d_cosim with Icarus |
+A replica loop on the 3.3 V IO rail sets the shared bias line vb, so that the cells' quiescent
+current holds as beta moves. A test block senses the array's current in a resistor in the collector
+rail and checks every cell in turn against a window set from a replica copy. A sequencer in
+SystemVerilog runs the test and shifts out an 8-bit pass word.
 
-## Changes from the plan, with their reasons
+This document records the circuits as they stand. The plan is "Leybal architecture"; where the
+circuits differ from its section "Blocks and ports", the change and its reason are in section 5.
+Figures come from the benches named in the README's results unless a hand run is named.
+
+## 2. Blocks and ports
+
+Each block is one file under cells/, and the table below gives its ports in order.
+
+| block        | ports (order)                                                                 | content |
+|--------------|-------------------------------------------------------------------------------|---------|
+| coil         | a b (param l)                                                                 | L, R_dc 0.1 ohm/nH in series, R_p = 10 x omega x L in parallel, for Q 10 at 2.45 GHz; outside the drawn core |
+| pa_array     | col drv b0..b7 g0..g7 gnd                                                     | the drawn core: eight split-ballast cells, array feedback (section 4.2) |
+| predriver    | in out ipd vcc en gnd                                                         | CE npn13G2 Nx 8 with series and shunt feedback, bias mirrored 8:1 from ipd (section 4.1) |
+| bias_ota     | inp inn out pbias vddio dvdd ena gnd                                          | two-stage Miller OTA on sg13_hv devices, PMOS input pair, 300 uA output source (section 4.3) |
+| replica_bias | vb vbr ipd iwin vcc vddio dvdd en gnd                                         | reference with start-up, replica of four Nx 1 units, bias_ota, C_VB, enable and clamps; ipd 1.0 mA, iwin 0.42 mA (section 4.3) |
+| test_block   | vcc vcc_pa vb b0..b7 en0..en7 tm iwin strobe vddio dvdd win_hi win_lo gnd     | R_S and its bypass, cell switches and base holds, window taps, latched comparators (section 4.4) |
+| leybal       | rfin rfout vcc vddio dvdd en tm strobe en0..en7 win_hi win_lo gnd             | the blocks above, C_IN, coils, match, decoupling, logic buffers (section 4.5) |
+| seq          | clk rst_n start win_hi win_lo tm strobe en[7:0] sdo done                      | test sequencer (rtl/seq.sv), co-simulated in ngspice through d_cosim with Icarus |
+
+Logic pins are 1.2 V CMOS on dvdd. Each passes two kit inverters (sg13g2_inv_1, then
+sg13g2_inv_2) on its way in or out, so the blocks see the pin's own sense.
+
+## 3. Operation and modes
+
+The driver has three modes, set by en and tm.
+
+| mode    | en | tm | state |
+|---------|----|----|-------|
+| off     | 0  | x  | reference, OTA and vb off; cell bases held low; only leakage flows |
+| mission | 1  | 0  | R_S bypassed; every bk on vb whatever en0..en7 hold; 3.36 mA a cell at tt |
+| test    | 1  | 1  | bypass open; the cell whose en_k is high sits on vb, the others have bk grounded; no RF |
+
+The loop is held off, with vb low, until vcc is good (en AND vcc, read on dvdd). In test mode the
+sequencer enables one cell at a time, waits a counted settle time, strobes the latched comparators
+twice, and sets bit k when both samples show cell k inside the window. Outside a test it holds
+en = 8'hFF.
+
+## 4. Blocks in detail
+
+### 4.1 Pre-driver
+
+The pre-driver is a broadband feedback stage of modest gain, because the array after it has gain
+to spare and the whole driver must keep mu above 1 from 10 MHz to 20 GHz. Its 6.8 ohm emitter
+resistor is left unbypassed, R_F (95 ohm rppd through a 1.95 pF DC block) sets the input near
+50 ohm, and R_PD (35 ohm) across the load coil takes the interstage Q down. The load coil L_PD
+(2 nH, in the top) resonates the array's input at 2.45 GHz.
+
+Q1 runs at 8 mA. Its mirror diode QD is an exact 1:8 copy (Nx 1 against Nx 8, and emitter and base
+resistors of eight of Q1's units in series), fed 1.0 mA from ipd, so the ratio holds at every
+corner and temperature and both base currents drop the same voltage in their feeds. With 5 mA the
+stage compressed 0.3 dB at 6 dBm out at slow_cold, 85 C (Leybal design failures, entry 26).
+
+### 4.2 Output array
+
+ARRAY_TEXT
+
+### 4.3 Replica bias
+
+The bias block sets the array's quiescent current from a current reference on the 3.3 V IO rail
+and a replica loop. A PTAT core makes I_P, the Delta-Vbe of four npn13G2 Nx 1 diodes (QA) against
+32 (QB) over R1 (rppd, 2.7 kohm), about 20 uA at tt, 27 C. NA and NB (hv NMOS 40u/4u) hold ea and eb
+equal, and the PMOS pair PA and PB makes the two branch currents equal. A separate CTAT branch
+copies na onto ec through NC at NA's current density, so that ec is QA's Vbe and R2 (rppd,
+17.8 kohm) carries I_C, about 40 uA. The CTAT current follows the core and is not part of its loop,
+so the core has only two states: zero, which the start-up leaves, and the working point. Below the
+working point its loop gain is that of a Delta-Vbe pair, about 2, far above any mirror error. MPSU
+lifts su while the core is off, MS then pulls pb down, and MNSU lets go when na rises.
+
+V_REF is 2 (I_P + I_C) in R_REF, an rsil of 0.95 kohm, about 116 mV at tt. The replica is four
+npn13G2 Nx 1 units at an eighth of a cell's current, each with eight of a cell's R_E units in
+series and eight of its R_B. bias_ota drives vb until the mean of the four replica emitters (through
+2 kohm each) equals V_REF. Each unit then carries 0.42 mA and each cell 3.36 mA at tt. R_REF and R_E
+are both rsil, so the array current follows I_P + I_C, whose PTAT and CTAT parts are weighted so
+that it moves by 3.6 % from -20 to 85 C at tt. ipd is 16 (I_P + I_C), about 1.0 mA, and iwin is the
+collector of a fifth replica unit on vb, which sinks the test block's window current.
+
+The array current at the corners is given below, from the wake bench on the schematic before the
+array was drawn (`signoff sim signoff/leybal.toml loop wake -j 2`, branch of the bias repair).
+
+| corner    | -20 C    | 27 C     | 85 C     |
+|-----------|----------|----------|----------|
+| tt        | 26.49 mA | 26.92 mA | 27.44 mA |
+| slow_cold | 24.20 mA |          | 25.04 mA |
+| fast_hot  | 29.17 mA |          | 30.27 mA |
+
+bias_ota is a two-stage Miller OTA on the IO rail. Its inputs sit near 0.12 V, so the input pair is
+hv PMOS (each in its own n-well, bulk on the tail) into an NMOS mirror. The second stage is an NMOS
+common source M5 with a PMOS source M6 of about 300 uA, four times the array's worst base current
+(design review R7). The pair and the mirror are 40u/4u devices in weak inversion, so that their gm
+are alike and neither magnifies the other's offset. C_C is 4 pF with 1 kohm in series. The tail, M6
+and the vb clamp take their currents from pb, so every current of the OTA is off when pb is pulled
+to vddio.
+
+Enable is en AND vcc on dvdd (the NAND reads vcc as a logic input), shifted to vddio as ena (high
+for on) and dis (high for off). While the block is off, pb and pc are pulled to vddio and na to
+ground, the OTA's Miller node is clamped to dvdd so that M5 holds vb low, and MNVB grounds vb. A
+PMOS clamp holds vb under about 1.35 V against wind-up. While the IO rail is down, the test block's
+base switches are all off and every base line would float, so the test block holds each bk low with
+an lv NMOS whose gate follows vcc through a 300 kohm rhigh. An hv NMOS gated by vddio releases the
+hold once the IO rail is up, so the hold needs no supply but vcc, whose ramp is what pumped the
+bases through C_F.
+
+### 4.4 Test block
+
+In test mode the bypass switch opens, so the array's current flows through R_S (50 ohm rsil,
+vcc to vcc_pa). One healthy cell at 3.36 mA drops 168 mV there. iwin sinks one eighth of a cell's
+current (a replica copy unit) through a chain of the same rsil unit as R_S, six units to tap_lo
+and four more to iwin, so the window edges sit at 0.75 and 1.25 times one cell's drop under vcc
+and follow R_S over process and temperature. win_lo is 1 when vcc_pa is under tap_lo (the cell's
+current above the low edge), and win_hi is 1 when vcc_pa is under iwin (above the high edge).
+
+Each comparator is a PMOS-input preamplifier with a cross-coupled load (ratio 1.03, about
++-2.4 mV of hysteresis, 1.4 % of one cell's drop), shifted to dvdd and latched by a kit flip-flop
+on the rising edge of strobe (design review R9). With tm low the comparators draw no bias and their
+flip-flops are held reset.
+
+The bypass is a 12 mm hv NMOS with its gate at vddio, which drops 8.6 mV at 27 mA at ss, 85 C (hand
+run of the block alone). Each cell's on switch (hv NMOS, 40 um) has 50 to 80 ohm, small against
+R_B. A weak off switch grounds bk, which limits the current drawn from vb at a switch-over.
+
+### 4.5 Top and match
+
+L_C (5 nH), L_S (1.2 nH) and C_SH (0.6 pF) present about 32 ohm at the collectors at 2.45 GHz, so
+6 dBm is about 0.5 V of swing there. C_OUT (8 pF) blocks DC from the load (design review R2).
+R_BL (1 kohm at rfout) keeps |S22| under 1 where the match is purely reactive (10 MHz, 20 GHz), at a
+cost of 0.2 dB. The choke's DC resistance (0.5 ohm) drops 13 mV at 26.9 mA. vcc_pa is decoupled
+by four 7.35 pF MIMs (2.2 ohm at 2.45 GHz).
+
+## 5. Changes from the plan, with their reasons
 
 - **replica_bias has a port vbr**, the replica units' base feed, which the top joins to vb. The
-  loop bench breaks the loop there to measure the loop gain by two injections; with vb and the
+  loop bench breaks the loop there to measure the loop gain by two injections. With vb and the
   replica's bases on one node inside the block, no bench could open the loop without a switch or
   parameter in the product.
-- **test_block has a port dvdd**: its comparators' outputs are shifted to the 1.2 V logic rail
-  inside the block.
-- **bias_ota's enable is a 3.3 V disable (dis) and it takes its bias (pbias) from the reference**:
-  it lives inside replica_bias only, which makes both from en and vcc-good.
+- **test_block has a port dvdd**, because its comparators' outputs are shifted to the 1.2 V logic
+  rail inside the block.
+- **bias_ota's enable is a 3.3 V ena and it takes its bias (pbias) from the reference**. It lives
+  inside replica_bias only, which makes both from en and vcc-good.
 - **The pre-driver's load coil L_PD is in the top**, so that predriver, a leaf cell, holds no coil
-  block; its damping resistor R_PD is inside predriver.
+  block. Its damping resistor R_PD is inside predriver.
 - **pa_array has R_G in each cell's RF feed and the shunt feedback R_FB**, and **the pre-driver's
-  emitter is not bypassed**: the plan's circuit had 30 to 40 dB of gain and mu below 1 (Leybal
+  emitter is not bypassed**. The plan's circuit had 30 to 40 dB of gain and mu below 1 (Leybal
   design failures, entries 1 to 3). The split ballast itself is as planned.
 - **The output match is low-pass** (series L_S, shunt C_SH) with C_OUT as its DC block, and a
-  1 kohm R_BL at rfout keeps |S22| under 1 where the match is purely reactive (entries 2, 4, 5).
-- **Each logic pin passes two kit inverters** (sg13g2_inv_1 then sg13g2_inv_2), so the blocks see
-  the same sense as the pin.
-
-## Operation and modes
-
-As planned: off (en = 0: reference, OTA and vb off, only leakage), mission (en = 1, tm = 0: bypass
-on, every bk on vb whatever en0..en7 say), test (en = 1, tm = 1: bypass off, one cell at a time
-on vb, the rest grounded). The loop is held off, vb low, until vcc is good.
+  1 kohm R_BL at rfout (entries 2, 4 and 5).
+- **The cells run at 3.36 mA and the pre-driver at 8 mA** (plan: 3.2 mA and 6 mA), for compression
+  at slow_cold, 85 C (entry 26). Quiescent power at tt is 49 mW against the plan's 42 mW.
