@@ -59,9 +59,9 @@ xlpd vcc drv coil l=2n
 set num_threads=1
 op
 let vbop = v(vb)
-let iarr = @q.xarr.xq0.qnpn13g2[ic] + @q.xarr.xq1.qnpn13g2[ic] + @q.xarr.xq2.qnpn13g2[ic]
-+ + @q.xarr.xq3.qnpn13g2[ic] + @q.xarr.xq4.qnpn13g2[ic] + @q.xarr.xq5.qnpn13g2[ic]
-+ + @q.xarr.xq6.qnpn13g2[ic] + @q.xarr.xq7.qnpn13g2[ic]
+let iarr = @q.xarr.xq0a.qnpn13g2[ic] + @q.xarr.xq0b.qnpn13g2[ic] + @q.xarr.xq1a.qnpn13g2[ic] + @q.xarr.xq1b.qnpn13g2[ic] + @q.xarr.xq2a.qnpn13g2[ic] + @q.xarr.xq2b.qnpn13g2[ic]
++ + @q.xarr.xq3a.qnpn13g2[ic] + @q.xarr.xq3b.qnpn13g2[ic] + @q.xarr.xq4a.qnpn13g2[ic] + @q.xarr.xq4b.qnpn13g2[ic] + @q.xarr.xq5a.qnpn13g2[ic] + @q.xarr.xq5b.qnpn13g2[ic]
++ + @q.xarr.xq6a.qnpn13g2[ic] + @q.xarr.xq6b.qnpn13g2[ic] + @q.xarr.xq7a.qnpn13g2[ic] + @q.xarr.xq7b.qnpn13g2[ic]
 echo "loop: operating point vb $&vbop V, array current $&iarr A"
 if vbop < 0.5 or vbop > 1.4
   echo "loop: vb is off its working range: the operating point is not the loop's"

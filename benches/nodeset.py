@@ -24,7 +24,7 @@ CELLS = 8
 # the self-heating models after some design changes and not after others (Leybal design failures,
 # entry 27), so the cold start moves the thermal state alone.
 def cell_start(base=None, emitter=None, rise=0.0):
-    start = {f"xdut.xarr.xq{k}.t": rise for k in range(CELLS)}
+    start = {f"xdut.xarr.xq{k}{d}.t": rise for k in range(CELLS) for d in "ab"}
     if base is not None:
         start |= {f"xdut.xarr.bb{k}": base for k in range(CELLS)} | {f"xdut.xarr.e{k}": emitter for k in range(CELLS)}
     return start

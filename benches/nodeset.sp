@@ -11,14 +11,14 @@ RLD  rfout 0 50
 set wr_singlescale
 set wr_vecnames
 op
-let ic0=@q.xdut.xarr.xq0.qnpn13g2[ic]
-let ic1=@q.xdut.xarr.xq1.qnpn13g2[ic]
-let ic2=@q.xdut.xarr.xq2.qnpn13g2[ic]
-let ic3=@q.xdut.xarr.xq3.qnpn13g2[ic]
-let ic4=@q.xdut.xarr.xq4.qnpn13g2[ic]
-let ic5=@q.xdut.xarr.xq5.qnpn13g2[ic]
-let ic6=@q.xdut.xarr.xq6.qnpn13g2[ic]
-let ic7=@q.xdut.xarr.xq7.qnpn13g2[ic]
+let ic0=@q.xdut.xarr.xq0a.qnpn13g2[ic] + @q.xdut.xarr.xq0b.qnpn13g2[ic]
+let ic1=@q.xdut.xarr.xq1a.qnpn13g2[ic] + @q.xdut.xarr.xq1b.qnpn13g2[ic]
+let ic2=@q.xdut.xarr.xq2a.qnpn13g2[ic] + @q.xdut.xarr.xq2b.qnpn13g2[ic]
+let ic3=@q.xdut.xarr.xq3a.qnpn13g2[ic] + @q.xdut.xarr.xq3b.qnpn13g2[ic]
+let ic4=@q.xdut.xarr.xq4a.qnpn13g2[ic] + @q.xdut.xarr.xq4b.qnpn13g2[ic]
+let ic5=@q.xdut.xarr.xq5a.qnpn13g2[ic] + @q.xdut.xarr.xq5b.qnpn13g2[ic]
+let ic6=@q.xdut.xarr.xq6a.qnpn13g2[ic] + @q.xdut.xarr.xq6b.qnpn13g2[ic]
+let ic7=@q.xdut.xarr.xq7a.qnpn13g2[ic] + @q.xdut.xarr.xq7b.qnpn13g2[ic]
 wrdata OUTFILE ic0 ic1 ic2 ic3 ic4 ic5 ic6 ic7
 .endc
 .end

@@ -12,23 +12,23 @@ VAMP amp 0 pwl(0 0.01 {1*tp} 0.01 {1*tp+tr} 0.05 {2*tp} 0.05 {2*tp+tr} 0.0561 {3
 BSRC src 0 v=v(amp)*sin(2*3.14159265358979*f0*time)
 RSRC src rfin 50
 RLD  rfout 0 50
-.save v(amp) v(src) v(rfout) @q.xdut.xarr.xq0.qnpn13g2[ib] @q.xdut.xarr.xq1.qnpn13g2[ib]
-+ @q.xdut.xarr.xq2.qnpn13g2[ib] @q.xdut.xarr.xq3.qnpn13g2[ib] @q.xdut.xarr.xq4.qnpn13g2[ib]
-+ @q.xdut.xarr.xq5.qnpn13g2[ib] @q.xdut.xarr.xq6.qnpn13g2[ib] @q.xdut.xarr.xq7.qnpn13g2[ib]
+.save v(amp) v(src) v(rfout) @q.xdut.xarr.xq0a.qnpn13g2[ib] @q.xdut.xarr.xq0b.qnpn13g2[ib] @q.xdut.xarr.xq1a.qnpn13g2[ib] @q.xdut.xarr.xq1b.qnpn13g2[ib]
++ @q.xdut.xarr.xq2a.qnpn13g2[ib] @q.xdut.xarr.xq2b.qnpn13g2[ib] @q.xdut.xarr.xq3a.qnpn13g2[ib] @q.xdut.xarr.xq3b.qnpn13g2[ib] @q.xdut.xarr.xq4a.qnpn13g2[ib] @q.xdut.xarr.xq4b.qnpn13g2[ib]
++ @q.xdut.xarr.xq5a.qnpn13g2[ib] @q.xdut.xarr.xq5b.qnpn13g2[ib] @q.xdut.xarr.xq6a.qnpn13g2[ib] @q.xdut.xarr.xq6b.qnpn13g2[ib] @q.xdut.xarr.xq7a.qnpn13g2[ib] @q.xdut.xarr.xq7b.qnpn13g2[ib]
 .tran {tstep} {18*40*32*tstep}
 .control
 set wr_singlescale
 set wr_vecnames
 run
 linearize
-let ib0=@q.xdut.xarr.xq0.qnpn13g2[ib]
-let ib1=@q.xdut.xarr.xq1.qnpn13g2[ib]
-let ib2=@q.xdut.xarr.xq2.qnpn13g2[ib]
-let ib3=@q.xdut.xarr.xq3.qnpn13g2[ib]
-let ib4=@q.xdut.xarr.xq4.qnpn13g2[ib]
-let ib5=@q.xdut.xarr.xq5.qnpn13g2[ib]
-let ib6=@q.xdut.xarr.xq6.qnpn13g2[ib]
-let ib7=@q.xdut.xarr.xq7.qnpn13g2[ib]
+let ib0=@q.xdut.xarr.xq0a.qnpn13g2[ib] + @q.xdut.xarr.xq0b.qnpn13g2[ib]
+let ib1=@q.xdut.xarr.xq1a.qnpn13g2[ib] + @q.xdut.xarr.xq1b.qnpn13g2[ib]
+let ib2=@q.xdut.xarr.xq2a.qnpn13g2[ib] + @q.xdut.xarr.xq2b.qnpn13g2[ib]
+let ib3=@q.xdut.xarr.xq3a.qnpn13g2[ib] + @q.xdut.xarr.xq3b.qnpn13g2[ib]
+let ib4=@q.xdut.xarr.xq4a.qnpn13g2[ib] + @q.xdut.xarr.xq4b.qnpn13g2[ib]
+let ib5=@q.xdut.xarr.xq5a.qnpn13g2[ib] + @q.xdut.xarr.xq5b.qnpn13g2[ib]
+let ib6=@q.xdut.xarr.xq6a.qnpn13g2[ib] + @q.xdut.xarr.xq6b.qnpn13g2[ib]
+let ib7=@q.xdut.xarr.xq7a.qnpn13g2[ib] + @q.xdut.xarr.xq7b.qnpn13g2[ib]
 wrdata tran.txt v(amp) v(src) v(rfout) ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7
 .endc
 .end

@@ -11,23 +11,23 @@ VAMP amp 0 pwl(0 0.01 {1*tp} 0.01 {1*tp+tr} 0.05 {2*tp} 0.05 {2*tp+tr} 0.0596 {3
 BSRC src 0 v=v(amp)*sin(2*3.14159265358979*f0*time)
 RSRC src rfin 50
 RLD  rfout 0 50
-.save v(amp) v(src) v(rfout) v(vcc) @q.xdut.xarr.xq0.qnpn13g2[ic] @q.xdut.xarr.xq1.qnpn13g2[ic]
-+ @q.xdut.xarr.xq2.qnpn13g2[ic] @q.xdut.xarr.xq3.qnpn13g2[ic] @q.xdut.xarr.xq4.qnpn13g2[ic]
-+ @q.xdut.xarr.xq5.qnpn13g2[ic] @q.xdut.xarr.xq6.qnpn13g2[ic] @q.xdut.xarr.xq7.qnpn13g2[ic]
+.save v(amp) v(src) v(rfout) v(vcc) @q.xdut.xarr.xq0a.qnpn13g2[ic] @q.xdut.xarr.xq0b.qnpn13g2[ic] @q.xdut.xarr.xq1a.qnpn13g2[ic] @q.xdut.xarr.xq1b.qnpn13g2[ic]
++ @q.xdut.xarr.xq2a.qnpn13g2[ic] @q.xdut.xarr.xq2b.qnpn13g2[ic] @q.xdut.xarr.xq3a.qnpn13g2[ic] @q.xdut.xarr.xq3b.qnpn13g2[ic] @q.xdut.xarr.xq4a.qnpn13g2[ic] @q.xdut.xarr.xq4b.qnpn13g2[ic]
++ @q.xdut.xarr.xq5a.qnpn13g2[ic] @q.xdut.xarr.xq5b.qnpn13g2[ic] @q.xdut.xarr.xq6a.qnpn13g2[ic] @q.xdut.xarr.xq6b.qnpn13g2[ic] @q.xdut.xarr.xq7a.qnpn13g2[ic] @q.xdut.xarr.xq7b.qnpn13g2[ic]
 .tran {tstep} {14*40*32*tstep}
 .control
 set wr_singlescale
 set wr_vecnames
 run
 linearize
-let ic0=@q.xdut.xarr.xq0.qnpn13g2[ic]
-let ic1=@q.xdut.xarr.xq1.qnpn13g2[ic]
-let ic2=@q.xdut.xarr.xq2.qnpn13g2[ic]
-let ic3=@q.xdut.xarr.xq3.qnpn13g2[ic]
-let ic4=@q.xdut.xarr.xq4.qnpn13g2[ic]
-let ic5=@q.xdut.xarr.xq5.qnpn13g2[ic]
-let ic6=@q.xdut.xarr.xq6.qnpn13g2[ic]
-let ic7=@q.xdut.xarr.xq7.qnpn13g2[ic]
+let ic0=@q.xdut.xarr.xq0a.qnpn13g2[ic] + @q.xdut.xarr.xq0b.qnpn13g2[ic]
+let ic1=@q.xdut.xarr.xq1a.qnpn13g2[ic] + @q.xdut.xarr.xq1b.qnpn13g2[ic]
+let ic2=@q.xdut.xarr.xq2a.qnpn13g2[ic] + @q.xdut.xarr.xq2b.qnpn13g2[ic]
+let ic3=@q.xdut.xarr.xq3a.qnpn13g2[ic] + @q.xdut.xarr.xq3b.qnpn13g2[ic]
+let ic4=@q.xdut.xarr.xq4a.qnpn13g2[ic] + @q.xdut.xarr.xq4b.qnpn13g2[ic]
+let ic5=@q.xdut.xarr.xq5a.qnpn13g2[ic] + @q.xdut.xarr.xq5b.qnpn13g2[ic]
+let ic6=@q.xdut.xarr.xq6a.qnpn13g2[ic] + @q.xdut.xarr.xq6b.qnpn13g2[ic]
+let ic7=@q.xdut.xarr.xq7a.qnpn13g2[ic] + @q.xdut.xarr.xq7b.qnpn13g2[ic]
 wrdata tran.txt v(amp) v(src) v(rfout) v(vcc) ic0 ic1 ic2 ic3 ic4 ic5 ic6 ic7
 .endc
 .end

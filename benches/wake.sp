@@ -48,9 +48,9 @@ Rload rfout 0 50
 xdut rfin rfout vcc vddio dvdd en tm strobe en0 en1 en2 en3 en4 en5 en6 en7 win_hi win_lo 0 leybal
 
 .save v(en) v(vcc) v(vddio) v(dvdd) v(rfout) i(vio) i(vcc) i(vdv)
-.save @q.xdut.xarr.xq0.qnpn13g2[ic] @q.xdut.xarr.xq1.qnpn13g2[ic] @q.xdut.xarr.xq2.qnpn13g2[ic]
-.save @q.xdut.xarr.xq3.qnpn13g2[ic] @q.xdut.xarr.xq4.qnpn13g2[ic] @q.xdut.xarr.xq5.qnpn13g2[ic]
-.save @q.xdut.xarr.xq6.qnpn13g2[ic] @q.xdut.xarr.xq7.qnpn13g2[ic] @q.xdut.xpd.xq1.qnpn13g2[ic]
+.save @q.xdut.xarr.xq0a.qnpn13g2[ic] @q.xdut.xarr.xq0b.qnpn13g2[ic] @q.xdut.xarr.xq1a.qnpn13g2[ic] @q.xdut.xarr.xq1b.qnpn13g2[ic] @q.xdut.xarr.xq2a.qnpn13g2[ic] @q.xdut.xarr.xq2b.qnpn13g2[ic]
+.save @q.xdut.xarr.xq3a.qnpn13g2[ic] @q.xdut.xarr.xq3b.qnpn13g2[ic] @q.xdut.xarr.xq4a.qnpn13g2[ic] @q.xdut.xarr.xq4b.qnpn13g2[ic] @q.xdut.xarr.xq5a.qnpn13g2[ic] @q.xdut.xarr.xq5b.qnpn13g2[ic]
+.save @q.xdut.xarr.xq6a.qnpn13g2[ic] @q.xdut.xarr.xq6b.qnpn13g2[ic] @q.xdut.xarr.xq7a.qnpn13g2[ic] @q.xdut.xarr.xq7b.qnpn13g2[ic] @q.xdut.xpd.xq1.qnpn13g2[ic]
 
 .control
 set num_threads=1
@@ -58,7 +58,7 @@ set wr_singlescale
 set wr_vecnames
 * ---- main: supplies together, then en
 tran 5n 6u
-let iarr = @q.xdut.xarr.xq0.qnpn13g2[ic] + @q.xdut.xarr.xq1.qnpn13g2[ic] + @q.xdut.xarr.xq2.qnpn13g2[ic] + @q.xdut.xarr.xq3.qnpn13g2[ic] + @q.xdut.xarr.xq4.qnpn13g2[ic] + @q.xdut.xarr.xq5.qnpn13g2[ic] + @q.xdut.xarr.xq6.qnpn13g2[ic] + @q.xdut.xarr.xq7.qnpn13g2[ic]
+let iarr = @q.xdut.xarr.xq0a.qnpn13g2[ic] + @q.xdut.xarr.xq0b.qnpn13g2[ic] + @q.xdut.xarr.xq1a.qnpn13g2[ic] + @q.xdut.xarr.xq1b.qnpn13g2[ic] + @q.xdut.xarr.xq2a.qnpn13g2[ic] + @q.xdut.xarr.xq2b.qnpn13g2[ic] + @q.xdut.xarr.xq3a.qnpn13g2[ic] + @q.xdut.xarr.xq3b.qnpn13g2[ic] + @q.xdut.xarr.xq4a.qnpn13g2[ic] + @q.xdut.xarr.xq4b.qnpn13g2[ic] + @q.xdut.xarr.xq5a.qnpn13g2[ic] + @q.xdut.xarr.xq5b.qnpn13g2[ic] + @q.xdut.xarr.xq6a.qnpn13g2[ic] + @q.xdut.xarr.xq6b.qnpn13g2[ic] + @q.xdut.xarr.xq7a.qnpn13g2[ic] + @q.xdut.xarr.xq7b.qnpn13g2[ic]
 let ipd = @q.xdut.xpd.xq1.qnpn13g2[ic]
 let ven = v(en)
 let vvcc = v(vcc)
@@ -77,7 +77,7 @@ alterparam tcc=2.5u
 alterparam rcc=20n
 reset
 tran 5n 6u
-let iarr = @q.xdut.xarr.xq0.qnpn13g2[ic] + @q.xdut.xarr.xq1.qnpn13g2[ic] + @q.xdut.xarr.xq2.qnpn13g2[ic] + @q.xdut.xarr.xq3.qnpn13g2[ic] + @q.xdut.xarr.xq4.qnpn13g2[ic] + @q.xdut.xarr.xq5.qnpn13g2[ic] + @q.xdut.xarr.xq6.qnpn13g2[ic] + @q.xdut.xarr.xq7.qnpn13g2[ic]
+let iarr = @q.xdut.xarr.xq0a.qnpn13g2[ic] + @q.xdut.xarr.xq0b.qnpn13g2[ic] + @q.xdut.xarr.xq1a.qnpn13g2[ic] + @q.xdut.xarr.xq1b.qnpn13g2[ic] + @q.xdut.xarr.xq2a.qnpn13g2[ic] + @q.xdut.xarr.xq2b.qnpn13g2[ic] + @q.xdut.xarr.xq3a.qnpn13g2[ic] + @q.xdut.xarr.xq3b.qnpn13g2[ic] + @q.xdut.xarr.xq4a.qnpn13g2[ic] + @q.xdut.xarr.xq4b.qnpn13g2[ic] + @q.xdut.xarr.xq5a.qnpn13g2[ic] + @q.xdut.xarr.xq5b.qnpn13g2[ic] + @q.xdut.xarr.xq6a.qnpn13g2[ic] + @q.xdut.xarr.xq6b.qnpn13g2[ic] + @q.xdut.xarr.xq7a.qnpn13g2[ic] + @q.xdut.xarr.xq7b.qnpn13g2[ic]
 let ven = v(en)
 let vvcc = v(vcc)
 let vvio = v(vddio)
@@ -93,7 +93,7 @@ alterparam ten=1.5u
 alterparam tio=2.5u
 reset
 tran 5n 16u
-let iarr = @q.xdut.xarr.xq0.qnpn13g2[ic] + @q.xdut.xarr.xq1.qnpn13g2[ic] + @q.xdut.xarr.xq2.qnpn13g2[ic] + @q.xdut.xarr.xq3.qnpn13g2[ic] + @q.xdut.xarr.xq4.qnpn13g2[ic] + @q.xdut.xarr.xq5.qnpn13g2[ic] + @q.xdut.xarr.xq6.qnpn13g2[ic] + @q.xdut.xarr.xq7.qnpn13g2[ic]
+let iarr = @q.xdut.xarr.xq0a.qnpn13g2[ic] + @q.xdut.xarr.xq0b.qnpn13g2[ic] + @q.xdut.xarr.xq1a.qnpn13g2[ic] + @q.xdut.xarr.xq1b.qnpn13g2[ic] + @q.xdut.xarr.xq2a.qnpn13g2[ic] + @q.xdut.xarr.xq2b.qnpn13g2[ic] + @q.xdut.xarr.xq3a.qnpn13g2[ic] + @q.xdut.xarr.xq3b.qnpn13g2[ic] + @q.xdut.xarr.xq4a.qnpn13g2[ic] + @q.xdut.xarr.xq4b.qnpn13g2[ic] + @q.xdut.xarr.xq5a.qnpn13g2[ic] + @q.xdut.xarr.xq5b.qnpn13g2[ic] + @q.xdut.xarr.xq6a.qnpn13g2[ic] + @q.xdut.xarr.xq6b.qnpn13g2[ic] + @q.xdut.xarr.xq7a.qnpn13g2[ic] + @q.xdut.xarr.xq7b.qnpn13g2[ic]
 let ven = v(en)
 let vvcc = v(vcc)
 let vvio = v(vddio)

@@ -233,7 +233,7 @@ def deck_text(setup, name, netlist_path, starts, t_stop):
     for t in starts:  # one 1 us pulse on start for each run of the sequence
         start_pwl += [f"{t:.9g} 0", f"{t + 1e-9:.9g} {vdd}", f"{t + 1e-6:.9g} {vdd}",
                       f"{t + 1e-6 + 1e-9:.9g} 0"]
-    cells = " ".join(f"@q.xdut.xarr.xq{k}.qnpn13g2[ic]" for k in range(8))
+    cells = " ".join(f"@q.xdut.xarr.xq{k}{d}.qnpn13g2[ic]" for k in range(8) for d in "ab")
     cells += " " + os.environ.get("TESTMODE_SAVE", "")  # while designing: more vectors to write
     return f"""* Leybal testmode: {name}
 {chr(10).join(inc)}
@@ -335,9 +335,10 @@ def run_deck(setup, name, netlist_text, starts, t_stop):
 
 def cell_currents(cols, t):
     """The eight cells' collector currents (A) at time t."""
-    names = [f"@q.xdut.xarr.xq{k}.qnpn13g2[ic]" for k in range(8)]
+    names = [f"@q.xdut.xarr.xq{k}{d}.qnpn13g2[ic]" for k in range(8) for d in "ab"]
     ic = wrdata.need(cols, *names, path="the transient")
-    return np.array([np.interp(t, cols["time"], i) for i in ic])
+    devices = np.array([np.interp(t, cols["time"], i) for i in ic])
+    return devices[0::2] + devices[1::2]  # two npn13G2 a cell
 
 
 def words_of(setup, cols, frames):
