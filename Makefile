@@ -1,20 +1,36 @@
 # Leybal: build, simulate and test.
-#   make        builds what the benches need from source (the sequencer for ngspice's d_cosim)
+#   make        builds what the benches need from source (the sequencer for ngspice's d_cosim
+#               and the output array's layout, build/pa_array.gds)
+#   make layout the output array's layout alone; make layout-plot its picture in docs/plots
 #   make sim    the main job: the whole driver at typical; prints gain, P1dB and quiescent current
 #   make test   the measurements' tests, signoff run on every configuration in signoff/, and the
 #               list of what is still open (signoff/pending)
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff pending start clean
-all: build/seq_cosim.vvp
+.PHONY: all sim test unit signoff pending start layout layout-plot clean
+all: build/seq_cosim.vvp build/pa_array.gds
 
 # The test sequencer, compiled for Icarus inside ngspice (d_cosim, simulation="ivlng").
 build/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ rtl/seq.sv rtl/seq_cosim.sv
+
+# The output array, drawn from the kit's PCells by KLayout's Python module.
+build/pa_array.gds: layout/pa_array.py
+	mkdir -p build
+	$(PYTHON_EXE) layout/pa_array.py $@
+
+# layout redraws it whatever its date (a planted fault patches the script in a copy).
+layout:
+	mkdir -p build
+	$(PYTHON_EXE) layout/pa_array.py build/pa_array.gds
+
+layout-plot: build/pa_array.gds
+	$(PYTHON_EXE) layout/plot_pa_array.py build/pa_array.gds docs/plots/pa_array.png
 
 sim: all
 	signoff sim signoff/leybal.toml rf_sp rf_p1db wake --corner tt | tee build/sim.log

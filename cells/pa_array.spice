@@ -110,11 +110,4 @@ XRFB     col   fbx     gnd        rppd      w=2u    l=3.6u
 XCFB     fbx   drv                cap_cmim  w=53.5u l=53.5u
 * 500 ohm and 4.3 pF, in-band gain down to plan, mu above 1
 
-*------------------------------------------------------------------------------
-* Estimated wire loads
-*------------------------------------------------------------------------------
-XWCOL    col   gnd                cparasitic  c=200f
-XWDRV    drv   gnd                cparasitic  c=150f
-* a 600 um collector bus and drive line
-
 .ends pa_array
