@@ -1,6 +1,6 @@
 # Leybal: build, simulate and test.
 #   make        builds what the benches need from source (the sequencer for ngspice's d_cosim
-#               and the output array's layout, build/pa_array.gds)
+#               and the output array's layout and extraction, build/pa_array.*)
 #   make layout the output array's layout alone; make layout-plot its picture in docs/plots
 #   make sim    the main job: the whole driver at typical; prints gain, P1dB and quiescent current
 #   make test   the measurements' tests, signoff run on every configuration in signoff/, and the
@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim test unit signoff pending start layout layout-plot clean
-all: build/seq_cosim.vvp build/pa_array.gds
+all: build/seq_cosim.vvp build/pa_array.gds build/pa_array.named.spice
 
 # The test sequencer, compiled for Icarus inside ngspice (d_cosim, simulation="ivlng").
 build/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
@@ -23,6 +23,11 @@ build/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
 build/pa_array.gds: layout/pa_array.py
 	mkdir -p build
 	$(PYTHON_EXE) layout/pa_array.py $@
+
+# Its extraction by signoff, each cell's two npn13G2 named as in the schematic for the benches' probes.
+build/pa_array.named.spice: build/pa_array.gds layout/name_devices.py
+	signoff extract signoff/pa_array.toml
+	$(PYTHON) layout/name_devices.py build/extracted/pa_array.spice $@
 
 # layout redraws it whatever its date (a planted fault patches the script in a copy).
 layout:
