@@ -7,7 +7,9 @@
 signoff keeps an npn13G2's schematic name only where one schematic device matches one drawn
 device; a cell's two devices are in parallel, so it numbers them, and the benches' probes
 (@q.xdut.xarr.xq0a.qnpn13g2[ic]) find nothing. The two are equal, so which is a is arbitrary:
-the first line of a cell is a, the second b. Every other line is copied as it is.
+the first line of a cell is a, the second b. The end columns' dummies (every terminal on gnd)
+are left out, as LVS drops them: they carry nothing, and at zero current the kit's self-heating
+model stalls the operating point. Every other line is copied as it is.
 """
 
 import re
@@ -15,6 +17,7 @@ import sys
 
 CELLS = 8
 NPN = re.compile(r"(?i)^X\S+(\s+col\s+bb(\d)\s+e\2\s+gnd\s+npn13g2\b.*)$")
+DUMMY = re.compile(r"(?i)^X\S+\s+gnd\s+gnd\s+gnd\s+gnd\s+npn13g2\b")
 
 
 def named(text):
@@ -22,6 +25,8 @@ def named(text):
     lines = []
     for line in text.split("\n"):
         match = NPN.match(line)
+        if DUMMY.match(line):
+            continue
         if match:
             cell = int(match.group(2))
             count = seen.get(cell, 0)

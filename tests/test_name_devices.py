@@ -23,7 +23,7 @@ def test_each_cell_gets_a_and_b(tmp_path):
         assert f"XQ{k}b col bb{k} e{k} gnd npn13g2 nx=4" in text
     # the first of cell 2's lines is a, and other devices keep their lines
     assert text.index("XQ2a") < text.index("XQ2b") < text.index("XQ4a")
-    assert "X66 gnd gnd gnd gnd npn13g2 nx=4" in text
+    assert "gnd gnd gnd gnd" not in text
     assert "X1 g1 e1 gnd rsil l=8.71u w=2u" in text
     assert "C0 col drv 0.25f" in text
 
