@@ -24,7 +24,7 @@ Y_DRV = (0.0, 6.0)  # drive line, TopMetal1
 Y_CF = 10.0         # C_F
 Y_RB = 48.0         # R_B
 Y_RG = 51.5         # R_G
-Y_BB = (52.13, 53.0)
+Y_BB = (52.13, 53.0)  # base node bb
 Y_Q = 60.0          # the two npn13G2
 DX_Q = 8.0          # each npn13G2's centre from the column's
 Y_COL = (66.0, 76.0)  # collector bus, TopMetal2
@@ -39,25 +39,23 @@ ly.dbu = 0.001
 top = ly.create_cell("pa_array")
 
 
-def layer(name):
-    numbers = {"Metal1": 8, "Metal2": 10, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
-    return ly.layer(numbers[name], 0)
+METALS = {"Metal1": 8, "Metal2": 10, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
 
 
 def pcell(name, x, y, **params):
-    cell = ly.create_cell(name, "SG13_dev", {k: str(v) if isinstance(v, str) else v for k, v in params.items()})
+    # one PCell at a time, placed in um (DCellInstArray; CellInstArray would read dbu)
+    cell = ly.create_cell(name, "SG13_dev", params)
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    return cell
 
 
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(db.DBox(x1, y1, x2, y2))
+def box(metal, x1, y1, x2, y2):
+    top.shapes(ly.layer(METALS[metal], 0)).insert(db.DBox(x1, y1, x2, y2))
 
 
-def port(name, text, x1, y1, x2, y2):
-    numbers = {"Metal1": 8, "Metal2": 10, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
-    top.shapes(ly.layer(numbers[name], 2)).insert(db.DBox(x1, y1, x2, y2))
-    top.shapes(ly.layer(numbers[name], 25)).insert(db.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
+def port(metal, text, x1, y1, x2, y2):
+    # pin shape and label on the metal, in the top cell
+    top.shapes(ly.layer(METALS[metal], 2)).insert(db.DBox(x1, y1, x2, y2))
+    top.shapes(ly.layer(METALS[metal], 25)).insert(db.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
 
 
 def stack(bottom, upper, x, y, **extra):
@@ -74,8 +72,8 @@ def transistors(cx):
         ox = cx + side * DX_Q - 2.775  # PCell origin sits on its first emitter
         pcell("npn13G2", ox, Y_Q, Nx=4)
         xc = ox + 2.775
-        box("Metal1", xc - 0.5, Y_BB[0], xc + 0.5, Y_Q - 1.02)       # base from bb
-        box("Metal1", xc - 0.865, Y_Q + 1.02, xc + 0.865, Y_COL[0] + 1.5)  # collector up
+        box("Metal1", xc - 0.5, Y_BB[0], xc + 0.5, Y_Q - 1.02)             # base
+        box("Metal1", xc - 0.865, Y_Q + 1.02, xc + 0.865, Y_COL[0] + 1.5)  # collector
         stack("Metal1", "TopMetal2", xc, Y_COL[0] + 1.05, vn_columns=4, vn_rows=4, vt1_columns=2, vt1_rows=2)
         risers.append(ox - 0.9 if side < 0 else ox + 5.55 + 0.9)
     return risers
@@ -87,12 +85,12 @@ def dummy(cx):
         ox = cx + side * DX_Q - 2.775
         pcell("npn13G2", ox, Y_Q, Nx=4)
         box("Metal1", ox - 0.975, Y_Q - 1.26, ox - 0.6, Y_Q + 1.46)  # base to collector
-        box("Metal2", ox - 3.0, Y_Q - 0.5, ox - 0.9, Y_Q + 0.5)      # emitter out
+        box("Metal2", ox - 3.0, Y_Q - 0.5, ox - 0.9, Y_Q + 0.5)      # emitter
         stack("Metal1", "Metal2", ox - 2.5, Y_Q)
         box("Metal1", ox - 2.85, Y_Q - 4.5, ox - 0.6, Y_Q - 1.02)
         box("Metal1", ox - 2.85, Y_Q - 4.5, ox - 2.15, Y_Q + 0.31)
     pcell("ptap1", cx - 1.0, Y_Q - 6.5, w="2u", l="2u")
-    box("Metal1", cx - DX_Q - 5.625, Y_Q - 4.5, cx + DX_Q - 5.625 + 0.1, Y_Q - 3.8)
+    box("Metal1", cx - DX_Q - 5.625, Y_Q - 4.5, cx + DX_Q - 5.625 + 0.1, Y_Q - 3.8)  # both to the tap
     box("Metal1", cx - 0.8, Y_Q - 4.8, cx + 0.8, Y_Q - 4.0)
 
 
@@ -100,7 +98,7 @@ def dummy(cx):
 # One cell's column
 #------------------------------------------------------------------------------
 def cell(k, cx):
-    # C_F from the drive line
+    # C_F from the drive line, f down to Metal1
     pcell("cmim", cx - 18.0, Y_CF, w="36u", l="36u")
     box("TopMetal1", cx - 10.0, Y_DRV[0], cx + 10.0, Y_CF + 2.0)
     box("Metal5", cx - 1.0, Y_CF + 35.0, cx + 1.0, Y_RG - 2.0)
@@ -115,7 +113,7 @@ def cell(k, cx):
     box("Metal1", cx - 11.98, Y_BB[0], cx - DX_Q + 0.5, Y_BB[1])
     port("Metal1", f"b{k}", cx - 11.98, Y_RB - 0.43, cx - 11.02, Y_RB - 0.13)
 
-    # the two npn13G2, emitters joined on Metal2 above the collector bus
+    # npn13G2 pair, emitters joined above the collector bus
     risers = transistors(cx)
     for x in risers:
         box("Metal2", x - 0.5, Y_Q - 0.5, x + 0.5, Y_E[1])
