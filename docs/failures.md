@@ -146,3 +146,51 @@ to choose sizes, and every figure in the README comes from the project's benches
     6 mA (slow_cold, -20 C) to 20 mA (tt, -20 C) for about half a microsecond before en: the cell
     bases are not held while the bias block has no supply. Under the final current, so the R8 row
     holds, but it is open (signoff/pending).
+
+## Bias block (second session, review of the first cut C1 to C3; schematic)
+
+31. **The reference held a low-current state** (design review C1). Wake run b (en high before the IO
+    rail rises) alone, first cut, slow_cold, seeds 1 to 10: 2 us after vddio was good the array
+    carried about 0 mA in 7 of 10 samples, and at 9.9 us 5.3 to 25.1 mA with V_REF at 17.5 to
+    104 mV. Cause: R2A and R2B across both diodes carried nearly all the current below 25 uA a
+    branch, so the two branches matched and the core's loop gain was about 1 there; a 1 % mirror
+    error held the low state. Fix: the CTAT current moved to its own branch that copies the PTAT
+    core, which alone has only the zero state (left by the start-up) and the working point; the
+    same samples then gave 23.7 to 25.1 mA.
+32. **Cell bases floating while the IO rail is down** (C2). Wake run b, first cut: 12.5 mA (46 % of
+    mission) at 1.2 us at slow_cold, 14.5 mA at tt. Cause: both base switches have their gates on
+    vddio, so every bk floats while vddio is at 0 V and the collector rail's ramp pumps the bases
+    through C_F. A pull-down on vb cannot reach the bases then. Fix: a hold on each bk in the test
+    block, an lv NMOS whose gate follows vcc through 300 kohm, released by vddio; 0.019 % at most.
+33. **Bias current spread 9 % under mismatch** (C3). Mismatch bench at tt, 30 samples: mean cell
+    current 2.96 to 4.34 mA. Cause: the OTA mirror's gm was about three times that of its narrow
+    input pair, which magnified its offset against the 0.12 V comparison; the core pair's offset
+    fell on a 54 mV Delta-Vbe, and QA was one device. Fix: input pair and mirror both 40u/4u in
+    weak inversion, NA and NB 40u/4u, QA four devices against 32; sigma over mean 2.2 %.
+34. **`make start` failed without the cell's nodesets.** NaN in the HBTs' self-heating at the
+    first Newton step from zero. Fix: the generator starts from the committed start point, with the
+    new core's nodes set from a small table.
+35. **A first OTA compensation of 8 pF** gave a loop unity-gain frequency of 0.64 to 1.1 MHz (loop
+    bench, three corners). Fix: 4 pF; 1.25 to 2.16 MHz and 78.7 to 81.9 degrees.
+
+## Output array and its layout (second session)
+
+36. **Mismatch with R_E at 46 ohm** (C4, attempt 2 of 3). Mismatch row at tt, 30 samples, on a
+    copy with one Nx 8 device a cell and rsil l = 11.86 um: 4.64 % worst, against the 2.0 % a
+    cell estimate, and 35 to 45 mV less headroom. Attempts 1 and 3, each cell as several npn13G2
+    under one R_E: 2 x Nx 4 gave 2.86 % and 4 x Nx 2 gave 1.85 % (schematic). Fix: 2 x Nx 4, the
+    same emitter area, density and headroom with half the devices of 4 x Nx 2; 2.58 % worst on
+    the extracted array.
+37. **Every PCell placed at the origin.** `signoff extract signoff/pa_array.toml` found 5 devices
+    and col shorted to drv. Cause: a CellInstArray with a DTrans reads offsets in database units.
+    Fix: DCellInstArray.
+38. **Bench probes found no device on the extracted array.** Mismatch at tt, 30 of 30 runs: "no
+    such device q.xdut.xarr.xq0a.qnpn13g2". Cause: the extraction numbers a cell's two parallel
+    npn13G2, whose names cannot be told apart by connectivity. Giving each its own R_B and R_G,
+    or Nx 3 with Nx 5, did not help (LVS merged the latter). Fix: layout/name_devices.py names
+    each cell's two devices from their emitter net, and leybal signs off on that copy
+    (`extracted`), which signoff still matches against the schematic.
+39. **Operating point failed at 85 C on the extracted array** (rf_sp, rf_6dbm and hotcell at
+    fast_hot and slow_cold, 85 C: "timestep too small"). Cause: the end columns' dummy npn13G2,
+    every terminal on gnd, sit at zero current, where the kit's self-heating model stalls. Fix:
+    the shorted dummies are left out of the simulated netlist, as LVS drops them.
