@@ -1,27 +1,14 @@
-* test_block: Leybal's production test: the rail sense resistor, its bypass, the per-cell base
-* switches and the latched window comparators.
-*
-* Mission (tm = 0): the bypass switch shorts R_S and every cell's base line bk sits on vb, whatever
-* en0..en7 say (design review, second round, case 1: the sequencer may hold en at any value outside
-* test). The comparators are switched off (no bias current) and their flip-flops held reset.
-* Test (tm = 1): the bypass opens, so the array current flows through R_S (50 ohm rsil, vcc to
-* vcc_pa); bk is on vb where en_k = 1 and grounded where en_k = 0. One healthy cell (3.2 mA) drops
-* 160 mV. iwin sinks I_cell/8 (0.4 mA, a replica copy unit in replica_bias) through a chain of the
-* same rsil unit as R_S, 6 units (300 ohm) to tap_lo and 4 more (200 ohm) to iwin, so the taps sit
-* 0.75 x 160 mV and 1.25 x 160 mV under vcc and track R_S over process and temperature.
-* win_lo = 1 when vcc_pa is under tap_lo (array current above the low edge), win_hi = 1 when it is
-* under iwin (above the high edge); a healthy cell gives win_lo = 1, win_hi = 0. Each comparator is
-* a PMOS-input preamp with a cross-coupled load (about +-2.4 mV of hysteresis), shifted to dvdd and
-* latched by a kit flip-flop on the rising edge of strobe (design review R9).
-*
-* Logic inputs (en0..en7, tm, strobe) are 1.2 V CMOS on dvdd. Gate drive of the analog switches is
-* on vddio, through cross-coupled level shifters. Kit devices only.
+*==============================================================================
+* test_block.spice    Rail sense, cell switches and window comparators
+*==============================================================================
 .subckt test_block vcc vcc_pa vb b0 b1 b2 b3 b4 b5 b6 b7 en0 en1 en2 en3 en4 en5 en6 en7 tm iwin
 + strobe vddio dvdd win_hi win_lo gnd
 
-* ---- R_S and the window taps: one rsil unit, w=4u l=27.3u: 7 ohm/sq x 6.83 sq + 2 x 1.13 ohm
-* ends = 50 ohm at tt; 4 um wide for the 3.2 mA test current; the taps use the same unit so the
-* window edges follow R_S (the edges are ratios of unit counts: 6/8 and 10/8 of one cell's drop).
+*------------------------------------------------------------------------------
+* R_S and window taps
+*------------------------------------------------------------------------------
+* one rsil unit, 50 ohm at tt; the taps use the same unit, so the window
+* edges (6/8 and 10/8 of one cell's drop) follow R_S
 XRS   vcc vcc_pa gnd rsil w=4u l=27.3u
 XRW1  vcc  tw1    gnd rsil w=4u l=27.3u
 XRW2  tw1  tw2    gnd rsil w=4u l=27.3u
@@ -34,12 +21,12 @@ XRW8  tw7  tw8    gnd rsil w=4u l=27.3u
 XRW9  tw8  tw9    gnd rsil w=4u l=27.3u
 XRW10 tw9  iwin   gnd rsil w=4u l=27.3u
 
-* ---- Bypass switch: on in mission. hv NMOS, gate at vddio: Vgs = 2.97 - 1.14 = 1.83 V at the slow
-* corner. 12 mm wide (600 fingers of 20 um). Hand runs (op, 27 mA, this block alone): 8.6 mV at
-* ss 85 C (2.97 V, 1.14 V), 5.1 mV at tt, 5.9 mV at slow_cold, 5.0 mV at fast_hot; 4 mm gave
-* 26 mV at ss 85 C. Its gate (about 30 pF) is driven by a tapered hv inverter chain.
+*------------------------------------------------------------------------------
+* Bypass switch, on in mission
+*------------------------------------------------------------------------------
+* 12 mm: 8.6 mV at 27 mA at ss, 85 C, 2.97 V (hand run); 4 mm gave 26 mV
 XMBYP vcc byp_g vcc_pa gnd sg13_hv_nmos w=12000u l=0.45u ng=600 as=2286p ad=2280p ps=308.6u pd=228u
-* chain from tm_h (high in test): three inverters, taper about 5, so byp_g = NOT tm_h
+* tapered hv chain, byp_g = NOT tm_h
 XMB1N byp1 tm_h gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB1P byp1 tm_h vddio vddio sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMB2N byp2 byp1 gnd gnd sg13_hv_nmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -47,7 +34,10 @@ XMB2P byp2 byp1 vddio vddio sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=4
 XMB3N byp_g byp2 gnd gnd sg13_hv_nmos w=50u l=0.45u ng=4 as=13.25p ad=9.5p ps=52.12u pd=1.52u
 XMB3P byp_g byp2 vddio vddio sg13_hv_pmos w=100u l=0.45u ng=8 as=22.75p ad=19p ps=53.64u pd=3.04u
 
-* ---- Mode logic on dvdd (kit cells). gr_k = tm AND NOT en_k = NOR(en_k, NOT tm): cell k grounded.
+*------------------------------------------------------------------------------
+* Mode logic on dvdd
+*------------------------------------------------------------------------------
+* gr_k = tm AND NOT en_k grounds cell k
 XITM  tmb tm dvdd gnd sg13g2_inv_1
 XLSTM tm tmb tm_h tmb_h vddio gnd test_block_ls
 XNR0 gr0 en0 tmb dvdd gnd sg13g2_nor2_1
@@ -75,10 +65,11 @@ XNR7 gr7 en7 tmb dvdd gnd sg13g2_nor2_1
 XIN7 on7 gr7 dvdd gnd sg13g2_inv_1
 XLS7 on7 gr7 onh7 offh7 vddio gnd test_block_ls
 
-* ---- Base switches. On: hv NMOS vb -> bk, gate at vddio (Vgs about 2.3 V): 20 um gave 97 ohm at tt
-* and 160 ohm at ss 85 C (hand run), so 40 um gives about 50 to 80 ohm, small against R_B (1 kohm):
-* 10 uA of base current then moves a cell by under 1 %. Off: a weak hv NMOS bk -> gnd (w=1u l=1u, kohms), which limits the current drawn from vb
-* while the two overlap at a switch-over.
+*------------------------------------------------------------------------------
+* Base switches
+*------------------------------------------------------------------------------
+* on: 40 um, 50 to 80 ohm against R_B's 1 kohm
+* off: weak, limits the current taken from vb at a switch-over
 XMON0  b0 onh0  vb  gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=42.12u pd=1.52u
 XMOF0  b0 offh0 gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMON1  b1 onh1  vb  gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=42.12u pd=1.52u
@@ -96,9 +87,11 @@ XMOF6  b6 offh6 gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMON7  b7 onh7  vb  gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=42.12u pd=1.52u
 XMOF7  b7 offh7 gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---- Base hold while the IO rail is down: the switches above then float every bk, and the
-* collector rail's ramp pumps the bases through C_F. hold follows vcc through R_H until vddio turns
-* MHD on, so no supply but vcc is needed (R_H rhigh 300 kohm, 4 uA from vcc once vddio is up).
+*------------------------------------------------------------------------------
+* Base hold while vddio is down
+*------------------------------------------------------------------------------
+* The switches above float every bk without vddio, and the vcc ramp
+* pumps the bases through C_F. hold follows vcc until vddio turns MHD on.
 XRH    vcc  hold gnd  rhigh w=0.5u l=110u
 XMHD   hold vddio gnd gnd sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMH0   b0   hold gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -110,23 +103,27 @@ XMH5   b5   hold gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68
 XMH6   b6   hold gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMH7   b7   hold gnd gnd sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ---- Comparator bias, on only in test: hv PMOS diode + rppd 110 kohm (w=0.5u l=211u, 260 ohm/sq)
-* gives about 20 uA from 3.3 V; an hv NMOS in series switches it with tm_h, and an hv PMOS pulls
-* pb to vddio when tm_h is low, so both comparators then draw nothing.
+*------------------------------------------------------------------------------
+* Comparator bias, test only
+*------------------------------------------------------------------------------
+* 20 uA; pb pulled to vddio outside test, so the comparators draw nothing
 XMBD  pb pb vddio vddio sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRBI  pb pbr gnd rppd w=0.5u l=211u
 XMBE  pbr tm_h gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBU  pb tm_h vddio vddio sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ---- Window comparators: out high when the first input is above the second, i.e. when vcc_pa is
-* under the tap; latched by strobe, held reset (0) while tm = 0.
+*------------------------------------------------------------------------------
+* Window comparators
+*------------------------------------------------------------------------------
+* out high when vcc_pa is under the tap; reset while tm = 0
 XCLO tap_lo vcc_pa pb tmb_h strobe tm win_lo vddio dvdd gnd test_block_cmp
 XCHI iwin   vcc_pa pb tmb_h strobe tm win_hi vddio dvdd gnd test_block_cmp
 .ends test_block
 
-* Level shifter 1.2 V -> 3.3 V: cross-coupled hv PMOS (w=0.5u l=2u, weak) against hv NMOS pull-downs
-* (w=4u l=0.45u) driven by the true and complement 1.2 V inputs; the NMOS must win at the slow
-* corner with a 1.14 V gate (hv Vth about 0.7 V). out follows in; outb is its complement.
+*==============================================================================
+* Level shifter 1.2 V to 3.3 V
+*==============================================================================
+* the NMOS must win with a 1.14 V gate at the slow corner (hv Vth 0.7 V)
 .subckt test_block_ls in inb out outb vddio gnd
 XMN1 outb in  gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMN2 out  inb gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -134,13 +131,12 @@ XMP1 outb out  vddio vddio sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.
 XMP2 out  outb vddio vddio sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends test_block_ls
 
-* Latched comparator: out (1.2 V, on dvdd) takes, at each rising edge of clk, 1 when inp > inn.
-* Preamp on vddio: PMOS pair (w=20u l=2u, large for a small offset; inputs near 1.0 V leave the
-* 20 uA tail 0.6 V or more), NMOS diode loads (4u/4u) with cross-coupled NMOS (4.12u/4u, ratio 1.03),
-* mirrored to a single-ended output. Hysteresis from hand DC sweeps of the array current, both
-* directions: +-2.4 mV at tt, +-2.2 mV slow_cold, +-2.5 mV fast_hot (1.5 % of one cell's 160 mV),
-* centred within 0.1 mV; a ratio of 1.1 gave +-11.7 mV, too much of the 40 mV window margin. An hv inverter on dvdd shifts it to
-* 1.2 V, a kit buffer sharpens it, and a kit flip-flop latches it; rst_b low clears it.
+*==============================================================================
+* Latched comparator
+*==============================================================================
+* Cross-coupled to diode-load ratio 1.03 gives +-2.4 mV of hysteresis (hand
+* DC sweeps, three corners); 1.1 gave +-11.7 mV, too much of the window.
+* PMOS pair 20u/2u for a small offset
 .subckt test_block_cmp inp inn pb offb_h clk rst_b out vddio dvdd gnd
 XMT  t   pb  vddio vddio sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMI1 d1  inp t t sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=0.76u
@@ -149,14 +145,14 @@ XMD1 d1  d1  gnd gnd sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 XMD2 d2  d2  gnd gnd sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMX1 d1  d2  gnd gnd sg13_hv_nmos w=4.12u l=4u ng=1 as=1.4p ad=1.4p ps=8.92u pd=8.92u
 XMX2 d2  d1  gnd gnd sg13_hv_nmos w=4.12u l=4u ng=1 as=1.4p ad=1.4p ps=8.92u pd=8.92u
-* output: mirrors of the two diode currents, PMOS mirror to a single end; o low when inp > inn
+* output mirrors; o low when inp > inn
 XMO1 o1  d1  gnd gnd sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMO2 o   d2  gnd gnd sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP1 o1  o1  vddio vddio sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMP2 o   o1  vddio vddio sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* off (offb_h high): o held low, so nothing floats
+* off: o held low
 XMOZ o   offb_h gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* shift to dvdd: hv inverter on dvdd (gate takes 0..3.3 V); ol high when inp > inn
+* shift to dvdd; ol high when inp > inn
 XMSN ol  o   gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSP ol  o   dvdd dvdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XBUF d   ol  dvdd gnd sg13g2_buf_1
