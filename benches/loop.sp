@@ -1,15 +1,10 @@
-* loop: phase margin of the replica-bias loop, with the array's base current as its load
-*
-* replica_bias with its real loads: test_block in mission mode (tm = 0, every en_k high), so every
-* cell's base line sits on vb; pa_array on the collector rail through the choke; the pre-driver as
-* the load of ipd and the driver of the array's C_F. The loop is broken between vb (OTA output,
-* C_VB and the array) and vbr (the replica's bases) with Middlebrook's two injections (Tian's
-* form): a series voltage source and a shunt current source at the break, each in its own .ac
-* run about one closed-loop operating point. With T_v = -v(vb)/v(vbr) and T_i = -i_y/i_x,
-* T = (T_v T_i - 1) / (T_v + T_i + 2); pm_deg = 180 + phase(T) where |T| falls through 1, for a
-* loop whose T starts near 0 deg at 1 kHz (negative feedback); see the control block for the
-* other sign.
-* Prints pm_deg and ugb_mhz; a measure that fails stops the run with no figure.
+loop: phase margin of the replica-bias loop, with the array's base current as its load
+*==============================================================================
+* loop.sp    Replica-bias loop gain, broken at vb
+*==============================================================================
+* The loop is broken between vb (OTA side) and vbr (replica side) by Tian's two injections, a
+* series voltage source and a shunt current source, each in its own .ac run about one closed-loop
+* operating point. meas.loop_post takes the loop gain and its phase margin from the two records.
 
 .include ../cells/replica_bias.spice
 
@@ -72,51 +67,17 @@ if iarr < 10m or iarr > 40m
   quit 1
 end
 * run 1: voltage injection
+set wr_singlescale
+set wr_vecnames
 alter @vinj[acmag] = 1
 alter @iinj[acmag] = 0
 ac dec 40 1k 1g
-let tv = -v(vb)/v(vbr)
-* run 2: current injection, the voltage source now a plain short
+wrdata loop_v.txt v(vb) v(vbr)
+
+* run 2: current injection, the voltage source a plain short
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 40 1k 1g
-let iy = -i(vinj)
-let ti = -iy/(iy + 1)
-let tvv = ac1.tv
-let tt = (tvv*ti - 1)/(tvv + ti + 2)
-let tmag = mag(tt)
-let tph = 180/pi*cph(tt)
-let t0 = tmag[0]
-echo "loop: |T| at 1 kHz $&t0"
-if t0 < 10
-  echo "loop: loop gain under 10 at 1 kHz: the loop is not closed"
-  quit 1
-end
-meas ac fu when tmag=1 fall=1
-if length(fu) < 1
-  quit 1
-end
-meas ac phu find tph when tmag=1 fall=1
-if length(phu) < 1
-  quit 1
-end
-* The phase of T is continuous from 1 kHz. A loop that feeds back negatively starts near 0 deg
-* and its margin is 180 + phase at the unity-gain frequency. One that starts near +-180 deg
-* feeds back positively (its closed loop has a right half-plane pole): its margin is taken as
-* the phase at unity gain less that start, which is negative, so the row fails.
-let ph0 = tph[0]
-echo "loop: phase of T at 1 kHz $&ph0 deg"
-if ph0 > 90
-  let pm = phu - 180
-else
-  if ph0 < -90
-    let pm = phu + 180
-  else
-    let pm = 180 + phu
-  end
-end
-let fmhz = fu/1e6
-echo "pm_deg = $&pm"
-echo "ugb_mhz = $&fmhz"
+wrdata loop_i.txt i(vinj)
 .endc
 .end
