@@ -1,11 +1,8 @@
-"""The nodeset bench: the driver's operating point from a cold and from a hot start.
-
-Run by signoff as a command bench, from the project's root, with SIGNOFF_DIR (the run folder),
-SIGNOFF_HEADER (the corner's models, temperature and parameters) and SIGNOFF_NETLIST (the leaf
-cells) set, and PDK_ROOT for the kit's standard cells. Writes cold.sp and hot.sp from benches/nodeset.sp, runs ngspice on each, and lets
-meas.cells_post compare the cell currents. Exits non-zero when a run fails or its operating
-point did not converge by itself.
-"""
+#==============================================================================
+# nodeset.py    Driver operating point from a cold and a hot start
+#==============================================================================
+"""Command bench: writes cold.sp and hot.sp from benches/nodeset.sp, runs ngspice on each, and
+lets meas.cells_post compare the cell currents. Exits non-zero where a run fails."""
 
 import os
 import re
@@ -16,13 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = 8
 
-# Both starts take the typical mission solution (benches/start.inc) for the rest of the driver and
-# move the output cells' thermal state far from it: cold, every cell's junction at ambient (its
-# thermal node t, which holds the rise in kelvin, at 0) with the cells' nodes at the typical
-# solution; hot, every junction 60 K above ambient with the bases high (1.05 V) and the emitters
-# at 0.3 V. Starts with the bases far down (0.3 to 0.6 V) failed at fast_hot, 85 C, with NaN in
-# the self-heating models after some design changes and not after others (Leybal design failures,
-# entry 27), so the cold start moves the thermal state alone.
+# The hot start takes the typical mission solution (benches/start.inc) for the rest of the driver,
+# with every cell's base high, its emitter at 0.3 V and its junction 60 K above ambient.
 def cell_start(base=None, emitter=None, rise=0.0):
     start = {f"xdut.xarr.xq{k}.t": rise for k in range(CELLS)}
     if base is not None:
@@ -30,8 +22,24 @@ def cell_start(base=None, emitter=None, rise=0.0):
     return start
 
 
-STARTS = {"cold": cell_start(rise=0.0), "hot": cell_start(1.05, 0.3, 60.0)}
+# The cold start has no nodeset: every node starts at 0 V with the supplies at zero (cells off, no
+# thermal rise, the reference at zero current), and a DC sweep takes the supplies up to their
+# value in 1 % steps, each from the last, with ngspice's gmin stepping where Newton alone fails.
+# ngspice's own source stepping from zero failed at every corner (NaN in the HBTs' self-heating).
+# The cell currents are then read from the last point, in a plot of their own.
+STARTS = {"cold": None, "hot": cell_start(1.05, 0.3, 60.0)}
+RAMP = "dc vramp 0 1 0.01"
+RAMP_POINTS = 101
+SUPPLY = re.compile(r"(?i)^V(\w+)\s+(\S+)\s+0\s+(\{vdd\}|\{vddio\})\s*$")
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|Transient op", re.I | re.M)
+
+
+def cold_supplies(lines):
+    """The mission supplies as sources scaled by the ramp node."""
+    out = [SUPPLY.sub(r"E\1 \2 0 ramp 0 \3", line) for line in lines]
+    if sum(1 for line in lines if SUPPLY.match(line)) < 3:
+        sys.exit("nodeset: benches/mission.inc has fewer than three supplies to ramp")
+    return out + ["VRAMP ramp 0 0"]
 
 
 def deck(start, header, netlist):
@@ -39,12 +47,19 @@ def deck(start, header, netlist):
     # mission.inc with its own start cards left out, and its includes made absolute
     mission = [line.replace("../cells/", f"{ROOT}/cells/") for line in (ROOT / "benches/mission.inc").read_text().split("\n")
                if not re.match(r"(?i)\.include\s+start\.inc", line)]
+    if STARTS[start] is None:
+        mission = cold_supplies(mission)
+        body = re.sub(r"(?m)^op$", f"{RAMP}\nsetplot new", body)
+        if RAMP not in body:
+            sys.exit("nodeset: benches/nodeset.sp has no op line to replace by the supply ramp")
+        cards = []
+    else:
+        typical = dict(re.findall(r"(?m)^\.nodeset v\(([^)]+)\)=(\S+)", (ROOT / "benches/start.inc").read_text()))
+        if not typical:
+            sys.exit("nodeset: benches/start.inc holds no start point")
+        cards = [f".nodeset v({node})={volts}" for node, volts in (typical | STARTS[start]).items()]
     body = body.replace(".include mission.inc", "\n".join(mission))
-    typical = dict(re.findall(r"(?m)^\.nodeset v\(([^)]+)\)=(\S+)", (ROOT / "benches/start.inc").read_text()))
-    if not typical:
-        sys.exit("nodeset: benches/start.inc holds no start point")
-    cards = "\n".join(f".nodeset v({node})={volts}" for node, volts in (typical | STARTS[start]).items())
-    body = body.replace("* NODESETS", cards).replace("OUTFILE", f"{start}.txt")
+    body = body.replace("* START", "\n".join(cards)).replace("OUTFILE", f"{start}.txt")
     cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     # The kit's standard cells for the logic of the blocks above the leaf cells (the netlist holds
     # only the leaf cells' own); ngspice keeps the first of two equal definitions.
@@ -59,8 +74,11 @@ def main():
         path.write_text(deck(start, header, netlist))
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
         (folder / f"{start}.log").write_text(done.stdout + done.stderr)
-        if done.returncode or FAILED.search(done.stdout + done.stderr) or not (folder / f"{start}.txt").is_file():
-            sys.exit(f"nodeset: the {start} run failed or did not converge by itself; see {folder}/{start}.log")
+
+        text = done.stdout + done.stderr
+        ramped = STARTS[start] is not None or re.search(rf"No\. of Data Rows : {RAMP_POINTS}\b", text)
+        if done.returncode or FAILED.search(text) or not ramped or not (folder / f"{start}.txt").is_file():
+            sys.exit(f"nodeset: the {start} run failed or its operating point did not converge; see {folder}/{start}.log")
     sys.exit(subprocess.run([sys.executable, "-m", "meas.cells_post", "nodeset"], cwd=ROOT).returncode)
 
 

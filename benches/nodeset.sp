@@ -1,12 +1,11 @@
 nodeset: operating points of the whole driver from a cold and from a hot start
-* Run by benches/nodeset.py, which writes two copies of this deck, each with its own .nodeset
-* cards in place of the line NODESETS below (a cold start: no current, junctions at ambient; a
-* hot start: bases high, junctions 60 K above ambient), and runs each at the corner.
-* meas.cells_post nodeset compares the eight cell currents of the two operating points.
+*==============================================================================
+* nodeset.sp    Driver operating point, written twice by nodeset.py
+*==============================================================================
 .include mission.inc
 RSRC rfin 0 50
 RLD  rfout 0 50
-* NODESETS
+* START
 .control
 set wr_singlescale
 set wr_vecnames
