@@ -3,12 +3,13 @@
 #   make sim    the main job: the whole driver at typical; prints gain, P1dB and quiescent current
 #   make test   the measurements' tests, signoff run on every configuration in signoff/, and the
 #               list of what is still open (signoff/pending)
+#   make crossings, make review    runs outside CI (benches/review.toml), tables in build/review
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff pending start clean
+.PHONY: all sim test unit signoff pending start clean crossings review
 all: build/seq_cosim.vvp
 
 # The test sequencer, compiled for Icarus inside ngspice (d_cosim, simulation="ivlng").
@@ -17,9 +18,9 @@ build/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	iverilog -g2012 -Wall -o $@ rtl/seq.sv rtl/seq_cosim.sv
 
 sim: all
-	signoff sim signoff/leybal.toml rf_sp rf_p1db wake --corner tt | tee build/sim.log
-	@echo "---- the whole driver at typical (schematic):"
-	@grep -Eo '(gain_db|p1db_dbm|pq_mw|iq_ma)=[^,]*' build/sim.log | sort -u
+	signoff sim signoff/leybal.toml rf_sp rf_p1db wake --corner tt -j 2 --out build/sim | tee build/sim.log
+	@echo "---- the whole driver at typical, every row these benches feed:"
+	@$(PYTHON) tools/sim_table.py signoff/leybal.toml build/sim | tee build/sim_table.md
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -36,6 +37,19 @@ test: unit pending signoff
 # The benches' start point (benches/start.inc), generated from the typical mission solution.
 start:
 	$(PYTHON) benches/make_start.py
+
+# Crossings of the specification's ranges: each block's shortest bench, one corner at a time,
+# pinned to the crossing's temperature and collector rail. Table in build/review/crossings.md.
+CROSSINGS := cross_ff_hot_low:85:1.14 cross_ss_cold_high:-20:1.26 \
+             cross_hbt_fast_passives_slow:85:1.14 cross_hbt_slow_passives_fast:-20:1.26
+CROSSING_BENCHES := rf_sp rf_6dbm rf_p1db hotcell nodeset loop wake testmode
+crossings: all
+	mkdir -p build/review
+	for crossing in $(CROSSINGS); do IFS=: read name temp vdd <<< "$$crossing"; \
+	    signoff sim benches/review.toml $(CROSSING_BENCHES) --corner $$name --at temp=$$temp \
+	        --at vdd=$$vdd -j 2 --out build/review/$$name | tee build/review/$$name.log; done
+	$(PYTHON) tools/sim_table.py benches/review.toml $(foreach c,$(CROSSINGS),build/review/$(firstword $(subst :, ,$(c)))) \
+	    | tee build/review/crossings.md
 
 clean:
 	rm -rf build

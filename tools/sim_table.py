@@ -1,0 +1,81 @@
+#==============================================================================
+# sim_table.py    Labelled table of the rows that a signoff sim run gave
+#==============================================================================
+"""`python3 tools/sim_table.py CONFIG OUT [OUT ...]`: each OUT is the --out folder of a
+`signoff sim` run of CONFIG; prints one line a row and place (figure, corner, temperature,
+value, limit, signoff's status for that run)."""
+
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(path):
+    """The configuration with its included files, rows and corners added up."""
+    config = tomllib.loads((ROOT / path).read_text())
+    rows, corners = [], []
+    if "include" in config:
+        rows, corners = load(config["include"])
+    return rows + config.get("spec", []), corners + config.get("corner", [])
+
+
+def limit(row):
+    parts = [f">= {row['min']:g}" if "min" in row else "", f"<= {row['max']:g}" if "max" in row else ""]
+    return " and ".join(part for part in parts if part)
+
+
+def statuses(folder, rows):
+    """Row name to signoff's status in table.md (rows are listed there by their about text)."""
+    names = {row.get("about", row["name"]): row["name"] for row in rows}
+    found = {}
+    for line in (folder / "table.md").read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if cells and cells[0] in names:
+            found[names[cells[0]]] = cells[-1]
+    return found
+
+
+def table(config, folders):
+    rows, corners = load(config)
+    by_name = {row["name"]: row for row in rows}
+    temps = {corner["name"]: corner["temp"] for corner in corners}
+    lines = ["| row | figure | corner | temperature | conditions | value | unit | limit | status |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for out in folders:
+        folder = Path(out) / "spec"
+        values = folder / "values.csv"
+        if not values.is_file():
+            sys.exit(f"sim_table: {values}: no such file (did the run finish?)")
+        status = statuses(folder, rows)
+        with open(values, newline="") as stream:
+            records = list(csv.DictReader(stream))
+        if not records:
+            sys.exit(f"sim_table: {values} holds no figure")
+        for record in records:
+            row = by_name.get(record["row"])
+            if row is None:
+                sys.exit(f"sim_table: {values}: row {record['row']} is not in {config}")
+            corner, _, rest = record["where"].partition(" ")
+            conditions = dict(word.split("=", 1) for word in rest.split())
+            temp = conditions.pop("temp", temps.get(corner))
+            if temp is None:
+                sys.exit(f"sim_table: no temperature for {record['where']}")
+            extra = ", ".join(f"{name} {value}" for name, value in conditions.items())
+            lines.append(f"| {row['name']} | {row['figure']} | {corner} | {float(temp):g} C | {extra or '-'} | "
+                         f"{float(record['value']):.4g} | {record['unit'] or '-'} | {limit(row)} | "
+                         f"{status.get(row['name'], '-')} |")
+    return "\n".join(lines)
+
+
+def main():
+    if len(sys.argv) < 3:
+        sys.exit(__doc__)
+    print(table(sys.argv[1], sys.argv[2:]))
+
+
+if __name__ == "__main__":
+    main()
