@@ -2,7 +2,8 @@ rf_p1db: output power at 1 dB compression of the whole Leybal driver, and the ar
 * From the settled operating point, one transient steps the source's EMF through 14 plateaus of
 * 40 periods of 2.45 GHz each (1.5 dB apart from 0.05 V, after a small-signal plateau of 0.01 V),
 * through 50 ohm, into a 50 ohm load. meas.rf_p1db_post takes each plateau's last half and prints
-* p1db_dbm, gain_ss_db and eff_pct (Pout over the array's collector DC power, at P1dB).
+* p1db_dbm, gain_ss_db, eff_pct (Pout over the array's collector DC power, at P1dB) and
+* vce_peak_v (the highest collector-emitter voltage of any cell, at P1dB).
 .param vdd=1.2 vddio=3.3
 .param f0=2.45e9 tp={40/f0} tr=0.4n tstep={1/(32*f0)}
 .include mission.inc
@@ -15,6 +16,11 @@ RLD  rfout 0 50
 + @q.xdut.xarr.xq2.qnpn13g2[ic] @q.xdut.xarr.xq3.qnpn13g2[ic] @q.xdut.xarr.xq4.qnpn13g2[ic]
 + @q.xdut.xarr.xq5.qnpn13g2[ic] @q.xdut.xarr.xq6.qnpn13g2[ic] @q.xdut.xarr.xq7.qnpn13g2[ic]
 .tran {tstep} {14*40*32*tstep}
+
+* collector and emitters for the peak collector-emitter voltage
+.save v(xdut.col) v(xdut.xarr.e0) v(xdut.xarr.e1) v(xdut.xarr.e2) v(xdut.xarr.e3) v(xdut.xarr.e4)
++ v(xdut.xarr.e5) v(xdut.xarr.e6) v(xdut.xarr.e7)
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -28,6 +34,14 @@ let ic4=@q.xdut.xarr.xq4.qnpn13g2[ic]
 let ic5=@q.xdut.xarr.xq5.qnpn13g2[ic]
 let ic6=@q.xdut.xarr.xq6.qnpn13g2[ic]
 let ic7=@q.xdut.xarr.xq7.qnpn13g2[ic]
-wrdata tran.txt v(amp) v(src) v(rfout) v(vcc) ic0 ic1 ic2 ic3 ic4 ic5 ic6 ic7
+let vce0=v(xdut.col)-v(xdut.xarr.e0)
+let vce1=v(xdut.col)-v(xdut.xarr.e1)
+let vce2=v(xdut.col)-v(xdut.xarr.e2)
+let vce3=v(xdut.col)-v(xdut.xarr.e3)
+let vce4=v(xdut.col)-v(xdut.xarr.e4)
+let vce5=v(xdut.col)-v(xdut.xarr.e5)
+let vce6=v(xdut.col)-v(xdut.xarr.e6)
+let vce7=v(xdut.col)-v(xdut.xarr.e7)
+wrdata tran.txt v(amp) v(src) v(rfout) v(vcc) ic0 ic1 ic2 ic3 ic4 ic5 ic6 ic7 vce0 vce1 vce2 vce3 vce4 vce5 vce6 vce7
 .endc
 .end

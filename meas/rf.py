@@ -164,14 +164,16 @@ def plateaus(t, level, f0, tol=PLATEAU_TOL, min_periods=PLATEAU_PERIODS):
 
 
 def drive_steps(columns, f0=2.45e9, r=50.0, currents=(), rail=False, plateau_count=None,
-                path="tran.txt"):
+                path="tran.txt", vce=False):
     """Per plateau of v(amp), measured over its last half (ending one sample before the
     plateau's last) cut to whole periods of f0:
     {"pavail_dbm", "pout_dbm", "gain_db", "vsrc", "vout"} as arrays over the plateaus, plus a
-    (plateaus x 8) array for each current name in currents ("ib", "ic") and "vcc" if rail."""
+    (plateaus x 8) array for each current name in currents ("ib", "ic"), "vcc" if rail, and
+    "vce_peak" (the highest of vce0..vce7 in the window) if vce."""
     t, amp, src, out = need(columns, "time", "v(amp)", "v(src)", "v(rfout)", path=path)
     names = [f"{kind}{k}" for kind in currents for k in range(CELLS)]
     extra = need(columns, *names, *(["v(vcc)"] if rail else []), path=path)
+    vces = need(columns, *(f"vce{k}" for k in range(CELLS)), path=path) if vce else []
     if not r > 0:
         raise MeasureError(f"resistance {r} is not positive")
     step = uniform_step(t, f"{path}: time")
@@ -198,7 +200,9 @@ def drive_steps(columns, f0=2.45e9, r=50.0, currents=(), rail=False, plateau_cou
         pavail = dbm(abs(vs) ** 2 / (8 * r), f"available power at v(amp) = {lev:.6g} V")
         pout = dbm(abs(vo) ** 2 / (2 * r), f"{path}: output power at v(amp) = {lev:.6g} V")
         means = [window_mean(t, x, t0, t_end).real for x in extra]
-        rows.append((pavail, pout, pout - pavail, abs(vs), abs(vo), means))
+        inside = (t >= t0) & (t <= t_end)
+        peak = max(float(np.max(x[inside])) for x in vces) if vces else None
+        rows.append((pavail, pout, pout - pavail, abs(vs), abs(vo), means, peak))
     steps = {
         "pavail_dbm": np.array([row[0] for row in rows]),
         "pout_dbm": np.array([row[1] for row in rows]),
@@ -207,6 +211,8 @@ def drive_steps(columns, f0=2.45e9, r=50.0, currents=(), rail=False, plateau_cou
         "vout": np.array([row[4] for row in rows]),
     }
     means = np.array([row[5] for row in rows]).reshape(len(rows), -1)
+    if vce:
+        steps["vce_peak"] = np.array([row[6] for row in rows])
     for j, kind in enumerate(currents):
         steps[kind] = means[:, j * CELLS:(j + 1) * CELLS]
     if rail:
@@ -240,8 +246,9 @@ def at_6dbm(steps, target=6.0):
 
 
 def at_p1db(steps):
-    """p1db_dbm (Pout where the gain first falls 1 dB below the lowest plateau's), gain_ss_db and
-    eff_pct = Pout / (v(vcc) x sum of mean ic) x 100 at that point, each interpolated."""
+    """p1db_dbm (Pout where the gain first falls 1 dB below the lowest plateau's), gain_ss_db,
+    eff_pct = Pout / (v(vcc) x sum of mean ic) x 100 at that point, and vce_peak_v (the highest
+    collector-emitter voltage of any cell) where steps hold it, each interpolated."""
     pout, gain = steps["pout_dbm"], steps["gain_db"]
     drop = gain[0] - gain
     k, frac = first_crossing(drop, 1.0, "gain drop in dB (no 1 dB compression point)")
@@ -252,11 +259,15 @@ def at_p1db(steps):
             raise MeasureError(f"collector DC power {pdc:.6g} W is not positive "
                                f"(v(vcc) {steps['vcc'][j]:.6g} V, sum ic {np.sum(steps['ic'][j]):.6g} A)")
         eff.append(1e-3 * 10 ** (pout[j] / 10) / pdc * 100)
-    return {
+    figures = {
         "p1db_dbm": finite(lerp(pout[k - 1], pout[k], frac), "P1dB"),
         "gain_ss_db": float(gain[0]),
         "eff_pct": finite(lerp(eff[0], eff[1], frac), "efficiency at P1dB"),
     }
+    if "vce_peak" in steps:
+        peak = steps["vce_peak"]
+        figures["vce_peak_v"] = finite(lerp(peak[k - 1], peak[k], frac), "peak collector-emitter voltage at P1dB")
+    return figures
 
 
 # ---- two tones --------------------------------------------------------------------------------

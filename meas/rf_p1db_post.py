@@ -1,7 +1,8 @@
 """1 dB compression point of the rf_p1db bench: `python3 -m meas.rf_p1db_post [--f0 2.45e9] [--r 50]`.
 
 Reads $SIGNOFF_DIR/tran.txt (uniform time from linearize; v(amp), v(src), v(rfout), v(vcc),
-ic0..ic7) and prints p1db_dbm, gain_ss_db and eff_pct (collector efficiency at P1dB).
+ic0..ic7, vce0..vce7) and prints p1db_dbm, gain_ss_db, eff_pct (collector efficiency at P1dB)
+and vce_peak_v (the highest collector-emitter voltage of any cell at P1dB).
 """
 
 import argparse
@@ -20,7 +21,7 @@ def main():
     def measure():
         path = rf.run_folder() / args.file
         steps = rf.drive_steps(wrdata.read(path), args.f0, args.r, currents=("ic",), rail=True,
-                               plateau_count=args.plateaus, path=path)
+                               plateau_count=args.plateaus, path=path, vce=True)
         return rf.at_p1db(steps)
 
     rf.post(parser.prog, measure)

@@ -182,12 +182,14 @@ def solve(fun, target, lo, hi):
 K, VSAT = 2.0, 1.5                      # small-signal vout = K vs: transducer gain 4 K^2 = 12.04 dB
 IB = np.array([5, 7, 2, 9, 6, 8, 4, 3]) * 1e-6
 IC = np.array([3.2, 3.0, 3.1, 3.3, 3.2, 3.4, 2.9, 3.1]) * 1e-3
+VCE = np.array([1.10, 1.12, 1.11, 1.09, 1.13, 1.10, 1.16, 1.12])      # cell 6 highest
 
 
 def drive(levels, out=lambda vs: VSAT * np.tanh(K * vs / VSAT), periods=24, spp=16, ib=IB, ic=IC,
-          ib_slope=-0.5, ic_slope=0.8, vcc=1.2):
+          ib_slope=-0.5, ic_slope=0.8, vcc=1.2, vce=VCE):
     """Columns of a stepped drive: plateaus of `periods` at each level, one-period ramps between;
-    ib_k = ib[k] (1 + ib_slope amp), ic_k = ic[k] (1 + ic_slope amp), each with a 2 f0 ripple."""
+    ib_k = ib[k] (1 + ib_slope amp), ic_k = ic[k] (1 + ic_slope amp), each with a 2 f0 ripple;
+    vce_k = vce[k] + v(rfout)."""
     step = 1 / (spp * F0)
     amp = []
     for i, level in enumerate(levels):
@@ -203,6 +205,7 @@ def drive(levels, out=lambda vs: VSAT * np.tanh(K * vs / VSAT), periods=24, spp=
     for k in range(8):
         columns[f"ib{k}"] = ib[k] * (1 + ib_slope * amp) + 1e-6 * ripple
         columns[f"ic{k}"] = ic[k] * (1 + ic_slope * amp) + 1e-4 * ripple
+        columns[f"vce{k}"] = vce[k] + columns["v(rfout)"]
     return columns
 
 
@@ -237,6 +240,18 @@ def test_tanh_amplifier_p1db_and_efficiency():
     amp = x1 * VSAT / K
     pdc = 1.2 * np.sum(IC * (1 + 0.8 * amp))
     assert got["eff_pct"] == pytest.approx(1e-3 * 10 ** (expect / 10) / pdc * 100, rel=0.01)
+    assert "vce_peak_v" not in got
+
+
+@pytest.mark.parametrize("vce", [VCE, VCE[::-1]])
+def test_tanh_amplifier_peak_collector_voltage(vce):
+    # the highest cell's offset plus the output's peak, VSAT tanh(x) at P1dB (about 2.1 V)
+    steps = rf.drive_steps(drive(LEVELS, vce=vce), F0, R, ("ic",), True, vce=True)
+    x0 = K * LEVELS[0] / VSAT
+    x1 = solve(lambda x: -tanh_b1(x) / x, -tanh_b1(x0) / x0 * 10 ** (-1 / 20), 0.01, 3)
+    got = rf.at_p1db(steps)
+    assert got["vce_peak_v"] == pytest.approx(1.16 + VSAT * math.tanh(x1), rel=3e-3)
+    assert steps["vce_peak"][0] == pytest.approx(1.16 + VSAT * math.tanh(x0), rel=1e-6)
 
 
 def test_tanh_amplifier_at_6dbm_and_least_base_current():
@@ -297,7 +312,7 @@ def test_plateaus_short_missing_cut_or_not_rising():
 def test_drive_posts_on_files(tmp_path):
     write_wrdata(tmp_path / "tran.txt", drive(LEVELS))
     got = figures(run_post("meas.rf_p1db_post", tmp_path, "--f0", "2.45e9", "--r", "50"))
-    assert set(got) == {"p1db_dbm", "gain_ss_db", "eff_pct"}
+    assert set(got) == {"p1db_dbm", "gain_ss_db", "eff_pct", "vce_peak_v"}
     got6 = figures(run_post("meas.rf_6dbm_post", tmp_path))
     assert set(got6) == {"gain_drop_db", "ib_min_ua", "pout_max_dbm"}
     fails(run_post("meas.rf_6dbm_post", tmp_path, "--plateaus", "39"))
@@ -310,6 +325,12 @@ def test_drive_posts_on_files(tmp_path):
     done = run_post("meas.rf_p1db_post", tmp_path)
     fails(done)
     assert "ic6" in done.stderr
+    columns = drive(LEVELS)
+    del columns["vce3"]
+    write_wrdata(tmp_path / "tran.txt", columns)
+    done = run_post("meas.rf_p1db_post", tmp_path)
+    fails(done)
+    assert "vce3" in done.stderr
     figures(run_post("meas.rf_6dbm_post", tmp_path))                # ib columns all there
     (tmp_path / "tran.txt").write_text("time v(amp)\n0 nan\n")
     fails(run_post("meas.rf_6dbm_post", tmp_path))
