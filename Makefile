@@ -9,7 +9,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff pending start clean crossings review
+.PHONY: all sim test unit signoff pending start clean crossings review testmode-margins loop-drive p1db-settle
 all: build/seq_cosim.vvp
 
 # The test sequencer, compiled for Icarus inside ngspice (d_cosim, simulation="ivlng").
@@ -50,6 +50,26 @@ crossings: all
 	        --at vdd=$$vdd -j 2 --out build/review/$$name | tee build/review/$$name.log; done
 	$(PYTHON) tools/sim_table.py benches/review.toml $(foreach c,$(CROSSINGS),build/review/$(firstword $(subst :, ,$(c)))) \
 	    | tee build/review/crossings.md
+
+# Design review R5 and R7 and the plateaus' settling, recorded runs outside CI (benches/review.toml)
+review: testmode-margins loop-drive p1db-settle
+
+testmode-margins: all
+	mkdir -p build/review
+	signoff sim benches/review.toml testmode_margins -j 2 --out build/review/r5 | tee build/review/r5.log
+	$(PYTHON) tools/sim_table.py benches/review.toml build/review/r5 | tee build/review/r5.md
+
+LOOP_DRIVE_PLACES := fast_hot:-20:1.26 slow_cold:-20:1.14 tt:27:1.2
+loop-drive:
+	mkdir -p build/review
+	for place in $(LOOP_DRIVE_PLACES); do IFS=: read corner temp vdd <<< "$$place"; \
+	    $(PYTHON) tools/loop_drive.py $$corner $$temp $$vdd; done | tee build/review/r7_loop.log
+
+P1DB_SETTLE_PLACES := fast_hot:85 slow_cold:85
+p1db-settle:
+	mkdir -p build/review
+	for place in $(P1DB_SETTLE_PLACES); do IFS=: read corner temp <<< "$$place"; \
+	    $(PYTHON) tools/p1db_settle.py $$corner $$temp; done | tee build/review/p1db_settle.log
 
 clean:
 	rm -rf build

@@ -29,7 +29,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from . import wrdata
+from . import window, wrdata
 from .word import UnknownBit, decode
 
 CLK_PERIOD = 100e-9   # 10 MHz
@@ -223,7 +223,7 @@ class Setup:
 
 # ---- deck ------------------------------------------------------------------------------------
 
-def deck_text(setup, name, netlist_path, starts, t_stop):
+def deck_text(setup, name, netlist_path, starts, t_stop, extra=""):
     vdd = setup.vdd
     inc = [f".include {setup.header}", f".include {netlist_path}"]
     if setup.stdcells:
@@ -234,7 +234,7 @@ def deck_text(setup, name, netlist_path, starts, t_stop):
         start_pwl += [f"{t:.9g} 0", f"{t + 1e-9:.9g} {vdd}", f"{t + 1e-6:.9g} {vdd}",
                       f"{t + 1e-6 + 1e-9:.9g} 0"]
     cells = " ".join(f"@q.xdut.xarr.xq{k}.qnpn13g2[ic]" for k in range(8))
-    cells += " " + os.environ.get("TESTMODE_SAVE", "")  # while designing: more vectors to write
+    cells += " " + os.environ.get("TESTMODE_SAVE", "") + " " + extra  # more vectors to write
     return f"""* Leybal testmode: {name}
 {chr(10).join(inc)}
 
@@ -305,11 +305,11 @@ ERROR_PATTERNS = [
 ]
 
 
-def run_deck(setup, name, netlist_text, starts, t_stop):
+def run_deck(setup, name, netlist_text, starts, t_stop, extra=""):
     netlist_path = setup.dir / f"{name}_netlist.spice"
     netlist_path.write_text(netlist_text)
     deck = setup.dir / f"{name}.sp"
-    deck.write_text(deck_text(setup, name, netlist_path, starts, t_stop))
+    deck.write_text(deck_text(setup, name, netlist_path, starts, t_stop, extra))
     log = setup.dir / f"{name}.log"
     data = setup.dir / f"{name}.txt"
     if data.exists():
@@ -413,9 +413,44 @@ def main_case(setup, case_path):
     return 0
 
 
+# Design review R5 and R7: the comparators' inputs at each strobe, and the sensed rail after
+# each cell's enable, healthy and with cell 5's R_E doubled.
+MARGIN_NODES = "v(xdut.vcc_pa) v(xdut.xtb.tap_lo) v(xdut.iwin) v(strobe) " + " ".join(f"v(en{k})" for k in range(8))
+
+
+def main_margins(setup):
+    t_stop = T_START + T_SEQ + 0.2e-6
+    found = {}
+    for name, edit in (("healthy", None), ("double", (5, "double"))):
+        text = setup.netlist_text
+        if edit:
+            text, device = edit_emitter(text, edit[0], edit[1])
+        cols = run_deck(setup, f"margin_{name}", text, [T_START], t_stop, MARGIN_NODES)
+        t = cols["time"]
+        inside = t >= T_START
+        t_seq = t[inside]
+        record = {key: value[inside] for key, value in cols.items()}
+        strobe, vcc_pa, tap_lo, iwin = wrdata.need(record, "v(strobe)", "v(xdut.vcc_pa)", "v(xdut.xtb.tap_lo)",
+                                                   "v(xdut.iwin)", path=f"margin_{name}")
+        got = window.margins(t_seq, strobe, vcc_pa, tap_lo, iwin, setup.vdd, edit[0] if edit else None)
+        found[name] = got
+        if name == "healthy":
+            enables = wrdata.need(record, *(f"v(en{k})" for k in range(8)), path="margin_healthy")
+            (tm,) = wrdata.need(record, "v(tm)", path="margin_healthy")
+            settle = window.enable_settling(t_seq, enables, tm, strobe, vcc_pa, setup.vdd)
+    print(f"healthy_margin_mv = {min(found['healthy']['healthy_margin_mv'], found['double']['healthy_margin_mv']):.4g}")
+    print(f"double_margin_mv = {found['double']['defect_margin_mv']:.4g}")
+    print(f"settle_tm_us = {settle['settle_tm_us']:.4g}")
+    print(f"settle_max_us = {settle['settle_max_us']:.4g}")
+    print(f"settle_cell = {settle['settle_cell']:g}")
+    return 0
+
+
 def main(argv):
     try:
         setup = Setup()
+        if len(argv) > 1 and argv[1] == "--margins":
+            return main_margins(setup)
         if len(argv) > 1:
             return main_case(setup, argv[1])
         return main_default(setup)
