@@ -44,7 +44,7 @@ def deck(extra):
 
 def sim(config, benches, corner, temp, vdd, out):
     command = ["signoff", "sim", config, *benches, "--corner", corner, "--at", f"temp={temp}",
-               "--at", f"vdd={vdd}", "-j", "2", "--out", str(out)]
+               "--at", f"vdd={vdd}", "-j", "1", "--out", str(out)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(done.stdout, end="")
     if done.returncode:

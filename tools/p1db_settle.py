@@ -37,7 +37,7 @@ def settled_deck(text, low, high):
 
 
 def sim(config, bench, corner, temp, out):
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--at", f"temp={temp}", "-j", "2",
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--at", f"temp={temp}", "-j", "1",
                "--out", str(out)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(done.stdout, end="")
