@@ -24,7 +24,8 @@ def cell_start(base=None, emitter=None, rise=0.0):
 
 # The cold start has no nodeset: every node starts at 0 V with the supplies at zero (cells off, no
 # thermal rise, the reference at zero current), and a DC sweep takes the supplies up to their
-# value in 1 % steps, each from the last, with ngspice's gmin stepping where Newton alone fails.
+# value in 1 % steps, each from the last, with ngspice's gmin stepping where Newton alone fails and
+# 500 Newton iterations a point (the default 50 failed at ff, 85 C, 1.14 V, 70 % up the ramp).
 # ngspice's own source stepping from zero failed at every corner (NaN in the HBTs' self-heating).
 # The cell currents are then read from the last point, in a plot of their own.
 STARTS = {"cold": None, "hot": cell_start(1.05, 0.3, 60.0)}
@@ -39,7 +40,7 @@ def cold_supplies(lines):
     out = [SUPPLY.sub(r"E\1 \2 0 ramp 0 \3", line) for line in lines]
     if sum(1 for line in lines if SUPPLY.match(line)) < 3:
         sys.exit("nodeset: benches/mission.inc has fewer than three supplies to ramp")
-    return out + ["VRAMP ramp 0 0"]
+    return out + ["VRAMP ramp 0 0", ".option itl2=500"]
 
 
 def deck(start, header, netlist):

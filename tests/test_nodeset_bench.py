@@ -47,7 +47,7 @@ def test_cold_deck_ramps_the_supplies_from_zero(tmp_path):
     assert "iq_delta_pct = 0" in done.stdout
     cold = (run_dir / "cold.sp").read_text()
     hot = (run_dir / "hot.sp").read_text()
-    assert ".nodeset" not in cold and "dc vramp 0 1 0.01" in cold
+    assert ".nodeset" not in cold and "dc vramp 0 1 0.01" in cold and ".option itl2=500" in cold
     assert "\nop\n" not in cold and "\nop\n" in hot
     for rail in ("ECC vccs 0 ramp 0 {vdd}", "EIO vios 0 ramp 0 {vddio}", "EDV dvs 0 ramp 0 {vdd}"):
         assert rail in cold
