@@ -45,19 +45,19 @@ CROSSINGS := cross_ff_hot_low:85:1.14 cross_ss_cold_high:-20:1.26 \
 CROSSING_BENCHES := rf_sp rf_6dbm rf_p1db hotcell nodeset loop wake testmode
 crossings: all
 	mkdir -p build/review
-	for crossing in $(CROSSINGS); do IFS=: read name temp vdd <<< "$$crossing"; \
+	failed=0; for crossing in $(CROSSINGS); do IFS=: read name temp vdd <<< "$$crossing"; \
 	    signoff sim benches/review.toml $(CROSSING_BENCHES) --corner $$name --at temp=$$temp \
-	        --at vdd=$$vdd -j 2 --out build/review/$$name | tee build/review/$$name.log; done
+	        --at vdd=$$vdd -j 2 --out build/review/$$name | tee build/review/$$name.log || failed=1; done; \
 	$(PYTHON) tools/sim_table.py benches/review.toml $(foreach c,$(CROSSINGS),build/review/$(firstword $(subst :, ,$(c)))) \
-	    | tee build/review/crossings.md
+	    | tee build/review/crossings.md; exit $$failed
 
 # Design review R5 and R7 and the plateaus' settling, recorded runs outside CI (benches/review.toml)
 review: testmode-margins loop-drive p1db-settle
 
 testmode-margins: all
 	mkdir -p build/review
-	signoff sim benches/review.toml testmode_margins -j 2 --out build/review/r5 | tee build/review/r5.log
-	$(PYTHON) tools/sim_table.py benches/review.toml build/review/r5 | tee build/review/r5.md
+	failed=0; signoff sim benches/review.toml testmode_margins -j 2 --out build/review/r5 | tee build/review/r5.log || failed=1; \
+	$(PYTHON) tools/sim_table.py benches/review.toml build/review/r5 | tee build/review/r5.md; exit $$failed
 
 LOOP_DRIVE_PLACES := fast_hot:-20:1.26 slow_cold:-20:1.14 tt:27:1.2
 loop-drive:
