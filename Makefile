@@ -7,6 +7,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
+JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sim test unit signoff pending start clean crossings review testmode-margins loop-drive p1db-settle
@@ -47,7 +48,7 @@ crossings: all
 	mkdir -p build/review
 	failed=0; for crossing in $(CROSSINGS); do IFS=: read name temp vdd <<< "$$crossing"; \
 	    signoff sim benches/review.toml $(CROSSING_BENCHES) --corner $$name --at temp=$$temp \
-	        --at vdd=$$vdd -j 2 --out build/review/$$name | tee build/review/$$name.log || failed=1; done; \
+	        --at vdd=$$vdd -j $(JOBS) --out build/review/$$name | tee build/review/$$name.log || failed=1; done; \
 	$(PYTHON) tools/sim_table.py benches/review.toml $(foreach c,$(CROSSINGS),build/review/$(firstword $(subst :, ,$(c)))) \
 	    | tee build/review/crossings.md; exit $$failed
 
@@ -56,7 +57,7 @@ review: testmode-margins loop-drive p1db-settle
 
 testmode-margins: all
 	mkdir -p build/review
-	failed=0; signoff sim benches/review.toml testmode_margins -j 2 --out build/review/r5 | tee build/review/r5.log || failed=1; \
+	failed=0; signoff sim benches/review.toml testmode_margins -j $(JOBS) --out build/review/r5 | tee build/review/r5.log || failed=1; \
 	$(PYTHON) tools/sim_table.py benches/review.toml build/review/r5 | tee build/review/r5.md; exit $$failed
 
 LOOP_DRIVE_PLACES := fast_hot:-20:1.26 slow_cold:-20:1.14 tt:27:1.2
