@@ -168,8 +168,9 @@ def drive_steps(columns, f0=2.45e9, r=50.0, currents=(), rail=False, plateau_cou
     """Per plateau of v(amp), measured over its last half (ending one sample before the
     plateau's last) cut to whole periods of f0:
     {"pavail_dbm", "pout_dbm", "gain_db", "vsrc", "vout"} as arrays over the plateaus, plus a
-    (plateaus x 8) array for each current name in currents ("ib", "ic"), "vcc" if rail, and
-    "vce_peak" (the highest of vce0..vce7 in the window) if vce."""
+    (plateaus x 8) array for each current name in currents ("ib", "ic"), "vcc" if rail,
+    "vce_peak" (the highest of vce0..vce7 in the window) if vce, and "periods" (each plateau's
+    length in periods of f0)."""
     t, amp, src, out = need(columns, "time", "v(amp)", "v(src)", "v(rfout)", path=path)
     names = [f"{kind}{k}" for kind in currents for k in range(CELLS)]
     extra = need(columns, *names, *(["v(vcc)"] if rail else []), path=path)
@@ -209,6 +210,7 @@ def drive_steps(columns, f0=2.45e9, r=50.0, currents=(), rail=False, plateau_cou
         "gain_db": np.array([row[2] for row in rows]),
         "vsrc": np.array([row[3] for row in rows]),
         "vout": np.array([row[4] for row in rows]),
+        "periods": np.array([(t[i1] - t[i0]) * f0 for i0, i1, _ in found]),
     }
     means = np.array([row[5] for row in rows]).reshape(len(rows), -1)
     if vce:
@@ -245,13 +247,20 @@ def at_6dbm(steps, target=6.0):
     }
 
 
-def at_p1db(steps):
+def at_p1db(steps, settled_periods=None):
     """p1db_dbm (Pout where the gain first falls 1 dB below the lowest plateau's), gain_ss_db,
     eff_pct = Pout / (v(vcc) x sum of mean ic) x 100 at that point, and vce_peak_v (the highest
-    collector-emitter voltage of any cell) where steps hold it, each interpolated."""
+    collector-emitter voltage of any cell) where steps hold it, each interpolated. With
+    settled_periods, the two plateaus around P1dB must each last that many periods of f0."""
     pout, gain = steps["pout_dbm"], steps["gain_db"]
     drop = gain[0] - gain
     k, frac = first_crossing(drop, 1.0, "gain drop in dB (no 1 dB compression point)")
+    if settled_periods is not None:
+        short = [j for j in (k - 1, k) if steps["periods"][j] < settled_periods * (1 - FREQ_TOL)]
+        if short:
+            raise MeasureError(f"P1dB lies between plateaus {k - 1} and {k}, and plateau {short[0]} lasts "
+                               f"{steps['periods'][short[0]]:.4g} periods, under the {settled_periods:g} "
+                               "that let the bias settle")
     eff = []
     for j in (k - 1, k):
         pdc = steps["vcc"][j] * np.sum(steps["ic"][j])

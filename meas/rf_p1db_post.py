@@ -16,13 +16,15 @@ def main():
     parser.add_argument("--r", type=float, default=50.0, help="source and load resistance (ohm)")
     parser.add_argument("--plateaus", type=int, default=None, help="number of drive plateaus expected")
     parser.add_argument("--file", default="tran.txt", help="file in $SIGNOFF_DIR")
+    parser.add_argument("--settled", type=float, default=None,
+                        help="least length in periods of the two plateaus around P1dB")
     args = parser.parse_args()
 
     def measure():
         path = rf.run_folder() / args.file
         steps = rf.drive_steps(wrdata.read(path), args.f0, args.r, currents=("ic",), rail=True,
                                plateau_count=args.plateaus, path=path, vce=True)
-        return rf.at_p1db(steps)
+        return rf.at_p1db(steps, args.settled)
 
     rf.post(parser.prog, measure)
 

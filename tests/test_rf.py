@@ -243,6 +243,19 @@ def test_tanh_amplifier_p1db_and_efficiency():
     assert "vce_peak_v" not in got
 
 
+def test_p1db_needs_settled_plateaus_around_it():
+    columns = drive(LEVELS, periods=24)
+    steps = rf.drive_steps(columns, F0, R, ("ic",), True)
+    assert steps["periods"] == pytest.approx([24] * len(LEVELS), abs=1.01)
+    k, _ = rf.first_crossing(steps["gain_db"][0] - steps["gain_db"], 1.0, "drop")
+    assert rf.at_p1db(steps, settled_periods=23)["p1db_dbm"] == rf.at_p1db(steps)["p1db_dbm"]
+    with pytest.raises(MeasureError, match=f"plateau {k - 1} lasts"):
+        rf.at_p1db(steps, settled_periods=30)
+    steps["periods"][k - 1] = 40
+    with pytest.raises(MeasureError, match=f"plateau {k} lasts"):
+        rf.at_p1db(steps, settled_periods=30)
+
+
 @pytest.mark.parametrize("vce", [VCE, VCE[::-1]])
 def test_tanh_amplifier_peak_collector_voltage(vce):
     # the highest cell's offset plus the output's peak, VSAT tanh(x) at P1dB (about 2.1 V)
