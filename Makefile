@@ -1,6 +1,7 @@
 # Leybal: build, simulate and test.
 #   make        builds what the benches need from source (the sequencer for ngspice's d_cosim)
-#   make sim    the main job: the whole driver at typical; prints gain, P1dB and quiescent current
+#   make sim    the main job: the whole driver at typical, 27 C; prints a table of every row its
+#               benches feed (figure, corner, temperature, value, limit)
 #   make test   the measurements' tests, signoff run on every configuration in signoff/, and the
 #               list of what is still open (signoff/pending)
 #   make crossings, make review    runs outside CI (benches/review.toml), tables in build/review
@@ -19,8 +20,8 @@ build/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	iverilog -g2012 -Wall -o $@ rtl/seq.sv rtl/seq_cosim.sv
 
 sim: all
-	signoff sim signoff/leybal.toml rf_sp rf_p1db wake --corner tt -j 2 --out build/sim | tee build/sim.log
-	@echo "---- the whole driver at typical, every row these benches feed:"
+	signoff sim signoff/leybal.toml rf_sp rf_p1db wake --corner tt --at temp=27 -j $(JOBS) --out build/sim | tee build/sim.log
+	@echo "---- the whole driver at typical, 27 C, every row these benches feed:"
 	@$(PYTHON) tools/sim_table.py signoff/leybal.toml build/sim | tee build/sim_table.md
 
 unit:
