@@ -13,11 +13,19 @@ STROBES_PER_CELL = 2
 SETTLE_TOL = 1e-3          # the rail within 1 mV of its value at the cell's last strobe
 
 
+def series(t, *columns, what="the record"):
+    """t and the columns with repeated time points left out (ngspice writes a breakpoint twice)."""
+    t = np.asarray(t, dtype=float)
+    columns = [np.asarray(x, dtype=float) for x in columns]
+    if len(t) < 2 or any(x.shape != t.shape for x in columns) or np.any(np.diff(t) < 0):
+        raise MeasureError(f"{what}: the record is not a rising time series")
+    keep = np.concatenate(([True], np.diff(t) > 0))
+    return [t[keep]] + [x[keep] for x in columns]
+
+
 def rising_edges(t, x, level, what):
     """Times where x rises through level, linearly interpolated."""
-    t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
-    if t.shape != x.shape or len(t) < 2 or np.any(np.diff(t) <= 0):
-        raise MeasureError(f"{what}: the record is not a rising time series")
+    t, x = series(t, x, what=what)
     k = np.nonzero((x[:-1] < level) & (x[1:] >= level))[0]
     return t[k] + (level - x[k]) / (x[k + 1] - x[k]) * (t[k + 1] - t[k])
 
@@ -27,6 +35,7 @@ def margins(t, strobe, vcc_pa, tap_lo, iwin, vdd, defective=None):
     the low edge) and vcc_pa - iwin (below the high edge); defect_margin_mv: the least, over the
     defective cell's strobes, of vcc_pa - tap_lo (its current under the low edge). Cell k owns
     strobes 2k and 2k + 1 of one sequence."""
+    t, strobe, vcc_pa, tap_lo, iwin = series(t, strobe, vcc_pa, tap_lo, iwin)
     edges = rising_edges(t, strobe, vdd / 2, "strobe")
     if len(edges) != CELLS * STROBES_PER_CELL:
         raise MeasureError(f"{len(edges)} strobes; {CELLS * STROBES_PER_CELL} expected in one sequence")
@@ -47,8 +56,7 @@ def enable_settling(t, enables, tm, strobe, vcc_pa, vdd):
     """settle_tm_us for cell 0 (from tm's rise) and settle_max_us, the longest over cells 1..7
     (from en_k's rise): the time to the last moment vcc_pa is more than SETTLE_TOL from its value
     at the cell's last strobe; settle_cell: the cell of settle_max_us."""
-    t = np.asarray(t, dtype=float)
-    vcc_pa = np.asarray(vcc_pa, dtype=float)
+    t, tm, strobe, vcc_pa, *enables = series(t, tm, strobe, vcc_pa, *enables)
     edges = rising_edges(t, strobe, vdd / 2, "strobe")
     if len(edges) != CELLS * STROBES_PER_CELL:
         raise MeasureError(f"{len(edges)} strobes; {CELLS * STROBES_PER_CELL} expected in one sequence")

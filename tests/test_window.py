@@ -69,6 +69,17 @@ def test_settling_known():
     assert got["settle_cell"] == 4 and got["settle_max_us"] == pytest.approx(0.5 * np.log(10) / np.log(1000), rel=0.03)
 
 
+def test_repeated_time_points_are_read_once():
+    tm, strobe, enables, vcc_pa = sequence(DROPS)
+    k = np.arange(len(T))
+    twice = np.sort(np.concatenate((k, k[::97])))
+    got = window.margins(T[twice], strobe[twice], vcc_pa[twice], np.full(len(twice), TAP_LO),
+                         np.full(len(twice), IWIN), VDD)
+    assert got == {"healthy_margin_mv": pytest.approx(5.0, abs=0.05)}
+    got = window.enable_settling(T[twice], [e[twice] for e in enables], tm[twice], strobe[twice], vcc_pa[twice], VDD)
+    assert got["settle_cell"] == 4
+
+
 def test_wrong_strobe_count_fails():
     tm, strobe, enables, vcc_pa = sequence(DROPS)
     strobe[T > 15e-6] = 0
