@@ -3,7 +3,8 @@
 #==============================================================================
 """`python3 tools/sim_table.py CONFIG OUT [OUT ...]`: each OUT is the --out folder of a
 `signoff sim` run of CONFIG; prints one line a row and place (figure, corner, temperature,
-value, limit, signoff's status for that run)."""
+value, limit, signoff's status for that run), then every figure that each bench printed where
+the run's output was kept beside its folder as OUT.log."""
 
 import csv
 import re
@@ -30,13 +31,29 @@ def limit(row):
 
 def statuses(folder, rows):
     """Row name to signoff's status in table.md (rows are listed there by their about text)."""
-    names = {row.get("about", row["name"]): row["name"] for row in rows}
+    names = {}
+    for row in rows:
+        names.setdefault(row.get("about", row["name"]), []).append(row["name"])
     found = {}
     for line in (folder / "table.md").read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if cells and cells[0] in names:
-            found[names[cells[0]]] = cells[-1]
+        for name in names.get(cells[0], []):
+            found[name] = cells[-1]
     return found
+
+
+FIGURES = re.compile(r"^(\w+) (\S+)((?: \w+=\S+)*): (\w+=\S+(?:, \w+=\S+)*)$")
+
+
+def figures(log):
+    """Lines of every figure that signoff sim printed in log, a bench and place a line."""
+    lines = []
+    for line in Path(log).read_text().splitlines():
+        match = FIGURES.match(line)
+        if match:
+            bench, corner, conditions, values = match.groups()
+            lines.append(f"| {bench} | {corner} | {conditions.strip() or '-'} | {values} |")
+    return lines
 
 
 def table(config, folders):
@@ -68,6 +85,13 @@ def table(config, folders):
             lines.append(f"| {row['name']} | {row['figure']} | {corner} | {float(temp):g} C | {extra or '-'} | "
                          f"{float(record['value']):.4g} | {record['unit'] or '-'} | {limit(row)} | "
                          f"{status.get(row['name'], '-')} |")
+    printed = []
+    for out in folders:
+        log = Path(f"{Path(out)}.log")
+        if log.is_file():
+            printed += figures(log)
+    if printed:
+        lines += ["", "| bench | corner | conditions | figures |", "|---|---|---|---|", *printed]
     return "\n".join(lines)
 
 
