@@ -20,6 +20,7 @@ PLATEAU_PERIODS = 20        # shorter plateaus are ramps or starts, not drive st
 SAMPLES_PER_CYCLE = 8       # least samples per cycle of the highest frequency measured
 FREQ_TOL = 1e-3             # a sweep point or an integer cycle count within 0.1%
 SRC_TOL = 0.01              # the EMF's measured amplitude within 1% of the plateau's v(amp)
+SETTLED_TOL = 0.01          # a settled plateau may lose 1% of its length to the ramp before it
 
 
 # ---- small helpers ----------------------------------------------------------------------------
@@ -256,7 +257,7 @@ def at_p1db(steps, settled_periods=None):
     drop = gain[0] - gain
     k, frac = first_crossing(drop, 1.0, "gain drop in dB (no 1 dB compression point)")
     if settled_periods is not None:
-        short = [j for j in (k - 1, k) if steps["periods"][j] < settled_periods * (1 - FREQ_TOL)]
+        short = [j for j in (k - 1, k) if steps["periods"][j] < settled_periods * (1 - SETTLED_TOL)]
         if short:
             raise MeasureError(f"P1dB lies between plateaus {k - 1} and {k}, and plateau {short[0]} lasts "
                                f"{steps['periods'][short[0]]:.4g} periods, under the {settled_periods:g} "

@@ -248,7 +248,7 @@ def test_p1db_needs_settled_plateaus_around_it():
     steps = rf.drive_steps(columns, F0, R, ("ic",), True)
     assert steps["periods"] == pytest.approx([24] * len(LEVELS), abs=1.01)
     k, _ = rf.first_crossing(steps["gain_db"][0] - steps["gain_db"], 1.0, "drop")
-    assert rf.at_p1db(steps, settled_periods=23)["p1db_dbm"] == rf.at_p1db(steps)["p1db_dbm"]
+    assert rf.at_p1db(steps, settled_periods=24)["p1db_dbm"] == rf.at_p1db(steps)["p1db_dbm"]
     with pytest.raises(MeasureError, match=f"plateau {k - 1} lasts"):
         rf.at_p1db(steps, settled_periods=30)
     steps["periods"][k - 1] = 40
