@@ -77,7 +77,7 @@ def table(config, folders):
             if row is None:
                 sys.exit(f"sim_table: {values}: row {record['row']} is not in {config}")
             corner, _, rest = record["where"].partition(" ")
-            conditions = dict(word.split("=", 1) for word in rest.split())
+            conditions = dict(re.findall(r"(\w+)[= ](\S+)", rest))
             temp = conditions.pop("temp", temps.get(corner))
             if temp is None:
                 sys.exit(f"sim_table: no temperature for {record['where']}")
