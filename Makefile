@@ -2,16 +2,19 @@
 #   make        builds what the benches need from source (the sequencer for ngspice's d_cosim
 #               and the output array's layout and extraction, build/pa_array.*)
 #   make layout the output array's layout alone; make layout-plot its picture in docs/plots
-#   make sim    the main job: the whole driver at typical; prints gain, P1dB and quiescent current
+#   make sim    the main job: the whole driver at typical, 27 C; prints a table of every row its
+#               benches feed (figure, corner, temperature, value, limit)
 #   make test   the measurements' tests, signoff run on every configuration in signoff/, and the
 #               list of what is still open (signoff/pending)
+#   make crossings, make review    runs outside CI (benches/review.toml), tables in build/review
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 PYTHON_EXE ?= python3
+JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff pending start layout layout-plot clean
+.PHONY: all sim test unit signoff pending start layout layout-plot clean crossings review testmode-margins loop-drive p1db-settle
 all: build/seq_cosim.vvp build/pa_array.gds build/pa_array.named.spice
 
 # The test sequencer, compiled for Icarus inside ngspice (d_cosim, simulation="ivlng").
@@ -38,9 +41,9 @@ layout-plot: build/pa_array.gds
 	$(PYTHON_EXE) layout/plot_pa_array.py build/pa_array.gds docs/plots/pa_array.png
 
 sim: all
-	signoff sim signoff/leybal.toml rf_sp rf_p1db wake --corner tt | tee build/sim.log
-	@echo "---- the whole driver at typical (schematic):"
-	@grep -Eo '(gain_db|p1db_dbm|pq_mw|iq_ma)=[^,]*' build/sim.log | sort -u
+	signoff sim signoff/leybal.toml rf_sp rf_p1db wake --corner tt --at temp=27 -j $(JOBS) --out build/sim | tee build/sim.log
+	@echo "---- the whole driver at typical, 27 C, every row these benches feed:"
+	@$(PYTHON) tools/sim_table.py signoff/leybal.toml build/sim | tee build/sim_table.md
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -57,6 +60,39 @@ test: unit pending signoff
 # The benches' start point (benches/start.inc), generated from the typical mission solution.
 start:
 	$(PYTHON) benches/make_start.py
+
+# Crossings of the specification's ranges: each block's shortest bench, one corner at a time,
+# pinned to the crossing's temperature and collector rail. Table in build/review/crossings.md.
+CROSSINGS := cross_ff_hot_low:85:1.14 cross_ss_cold_high:-20:1.26 \
+             cross_hbt_fast_passives_slow:85:1.14 cross_hbt_slow_passives_fast:-20:1.26
+CROSSING_BENCHES := rf_sp rf_6dbm rf_p1db hotcell nodeset loop wake testmode
+crossings: all
+	mkdir -p build/review
+	failed=0; for crossing in $(CROSSINGS); do IFS=: read name temp vdd <<< "$$crossing"; \
+	    signoff sim benches/review.toml $(CROSSING_BENCHES) --corner $$name --at temp=$$temp \
+	        --at vdd=$$vdd -j $(JOBS) --out build/review/$$name | tee build/review/$$name.log || failed=1; done; \
+	$(PYTHON) tools/sim_table.py benches/review.toml $(foreach c,$(CROSSINGS),build/review/$(firstword $(subst :, ,$(c)))) \
+	    | tee build/review/crossings.md; exit $$failed
+
+# Design review R5 and R7 and the plateaus' settling, recorded runs outside CI (benches/review.toml)
+review: testmode-margins loop-drive p1db-settle
+
+testmode-margins: all
+	mkdir -p build/review
+	failed=0; signoff sim benches/review.toml testmode_margins -j $(JOBS) --out build/review/r5 | tee build/review/r5.log || failed=1; \
+	$(PYTHON) tools/sim_table.py benches/review.toml build/review/r5 | tee build/review/r5.md; exit $$failed
+
+LOOP_DRIVE_PLACES := fast_hot:-20:1.26 slow_cold:-20:1.14 tt:27:1.2
+loop-drive:
+	mkdir -p build/review
+	for place in $(LOOP_DRIVE_PLACES); do IFS=: read corner temp vdd <<< "$$place"; \
+	    $(PYTHON) tools/loop_drive.py $$corner $$temp $$vdd; done | tee build/review/r7_loop.log
+
+P1DB_SETTLE_PLACES := fast_hot:85 slow_cold:85
+p1db-settle:
+	mkdir -p build/review
+	for place in $(P1DB_SETTLE_PLACES); do IFS=: read corner temp <<< "$$place"; \
+	    $(PYTHON) tools/p1db_settle.py $$corner $$temp; done | tee build/review/p1db_settle.log
 
 clean:
 	rm -rf build
