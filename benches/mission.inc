@@ -1,18 +1,21 @@
-* mission.inc: the Leybal driver in mission mode, as the RF and DC benches drive it.
-* The deck that includes it adds what feeds rfin and what loads rfout.
-* Supplies at the corner's {vdd} (collector rail and the 1.2 V logic rail) and {vddio}, each
-* through a small source resistance; logic pins through 200 ohm: en and the cell enables high,
-* tm and strobe low; the comparator outputs loaded by a logic input.
+*==============================================================================
+* mission.inc    The driver in mission mode, as the benches drive it
+*==============================================================================
+* The deck adds what feeds rfin and what loads rfout.
 .include ../cells/replica_bias.spice
 .include ../cells/leybal.spice
 XDUT rfin rfout vcc vddio dvdd en tm strobe en0 en1 en2 en3 en4 en5 en6 en7 win_hi win_lo 0 leybal
-VCC  vccs 0 {vdd}
+* Every supply follows one ramp source, 1 V here. ngspice's source stepping
+* then takes the rails up together: with the rails as separate sources it
+* failed at slow_cold, -20 C (NaN in the HBTs' self-heating).
+VRAMP ramp 0 1
+ECC  vccs 0 ramp 0 {vdd}
 RCC  vccs vcc 0.1
-VIO  vios 0 {vddio}
+EIO  vios 0 ramp 0 {vddio}
 RIO  vios vddio 0.5
-VDV  dvs 0 {vdd}
+EDV  dvs 0 ramp 0 {vdd}
 RDV  dvs dvdd 1
-VHI  hi 0 {vdd}
+EHI  hi 0 ramp 0 {vdd}
 REN  hi en 200
 RTM  tm 0 200
 RST  strobe 0 200

@@ -194,3 +194,27 @@ to choose sizes, and every figure in the README comes from the project's benches
     fast_hot and slow_cold, 85 C: "timestep too small"). Cause: the end columns' dummy npn13G2,
     every terminal on gnd, sit at zero current, where the kit's self-heating model stalls. Fix:
     the shorted dummies are left out of the simulated netlist, as LVS drops them.
+
+## Benches (second session)
+
+40. **The nodeset row's cold start from zero** (design review C5). Hand runs of the nodeset decks
+    with no start: ngspice's own source stepping failed at all three corners (NaN in the HBTs'
+    self-heating), and gmin stepping from zero failed at fast_hot, 85 C. Fix: the cold deck ramps
+    the supplies from zero by a DC sweep in 1 % steps, each point from the last.
+41. **The cold ramp stalled at the ff crossing** (85 C, 1.14 V), 70 % of the way up, at the
+    pre-driver's mirror diode (`make crossings`). Cause: the default 50 DC iterations a point.
+    Fix: itl2 = 500.
+42. **Plateaus too short for the bias to settle** (`make p1db-settle`, first cut). 40-period
+    plateaus read P1dB 0.21 dB high at fast_hot, 85 C (9.349 against 9.134 dBm with 800 periods)
+    and 0.04 dB low at slow_cold, 85 C. Cause: the array current settles about 150 ns after a
+    drive step, with a slower tail at the slow corner. Fix: the plateaus from 0.1 to 0.2 V of EMF
+    hold 400 periods (within 0.02 dB of 800), and the measurement fails where P1dB falls outside
+    them.
+43. **Operating point of the RF benches at slow_cold, -20 C, 1.14 V** after the bias repair
+    (`signoff sim signoff/leybal.toml rf_6dbm rf_p1db --corner slow_cold --at temp=-20`):
+    "Transient op failed" with NaN in the self-heating, from the regenerated start point. gmin
+    1e-12, gear integration, a 20 us pseudo-transient with a 10 us supply ramp, and more gmin and
+    source steps each failed (op-only copies of the deck). Cause: the rails as separate sources,
+    which source stepping did not take up together with the logic drive from a start point made at
+    tt. Fix: every supply of mission.inc follows one ramp source; source stepping then completed
+    at that corner (op-only copy, 3.02 mA a cell).
