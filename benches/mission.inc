@@ -5,9 +5,9 @@
 .include ../cells/replica_bias.spice
 .include ../cells/leybal.spice
 XDUT rfin rfout vcc vddio dvdd en tm strobe en0 en1 en2 en3 en4 en5 en6 en7 win_hi win_lo 0 leybal
-* Every supply follows one ramp source, 1 V here. ngspice's source stepping
-* then takes the rails up together: with the rails as separate sources it
-* failed at slow_cold, -20 C (NaN in the HBTs' self-heating).
+* Every supply follows one ramp source, 1 V here. With the rails as separate
+* sources the operating point failed at slow_cold, -20 C (NaN in the HBTs'
+* self-heating); with one ramp source, source stepping completed there.
 VRAMP ramp 0 1
 ECC  vccs 0 ramp 0 {vdd}
 RCC  vccs vcc 0.1

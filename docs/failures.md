@@ -214,7 +214,6 @@ to choose sizes, and every figure in the README comes from the project's benches
     (`signoff sim signoff/leybal.toml rf_6dbm rf_p1db --corner slow_cold --at temp=-20`):
     "Transient op failed" with NaN in the self-heating, from the regenerated start point. gmin
     1e-12, gear integration, a 20 us pseudo-transient with a 10 us supply ramp, and more gmin and
-    source steps each failed (op-only copies of the deck). Cause: the rails as separate sources,
-    which source stepping did not take up together with the logic drive from a start point made at
-    tt. Fix: every supply of mission.inc follows one ramp source; source stepping then completed
+    source steps each failed (op-only copies of the deck). The cause was not found. Fix, found by
+    trial: every supply of mission.inc follows one ramp source, and source stepping then completed
     at that corner (op-only copy, 3.02 mA a cell).
