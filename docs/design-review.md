@@ -27,3 +27,23 @@ named in the README's results, a `signoff run signoff/leybal.toml` unless said o
 |---|---|---|---|
 | 1 | nothing defined the cell enables outside test mode: a sequencer resetting en to 0 would leave the array dead in mission | test_block connects every bk to vb while tm = 0, whatever en0..en7 say; seq also holds en = 8'hFF in reset, idle and after done; project row mission_after_test: the testmode bench, with the sequencer co-simulated, prints the least cell current after reset and after done (at least 2.4 mA) | fixed, and kept as a row |
 | 2 | the wake row passes a bias that never starts, or settles at the wrong current | wake starts from discharged supplies, then raises en; project row wake_final: the array current after wake-up within 20 % of 25.6 mA, at every corner and both temperature ends | fixed, and kept as a row |
+
+## Review of the first cut (C1 to C10)
+
+The review of the landed first cut, held by simulation of its netlists, found the cases below. The
+table gives each case's severity, its fix, the row or recorded run that shows it, and its status.
+Rows named here are the project's own rows in signoff/leybal.toml unless they are locked rows.
+Figures are from the runs named in the README's results unless a run is named here.
+
+| case | finding, in short | severity | fix | row or run | status |
+|---|---|---|---|---|---|
+| C1 | the reference can hold a low-current state | blocks the specification | the CTAT current in its own branch that copies the PTAT core, which alone has only the zero and the working state; no .nodeset in cells/ | wake_order_settle and wake_order_final (en high before vddio, and en tied high through the ramps, both temperature ends); the same two over 10 fixed-seed mismatch samples at slow_cold | built and met; the first core failed the same run (order b, slow_cold, 10 seeds: 3.8 to 13.5 mA at the end against 21.1 to 26.4 mA; Leybal design failures, entry 31) |
+| C2 | cell bases float while the IO rail is down | major | each bk held low in the test block by an lv NMOS whose gate follows vcc, released by vddio | bias_off (array current while the bias is meant to be off, four supply orders, both temperature ends, at most 1 % of mission) | built and met |
+| C3 | bias current moves 10.6 % under mismatch | major | OTA pair and mirror 40u/4u in weak inversion, the core's NMOS pair 40u/4u, QA four devices against 32 | bias_mismatch (sigma over mean of ic_mean_ma, 30 samples at tt, at most 4 %); rf_p1db on the lowest-current sample | built and met; the lowest sample of the bias repair's run (3.234 mA a cell, sample 11) gave P1dB 8.435 dBm against 8.679 dBm nominal (schematic, tt; deck that signoff wrote, seed 11, run by hand) |
+| C4 | locked mismatch row unmet | blocks the specification | each cell as two npn13G2 Nx 4 under its one R_E (three attempts recorded in Leybal design failures, entry 36) | mismatch (locked, 30 samples) | met on the extracted array |
+| C5 | the nodeset row's cold start is not cold | major | the cold deck has no nodeset: every node and supply from zero, supplies ramped by a DC sweep in 1 % steps | nodeset (locked) | met |
+| C6 | documents disagree with the netlists | minor | each figure given once: ipd 1.0 mA, R_G 74 ohm, bias_ota's ports, the choke's 13 mV, the 26.9 mA nominal of wake_final and wake_post, the cell's 3.36 mA and 168 mV in the architecture | reading of README, architecture, cell files and wake_post | done |
+| C7 | crossings not run by the project | major | `make crossings` (benches/review.toml, outside CI) runs each block's shortest bench at the four crossings | recorded run, table in the README | run on the first cut's circuit (every row met); testmode at the first crossing only; not yet repeated on the repaired circuit: pending |
+| C8 | review runs R5 and R7 open | minor | `make testmode-margins` (R5 margins and the settle after each cell enable), `make loop-drive` (R7) | recorded runs, in the README | run on the first cut's circuit: least healthy margin 19.9 mV, doubled-R_E cell 18.1 mV under the low edge (5 samples at tt); settle after an enable 0.15 us against 1.2 us; phase margin moved by under 0.1 degree with the 6 dBm base current |
+| C9 | loop bench's phase-margin arithmetic untested | minor | the arithmetic in meas.loop, with short tests (known two-pole loops, positive feedback, a missing crossing, garbled records) | tests/test_loop.py; the planted OTA fault | built; the fault is still caught |
+| C10 | the main row never asks the slow corner for P1dB at 85 C | major | project row p1db_temps: P1dB at least 6 dBm at both temperature ends of every corner | p1db_temps | built |
