@@ -5,17 +5,13 @@
 .include ../cells/replica_bias.spice
 .include ../cells/leybal.spice
 XDUT rfin rfout vcc vddio dvdd en tm strobe en0 en1 en2 en3 en4 en5 en6 en7 win_hi win_lo 0 leybal
-* Every supply follows one ramp source, 1 V here. With the rails as separate
-* sources the operating point failed at slow_cold, -20 C (NaN in the HBTs'
-* self-heating); with one ramp source, source stepping completed there.
-VRAMP ramp 0 1
-ECC  vccs 0 ramp 0 {vdd}
+VCC  vccs 0 {vdd}
 RCC  vccs vcc 0.1
-EIO  vios 0 ramp 0 {vddio}
+VIO  vios 0 {vddio}
 RIO  vios vddio 0.5
-EDV  dvs 0 ramp 0 {vdd}
+VDV  dvs 0 {vdd}
 RDV  dvs dvdd 1
-EHI  hi 0 ramp 0 {vdd}
+VHI  hi 0 {vdd}
 REN  hi en 200
 RTM  tm 0 200
 RST  strobe 0 200

@@ -31,15 +31,16 @@ def cell_start(base=None, emitter=None, rise=0.0):
 STARTS = {"cold": None, "hot": cell_start(1.05, 0.3, 60.0)}
 RAMP = "dc vramp 0 1 0.01"
 RAMP_POINTS = 101
-RAMPED = re.compile(r"(?i)^E\w+\s+\S+\s+0\s+ramp\s+0\s+\{(vdd|vddio)\}\s*$")
+SUPPLY = re.compile(r"(?i)^V(\w+)\s+(\S+)\s+0\s+(\{vdd\}|\{vddio\})\s*$")
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|Transient op", re.I | re.M)
 
 
 def cold_supplies(lines):
-    """mission.inc's supplies, which already follow the ramp source VRAMP, with more iterations a point."""
-    if sum(1 for line in lines if RAMPED.match(line)) < 3 or not any(line.startswith("VRAMP ramp 0") for line in lines):
-        sys.exit("nodeset: benches/mission.inc has fewer than three supplies on the ramp source VRAMP")
-    return lines + [".option itl2=500"]
+    """The mission supplies as sources scaled by the ramp node."""
+    out = [SUPPLY.sub(r"E\1 \2 0 ramp 0 \3", line) for line in lines]
+    if sum(1 for line in lines if SUPPLY.match(line)) < 3:
+        sys.exit("nodeset: benches/mission.inc has fewer than three supplies to ramp")
+    return out + ["VRAMP ramp 0 0", ".option itl2=500"]
 
 
 def deck(start, header, netlist):

@@ -49,9 +49,9 @@ def test_cold_deck_ramps_the_supplies_from_zero(tmp_path):
     hot = (run_dir / "hot.sp").read_text()
     assert ".nodeset" not in cold and "dc vramp 0 1 0.01" in cold and ".option itl2=500" in cold
     assert "\nop\n" not in cold and "\nop\n" in hot
-    for rail in ("ECC  vccs 0 ramp 0 {vdd}", "EIO  vios 0 ramp 0 {vddio}", "EDV  dvs 0 ramp 0 {vdd}", "VRAMP ramp 0 1"):
+    for rail in ("ECC vccs 0 ramp 0 {vdd}", "EIO vios 0 ramp 0 {vddio}", "EDV dvs 0 ramp 0 {vdd}"):
         assert rail in cold
-    assert "ECC  vccs 0 ramp 0 {vdd}" in hot and ".nodeset v(xdut.xarr.xq0a.t)=60" in hot and ".nodeset v(xdut.xarr.xq0b.t)=60" in hot
+    assert "VCC  vccs 0 {vdd}" in hot and ".nodeset v(xdut.xarr.xq0a.t)=60" in hot and ".nodeset v(xdut.xarr.xq0b.t)=60" in hot
 
 
 @pytest.mark.parametrize("log", [

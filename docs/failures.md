@@ -212,8 +212,8 @@ to choose sizes, and every figure in the README comes from the project's benches
     them.
 43. **Operating point of the RF benches at slow_cold, -20 C, 1.14 V** after the bias repair
     (`signoff sim signoff/leybal.toml rf_6dbm rf_p1db --corner slow_cold --at temp=-20`):
-    "Transient op failed" with NaN in the self-heating, from the regenerated start point. gmin
-    1e-12, gear integration, a 20 us pseudo-transient with a 10 us supply ramp, and more gmin and
-    source steps each failed (op-only copies of the deck). The cause was not found. Fix, found by
-    trial: every supply of mission.inc follows one ramp source, and source stepping then completed
-    at that corner (op-only copy, 3.02 mA a cell).
+    "Transient op failed" with NaN in the self-heating, from the regenerated start point. Tried
+    on op-only copies of the deck: gmin 1e-12, gear integration, a 20 us pseudo-transient with a
+    10 us supply ramp, more gmin and source steps; every supply on one ramp source (which
+    converged once in an op-only copy, then failed in the benches and broke the nodeset bench's
+    cold ramp, so it was taken back). The cause was not found; open in signoff/pending.
