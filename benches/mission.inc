@@ -28,3 +28,9 @@ CWL  win_lo 0 5f
 * Start of the operating point: the typical mission solution, as nodesets (generated; from an
 * all-zero start the self-heating HBTs' first Newton steps gave NaN at some corners).
 .include start.inc
+
+* 1 nS from every node to ground, over the configuration's 1 pS. From the typical start point the
+* operating point at slow_cold, -20 C failed with 1 pS (NaN in the HBTs' self-heating) and
+* converged by gmin stepping with 1 nS (op-only copy of rf_6dbm, 3.04 mA a cell).
+* 1 nS at 3.3 V is 3.3 nA a node, against the reference's 20 uA branches.
+.option rshunt=1e9

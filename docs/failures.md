@@ -216,4 +216,7 @@ to choose sizes, and every figure in the README comes from the project's benches
     on op-only copies of the deck: gmin 1e-12, gear integration, a 20 us pseudo-transient with a
     10 us supply ramp, more gmin and source steps; every supply on one ramp source (which
     converged once in an op-only copy, then failed in the benches and broke the nodeset bench's
-    cold ramp, so it was taken back). The cause was not found; open in signoff/pending.
+    cold ramp, so it was taken back). The cause was not found. Fix: 1 nS of rshunt in mission.inc
+    (1 pS before); the operating point then converged by gmin stepping at slow_cold, -20 C, and
+    rf_sp and hotcell converged at every corner and both temperature ends (`signoff sim
+    signoff/leybal.toml rf_sp hotcell`).
