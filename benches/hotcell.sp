@@ -1,4 +1,7 @@
 hotcell: one output cell 10 K hotter than the others, with the kit's self-heating on
+*==============================================================================
+* hotcell.sp    One cell 10 K hotter, with self-heating
+*==============================================================================
 * Two operating points of the whole driver in mission mode, 50 ohm at both RF ports: as drawn,
 * then with cell 3 (an inner cell of the array) given a +10 K instance temperature offset
 * (dtemp of its npn13G2) on top of its self-heating. meas.cells_post prints ic_dev_pct (its

@@ -1,3 +1,6 @@
+#==============================================================================
+# make_start.py    Start point of the mission benches, generated
+#==============================================================================
 """Write benches/start.inc and benches/start_loop.inc: the mission operating point at typical,
 as .nodeset cards.
 

@@ -1,4 +1,7 @@
 mismatch: the eight cell currents of the whole driver under the kit's mismatch models
+*==============================================================================
+* mismatch.sp    Eight cell currents under the kit's mismatch
+*==============================================================================
 * One operating point in mission mode, 50 ohm at both RF ports; each sample (a fixed seed that
 * the row's samples set) draws the devices' mismatch. meas.cells_post prints ic_sigma_pct (the
 * eight currents' standard deviation over their mean, no trim) and ic_mean_ma.

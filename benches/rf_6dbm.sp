@@ -1,4 +1,7 @@
 rf_6dbm: compression and base current of the whole Leybal driver at the drive giving 6 dBm
+*==============================================================================
+* rf_6dbm.sp    Compression and base current at 6 dBm out
+*==============================================================================
 * From the settled operating point, one transient steps the source's EMF through 18 plateaus of
 * 40 periods of 2.45 GHz each (1 dB apart from 0.05 V to 0.32 V, after a small-signal plateau of 0.01 V),
 * through 50 ohm, into a 50 ohm load. meas.rf_6dbm_post takes each plateau's last half and prints

@@ -1,4 +1,7 @@
 rf_p1db: output power at 1 dB compression of the whole Leybal driver, and the array's efficiency
+*==============================================================================
+* rf_p1db.sp    P1dB, efficiency and collector peak of the driver
+*==============================================================================
 * From the settled operating point, one transient steps the source's EMF through 14 plateaus
 * (1.5 dB apart from 0.05 V, after a small-signal plateau of 0.01 V), through 50 ohm, into a
 * 50 ohm load. Plateaus hold 40 periods of 2.45 GHz, and 400 from 0.1 to 0.2 V, where P1dB lies

@@ -1,4 +1,7 @@
 * wake: start-up of the whole Leybal driver from discharged supplies
+*==============================================================================
+* wake.sp    Start-up of the driver from discharged supplies
+*==============================================================================
 *
 * Four transients of the whole driver (mission mode, no RF: rfin through 50 ohm from a 0 V source,
 * rfout into 50 ohm), each writing its waveforms with wrdata for meas.wake_post:

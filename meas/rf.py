@@ -1,3 +1,6 @@
+#==============================================================================
+# rf.py    S-parameters, mu, compression and intercept
+#==============================================================================
 """RF measurements: S-parameter figures, single-bin DFT, stepped-drive compression, two-tone OIP3.
 
 Powers are in dBm, gains in dB, voltages as amplitudes (peak). Every function raises MeasureError

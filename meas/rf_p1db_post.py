@@ -1,3 +1,6 @@
+#==============================================================================
+# rf_p1db_post.py    Figures of the rf_p1db bench
+#==============================================================================
 """1 dB compression point of the rf_p1db bench: `python3 -m meas.rf_p1db_post [--f0 2.45e9] [--r 50]`.
 
 Reads $SIGNOFF_DIR/tran.txt (uniform time from linearize; v(amp), v(src), v(rfout), v(vcc),

@@ -1,3 +1,6 @@
+#==============================================================================
+# testmode_run.py    Production-test bench with the sequencer co-simulated
+#==============================================================================
 """testmode: Leybal's production test on the whole driver, with the sequencer co-simulated.
 
 A command bench (signoff/leybal.toml). It starts in the project root with SIGNOFF_DIR (its run

@@ -1,3 +1,6 @@
+#==============================================================================
+# wake_post.py    Figures of the wake bench
+#==============================================================================
 """Figures of the wake bench (benches/wake.sp), from the wrdata files in $SIGNOFF_DIR.
 
 wake_main.txt: supplies ramped together from 0 V, then en. wake_a.txt: vddio and dvdd first, en

@@ -1,3 +1,6 @@
+#==============================================================================
+# test_name_devices.py    Tests of the extracted array's device naming
+#==============================================================================
 """Tests of layout/name_devices.py: known names, untouched lines, a cell short of a device."""
 
 import subprocess

@@ -1,3 +1,6 @@
+#==============================================================================
+# test_rf.py    Tests of the RF measurements
+#==============================================================================
 """Tests of meas.rf and its post scripts: known answers, both orders, missing or garbled input."""
 
 import math

@@ -1,3 +1,6 @@
+#==============================================================================
+# test_settle.py    Tests of settle times and wake figures
+#==============================================================================
 """Tests of meas.settle: waveforms with known answers, and inputs that must fail."""
 
 import math
