@@ -25,7 +25,7 @@ Each block is one file under cells/, and the table below gives its ports in orde
 | block        | ports (order)                                                                 | content |
 |--------------|-------------------------------------------------------------------------------|---------|
 | coil         | a b (param l)                                                                 | L, R_dc 0.1 ohm/nH in series, R_p = 10 x omega x L in parallel, for Q 10 at 2.45 GHz; outside the drawn core |
-| pa_array     | col drv b0..b7 g0..g7 gnd                                                     | the drawn core: eight split-ballast cells, array feedback (section 4.2) |
+| pa_array     | col drv b0..b7 g0..g7 gnd                                                     | the drawn core: eight split-ballast cells of two npn13G2 Nx 4, array feedback (section 4.2) |
 | predriver    | in out ipd vcc en gnd                                                         | CE npn13G2 Nx 8 with series and shunt feedback, bias mirrored 8:1 from ipd (section 4.1) |
 | bias_ota     | inp inn out pbias vddio dvdd ena gnd                                          | two-stage Miller OTA on sg13_hv devices, PMOS input pair, 300 uA output source (section 4.3) |
 | replica_bias | vb vbr ipd iwin vcc vddio dvdd en gnd                                         | reference with start-up, replica of four Nx 1 units, bias_ota, C_VB, enable and clamps; ipd 1.0 mA, iwin 0.42 mA (section 4.3) |
@@ -68,7 +68,43 @@ stage compressed 0.3 dB at 6 dBm out at slow_cold, 85 C (Leybal design failures,
 
 ### 4.2 Output array
 
-ARRAY_TEXT
+pa_array is the output core: eight cells in parallel between the collector bus col and the drive
+line drv. Each cell carries 3.32 mA at quiescence (tt, 27 C, hotcell bench) in two npn13G2 of Nx 4
+that share one emitter ballast. R_E is an rsil (w 2 um, l 8.71 um, 35 ohm, about 116 mV at the
+cell's current), and C_E shorts it at RF: two cap_cmim of 65.8 um square, 13 pF, 5 ohm at 2.45 GHz.
+The base takes DC through R_B (rppd w 1 um, l 3.6 um, 1 kohm) from the cell's own bias line bk.
+R_B is kept low so that BVcer holds at the collector peak and the base current keeps its sign. RF
+comes from drv through the cell's own C_F (cap_cmim 36 um square, 1.95 pF, 33 ohm at 2.45 GHz) and
+R_G (rppd w 2.7 um, l 0.5 um, 74 ohm, the PCell's least length). R_G makes the input resistance
+positive near 2.45 GHz, where the emitters' capacitance and the cells' C_bc would make it negative,
+at a cost of about 2 dB of excess gain. Shunt feedback from col to drv, R_FB (rppd, about 500 ohm)
+with C_FB (4.3 pF), brings the in-band gain to the plan's and keeps mu above 1 from 10 MHz to
+20 GHz. gk is cell k's own emitter return, joined to gnd in the top; gnd is also the substrate.
+
+Each cell holds two devices because the kit draws an npn13G2's area mismatch once an instance,
+10 % whatever its Nx, and a cell's current moves 2.37 % for 10 % of area (the draw scales r_e too).
+One Nx 8 device a cell gave 5.08 % worst in the mismatch row's 30 samples. Two Nx 4 devices average
+two draws under the same R_E, at the same emitter area, current density and headroom.
+
+The array is drawn by layout/pa_array.py, which places the kit's PCells one at a time with
+KLayout's Python module. There is one column a cell at a 72 um pitch, cells 0 to 7 from left to
+right, mirrored about the centre between cells 3 and 4, and a dummy column at each end holds two
+npn13G2 of Nx 4 tied to a substrate tap. Each column holds, from the bottom, the drive line
+(TopMetal1, along the array), C_F, R_G and R_B with the base node, the two npn13G2 16 um apart,
+the collector bus (TopMetal2, along the array, reached from each collector by a via stack), the
+emitter strap (Metal2) to R_E, and above R_E the two capacitors of C_E with their top plates on
+the emitter and bottom plates on gk. R_FB and C_FB sit below the drive line at the centre, where
+col and drv are labelled, so both lines are fed from the centre. Every port is labelled on metal
+in the top cell. Only the transistors have dummies, and the common centroid is the array's, not
+that of each cell's own pair. The drawing is 676 um by 317 um.
+
+The benches simulate the extracted array (capacitance only, signoff's extraction). The extraction
+numbers a cell's two parallel npn13G2, which connectivity cannot tell apart, so
+layout/name_devices.py gives them the schematic names XQka and XQkb from their emitter net and
+leaves out the shorted dummies, which LVS drops too. leybal signs off on that copy (`extracted`),
+which signoff still matches against the schematic.
+
+![the drawn array](plots/pa_array.png)
 
 ### 4.3 Replica bias
 
