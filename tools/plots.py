@@ -1,3 +1,6 @@
+#==============================================================================
+# plots.py    Main curves of the datasheet from a sign-off run
+#==============================================================================
 """Draw the datasheet's main curves from a sign-off run's files: `python3 tools/plots.py RUNDIR`.
 
 RUNDIR is a run folder of `signoff run signoff/leybal.toml` (build/signoff/leybal/spec). Writes
@@ -33,7 +36,7 @@ def gain_plot(run):
     top.axvline(2.45, color="grey", lw=0.5)
     top.set_ylabel("dB")
     top.legend(fontsize=8)
-    top.set_title("rf_sp, tt, schematic (signoff run): S-parameters and mu", fontsize=9)
+    top.set_title("rf_sp, tt, extracted array (signoff run): S-parameters and mu", fontsize=9)
     bottom.plot(f / 1e9, mu)
     bottom.axhline(1, color="red", lw=0.5)
     bottom.set_ylim(0.9, 2)
@@ -53,7 +56,7 @@ def amam_plot(run):
     axis.axhline(gain[0] - 1, color="red", lw=0.5)
     axis.set_xlabel("output power (dBm)")
     axis.set_ylabel("transducer gain (dB)")
-    axis.set_title("rf_p1db, tt, schematic (signoff run): gain against output power", fontsize=9)
+    axis.set_title("rf_p1db, tt, extracted array (signoff run): gain against output power", fontsize=9)
     fig.tight_layout()
     fig.savefig(OUT / "amam_tt.png", dpi=90)
 
