@@ -13,6 +13,7 @@ import numpy as np
 import pytest
 
 from meas import MeasureError, loop
+from test_rf import write_wrdata as write
 
 ROOT = Path(__file__).resolve().parents[1]
 FREQ = np.logspace(3, 9, 6 * 40 + 1)        # ac dec 40 1k 1g
@@ -43,18 +44,6 @@ def two_pole_margin(gain, pole1, pole2):
     x = (-(a + b) + math.sqrt((a + b) ** 2 - 4 * a * b * (1 - k * k))) / (2 * a * b)
     fu = math.sqrt(x)
     return 180 - math.degrees(math.atan(fu / pole1) + math.atan(fu / pole2)), fu
-
-
-def write(path, columns):
-    names, data = [], []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        parts = [values.real, values.imag] if np.iscomplexobj(values) else [values]
-        names += [name] * len(parts)
-        data += parts
-    lines = [" " + " ".join(f"{name:<15}" for name in names)]
-    lines += [" " + " ".join(f"{v: .10e}" for v in row) for row in np.array(data).T]
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def write_records(folder, a):
