@@ -44,7 +44,7 @@ T_START = 5.0e-6      # first start: the bias loop wakes and settles in mission 
 T_SEQ = 230 * CLK_PERIOD
 T_MISSION = 3.0e-6    # mission after done, before the last sample of the cell currents
 R_DRIVE = 1e3         # source impedance of each logic drive into the top's pins
-TIMEOUT_S = 1200
+TIMEOUT_S = 2400      # one deck; three decks share the cores with every other bench in CI
 
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SEQ_SOURCES = ("rtl/seq.sv", "rtl/seq_cosim.sv")
