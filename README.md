@@ -32,12 +32,12 @@ docs/).
 ## Results
 
 Every row of the locked limits and the project's own rows, from one run: `signoff run
-signoff/leybal.toml`, made by `make test` under .ci/run in a fresh clone on 2026-12-22, its last
-line SIGNOFF OPEN (not signed off: the open items are in signoff/pending). Every figure is from the
-schematic: SPICE netlists of every block, with junction areas and estimated wire loads, and no
-extracted layout yet. Figures at two temperatures are at -20 C and 85 C, as the locked rows ask;
-"pending" rows stand in signoff/pending with their reasons. The table is generated from that run's
-values by tools/results_table.py.
+signoff/leybal.toml`, made by `make test` under .ci/run in a fresh clone with an empty HOME on
+2026-12-23, its last line SIGNOFF OPEN (not signed off: the open items are in signoff/pending).
+Every figure is from the extracted array (the drawn pa_array, capacitance extracted by signoff)
+with the other blocks as SPICE netlists with junction areas and estimated wire loads. Figures at
+two temperatures are at -20 C and 85 C, as the rows ask; "pending" rows stand in signoff/pending
+with their reasons. The table is generated from that run's values by tools/results_table.py.
 
 | row | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
