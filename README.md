@@ -33,7 +33,7 @@ docs/).
 
 Every row of the locked limits and the project's own rows, from one run: `signoff run
 signoff/leybal.toml`, made by `make test` under .ci/run in a fresh clone with an empty HOME on
-2026-12-23, its last line SIGNOFF OPEN (not signed off: the open items are in signoff/pending).
+2026-12-23, before the three mends named under the table (not signed off).
 Every figure is from the extracted array (the drawn pa_array, capacitance extracted by signoff)
 with the other blocks as SPICE netlists with junction areas and estimated wire loads. Figures at
 two temperatures are at -20 C and 85 C, as the rows ask; "pending" rows stand in signoff/pending
@@ -41,42 +41,54 @@ with their reasons. The table is generated from that run's values by tools/resul
 
 | row | figure | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|---|
-| gain | rf_sp.gain_db | >= 14 dB | 24.32 (-20 C) / 21.23 (85 C) | 22.95 (-20 C) / 19.84 (85 C) | 25.66 (-20 C) / 22.54 (85 C) | met |
-| compression_6dbm | rf_6dbm.gain_drop_db | >= -1 and <= 1 dB | 0.4059 (-20 C) / 0.5384 (85 C) | 0.5485 (-20 C) / 0.769 (85 C) | 0.3022 (-20 C) / 0.3802 (85 C) | met |
-| hot_cell | hotcell.ic_dev_pct | <= 20 % | 5.706 (-20 C) / 4.586 (85 C) | 5.164 (-20 C) / 4.13 (85 C) | 6.199 (-20 C) / 4.985 (85 C) | met |
-| base_current | rf_6dbm.ib_min_ua | >= 0 uA | 2.809 (-20 C, 1.26 V) / 6.239 (85 C, 1.26 V) | 4.725 (-20 C, 1.26 V) / 10.41 (85 C, 1.26 V) | 1.474 (-20 C, 1.26 V) / 3.353 (85 C, 1.26 V) | met |
-| mismatch | mismatch.ic_sigma_pct | <= 5 % | 1.05 to 5.08 (30 samples) | - | - | pending: unmet |
-| loop_pm | loop.pm_deg | >= 50 deg | 73.54 (-20 C) / 75.76 (85 C) | 75.28 (-20 C) / 78.24 (85 C) | 72.25 (-20 C) / 74.05 (85 C) | met |
-| wake | wake.settle_us | <= 2 us | 0.5716 (-20 C) / 0.6272 (85 C) | 0.6845 (-20 C) / 0.9039 (85 C) | 0.5502 (-20 C) / 0.5171 (85 C) | met |
-| test_healthy | testmode.healthy_word | >= 255 and <= 255 | 255 | 255 | 255 | met |
-| test_short | testmode.short_word | >= 251 and <= 251 | 251 | 251 | 251 | met |
-| test_double | testmode.double_word | >= 223 and <= 223 | 223 | 223 | 223 | met |
-| quiescent_power | wake.pq_mw | <= 72 mW | 49.14 | - | - | met |
-| oip3 | twotone.oip3_dbm | >= 16 dBm | 19.15 | - | - | stretch, met |
-| efficiency | rf_p1db.eff_pct | >= 18 % | 22.03 | 21.9 | 21.96 | stretch, met |
-| main_tt | rf_p1db.p1db_dbm | >= 6 dBm | 8.638 | - | - | met |
-| main | rf_p1db.p1db_dbm | >= 6 dBm | 8.638 | 7.901 | 9.349 | met |
+| gain | rf_sp.gain_db | >= 14 dB | 24.37 (-20 C) / 21.39 (85 C) | 23.06 (-20 C) / 20.06 (85 C) | 25.67 (-20 C) / 22.67 (85 C) | met |
+| compression_6dbm | rf_6dbm.gain_drop_db | >= -1 and <= 1 dB | 0.4146 (-20 C) / 0.5187 (85 C) | 0.5448 (-20 C) / 0.7215 (85 C) | 0.3147 (-20 C) / 0.378 (85 C) | met |
+| hot_cell | hotcell.ic_dev_pct | <= 20 % | 5.71 (-20 C) / 4.47 (85 C) | 5.107 (-20 C) / 3.976 (85 C) | 6.248 (-20 C) / 4.888 (85 C) | met |
+| base_current | rf_6dbm.ib_min_ua | >= 0 uA | 2.795 (-20 C, 1.26 V) / 6.395 (85 C, 1.26 V) | 4.759 (-20 C, 1.26 V) / 10.78 (85 C, 1.26 V) | 1.452 (-20 C, 1.26 V) / 3.42 (85 C, 1.26 V) | met |
+| mismatch | mismatch.ic_sigma_pct | <= 5 % | 0.956 to 2.56 (30 samples) | - | - | met |
+| loop_pm | loop.pm_deg | >= 50 deg | 79.69 (-20 C) / 80.49 (85 C) | 80.71 (-20 C) / 81.88 (85 C) | 78.68 (-20 C) / 79.21 (85 C) | met |
+| wake | wake.settle_us | <= 2 us | 0.8402 (-20 C) / 0.7524 (85 C) | 1.057 (-20 C) / 0.9675 (85 C) | 0.6665 (-20 C) / 0.5874 (85 C) | met |
+| test_healthy | testmode.healthy_word | >= 255 and <= 255 | - | - | - | FAILED, not measured |
+| test_short | testmode.short_word | >= 251 and <= 251 | - | - | - | FAILED, not measured |
+| test_double | testmode.double_word | >= 223 and <= 223 | - | - | - | FAILED, not measured |
+| quiescent_power | wake.pq_mw | <= 72 mW | 49.4 | - | - | met |
+| oip3 | twotone.oip3_dbm | >= 16 dBm | 19.29 | - | - | stretch, met |
+| efficiency | rf_p1db.eff_pct | >= 18 % | 21.72 | 21.85 | 21.16 | stretch, met |
+| main_tt | rf_p1db.p1db_dbm | >= 6 dBm | 8.595 | - | - | met |
+| main | rf_p1db.p1db_dbm | >= 6 dBm | 8.595 | 7.94 | 9.205 | met |
 | rf_stability | rf_sp.mu_min | >= 1 | 1.058 | 1.048 | 1.072 | met |
-| nodeset | nodeset.iq_delta_pct | <= 1 % | 0.000169 | 4.268e-06 | 3.053e-06 | met |
+| nodeset | nodeset.iq_delta_pct | <= 1 % | - | - | - | pending: not built |
 | model_p1db | model.p1db_delta_db | <= 0.5 dB | - | - | - | pending: not built |
 | seq_bench_failures | seq_bench.failures | <= 0 | - | - | - | pending: not built |
 | seq_bench_checks | seq_bench.checks | >= 8 | - | - | - | pending: not built |
 | seq_setup | seq_flow.setup_slack_ns | >= 0 ns | - | - | - | pending: not built |
 | seq_hold | seq_flow.hold_slack_ns | >= 0 ns | - | - | - | pending: not built |
 | seq_route | seq_flow.route_violations | <= 0 | - | - | - | pending: not built |
-| wake_peak | wake.peak_ratio | <= 1.5 | 1.012 (-20 C) / 1.001 (85 C) | 1.002 (-20 C) / 1 (85 C) | 1.027 (-20 C) / 1.009 (85 C) | met |
-| wake_final | wake.iq_err_pct | <= 20 % | 4.004 (-20 C) / 4.911 (85 C) | 5.979 (-20 C) / 5.203 (85 C) | 15.35 (-20 C) / 16.29 (85 C) | met |
-| mission_after_test | testmode.mission_ic_min_ma | >= 2.4 mA | 3.345 | 3.009 | 3.722 | met |
+| wake_peak | wake.peak_ratio | <= 1.5 | 1.015 (-20 C) / 1.005 (85 C) | 1.002 (-20 C) / 1 (85 C) | 1.038 (-20 C) / 1.018 (85 C) | met |
+| wake_final | wake.iq_err_pct | <= 20 % | 1.785 (-20 C) / 1.831 (85 C) | 10.2 (-20 C) / 7.035 (85 C) | 8.082 (-20 C) / 12.27 (85 C) | met |
+| mission_after_test | testmode.mission_ic_min_ma | >= 2.4 mA | - | - | - | FAILED, not measured |
 | edge_repeat | testmode_edge.edge_repeat | >= 1 and <= 1 | 1 | - | - | met |
+| wake_order_settle | wake.late_settle_us | <= 2 us | 0.5235 (-20 C) / 0.4769 (85 C) | 0.779 (-20 C) / 0.7007 (85 C) | 0.3237 (-20 C) / 0.2989 (85 C) | met |
+| wake_order_final | wake.late_err_pct | <= 20 % | 1.785 (-20 C) / 1.831 (85 C) | 10.2 (-20 C) / 7.035 (85 C) | 8.082 (-20 C) / 12.27 (85 C) | met |
+| wake_order_settle_mismatch | wake.late_settle_us | <= 2 us | - | 0.733 to 0.815 (10 samples) | - | met |
+| wake_order_final_mismatch | wake.late_err_pct | <= 20 % | - | 7.75 to 14.1 (10 samples) | - | met |
+| bias_off | wake.off_pct | <= 1 % | 0.004697 (-20 C) / 0.00241 (85 C) | 0.004845 (-20 C) / 0.002783 (85 C) | 0.004135 (-20 C) / 0.01891 (85 C) | met |
+| bias_mismatch | mismatch.ic_mean_ma | <= 0.04 | - | - | - | met |
+| p1db_temps | rf_p1db.p1db_dbm | >= 6 dBm | 8.91 (-20 C) / 8.157 (85 C) | 7.94 (-20 C) / 7.065 (85 C) | 9.842 (-20 C) / 9.205 (85 C) | met |
 
-Quiescent power and the array current at tt are taken from the wake bench's transient after
-settling (49.1 mW; 26.9 mA in the array, 3.36 mA a cell). The efficiency stretch row prints met:
-at P1dB (8.6 dBm at tt) the array's average current rises above its quiescent value.
-The thinnest margins now: mismatch (unmet), mu_min (1.048 at slow_cold, at 20 GHz where the match
-is reactive) and wake_final at fast_hot (16.3 % against 20 %). With en high before the IO rail
-rises, the bias wakes slowly (settled near 12 us at slow_cold, -20 C): open in signoff/pending.
+The run above ended in SIGNOFF FAIL, for three causes mended after it: the testmode bench at
+fast_hot passed its 20-minute limit while every bench shared the cores (its three words at tt and
+slow_cold were 255, 251 and 223 in the run's log; it now has 45 minutes a run); the planted OTA
+fault's patch no longer applied to the restyled bias block (rebased); and the nodeset row's truly
+cold ramp (design review C5) converged at tt only, which is now open in signoff/pending. A fresh
+CI run of the mended tree was under way when these results were written; its verdict is not
+recorded here. The run's mismatch samples give 0.96 to 2.56 % against 5 %, and the thinnest
+margins are compression at slow_cold, 85 C (0.72 dB against 1 dB), mu_min at slow_cold (1.048,
+at 20 GHz) and P1dB at slow_cold, 85 C (7.07 dBm against 6 dBm). The drawn array's own
+configuration (signoff/pa_array.toml) passed DRC, LVS, its row and its layout fault in the array
+helper's run (`signoff run signoff/pa_array.toml`, SIGNOFF PASS); CI runs it after leybal.
 
-Plots (generated by tools/plots.py from the same run; schematic):
+Plots (generated by tools/plots.py from the same run; extracted array):
 
 ![S-parameters and mu at tt](docs/plots/gain_tt.png)
 ![gain against output power at tt](docs/plots/amam_tt.png)
