@@ -80,9 +80,9 @@ The run above ended in SIGNOFF FAIL, for three causes mended after it: the testm
 fast_hot passed its 20-minute limit while every bench shared the cores (its three words at tt and
 slow_cold were 255, 251 and 223 in the run's log; it now has 45 minutes a run); the planted OTA
 fault's patch no longer applied to the restyled bias block (rebased); and the nodeset row's truly
-cold ramp (design review C5) converged at tt only, which is now open in signoff/pending. A fresh
-CI run of the mended tree was under way when these results were written; its verdict is not
-recorded here. The run's mismatch samples give 0.96 to 2.56 % against 5 %, and the thinnest
+cold ramp (design review C5) converged at tt only, which is now open in signoff/pending. In a fresh CI
+run of the mended tree, one of testmode's three decks at fast_hot was still running after 33
+minutes, so the testmode rows stand in signoff/pending; that run's verdict is not recorded here. The run's mismatch samples give 0.96 to 2.56 % against 5 %, and the thinnest
 margins are compression at slow_cold, 85 C (0.72 dB against 1 dB), mu_min at slow_cold (1.048,
 at 20 GHz) and P1dB at slow_cold, 85 C (7.07 dBm against 6 dBm). The drawn array's own
 configuration (signoff/pa_array.toml) passed DRC, LVS, its row and its layout fault in the array
