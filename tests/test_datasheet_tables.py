@@ -62,7 +62,8 @@ def test_rows_with_corners_source_and_status(tmp_path):
     assert "255 (log)" in line_of(done.stdout, "| test_healthy ")
     assert line_of(done.stdout, "| test_healthy ").rstrip(" |").endswith("not measured")
     assert line_of(done.stdout, "| test_short ").rstrip(" |").endswith("not run")
-    stress = [cell.strip() for cell in line_of(done.stdout, "| fast_hot ").split("|")[1:-1]]
+    stress = [cell.strip() for cell in line_of(done.stdout.split("datasheet_tables.py stress")[1], "| fast_hot ")
+              .split("|")[1:-1]]
     assert stress == ["fast_hot", "-20 C", "1.26 V", "9.80", "2.008", "-"]
 
 
