@@ -1,14 +1,14 @@
 #==============================================================================
-# plots.py    Main curves of the datasheet from a sign-off run
+# plots.py    Datasheet curves from a sign-off run
 #==============================================================================
-"""Draw the datasheet's main curves from a sign-off run's files: `python3 tools/plots.py RUNDIR`.
+"""Draw the datasheet's curves: `python3 tools/plots.py RUNDIR [--tag NAME] [--model FILE]
+[--hotcell SWEEPDIR --hotcell-tag NAME]`.
 
-RUNDIR is a run folder of `signoff run signoff/leybal.toml` (build/signoff/leybal/spec). Writes
-docs/plots/gain_tt.png (transducer gain and mu against frequency, rf_sp at tt) and
-docs/plots/amam_tt.png (gain against output power, rf_p1db at tt). The PNGs are generated files:
-each says in its title which bench, corner and netlist made it.
+RUNDIR is the spec folder of a `signoff run signoff/leybal.toml`; SWEEPDIR is the spec folder of
+the hotcell temperature sweep. Each PNG in docs/plots names its bench, corner, netlist and run.
 """
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -19,13 +19,31 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from meas import rf, wrdata  # noqa: E402
+from meas import MeasureError, rf, wrdata  # noqa: E402
 
 OUT = Path(__file__).resolve().parent.parent / "docs/plots"
+CELLS = 8
+HOT = 3
 
 
-def gain_plot(run):
-    data = wrdata.read(run / "rf_sp/tt/sp.txt")
+def netlist(folder):
+    """Which netlist signoff simulated in a run folder, from the cells file it wrote."""
+    cells = Path(folder) / "cells.spice"
+    if not cells.is_file():
+        raise MeasureError(f"{cells}: no such file")
+    return "extracted array" if "pa_array, extracted" in cells.read_text(errors="replace")[:400] else "schematic"
+
+
+def title(axis, bench, corner, folder, tag, what):
+    axis.set_title(f"{bench}, {corner}, {netlist(folder)} ({tag}): {what}", fontsize=9)
+
+
+#------------------------------------------------------------------------------
+# Gain and mu against frequency
+#------------------------------------------------------------------------------
+def gain_plot(run, tag):
+    folder = run / "rf_sp/tt"
+    data = wrdata.read(folder / "sp.txt")
     f = data["frequency"]
     s11, s12, s21, s22 = (data[name] for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2"))
     mu = rf.mu_factor(s11, s12, s21, s22)
@@ -36,7 +54,7 @@ def gain_plot(run):
     top.axvline(2.45, color="grey", lw=0.5)
     top.set_ylabel("dB")
     top.legend(fontsize=8)
-    top.set_title("rf_sp, tt, extracted array (signoff run): S-parameters and mu", fontsize=9)
+    title(top, "rf_sp", "tt, 27 C", folder, tag, "S-parameters and mu")
     bottom.plot(f / 1e9, mu)
     bottom.axhline(1, color="red", lw=0.5)
     bottom.set_ylim(0.9, 2)
@@ -45,27 +63,130 @@ def gain_plot(run):
     bottom.set_ylabel("mu")
     fig.tight_layout()
     fig.savefig(OUT / "gain_tt.png", dpi=90)
+    plt.close(fig)
 
 
-def amam_plot(run):
-    steps = rf.drive_steps(wrdata.read(run / "rf_p1db/tt/tran.txt"), 2.45e9, 50.0, currents=("ic",), rail=True)
-    pout = steps["pout_dbm"]
-    gain = steps["gain_db"]
-    fig, axis = plt.subplots(figsize=(6, 3.2))
-    axis.plot(pout, gain, "o-")
-    axis.axhline(gain[0] - 1, color="red", lw=0.5)
-    axis.set_xlabel("output power (dBm)")
-    axis.set_ylabel("transducer gain (dB)")
-    axis.set_title("rf_p1db, tt, extracted array (signoff run): gain against output power", fontsize=9)
+#------------------------------------------------------------------------------
+# Output power and gain against input power
+#------------------------------------------------------------------------------
+def read_model(path):
+    """pin_dbm and pout_dbm columns of the model's sweep; '#' lines and a header line are skipped."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("#") or words == ["pin_dbm", "pout_dbm"]:
+            continue
+        try:
+            pin, pout = (float(word) for word in words)
+        except ValueError:
+            raise MeasureError(f"{path}, line {number}: not two numbers ({line.strip()!r})") from None
+        rows.append((pin, pout))
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: pin_dbm does not rise, or a value is not finite")
+    return data[:, 0], data[:, 1]
+
+
+def compression_plot(run, tag, model=None):
+    """model: (pin_dbm, pout_dbm) arrays of the model's sweep, or None."""
+    folder = run / "rf_p1db/tt"
+    steps = rf.drive_steps(wrdata.read(folder / "tran.txt"), 2.45e9, 50.0, currents=("ic",), rail=True)
+    pin, pout, gain = steps["pavail_dbm"], steps["pout_dbm"], steps["gain_db"]
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    top.plot(pin, pout, "o-", label="transistors")
+    bottom.plot(pin, gain, "o-", label="transistors")
+    if model is not None:
+        model_pin, model_pout = model
+        top.plot(model_pin, model_pout, "--", label="model")
+        bottom.plot(model_pin, model_pout - model_pin, "--", label="model")
+    bottom.axhline(gain[0] - 1, color="red", lw=0.5)
+    top.set_ylabel("output power (dBm)")
+    bottom.set_ylabel("gain (dB)")
+    bottom.set_xlabel("available input power (dBm)")
+    top.legend(fontsize=8)
+    title(top, "rf_p1db", "tt, 27 C", folder, tag, "output power and gain" + (", and the model" if model else ""))
     fig.tight_layout()
-    fig.savefig(OUT / "amam_tt.png", dpi=90)
+    fig.savefig(OUT / "compression_tt.png", dpi=90)
+    plt.close(fig)
+
+
+#------------------------------------------------------------------------------
+# Cell currents against temperature, one cell 10 K hot
+#------------------------------------------------------------------------------
+def hotcell_plot(sweep, tag):
+    folders = sorted((sweep / "hotcell").glob("tt_temp_*"), key=lambda f: float(f.name.split("_temp_")[1]))
+    if len(folders) < 2:
+        raise MeasureError(f"{sweep}/hotcell: fewer than two tt_temp_* run folders")
+    temps, cold, hot = [], [], []
+    for folder in folders:
+        temps.append(float(folder.name.split("_temp_")[1]))
+        for name, store in (("cold.txt", cold), ("hot.txt", hot)):
+            data = wrdata.read(folder / name)
+            store.append([float(data[f"ic{k}"][0]) * 1e3 for k in range(CELLS)])
+    temps, cold, hot = np.array(temps), np.array(cold), np.array(hot)
+    fig, axis = plt.subplots(figsize=(6, 3.4))
+    for k in range(CELLS):
+        if k != HOT:
+            axis.plot(temps, hot[:, k], "o-", color="tab:blue", lw=1, label="cells 0 to 2, 4 to 7" if k == 0 else None)
+    axis.plot(temps, hot[:, HOT], "s-", color="tab:red", label=f"cell {HOT}, 10 K hotter")
+    axis.plot(temps, np.median(cold, axis=1), ":", color="grey", label="every cell, no offset")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("collector current (mA)")
+    axis.legend(fontsize=8)
+    title(axis, "hotcell", "tt", folders[0], tag, "cell currents")
+    fig.tight_layout()
+    fig.savefig(OUT / "hotcell_tt.png", dpi=90)
+    plt.close(fig)
+
+
+#------------------------------------------------------------------------------
+# Wake-up from discharged supplies
+#------------------------------------------------------------------------------
+def wake_plot(run, tag):
+    folder = run / "wake/tt"
+    data = wrdata.read(folder / "wake_main.txt")
+    t = data["time"] * 1e6
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    top.plot(t, data["vvio"], label="vddio")
+    top.plot(t, data["vvcc"], label="vcc")
+    top.plot(t, data["vdvdd"], "--", label="dvdd")
+    top.plot(t, data["ven"], label="en")
+    top.set_ylabel("V")
+    top.legend(fontsize=8, ncol=4)
+    title(top, "wake", "tt, 27 C", folder, tag, "start-up")
+    bottom.plot(t, data["iarr"] * 1e3, label="array")
+    bottom.plot(t, data["ipd"] * 1e3, label="pre-driver")
+    bottom.set_ylabel("collector current (mA)")
+    bottom.set_xlabel("time (us)")
+    bottom.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(OUT / "wake_tt.png", dpi=90)
+    plt.close(fig)
 
 
 def main():
-    run = Path(sys.argv[1])
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("run", type=Path, help="spec folder of a signoff run")
+    parser.add_argument("--tag", default="signoff run", help="name of the run in the titles")
+    parser.add_argument("--model", help="the model's sweep: columns pin_dbm pout_dbm (available input power)")
+    parser.add_argument("--hotcell", type=Path, help="spec folder of the hotcell sweep")
+    parser.add_argument("--hotcell-tag", default="hotcell sweep", help="name of that sweep in the title")
+    args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
-    gain_plot(run)
-    amam_plot(run)
+    try:
+        model = read_model(args.model) if args.model else None
+        gain_plot(args.run, args.tag)
+        compression_plot(args.run, args.tag, model)
+        wake_plot(args.run, args.tag)
+        if args.hotcell:
+            hotcell_plot(args.hotcell, args.hotcell_tag)
+    except MeasureError as error:
+        sys.exit(f"plots: {error}")
 
 
 if __name__ == "__main__":
