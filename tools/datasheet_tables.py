@@ -119,9 +119,18 @@ def read_report(run):
         raise TableError(f"{path}: not a signoff report ({error})") from None
 
 
+def pending_rows():
+    """(key, reason) of each open item in signoff/pending."""
+    rows = []
+    for line in (ROOT / "signoff/pending").read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            key, _, reason = line.strip().partition(" ")
+            rows.append((key, reason.strip()))
+    return rows
+
+
 def pending_keys():
-    return {line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines()
-            if line.strip() and not line.lstrip().startswith("#")}
+    return {key for key, _ in pending_rows()}
 
 
 def logged_figures(folder):
@@ -299,7 +308,14 @@ def blocks(run, label, tag):
         "locked": characteristics(run, locked, values, verdicts, stretch, pending, tag),
         "project": characteristics(run, own, values, verdicts, stretch, pending, tag),
         "stress": stress_table(run, limits, values, tag),
+        "pending": pending_table(),
     }
+
+
+def pending_table():
+    lines = [[key.removeprefix("leybal:spec:") + (" (row)" if key.startswith("leybal:spec:") else ""), reason]
+             for key, reason in pending_rows()]
+    return markdown(["open item", "reason"], lines) if lines else "Nothing is open."
 
 
 def splice(path, tables):
