@@ -1,0 +1,403 @@
+# Leybal 2.45 GHz power-amplifier driver, datasheet
+
+## 1. Description
+
+Leybal is the 2.45 GHz power-amplifier driver of a radio SoC on IHP SG13G2. It delivers at least
+6 dBm at 1 dB compression into 50 ohm from a 1.2 V collector rail, with 20 dB or more of
+small-signal gain, in class A. A common-emitter pre-driver with resistive feedback drives an
+output array of eight npn13G2 cells in parallel, and a low-pass match takes the collectors' swing
+into the load.
+
+Each cell has its own split ballast. The DC ballast is the cell's rsil emitter resistor R_E
+(35 ohm), which its own MIM capacitor C_E (13 pF) shorts at 2.45 GHz, and the base takes its bias
+through a small rppd resistor R_B (1 kohm) while RF arrives through its own MIM. The cells
+therefore share current evenly without the RF degeneration of R_E or the bias shift of a large base
+ballast. A replica-bias loop on the 3.3 V IO rail holds each cell near 3.36 mA as beta moves, and a
+production test mode checks every cell's current against a window and returns an 8-bit pass word.
+
+The circuit is hand-written SPICE in four blocks. The output array is drawn and every figure of
+section 5 comes from its extracted netlist, with the other blocks simulated as schematics with
+junction areas and estimated wire loads.
+
+## 2. Block diagram and pins
+
+### 2.1 Block diagram
+
+The diagram below shows the blocks as built, one cell of the array drawn out.
+
+```
+ rfin -|C_IN|-> [predriver] --drv--+--|C_F0|--R_G0--+-- Q0a, Q0b (npn13G2 Nx 4 each) -- R_E0 || C_E0 -- g0
+        L_PD to vcc  ^ ipd         |                +-- R_B0 -- b0 <-[sw0]- vb
+                     |             ... cells 1 to 7 alike             R_FB, C_FB from col to drv
+ vcc -[R_S || bypass]- vcc_pa -- L_C -- col (all collectors) -- L_S --+-- C_OUT -- rfout (50 ohm)
+                                                                      C_SH
+ [replica_bias]  PTAT core with start-up, CTAT copy, V_REF, replica of four Nx 1 units,
+                 bias_ota driving vb, ipd (1.0 mA) for the pre-driver, iwin for the test window
+ [test_block]    R_S and its bypass, cell switches sw0 to sw7, base holds, window taps,
+                 two comparators latched on strobe
+ [seq]           test sequencer (SystemVerilog, 1.2 V logic), outside the analog top
+```
+
+### 2.2 Pins
+
+The pins of the top cell, leybal, are given below in the order of its subcircuit. Logic pins are
+1.2 V CMOS on dvdd, and each passes two kit inverters on its way in or out.
+
+| pin          | direction | domain                 | function                                                                   |
+|--------------|-----------|------------------------|----------------------------------------------------------------------------|
+| rfin         | input     | RF, 50 ohm             | drive input, DC-blocked by C_IN (3.75 pF)                                  |
+| rfout        | output    | RF, 50 ohm             | output of the low-pass match, DC-blocked by C_OUT (8 pF)                   |
+| vcc          | supply    | collector rail, 1.2 V  | array (through R_S or its bypass and the choke L_C), pre-driver, replica   |
+| vddio        | supply    | IO rail, 3.3 V         | reference, bias_ota, bypass and cell switches                              |
+| dvdd         | supply    | logic rail, 1.2 V      | logic buffers, enable gate, comparators' level shift and flip-flops        |
+| en           | input     | dvdd                   | driver enable, high for on; the bias starts once vcc is also good          |
+| tm           | input     | dvdd                   | test mode, high to open the R_S bypass and select cells by en0 to en7      |
+| strobe       | input     | dvdd                   | the window comparators are latched on its rising edge                      |
+| en0 to en7   | input     | dvdd                   | cell k on vb while enk is high in test mode; ignored while tm is low       |
+| win_hi       | output    | dvdd                   | 1 when the sensed current is above the window's high edge                  |
+| win_lo       | output    | dvdd                   | 1 when the sensed current is above the window's low edge                   |
+| gnd          | ground    |                        | ground, substrate and every cell's emitter return                          |
+
+## 3. Operating conditions
+
+Leybal works from -20 to 85 C with the collector rail vcc at 1.14 to 1.26 V and the IO rail vddio
+at 2.97 to 3.63 V, at 2.45 GHz between a 50 ohm source and a 50 ohm load. The benches drive dvdd
+at the collector rail's value. The driver is judged at the three corners below, which also carry
+the kit's resistor, MIM and HBT corners.
+
+<!-- generated: tools/datasheet_tables.py corners -->
+| corner    | MOS | resistors, MIM, HBT       | vcc    | vddio  | temperature |
+|-----------|-----|---------------------------|--------|--------|-------------|
+| tt        | tt  | typical                   | 1.2 V  | 3.3 V  | 27 C        |
+| slow_cold | ss  | res wcs, cap wcs, hbt wcs | 1.14 V | 2.97 V | -20 C       |
+| fast_hot  | ff  | res bcs, cap bcs, hbt bcs | 1.26 V | 3.63 V | 85 C        |
+<!-- end generated -->
+
+Rows that may be worst at the other end of the temperature range run each corner at -20 C and at
+85 C as well. Mismatch is judged at tt over 30 fixed-seed samples. One cell 10 K hotter than the
+others is modelled by an instance temperature offset on its two transistors, on top of the kit's
+self-heating (Rth 3.26 kK/W and Cth 1.6 pJ/K for each npn13G2 of Nx 4).
+
+## 4. Stresses
+
+The output match presents about 32 ohm at the collectors, so the collector swings about 0.5 V at
+6 dBm and more at P1dB. Its peak stands above the npn13G2's open-base breakdown. The kit documents
+the limits below ("SG13G2 Process Specification", Rev. 1.2, section 3.1 "npn13g2", measured on
+the minimum device of 0.07 x 0.9 um2 by the conditions of section 4, A.p and A.q), and the header of
+its ngspice HBT model library (VBIC, npn13G2) gives the model's range.
+
+| quantity                                   | min   | target | unit | source                                   |
+|--------------------------------------------|-------|--------|------|------------------------------------------|
+| BVceo, collector to emitter, base open     | 1.4   | 1.6    | V    | process specification, section 3.1       |
+| BVcbo, collector to base, emitter open     | 3.8   | 4.8    | V    | process specification, section 3.1       |
+| maximum collector-to-emitter voltage       |       | 1.6    | V    | model library header                     |
+| vce range of the model's fit               | 0.4   | 2.0    | V    | model library header                     |
+| collector current, each Nx 1 unit          |       | 3.5    | mA   | process specification, section 3.1 (max) |
+
+BVceo is extrapolated from the output characteristic at 0.3 to 0.75 mA/um2 with the base open, and
+BVcbo is taken at 0.1 uA with the emitter open. A cell's base sees a low DC impedance (R_B 1 kohm,
+its on switch of 50 to 80 ohm and the bias loop's output on vb), so its sustaining voltage lies
+between the two. The sign of the base current shows where it stands. Avalanche current flows out
+of the base, and the kit's VBIC model carries weak avalanche (its avc1 and avc2 parameters), so a
+positive average base current shows that the avalanche current stays smaller than the cell's
+forward base current.
+
+The table below gives the peak collector-to-emitter voltage of the eight cells at P1dB, the highest
+over the plateau's last half, beside the least average base current at the drive giving 6 dBm on a
+1.26 V rail (the base_current row).
+
+<!-- generated: tools/datasheet_tables.py stress -->
+| corner    | temperature | vcc    | P1dB (dBm) | peak vce at P1dB (V) | least base current at 6 dBm, 1.26 V (uA) |
+|-----------|-------------|--------|------------|----------------------|------------------------------------------|
+| tt        | -20 C       | 1.2 V  | 8.91       | 1.851                | 2.8                                      |
+| tt        | 27 C        | 1.2 V  | 8.60       | 1.805                | -                                        |
+| tt        | 85 C        | 1.2 V  | 8.16       | 1.746                | 6.4                                      |
+| slow_cold | -20 C       | 1.14 V | 7.94       | 1.698                | 4.76                                     |
+| slow_cold | 85 C        | 1.14 V | 7.06       | 1.592                | 10.8                                     |
+| fast_hot  | -20 C       | 1.26 V | 9.84       | 2.008                | 1.45                                     |
+| fast_hot  | 85 C        | 1.26 V | 9.20       | 1.905                | 3.42                                     |
+
+From the extracted array, ci2: rf_p1db's vce_peak_v and the base_current row.
+<!-- end generated -->
+
+In ci2 the peak exceeded BVceo's 1.6 V target everywhere but at slow_cold, 85 C, and stayed far
+below BVcbo. Every base current was positive, into the base, with the least margin at fast_hot,
+-20 C (1.45 uA). There the peak at P1dB (2.01 V) reaches the upper end of the model's fit, so
+figures beyond P1dB at that corner rest on an extrapolated model. The base current is judged at 6 dBm only, not at P1dB, and
+the rf_p1db runs use each corner's own rail (1.14 V at slow_cold).
+
+Each npn13G2 unit carries 0.42 mA at quiescence, an eighth of a cell's 3.36 mA, well inside the
+3.5 mA maximum.
+
+## 5. Electrical characteristics
+
+<!-- generated: tools/datasheet_tables.py run -->
+The figures are from the fresh-clone CI run of 2026-12-23 (ci2), a `signoff run signoff/leybal.toml` whose verdict was SIGNOFF FAIL.
+<!-- end generated -->
+That run is tagged ci2 in the tables. Every bench in it simulated the extracted array
+(capacitance only) with the other blocks as schematics. Figures are printed as signoff measured
+them, each status is signoff's own verdict, and section 9 gives the causes of the verdict.
+
+### 5.1 Summary
+
+The main figures are summarized below over every corner and condition that each row ran.
+
+<!-- generated: tools/datasheet_tables.py summary -->
+| parameter                           | condition                                | limit             | min    | typ    | max    | unit |
+|-------------------------------------|------------------------------------------|-------------------|--------|--------|--------|------|
+| output power at 1 dB compression    | every corner                             | >= 6 dBm          | 7.94   | 8.595  | 9.205  | dBm  |
+| small-signal power gain at 2.45 GHz | every corner at -20 and 85 C             | >= 14 dB          | 20.06  | 23.02  | 25.67  | dB   |
+| gain compression at 6 dBm output    | every corner at -20 and 85 C             | >= -1 and <= 1 dB | 0.3147 | -      | 0.7215 | dB   |
+| least mu factor, 10 MHz to 20 GHz   | every corner                             | >= 1              | 1.048  | 1.058  | 1.072  |      |
+| collector efficiency at P1dB        | every corner                             | >= 18 %           | 21.16  | 21.72  | 21.85  | %    |
+| output third-order intercept        | tt                                       | >= 16 dBm         | 19.29  | 19.29  | 19.29  | dBm  |
+| quiescent power, both rails         | tt                                       | <= 72 mW          | 49.4   | 49.4   | 49.4   | mW   |
+| current shift of a cell 10 K hotter | every corner at -20 and 85 C             | <= 20 %           | 3.976  | -      | 6.248  | %    |
+| cell-current sigma over mean        | tt, 30 mismatch samples                  | <= 5 %            | 0.9555 | -      | 2.559  | %    |
+| least base current at 6 dBm output  | every corner at -20 and 85 C, vcc 1.26 V | >= 0 uA           | 1.452  | -      | 10.78  | uA   |
+| bias-loop phase margin              | every corner at -20 and 85 C             | >= 50 deg         | 78.68  | -      | 81.88  | deg  |
+| quiescent-current settling after en | every corner at -20 and 85 C             | <= 2 us           | 0.5874 | 0.7817 | 1.057  | us   |
+
+min and max are over every corner, temperature and sample that the row ran, and typ is tt at 27 C where the run has it. From the extracted array, ci2.
+<!-- end generated -->
+
+### 5.2 Rows of the specification at the three corners
+
+Every locked row is listed below with its figure at each corner. Where a row runs at two
+temperatures, both are given, and a mismatch row gives the range of its samples.
+
+<!-- generated: tools/datasheet_tables.py locked -->
+| row                | parameter                                                                                                         | limit             | tt                                           | slow_cold                                    | fast_hot                                    | from                 | status                |
+|--------------------|-------------------------------------------------------------------------------------------------------------------|-------------------|----------------------------------------------|----------------------------------------------|---------------------------------------------|----------------------|-----------------------|
+| gain               | small-signal transducer power gain at 2.45 GHz, 50 ohm in and out                                                 | >= 14 dB          | 24.37 (-20 C) / 21.39 (85 C)                 | 23.06 (-20 C) / 20.06 (85 C)                 | 25.67 (-20 C) / 22.67 (85 C)                | extracted array, ci2 | met                   |
+| compression_6dbm   | small-signal gain less the gain at the drive giving 6 dBm output                                                  | >= -1 and <= 1 dB | 0.4146 (-20 C) / 0.5187 (85 C)               | 0.5448 (-20 C) / 0.7215 (85 C)               | 0.3147 (-20 C) / 0.378 (85 C)               | extracted array, ci2 | met                   |
+| hot_cell           | one cell 10 K hotter (instance offset, with self-heating): its collector current from the median of the others    | <= 20 %           | 5.71 (-20 C) / 4.47 (85 C)                   | 5.107 (-20 C) / 3.976 (85 C)                 | 6.248 (-20 C) / 4.888 (85 C)                | extracted array, ci2 | met                   |
+| base_current       | least average base current of the eight cells, positive into the base, at the drive giving 6 dBm on a 1.26 V rail | >= 0 uA           | 2.795 (-20 C, 1.26 V) / 6.395 (85 C, 1.26 V) | 4.759 (-20 C, 1.26 V) / 10.78 (85 C, 1.26 V) | 1.452 (-20 C, 1.26 V) / 3.42 (85 C, 1.26 V) | extracted array, ci2 | met                   |
+| mismatch           | standard deviation of the eight cell currents over their mean, each fixed-seed sample, no trim                    | <= 5 %            | 0.956 to 2.56 (30 samples)                   | -                                            | -                                           | extracted array, ci2 | met                   |
+| loop_pm            | replica-bias loop phase margin, with the array's base current as load                                             | >= 50 deg         | 79.69 (-20 C) / 80.49 (85 C)                 | 80.71 (-20 C) / 81.88 (85 C)                 | 78.68 (-20 C) / 79.21 (85 C)                | extracted array, ci2 | met                   |
+| wake               | from enable until the quiescent current stays within 2% of its final value                                        | <= 2 us           | 0.8402 (-20 C) / 0.7524 (85 C)               | 1.057 (-20 C) / 0.9675 (85 C)                | 0.6665 (-20 C) / 0.5874 (85 C)              | extracted array, ci2 | met                   |
+| test_healthy       | 8-bit pass word (bit k is cell k) with every cell healthy, sequencer co-simulated                                 | >= 255 and <= 255 | 255 (log)                                    | 255 (log)                                    | 255 (log)                                   | extracted array, ci2 | pending: not measured |
+| test_short         | pass word with the emitter resistor of cell 2 shorted: bit 2 alone clear                                          | >= 251 and <= 251 | 251 (log)                                    | 251 (log)                                    | -                                           | extracted array, ci2 | pending: not measured |
+| test_double        | pass word with the emitter resistor of cell 5 doubled: bit 5 alone clear                                          | >= 223 and <= 223 | 223 (log)                                    | 223 (log)                                    | -                                           | extracted array, ci2 | pending: not measured |
+| quiescent_power    | quiescent power from both rails, taken from a transient after settling                                            | <= 72 mW          | 49.4                                         | -                                            | -                                           | extracted array, ci2 | met                   |
+| oip3               | figure twotone.oip3_dbm                                                                                           | >= 16 dBm         | 19.29                                        | -                                            | -                                           | extracted array, ci2 | stretch, met          |
+| efficiency         | collector efficiency of the array at P1dB                                                                         | >= 18 %           | 21.72                                        | 21.85                                        | 21.16                                       | extracted array, ci2 | stretch, met          |
+| main_tt            | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.595                                        | -                                            | -                                           | extracted array, ci2 | met                   |
+| main               | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.595                                        | 7.94                                         | 9.205                                       | extracted array, ci2 | met                   |
+| rf_stability       | least Edwards-Sinsky mu factor from 10 MHz to 20 GHz                                                              | >= 1              | 1.058                                        | 1.048                                        | 1.072                                       | extracted array, ci2 | met                   |
+| nodeset            | largest difference of any cell's current between operating points from cold and hot nodesets                      | <= 1 %            | 1.058e-06 (log)                              | -                                            | -                                           | extracted array, ci2 | pending: not measured |
+| model_p1db         | \|model P1dB - transistor P1dB\|, model parameters from block runs at the same corner                             | <= 0.5 dB         | -                                            | -                                            | -                                           | -                    | pending: not built    |
+| seq_bench_failures | self-checking Icarus bench around the model, with a reset test failing on any unknown output                      | <= 0              | -                                            | -                                            | -                                           | -                    | pending: not built    |
+| seq_bench_checks   | checks that the bench made                                                                                        | >= 8              | -                                            | -                                            | -                                           | -                    | pending: not built    |
+| seq_setup          | worst setup slack at the slow and fast corners with a 5% derate, stock OpenROAD flow                              | >= 0 ns           | -                                            | -                                            | -                                           | -                    | pending: not built    |
+| seq_hold           | worst hold slack at the slow and fast corners with a 5% derate                                                    | >= 0 ns           | -                                            | -                                            | -                                           | -                    | pending: not built    |
+| seq_route          | violations left after detailed routing                                                                            | <= 0              | -                                            | -                                            | -                                           | -                    | pending: not built    |
+
+A figure marked (log) was printed at that corner in the run's log, but the row was not judged, because another corner gave it no value.
+<!-- end generated -->
+
+### 5.3 The project's own rows
+
+The rows below are the project's own, added for the design reviews' cases. They are judged in the
+same run.
+
+<!-- generated: tools/datasheet_tables.py project -->
+| row                        | parameter                                                                                                                   | limit         | tt                                 | slow_cold                          | fast_hot                          | from                 | status                |
+|----------------------------|-----------------------------------------------------------------------------------------------------------------------------|---------------|------------------------------------|------------------------------------|-----------------------------------|----------------------|-----------------------|
+| wake_peak                  | peak array current over its final value, IO rail first then a fast vcc step, and en before the IO rail                      | <= 1.5        | 1.015 (-20 C) / 1.005 (85 C)       | 1.002 (-20 C) / 1 (85 C)           | 1.038 (-20 C) / 1.018 (85 C)      | extracted array, ci2 | met                   |
+| wake_final                 | array current after wake-up from discharged supplies, distance from 26.9 mA                                                 | <= 20 %       | 1.785 (-20 C) / 1.831 (85 C)       | 10.2 (-20 C) / 7.035 (85 C)        | 8.082 (-20 C) / 12.27 (85 C)      | extracted array, ci2 | met                   |
+| mission_after_test         | least cell current after reset and after done, sequencer co-simulated                                                       | >= 2.4 mA     | 3.358 (log)                        | 3.02 (log)                         | 3.775 (log)                       | extracted array, ci2 | pending: not measured |
+| edge_repeat                | 1 when a cell set at a window edge gives the same word twice with no unknown bit                                            | >= 1 and <= 1 | 1                                  | -                                  | -                                 | extracted array, ci2 | met                   |
+| wake_order_settle          | from the last supply good until the array current stays within 2 % of its final value, en high before vddio or tied to dvdd | <= 2 us       | 0.5235 (-20 C) / 0.4769 (85 C)     | 0.779 (-20 C) / 0.7007 (85 C)      | 0.3237 (-20 C) / 0.2989 (85 C)    | extracted array, ci2 | met                   |
+| wake_order_final           | array current at the end of the late-supply runs, distance from 26.9 mA                                                     | <= 20 %       | 1.785 (-20 C) / 1.831 (85 C)       | 10.2 (-20 C) / 7.035 (85 C)        | 8.082 (-20 C) / 12.27 (85 C)      | extracted array, ci2 | met                   |
+| wake_order_settle_mismatch | as wake_order_settle, every sample of a fixed-seed mismatch run                                                             | <= 2 us       | -                                  | 0.733 to 0.815 (10 samples)        | -                                 | extracted array, ci2 | met                   |
+| wake_order_final_mismatch  | as wake_order_final, every sample of a fixed-seed mismatch run                                                              | <= 20 %       | -                                  | 7.75 to 14.1 (10 samples)          | -                                 | extracted array, ci2 | met                   |
+| bias_off                   | largest array current while the bias is meant to be off (en low or vddio under a third), over 26.9 mA, four supply orders   | <= 1 %        | 0.004697 (-20 C) / 0.00241 (85 C)  | 0.004845 (-20 C) / 0.002783 (85 C) | 0.004135 (-20 C) / 0.01891 (85 C) | extracted array, ci2 | met                   |
+| bias_mismatch              | sigma over mean of the mean cell current, fixed-seed mismatch samples (a ratio)                                             | <= 0.04       | 0.02204 (sigma/mean of 30 samples) | -                                  | -                                 | extracted array, ci2 | met                   |
+| p1db_temps                 | output power at 1 dB compression into 50 ohm, whole circuit, each corner at -20 C and 85 C                                  | >= 6 dBm      | 8.91 (-20 C) / 8.157 (85 C)        | 7.94 (-20 C) / 7.065 (85 C)        | 9.842 (-20 C) / 9.205 (85 C)      | extracted array, ci2 | met                   |
+
+A figure marked (log) was printed at that corner in the run's log, but the row was not judged, because another corner gave it no value.
+<!-- end generated -->
+
+### 5.4 Curves
+
+The curves are drawn by tools/plots.py (section 10). Each title names its bench, corner, netlist
+and run.
+
+Transducer gain, input and output match and the mu factor from 10 MHz to 20 GHz at tt, 27 C, from
+rf_sp in ci2.
+
+![S-parameters and mu at tt](plots/gain_tt.png)
+
+Output power and gain against available input power at tt, 27 C, from rf_p1db's stepped drive in
+ci2. The red line is 1 dB under the small-signal gain. The model's curve is drawn on the same axes
+once its sweep exists (section 7).
+
+![output power and gain against input power at tt](plots/compression_tt.png)
+
+Collector current of every cell against temperature at tt, with cell 3 10 K hotter than the
+others, from the hotcell bench run at -20, 0, 27, 55 and 85 C on the extracted array
+(`signoff sim signoff/leybal.toml hotcell --corner tt --at temp=-20,0,27,55,85 -j 2`, run of
+2026-12-23 on the same circuit as ci2). The hot cell carries 5.7 % more than the median of the
+others at -20 C, 5.1 % at 27 C and 4.5 % at 85 C. The seven others share one current, since the
+bench draws no mismatch.
+
+![cell currents against temperature, one cell hot](plots/hotcell_tt.png)
+
+Start-up from discharged supplies at tt, 27 C, from the wake bench's main run in ci2. The supplies
+ramp over 1 us and en rises at 2 us. The array current settles within 2 % by 0.78 us after en.
+
+![wake-up at tt](plots/wake_tt.png)
+
+## 6. Test mode
+
+### 6.1 Modes
+
+The driver has three modes, set by en and tm.
+
+| mode    | en | tm | state                                                                          |
+|---------|----|----|--------------------------------------------------------------------------------|
+| off     | 0  | x  | reference, bias_ota and vb off, cell bases held low, leakage only              |
+| mission | 1  | 0  | R_S bypassed, every cell on vb whatever en0 to en7 hold                        |
+| test    | 1  | 1  | bypass open, the cell whose enk is high on vb, the others' bases grounded      |
+
+In test mode the array's current flows through R_S (50 ohm rsil) from vcc to vcc_pa, so one
+healthy cell at 3.36 mA drops 168 mV there. The window is set from iwin, a replica unit's current,
+through a chain of R_S's own rsil unit, which places its edges at 0.75 and 1.25 times one cell's
+drop and makes them follow R_S over process and temperature. win_lo is 1 when the cell's current is
+above the low edge, and win_hi is 1 when it is above the high edge. Each comparator has about
+2.4 mV of hysteresis and is latched by a kit flip-flop on the rising edge of strobe. No RF is
+applied during a test.
+
+### 6.2 Sequence and timing
+
+The sequencer (rtl/seq.sv) runs the test after a rising edge of start, which it synchronizes
+through two flip-flops. It sets tm, enables one cell at a time, waits a counted settle time,
+strobes the comparators twice and sets bit k when both samples show cell k inside the window
+(win_lo = 1 and win_hi = 0). It then returns to mission mode with en = 8'hFF and shifts the word
+out. The counts below are the sequencer's defaults, and the clock is 10 MHz in the testmode bench.
+
+| step                               | clocks       | time at 10 MHz |
+|------------------------------------|--------------|----------------|
+| start synchronization              | 3            | 0.3 us         |
+| cell 0 (settle 30, two samples)    | 40           | 4.0 us         |
+| cells 1 to 7 (settle 12 each)      | 22 each      | 2.2 us each    |
+| frame on sdo                       | 11           | 1.1 us         |
+| whole test                         | 208          | 20.8 us        |
+
+Cell 0 waits longer because entering test mode moves the sensed rail too. The rail settled
+0.15 us after each cell's enable (first cut's circuit, design review R5 run), against 1.2 us.
+
+### 6.3 Pass word
+
+The word goes out on sdo, one bit a clock, changing on the clock's rising edge, in the frame below.
+done rises with the stop bit and holds until the next start or reset.
+
+| idle | start | bit 0 to bit 7       | parity                   | stop | idle |
+|------|-------|----------------------|--------------------------|------|------|
+| 0    | 1     | cell 0 first, 1=pass | odd over the eight bits  | 0    | 0    |
+
+The testmode bench runs the sequencer in ngspice through d_cosim and decodes sdo. It checks the
+three words below, the defective cells made on an edited copy of the netlist.
+
+| case                                  | word | hex  | figure               |
+|---------------------------------------|------|------|----------------------|
+| every cell healthy                    | 255  | 0xFF | testmode.healthy_word |
+| R_E of cell 2 shorted                 | 251  | 0xFB | testmode.short_word   |
+| R_E of cell 5 doubled                 | 223  | 0xDF | testmode.double_word  |
+
+In ci2 the three words were 255, 251 and 223 at tt and slow_cold. At fast_hot the healthy word
+was 255 and the other two decks had not finished within the bench's time limit, so these rows
+were not judged (section 9). A shorted R_E lifts the cell's current above the high edge and a
+doubled R_E takes it under the low edge. On the first cut's circuit, in five mismatch samples at
+tt, the least healthy margin to an edge was 19.9 mV and a doubled-R_E cell stood 18.1 mV under the
+low edge (design review R5 run, not yet repeated on the drawn array).
+
+## 7. Model and its agreement
+
+The timed real-number model (model/leybal_model.sv) describes the whole driver's AM-AM
+compression as a Rapp limiter from its small-signal gain, saturation level and knee, its wake-up
+after enable, the eight cells' currents through their own R_E and R_B with the kit's dVbe/dT, and
+the thermal coupling between neighbouring cells. Its parameters come from block runs of the model
+bench at the same corner, and P1dB is an outcome of the model, never a parameter.
+
+The model was not part of ci2. The table below takes the model bench's parameters and its P1dB
+against the transistors' at each corner, from the run that section 5 names, and stays open until
+that run exists.
+
+<!-- open table: filled from the model bench's output in the final run -->
+| corner    | small-signal gain (dB) | saturation (dBm) | knee  | model P1dB (dBm) | transistor P1dB (dBm) | model.p1db_delta_db (dB) | limit  |
+|-----------|------------------------|------------------|-------|------------------|-----------------------|--------------------------|--------|
+| tt        | open                   | open             | open  | open             | open                  | open                     | 0.5 dB |
+| slow_cold | open                   | open             | open  | open             | open                  | open                     | 0.5 dB |
+| fast_hot  | open                   | open             | open  | open             | open                  | open                     | 0.5 dB |
+
+## 8. Layout
+
+The output array is drawn by layout/pa_array.py from the kit's PCells with KLayout's Python
+module. It holds one column a cell at a 72 um pitch, cells 0 to 7 from left to right, mirrored
+about the centre between cells 3 and 4, with a dummy column of two npn13G2 Nx 4 at each end. Each
+column holds, from the bottom, the drive line, C_F, R_G and R_B, the cell's two transistors 16 um
+apart, the collector bus on TopMetal2, R_E and above it the two capacitors of C_E. R_FB and C_FB
+sit at the centre, where col and drv are fed. The drawing is 676 um by 317 um.
+
+The picture below is generated by `make layout-plot` from the drawn GDS.
+
+![the drawn array](plots/pa_array.png)
+
+The array's own configuration (signoff/pa_array.toml, kind analog) was run in this work on
+2026-12-23 (`signoff run signoff/pa_array.toml`) and ended in SIGNOFF PASS, with the results below.
+
+| check        | result                                                                            |
+|--------------|-----------------------------------------------------------------------------------|
+| DRC          | no violation (KLayout, the kit's deck, no density or antenna rules)                |
+| LVS          | 66 devices and 19 ports match                                                      |
+| extraction   | 1350 fF of wiring capacitance, no resistors (capacitance only)                     |
+| array_spread | under 1e-10 % at every corner, against 1 % (eight cells on one bias line)           |
+| layout fault | R_E drawn at half its length in every cell, caught by LVS                          |
+
+## 9. What is unmet
+
+The run of section 5 ended in SIGNOFF FAIL for three causes, each mended after it. The testmode
+bench at fast_hot passed its 20-minute limit while every bench shared the cores, the planted OTA
+fault's patch no longer applied to the restyled bias block, and the nodeset row's cold ramp
+converged at tt only. The items below stand open in signoff/pending, each with its reason.
+
+<!-- generated: tools/datasheet_tables.py pending -->
+| open item                | reason                                                                                                                                                                                                                                                                                                                                                                |
+|--------------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| model_p1db (row)         | the real-number model (AM-AM, wake-up, cell currents, thermal coupling) and its command bench are not built yet                                                                                                                                                                                                                                                       |
+| seq_bench_failures (row) | the sequencer's self-checking Icarus bench around the model, with its reset test, is not built yet                                                                                                                                                                                                                                                                    |
+| seq_bench_checks (row)   | the sequencer's self-checking Icarus bench around the model, with its reset test, is not built yet                                                                                                                                                                                                                                                                    |
+| seq_setup (row)          | the sequencer's stock OpenROAD flow script (slow and fast corners, 5 % derate) is not built yet                                                                                                                                                                                                                                                                       |
+| seq_hold (row)           | the sequencer's stock OpenROAD flow script (slow and fast corners, 5 % derate) is not built yet                                                                                                                                                                                                                                                                       |
+| seq_route (row)          | the sequencer's stock OpenROAD flow script is not built yet                                                                                                                                                                                                                                                                                                           |
+| model                    | the timed real-number SystemVerilog model (model/leybal_model.sv) with parameters from block runs at each corner is not built yet                                                                                                                                                                                                                                     |
+| seq_bench                | the self-checking bench around the model, and the Icarus reset test failing on any unknown output, are not built yet                                                                                                                                                                                                                                                  |
+| seq_flow                 | the sequencer through the kit's stock OpenROAD flow by one short script is not built yet                                                                                                                                                                                                                                                                              |
+| fault_circuit_model      | the second circuit fault, one that must move a figure of the model, waits for the model                                                                                                                                                                                                                                                                               |
+| fault_logic              | the logic fault waits for the sequencer's bench and flow                                                                                                                                                                                                                                                                                                              |
+| datasheet                | the datasheet is not written yet; the README's results table stands in for now                                                                                                                                                                                                                                                                                        |
+| crossings_repaired       | the crossings, R5 margins and R7 runs were recorded on the first cut's circuit only; they are not yet repeated on the repaired bias and the drawn array, and testmode ran at the first crossing only                                                                                                                                                                  |
+| nodeset (row)            | the truly cold start of design review C5 (every node and supply from zero, supplies ramped by a DC sweep) does not converge by itself on the repaired circuit with the extracted array: the ramp needed ngspice's transient fallback at slow_cold and failed at fast_hot (CI run in a fresh clone, 2026-12-23); tt converged; the hot start converges at every corner |
+| test_healthy (row)       | testmode at fast_hot on the extracted array runs past its limit (one deck of three still running after 33 minutes in a fresh-clone CI run, 2026-12-23); tt and slow_cold give their words; the bench's run time is to be cut                                                                                                                                          |
+| test_short (row)         | testmode at fast_hot on the extracted array runs past its time limit (see test_healthy); the row's word is not measured there                                                                                                                                                                                                                                         |
+| test_double (row)        | testmode at fast_hot on the extracted array runs past its time limit (see test_healthy); the row's word is not measured there                                                                                                                                                                                                                                         |
+| mission_after_test (row) | testmode at fast_hot on the extracted array runs past its time limit (see test_healthy); the row's figure is not measured there                                                                                                                                                                                                                                       |
+<!-- end generated -->
+
+## 10. Regenerating the tables and curves
+
+The tables of sections 3, 4, 5 and 9 are generated from a sign-off run's spec folder and spliced
+into this file between their markers. The label names the run in the text and the tag in the
+tables.
+
+    python3 tools/datasheet_tables.py build/signoff/leybal/spec --label "LABEL" --tag TAG --splice docs/datasheet.md
+
+The curves of section 5.4 come from the same run folder, and the hot-cell curve from its own sweep.
+The model's sweep, when it exists, is a text file of two columns (pin_dbm, pout_dbm, with pin the
+available input power).
+
+    signoff sim signoff/leybal.toml hotcell --corner tt --at temp=-20,0,27,55,85 -j 2 --out build/hotcell_sweep
+    python3 tools/plots.py build/signoff/leybal/spec --tag TAG --hotcell build/hotcell_sweep/spec \
+        --hotcell-tag "signoff sim, 5 temperatures" [--model FILE]
