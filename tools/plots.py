@@ -12,11 +12,7 @@ import argparse
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import MeasureError, rf, wrdata  # noqa: E402
@@ -24,6 +20,14 @@ from meas import MeasureError, rf, wrdata  # noqa: E402
 OUT = Path(__file__).resolve().parent.parent / "docs/plots"
 CELLS = 8
 HOT = 3
+
+
+def pyplot():
+    """matplotlib's pyplot, imported only to draw, so that the model reader's tests need no matplotlib."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
 
 
 def netlist(folder):
@@ -42,6 +46,7 @@ def title(axis, bench, corner, folder, tag, what):
 # Gain and mu against frequency
 #------------------------------------------------------------------------------
 def gain_plot(run, tag):
+    plt = pyplot()
     folder = run / "rf_sp/tt"
     data = wrdata.read(folder / "sp.txt")
     f = data["frequency"]
@@ -94,6 +99,7 @@ def read_model(path):
 
 def compression_plot(run, tag, model=None):
     """model: (pin_dbm, pout_dbm) arrays of the model's sweep, or None."""
+    plt = pyplot()
     folder = run / "rf_p1db/tt"
     steps = rf.drive_steps(wrdata.read(folder / "tran.txt"), 2.45e9, 50.0, currents=("ic",), rail=True)
     pin, pout, gain = steps["pavail_dbm"], steps["pout_dbm"], steps["gain_db"]
@@ -119,6 +125,7 @@ def compression_plot(run, tag, model=None):
 # Cell currents against temperature, one cell 10 K hot
 #------------------------------------------------------------------------------
 def hotcell_plot(sweep, tag):
+    plt = pyplot()
     folders = sorted((sweep / "hotcell").glob("tt_temp_*"), key=lambda f: float(f.name.split("_temp_")[1]))
     if len(folders) < 2:
         raise MeasureError(f"{sweep}/hotcell: fewer than two tt_temp_* run folders")
@@ -148,6 +155,7 @@ def hotcell_plot(sweep, tag):
 # Wake-up from discharged supplies
 #------------------------------------------------------------------------------
 def wake_plot(run, tag):
+    plt = pyplot()
     folder = run / "wake/tt"
     data = wrdata.read(folder / "wake_main.txt")
     t = data["time"] * 1e6

@@ -221,7 +221,7 @@ A figure marked (log) was printed at that corner in the run's log, but the row w
 
 ### 5.4 Curves
 
-The curves are drawn by tools/plots.py (section 10). Each title names its bench, corner, netlist
+The curves are drawn by tools/plots.py (section 11). Each title names its bench, corner, netlist
 and run.
 
 Transducer gain, input and output match and the mu factor from 10 MHz to 20 GHz at tt, 27 C, from
@@ -386,7 +386,34 @@ converged at tt only. The items below stand open in signoff/pending, each with i
 | mission_after_test (row) | testmode at fast_hot on the extracted array runs past its time limit (see test_healthy); the row's figure is not measured there                                                                                                                                                                                                                                       |
 <!-- end generated -->
 
-## 10. Regenerating the tables and curves
+## 10. Runs outside CI
+
+These runs are make targets (benches/review.toml, with `signoff sim`), too long for CI. Their
+figures are from the first runs, on the first cut's circuit (one npn13G2 Nx 8 a cell and the first
+bias block, schematic, 40-period drive plateaus). They have not been repeated on the repaired
+circuit and the drawn array, which signoff/pending lists.
+
+The crossings of the operating ranges (`make crossings`) met every row at each crossing, as the
+table below gives. The mixed crossings keep the MOS at tt.
+
+| crossing                                | P1dB dBm | gain dB | mu_min | ib at 6 dBm uA | drop at 6 dBm dB | hot cell % | loop PM deg | wake us | pq mW | vce peak V |
+|-----------------------------------------|----------|---------|--------|----------------|------------------|------------|-------------|---------|-------|------------|
+| ff, 85 C, 1.14 V, 2.97 V                | 8.609    | 22.38   | 1.072  | 3.615          | 0.439            | 5.10       | 74.13       | 0.779   | 50.5  | -          |
+| ss, -20 C, 1.26 V, 3.63 V               | 8.335    | 23.10   | 1.048  | 4.877          | 0.486            | 5.01       | 75.30       | 0.645   | 47.9  | 1.846      |
+| hbt bcs, res and cap wcs, 85 C, 1.14 V  | 7.310    | 22.06   | 1.048  | 3.063          | 0.678            | 4.96       | 73.44       | 0.699   | 42.2  | 1.600      |
+| hbt wcs, res and cap bcs, -20 C, 1.26 V | 9.791    | 22.95   | 1.071  | 5.808          | 0.312            | 5.08       | 75.89       | 0.538   | 57.3  | 2.019      |
+
+At the first crossing the test words were 255, 251 and 223. At the fourth, the collector reached
+2.02 V at P1dB, at the edge of the model's 2.0 V range, with the base current still flowing into
+every base.
+
+Design review R5 (`make testmode-margins`, five mismatch samples at tt) gave the window margins of
+section 6.3. The netlist edit for the doubled cell adds a device, which moves ngspice's mismatch
+draws, so that run is a different draw for the other cells. Design review R7 (`make loop-drive`)
+loaded each bias line as under the 6 dBm drive, and the loop's phase margin moved by under
+0.1 degree at tt, slow_cold (-20 C, 1.14 V) and fast_hot (-20 C, 1.26 V).
+
+## 11. Regenerating the tables and curves
 
 The tables of sections 3, 4, 5 and 9 are generated from a sign-off run's spec folder and spliced
 into this file between their markers. The label names the run in the text and the tag in the
