@@ -94,3 +94,20 @@ def test_splice_replaces_blocks_and_refuses_unknown(tmp_path):
     sheet.write_text("<!-- generated: tools/datasheet_tables.py locked -->\nstale text\n")
     done = generate(run, "--splice", sheet)
     assert done.returncode != 0 and "end marker" in done.stderr
+
+
+def test_model_figures_beside_the_transistors(tmp_path):
+    run = make_run(tmp_path)
+    done = generate(run, "--tag", "ci9")
+    assert "The model bench did not run in ci9." in done.stdout
+    (run / "model/slow_cold").mkdir(parents=True)
+    (run / "model/slow_cold/command.log").write_text("note: parameters\np1db_delta_db = 0.25\n")
+    (run / "rf_p1db/slow_cold").mkdir(parents=True)
+    (run / "rf_p1db/slow_cold/post.log").write_text("p1db_dbm = 7.5\n")
+    done = generate(run, "--tag", "ci9")
+    cells = [cell.strip() for cell in line_of(done.stdout, "| model.p1db_delta_db ").split("|")[1:-1]]
+    assert cells == ["model.p1db_delta_db", "-", "0.25", "-"]
+    assert "| 7.5 " in line_of(done.stdout, "| rf_p1db.p1db_dbm (transistors) ")
+    (run / "model/slow_cold/command.log").write_text("p1db_delta_db = 0.2.5\n")
+    done = generate(run)
+    assert done.returncode != 0 and "not a number" in done.stderr

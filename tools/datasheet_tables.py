@@ -308,8 +308,23 @@ def blocks(run, label, tag):
         "locked": characteristics(run, locked, values, verdicts, stretch, pending, tag),
         "project": characteristics(run, own, values, verdicts, stretch, pending, tag),
         "stress": stress_table(run, limits, values, tag),
+        "model": model_table(run, tag),
         "pending": pending_table(),
     }
+
+
+def model_table(run, tag):
+    """Every figure that the model bench printed at each corner, beside the transistors' P1dB."""
+    logs = {corner: logged_figures(run / "model" / corner) for corner in CORNERS if (run / "model" / corner).is_dir()}
+    names = sorted({name for figures in logs.values() for name in figures})
+    if not names:
+        return f"The model bench did not run in {tag}."
+    p1db = {corner: logged_figures(run / "rf_p1db" / corner).get("p1db_dbm") for corner in CORNERS}
+    lines = [[f"model.{name}"] + [f"{logs[c][name]:.4g}" if name in logs.get(c, {}) else "-" for c in CORNERS]
+             for name in names]
+    lines.append(["rf_p1db.p1db_dbm (transistors)"] + [f"{p1db[c]:.4g}" if p1db[c] is not None else "-" for c in CORNERS])
+    return (markdown(["figure", *CORNERS], lines)
+            + f"\n\nThe model's figures as its bench printed them, and the extracted array's P1dB, {tag}.")
 
 
 def pending_table():

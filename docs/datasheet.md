@@ -3,7 +3,7 @@
 ## 1. Description
 
 Leybal is the 2.45 GHz power-amplifier driver of a radio SoC on IHP SG13G2. It delivers at least
-6 dBm at 1 dB compression into 50 ohm from a 1.2 V collector rail, with 20 dB or more of
+6 dBm at 1 dB compression into 50 ohm from a 1.2 V collector rail, with at least 14 dB of
 small-signal gain, in class A. A common-emitter pre-driver with resistive feedback drives an
 output array of eight npn13G2 cells in parallel, and a low-pass match takes the collectors' swing
 into the load.
@@ -15,9 +15,10 @@ therefore share current evenly without the RF degeneration of R_E or the bias sh
 ballast. A replica-bias loop on the 3.3 V IO rail holds each cell near 3.36 mA as beta moves, and a
 production test mode checks every cell's current against a window and returns an 8-bit pass word.
 
-The circuit is hand-written SPICE in four blocks. The output array is drawn and every figure of
-section 5 comes from its extracted netlist, with the other blocks simulated as schematics with
-junction areas and estimated wire loads.
+The circuit is hand-written SPICE in four blocks. The output array is drawn, and every figure of
+sections 4 and 5 comes from its extracted netlist, with the other blocks simulated as schematics
+with junction areas and estimated wire loads. Those figures are from the fresh-clone CI run of
+2026-12-23, named ci2 in this datasheet, unless another run is named.
 
 ## 2. Block diagram and pins
 
@@ -76,7 +77,7 @@ the kit's resistor, MIM and HBT corners.
 Rows that may be worst at the other end of the temperature range run each corner at -20 C and at
 85 C as well. Mismatch is judged at tt over 30 fixed-seed samples. One cell 10 K hotter than the
 others is modelled by an instance temperature offset on its two transistors, on top of the kit's
-self-heating (Rth 3.26 kK/W and Cth 1.6 pJ/K for each npn13G2 of Nx 4).
+self-heating (Rth 3260 K/W and Cth 1.6 pJ/K for each npn13G2 of Nx 4).
 
 ## 4. Stresses
 
@@ -86,16 +87,17 @@ the limits below ("SG13G2 Process Specification", Rev. 1.2, section 3.1 "npn13g2
 the minimum device of 0.07 x 0.9 um2 by the conditions of section 4, A.p and A.q), and the header of
 its ngspice HBT model library (VBIC, npn13G2) gives the model's range.
 
-| quantity                                   | min   | target | unit | source                                   |
-|--------------------------------------------|-------|--------|------|------------------------------------------|
-| BVceo, collector to emitter, base open     | 1.4   | 1.6    | V    | process specification, section 3.1       |
-| BVcbo, collector to base, emitter open     | 3.8   | 4.8    | V    | process specification, section 3.1       |
-| maximum collector-to-emitter voltage       |       | 1.6    | V    | model library header                     |
-| vce range of the model's fit               | 0.4   | 2.0    | V    | model library header                     |
-| collector current, each Nx 1 unit          |       | 3.5    | mA   | process specification, section 3.1 (max) |
+| quantity                                   | min  | typ  | max  | unit | source                             |
+|--------------------------------------------|------|------|------|------|------------------------------------|
+| BVceo, collector to emitter, base open     | 1.4  | 1.6  |      | V    | process specification, section 3.1 |
+| BVcbo, collector to base, emitter open     | 3.8  | 4.8  |      | V    | process specification, section 3.1 |
+| collector current, each Nx 1 unit          |      |      | 3.5  | mA   | process specification, section 3.1 |
+| collector-to-emitter voltage of the model  |      |      | 1.6  | V    | model library header               |
+| vce range of the model's fit               | 0.4  |      | 2.0  | V    | model library header               |
 
 BVceo is extrapolated from the output characteristic at 0.3 to 0.75 mA/um2 with the base open, and
-BVcbo is taken at 0.1 uA with the emitter open. A cell's base sees a low DC impedance (R_B 1 kohm,
+BVcbo is taken at a collector-base current of 0.1 uA with the emitter open. The process
+specification's typical figure is its target. A cell's base sees a low DC impedance (R_B 1 kohm,
 its on switch of 50 to 80 ohm and the bias loop's output on vb), so its sustaining voltage lies
 between the two. The sign of the base current shows where it stands. Avalanche current flows out
 of the base, and the kit's VBIC model carries weak avalanche (its avc1 and avc2 parameters), so a
@@ -123,8 +125,8 @@ From the extracted array, ci2: rf_p1db's vce_peak_v and the base_current row.
 In ci2 the peak exceeded BVceo's 1.6 V target everywhere but at slow_cold, 85 C, and stayed far
 below BVcbo. Every base current was positive, into the base, with the least margin at fast_hot,
 -20 C (1.45 uA). There the peak at P1dB (2.01 V) reaches the upper end of the model's fit, so
-figures beyond P1dB at that corner rest on an extrapolated model. The base current is judged at 6 dBm only, not at P1dB, and
-the rf_p1db runs use each corner's own rail (1.14 V at slow_cold).
+figures beyond P1dB at that corner rest on an extrapolated model. The base current is judged at
+6 dBm only, not at P1dB, and the rf_p1db runs use each corner's own rail (1.14 V at slow_cold).
 
 Each npn13G2 unit carries 0.42 mA at quiescence, an eighth of a cell's 3.36 mA, well inside the
 3.5 mA maximum.
@@ -286,25 +288,26 @@ out. The counts below are the sequencer's defaults, and the clock is 10 MHz in t
 | whole test                         | 208          | 20.8 us        |
 
 Cell 0 waits longer because entering test mode moves the sensed rail too. The rail settled
-0.15 us after each cell's enable (first cut's circuit, design review R5 run), against 1.2 us.
+0.15 us after each cell's enable (first cut's circuit, design review R5 run), against the
+1.2 us (12 clocks) that the sequencer allows.
 
 ### 6.3 Pass word
 
 The word goes out on sdo, one bit a clock, changing on the clock's rising edge, in the frame below.
 done rises with the stop bit and holds until the next start or reset.
 
-| idle | start | bit 0 to bit 7       | parity                   | stop | idle |
-|------|-------|----------------------|--------------------------|------|------|
-| 0    | 1     | cell 0 first, 1=pass | odd over the eight bits  | 0    | 0    |
+| idle | start | bit 0 to bit 7                       | parity                  | stop | idle |
+|------|-------|--------------------------------------|-------------------------|------|------|
+| 0    | 1     | bit k is 1 when cell k passes        | odd over the eight bits | 0    | 0    |
 
 The testmode bench runs the sequencer in ngspice through d_cosim and decodes sdo. It checks the
-three words below, the defective cells made on an edited copy of the netlist.
+three words below, with the defective cells made on an edited copy of the netlist.
 
-| case                                  | word | hex  | figure               |
-|---------------------------------------|------|------|----------------------|
-| every cell healthy                    | 255  | 0xFF | testmode.healthy_word |
-| R_E of cell 2 shorted                 | 251  | 0xFB | testmode.short_word   |
-| R_E of cell 5 doubled                 | 223  | 0xDF | testmode.double_word  |
+| case                   | word | hex  | figure                |
+|------------------------|------|------|-----------------------|
+| every cell healthy     | 255  | 0xFF | testmode.healthy_word |
+| R_E of cell 2 shorted  | 251  | 0xFB | testmode.short_word   |
+| R_E of cell 5 doubled  | 223  | 0xDF | testmode.double_word  |
 
 In ci2 the three words were 255, 251 and 223 at tt and slow_cold. At fast_hot the healthy word
 was 255 and the other two decks had not finished within the bench's time limit, so these rows
@@ -321,16 +324,13 @@ after enable, the eight cells' currents through their own R_E and R_B with the k
 the thermal coupling between neighbouring cells. Its parameters come from block runs of the model
 bench at the same corner, and P1dB is an outcome of the model, never a parameter.
 
-The model was not part of ci2. The table below takes the model bench's parameters and its P1dB
-against the transistors' at each corner, from the run that section 5 names, and stays open until
-that run exists.
+The model did not run in ci2. The table below is generated from every figure that the model
+bench prints at each corner, beside the transistors' P1dB at that corner, and stays empty until
+the model bench runs in the run that section 5 names. Its row model_p1db is judged in section 5.2.
 
-<!-- open table: filled from the model bench's output in the final run -->
-| corner    | small-signal gain (dB) | saturation (dBm) | knee  | model P1dB (dBm) | transistor P1dB (dBm) | model.p1db_delta_db (dB) | limit  |
-|-----------|------------------------|------------------|-------|------------------|-----------------------|--------------------------|--------|
-| tt        | open                   | open             | open  | open             | open                  | open                     | 0.5 dB |
-| slow_cold | open                   | open             | open  | open             | open                  | open                     | 0.5 dB |
-| fast_hot  | open                   | open             | open  | open             | open                  | open                     | 0.5 dB |
+<!-- generated: tools/datasheet_tables.py model -->
+The model bench did not run in ci2.
+<!-- end generated -->
 
 ## 8. Layout
 
@@ -345,16 +345,17 @@ The picture below is generated by `make layout-plot` from the drawn GDS.
 
 ![the drawn array](plots/pa_array.png)
 
-The array's own configuration (signoff/pa_array.toml, kind analog) was run in this work on
-2026-12-23 (`signoff run signoff/pa_array.toml`) and ended in SIGNOFF PASS, with the results below.
+A run of the array's own configuration (signoff/pa_array.toml, kind analog) on 2026-12-23, on the
+same layout script as ci2 (`signoff run signoff/pa_array.toml`), ended in SIGNOFF PASS with the
+results below.
 
-| check        | result                                                                            |
-|--------------|-----------------------------------------------------------------------------------|
-| DRC          | no violation (KLayout, the kit's deck, no density or antenna rules)                |
-| LVS          | 66 devices and 19 ports match                                                      |
-| extraction   | 1350 fF of wiring capacitance, no resistors (capacitance only)                     |
-| array_spread | under 1e-10 % at every corner, against 1 % (eight cells on one bias line)           |
-| layout fault | R_E drawn at half its length in every cell, caught by LVS                          |
+| check        | result                                                                        |
+|--------------|-------------------------------------------------------------------------------|
+| DRC          | no violation (KLayout, the kit's deck, no density or antenna rules)           |
+| LVS          | 66 devices and 19 ports match                                                 |
+| extraction   | 1350 fF of wiring capacitance, no resistors (capacitance only)                |
+| array_spread | under 1e-10 % at every corner against 1 %, eight cells on one bias line       |
+| layout fault | R_E drawn at half its length in every cell, caught by LVS                     |
 
 ## 9. What is unmet
 
@@ -415,7 +416,7 @@ loaded each bias line as under the 6 dBm drive, and the loop's phase margin move
 
 ## 11. Regenerating the tables and curves
 
-The tables of sections 3, 4, 5 and 9 are generated from a sign-off run's spec folder and spliced
+The tables of sections 3, 4, 5, 7 and 9 are generated from a sign-off run's spec folder and spliced
 into this file between their markers. The label names the run in the text and the tag in the
 tables.
 
