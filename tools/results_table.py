@@ -1,11 +1,14 @@
-"""Print the README's results table from a sign-off run: `python3 tools/results_table.py RUNDIR`.
+#==============================================================================
+# results_table.py    Compact table of every row from a sign-off run
+#==============================================================================
+"""Print every row in one compact table from a sign-off run: `python3 tools/results_table.py RUNDIR`.
 
 RUNDIR is the spec folder of a `signoff run signoff/leybal.toml` (build/signoff/leybal/spec),
 whose values.csv holds every row's figure at every corner and condition that it ran. Each row's
 status is signoff's own verdict from that run's report.json (its spec items, and its notes for the
 stretch rows), never judged again here; a failed row is marked pending where signoff/pending holds
 its key. Limits and units come from the configuration (signoff/leybal.toml with the locked limits
-it includes). The table is generated: paste it under the README's Results with the run's date.
+it includes). The datasheet's own tables come from tools/datasheet_tables.py.
 """
 
 import csv
@@ -42,7 +45,7 @@ def main():
     with open(Path(sys.argv[1]) / "values.csv", newline="") as stream:
         for record in csv.DictReader(stream):
             corner, _, rest = record["where"].partition(" ")
-            values[record["row"]][corner].append((rest, float(record["value"])))
+            values[record["row"]][corner.rstrip(",")].append((rest.strip(" ,"), float(record["value"])))
     pending = {line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines()
                if line.strip() and not line.lstrip().startswith("#")}
     report = json.loads((Path(sys.argv[1]).parent / "report.json").read_text())["checks"]["spec"]
@@ -55,7 +58,7 @@ def main():
         cells = []
         for corner in CORNERS:
             runs = found.get(corner, [])
-            if row.get("samples") and runs:
+            if row.get("samples") and runs and not row.get("statistic"):
                 numbers = [value for _, value in runs]
                 cells.append(f"{min(numbers):.3g} to {max(numbers):.3g} ({len(numbers)} samples)")
             else:

@@ -6,14 +6,15 @@ and it delivers at least 6 dBm at 1 dB compression into 50 ohm from a 1.2 V coll
 
 ## Datasheet and results
 
-The datasheet is docs/datasheet.md. Its section 5 holds every row of the locked limits and the
-project's own rows at the three corners, generated from a sign-off run by
-tools/datasheet_tables.py, with each figure's netlist and run, and its section 9 lists what is
-still open. `python3 tools/results_table.py RUNDIR` prints the same rows as one compact table.
+The datasheet, "Leybal 2.45 GHz power-amplifier driver, datasheet", is in docs/. Its section 5
+holds every row of the locked limits and the project's own rows at the three corners, generated
+from a sign-off run by tools/datasheet_tables.py, with each figure's netlist and run, and its
+section 9 lists what is still open (signoff/pending). `python3 tools/results_table.py RUNDIR`
+prints the same rows as one compact table.
 
-The circuits as built are described in docs/architecture.md, the design failures met so far with
-their causes and fixes in docs/failures.md, and the design reviews' findings with their tests in
-docs/design-review.md.
+The circuits as built are described in "Leybal architecture, as built", the design failures met so
+far with their causes and fixes in "Leybal design failures", and the design reviews' findings with
+their tests in "Leybal design review: the project's table", all under docs/.
 
 ## Build and test
 

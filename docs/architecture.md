@@ -16,7 +16,8 @@ SystemVerilog runs the test and shifts out an 8-bit pass word.
 
 This document records the circuits as they stand. The plan is "Leybal architecture"; where the
 circuits differ from its section "Blocks and ports", the change and its reason are in section 5.
-Figures come from the benches named in the README's results unless a hand run is named.
+Figures come from the run named in "Leybal 2.45 GHz power-amplifier driver, datasheet",
+section 5, unless a hand run is named.
 
 ## 2. Blocks and ports
 
