@@ -35,9 +35,12 @@ def limit(row):
 
 
 def conditions(where):
-    """'temp=-20 vdd=1.26' as '-20 C, 1.26 V'."""
+    """'temp=-20 vdd=1.26' as '-20 C, 1.26 V'; words of another kind as they are."""
     units = {"temp": "C", "vdd": "V"}
-    return ", ".join(f"{value} {units.get(name, name)}" for name, _, value in (word.partition("=") for word in where.split()))
+    pairs = [word.partition("=") for word in where.split()]
+    if not all(equals for _, equals, _ in pairs):
+        return where
+    return ", ".join(f"{value} {units.get(name, name)}" for name, _, value in pairs)
 
 
 def main():
