@@ -2,10 +2,13 @@
 
 For each finding of "Leybal design review of the architecture" (R1 to R11) and each case of the
 second review of the plan (cases 1 and 2), the bench, test or recorded run that shows it, and its
-status now. The run that made each figure is named in the README's results, a `signoff run
-signoff/leybal.toml` on the extracted array unless said otherwise.
+status now. The run that made each figure is named in "Leybal 2.45 GHz power-amplifier driver,
+datasheet", section 5, a `signoff run signoff/leybal.toml` on the extracted array unless said
+otherwise. The README's review runs named below are now in that datasheet's section 10.
 
-## First review (R1 to R11)
+## 1. First review (R1 to R11)
+
+Each finding of the first review is given below with what shows it and its status.
 
 | id | finding, in short | shown by | status |
 |---|---|---|---|
@@ -21,14 +24,16 @@ signoff/leybal.toml` on the extracted array unless said otherwise.
 | R10 | hot-cell budget used the wrong dVbe/dT | hotcell prints vbe_shift_mv_per_k beside ic_dev_pct | built: about -0.6 to -0.7 mV/K at the hot cell's current |
 | R11 | efficiency stretch out of class-A reach | rf_p1db prints eff_pct at every corner | built: rf_p1db prints eff_pct at every corner; at P1dB (7.9 to 9.3 dBm, higher than the plan's 6.7) the array's average current rises, and the stretch row printed met (21.9 to 22.0 %) in the README's run |
 
-## Second review of the plan (cases by reading, nothing simulated by the reviewer)
+## 2. Second review of the plan (cases by reading, nothing simulated by the reviewer)
+
+The two cases of the second review are given below in the same form.
 
 | case | finding, in short | shown by | status |
 |---|---|---|---|
 | 1 | nothing defined the cell enables outside test mode: a sequencer resetting en to 0 would leave the array dead in mission | test_block connects every bk to vb while tm = 0, whatever en0..en7 say; seq also holds en = 8'hFF in reset, idle and after done; project row mission_after_test: the testmode bench, with the sequencer co-simulated, prints the least cell current after reset and after done (at least 2.4 mA) | fixed, and kept as a row |
 | 2 | the wake row passes a bias that never starts, or settles at the wrong current | wake starts from discharged supplies, then raises en; project row wake_final: the array current after wake-up within 20 % of 25.6 mA, at every corner and both temperature ends | fixed, and kept as a row |
 
-## Review of the first cut (C1 to C10)
+## 3. Review of the first cut (C1 to C10)
 
 The review of the landed first cut, held by simulation of its netlists, found the cases below. The
 table gives each case's severity, its fix, the row or recorded run that shows it, and its status.
