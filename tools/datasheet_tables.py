@@ -13,6 +13,7 @@ import csv
 import json
 import re
 import sys
+import textwrap
 import tomllib
 from collections import defaultdict
 from pathlib import Path
@@ -289,8 +290,8 @@ def stress_table(run, limits, values, tag):
         return "No rf_p1db run folder was found in the run."
     return (markdown(["corner", "temperature", "vcc", "P1dB (dBm)", "peak vce at P1dB (V)",
                       "least base current at 6 dBm, 1.26 V (uA)"], lines)
-            + f"\n\nFrom the {source(run, 'rf_p1db').replace('-', 'run')}, {tag}: rf_p1db's vce_peak_v and the "
-              "base_current row.")
+            + f"\n\nFrom the {source(run, 'rf_p1db').replace('-', 'run')} in {tag}, with P1dB and the peak from "
+              "rf_p1db and the base current from the base_current row.")
 
 
 def blocks(run, label, tag):
@@ -301,7 +302,7 @@ def blocks(run, label, tag):
     pending = pending_keys()
     intro = (f"The figures are from {label}, a `signoff run signoff/leybal.toml` whose verdict was "
              f"SIGNOFF {verdict}.")
-    return {
+    return {name: wrapped(table) for name, table in {
         "run": intro,
         "corners": corners_table(limits),
         "summary": summary_table(run, [row for row in locked if row["name"] in SUMMARY], values, tag),
@@ -310,7 +311,7 @@ def blocks(run, label, tag):
         "stress": stress_table(run, limits, values, tag),
         "model": model_table(run, tag),
         "pending": pending_table(),
-    }
+    }.items()}
 
 
 def model_table(run, tag):
@@ -331,6 +332,11 @@ def pending_table():
     lines = [[key.removeprefix("leybal:spec:") + (" (row)" if key.startswith("leybal:spec:") else ""), reason]
              for key, reason in pending_rows()]
     return markdown(["open item", "reason"], lines) if lines else "Nothing is open."
+
+
+def wrapped(table):
+    """Prose lines of a block wrapped at 100 characters; table lines as they are."""
+    return "\n".join(line if line.startswith("|") else textwrap.fill(line, 100) for line in table.split("\n"))
 
 
 def splice(path, tables):

@@ -51,10 +51,10 @@ The pins of the top cell, leybal, are given below in the order of its subcircuit
 | vcc          | supply    | collector rail, 1.2 V  | array (through R_S or its bypass and the choke L_C), pre-driver, replica   |
 | vddio        | supply    | IO rail, 3.3 V         | reference, bias_ota, bypass and cell switches                              |
 | dvdd         | supply    | logic rail, 1.2 V      | logic buffers, enable gate, comparators' level shift and flip-flops        |
-| en           | input     | dvdd                   | driver enable, high for on; the bias starts once vcc is also good          |
+| en           | input     | dvdd                   | driver enable, high for on, the bias starting once vcc is good too        |
 | tm           | input     | dvdd                   | test mode, high to open the R_S bypass and select cells by en0 to en7      |
 | strobe       | input     | dvdd                   | the window comparators are latched on its rising edge                      |
-| en0 to en7   | input     | dvdd                   | cell k on vb while enk is high in test mode; ignored while tm is low       |
+| en0 to en7   | input     | dvdd                   | cell k on vb while enk is high in test mode, ignored while tm is low       |
 | win_hi       | output    | dvdd                   | 1 when the sensed current is above the window's high edge                  |
 | win_lo       | output    | dvdd                   | 1 when the sensed current is above the window's low edge                   |
 | gnd          | ground    |                        | ground, substrate and every cell's emitter return                          |
@@ -119,7 +119,8 @@ over the plateau's last half, beside the least average base current at the drive
 | fast_hot  | -20 C       | 1.26 V | 9.84       | 2.008                | 1.45                                     |
 | fast_hot  | 85 C        | 1.26 V | 9.20       | 1.905                | 3.42                                     |
 
-From the extracted array, ci2: rf_p1db's vce_peak_v and the base_current row.
+From the extracted array in ci2, with P1dB and the peak from rf_p1db and the base current from the
+base_current row.
 <!-- end generated -->
 
 In ci2 the peak exceeded BVceo's 1.6 V target everywhere but at slow_cold, 85 C, and stayed far
@@ -134,7 +135,8 @@ Each npn13G2 unit carries 0.42 mA at quiescence, an eighth of a cell's 3.36 mA, 
 ## 5. Electrical characteristics
 
 <!-- generated: tools/datasheet_tables.py run -->
-The figures are from the fresh-clone CI run of 2026-12-23 (ci2), a `signoff run signoff/leybal.toml` whose verdict was SIGNOFF FAIL.
+The figures are from the fresh-clone CI run of 2026-12-23 (ci2), a `signoff run signoff/leybal.toml`
+whose verdict was SIGNOFF FAIL.
 <!-- end generated -->
 That run is tagged ci2 in the tables. Every bench in it simulated the extracted array
 (capacitance only) with the other blocks as schematics. Figures are printed as signoff measured
@@ -160,7 +162,8 @@ The main figures are summarized below over every corner and condition that each 
 | bias-loop phase margin              | every corner at -20 and 85 C             | >= 50 deg         | 78.68  | -      | 81.88  | deg  |
 | quiescent-current settling after en | every corner at -20 and 85 C             | <= 2 us           | 0.5874 | 0.7817 | 1.057  | us   |
 
-min and max are over every corner, temperature and sample that the row ran, and typ is tt at 27 C where the run has it. From the extracted array, ci2.
+min and max are over every corner, temperature and sample that the row ran, and typ is tt at 27 C
+where the run has it. From the extracted array, ci2.
 <!-- end generated -->
 
 ### 5.2 Rows of the specification at the three corners
@@ -195,7 +198,8 @@ temperatures, both are given, and a mismatch row gives the range of its samples.
 | seq_hold           | worst hold slack at the slow and fast corners with a 5% derate                                                    | >= 0 ns           | -                                            | -                                            | -                                           | -                    | pending: not built    |
 | seq_route          | violations left after detailed routing                                                                            | <= 0              | -                                            | -                                            | -                                           | -                    | pending: not built    |
 
-A figure marked (log) was printed at that corner in the run's log, but the row was not judged, because another corner gave it no value.
+A figure marked (log) was printed at that corner in the run's log, but the row was not judged,
+because another corner gave it no value.
 <!-- end generated -->
 
 ### 5.3 The project's own rows
@@ -218,7 +222,8 @@ same run.
 | bias_mismatch              | sigma over mean of the mean cell current, fixed-seed mismatch samples (a ratio)                                             | <= 0.04       | 0.02204 (sigma/mean of 30 samples) | -                                  | -                                 | extracted array, ci2 | met                   |
 | p1db_temps                 | output power at 1 dB compression into 50 ohm, whole circuit, each corner at -20 C and 85 C                                  | >= 6 dBm      | 8.91 (-20 C) / 8.157 (85 C)        | 7.94 (-20 C) / 7.065 (85 C)        | 9.842 (-20 C) / 9.205 (85 C)      | extracted array, ci2 | met                   |
 
-A figure marked (log) was printed at that corner in the run's log, but the row was not judged, because another corner gave it no value.
+A figure marked (log) was printed at that corner in the run's log, but the row was not judged,
+because another corner gave it no value.
 <!-- end generated -->
 
 ### 5.4 Curves
