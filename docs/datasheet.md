@@ -27,7 +27,7 @@ with junction areas and estimated wire loads. Those figures are from the fresh-c
 The diagram below shows the blocks as built, one cell of the array drawn out.
 
 ```
- rfin -|C_IN|-> [predriver] --drv--+--|C_F0|--R_G0--+-- Q0a, Q0b (npn13G2 Nx 4 each) -- R_E0 || C_E0 -- g0
+ rfin -|C_IN|-> [predriver] --drv--+--|C_F0|--R_G0--+-- Q0a, Q0b (npn13G2, Nx 4) -- R_E0 || C_E0 -- g0
         L_PD to vcc  ^ ipd         |                +-- R_B0 -- b0 <-[sw0]- vb
                      |             ... cells 1 to 7 alike             R_FB, C_FB from col to drv
  vcc -[R_S || bypass]- vcc_pa -- L_C -- col (all collectors) -- L_S --+-- C_OUT -- rfout (50 ohm)
