@@ -282,7 +282,10 @@ Rsdo sdoa 0 100k
 Rdone donea 0 100k
 
 XDUT rfin rfout vcc vddio dvdd en tm strobe en0 en1 en2 en3 en4 en5 en6 en7 win_hi win_lo 0 leybal
-.option rshunt=1e12 method=gear
+* reltol 1e-3, the simulator's default, for a digital word: a shorted cell saturates and its
+* collector rings at 0.5 GHz for about 100 ns, which held the step near 12 ps with the corner's
+* 1e-4 (the fast_hot short deck ran past 40 minutes; 69 s with 1e-3 over the same cell)
+.option rshunt=1e12 method=gear reltol=1e-3
 
 .save v(clka) v(sdoa) v(donea) v(tm) v(strobe) v(win_hi) v(win_lo) {cells}
 .control

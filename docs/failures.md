@@ -220,3 +220,31 @@ to choose sizes, and every figure in the datasheet comes from the project's benc
     (1 pS before); the operating point then converged by gmin stepping at slow_cold, -20 C, and
     rf_sp and hotcell converged at every corner and both temperature ends (`signoff sim
     signoff/leybal.toml rf_sp hotcell`).
+
+## 11. Benches (third session)
+
+44. **The nodeset row's cold start at fast_hot and slow_cold**, three more attempts on hand copies
+    of the CI run's cold decks (ngspice 45, one thread each). Finer ramp, 0.25 % steps: slow_cold
+    converged with no fallback (401 points, 64 s); fast_hot stopped at 45.75 % of the ramp at the
+    pre-driver's mirror diode QD ("temperature limiting function received NaN", then "timestep too
+    small"), as with 1 % steps at 46 %; the same deck with itl2 2000 and gmin 1e-10, or with 10 nS
+    of rshunt, stopped there too. Cold nodesets and a plain op (cells' bases, emitters and thermal
+    nodes at 0, the reference at zero current: pb and pc at vddio, na, ea, eb, ec and vref at 0):
+    slow_cold converged by gmin stepping (3.036 mA a cell); tt and fast_hot went on to the
+    transient fallback, which failed at tt; without the reference's nodesets the same. The IO rail
+    and dvdd ramped over the first half of the sweep and vcc over the second: the transient
+    fallback at all three corners. Cause not found; the stop lies where the reference's start-up
+    and the pre-driver's mirror turn on together. Not mended: the row stays open with its best
+    figure, 1.06e-6 % at tt, the cold start's 1 % ramp.
+45. **The production test at fast_hot ran past its time limit** (CI runs of 2026-12-23: the short
+    deck past 33 and 40 minutes). A hand copy of that deck, stopped at each microsecond, went
+    from 11 to 11.62 us in 20,000 steps: with cell 2's R_E shorted and the cell alone on, vcc_pa
+    falls to 0.34 V, the cell saturates, and the collector node rings at about 0.5 GHz, decaying
+    from 0.7 to 0.2 mV in 100 ns, which held the step near 12 ps under the corner's reltol of
+    1e-4. Fix: the testmode decks set reltol 1e-3, the simulator's default, for their digital
+    word: 69 s from 0 to 13.8 us on the same deck (a copy with trapezoidal integration and
+    reltol 1e-4, run beside it, had not reached 13.8 us after two and a half minutes).
+46. **The OTA fault was not counted as caught** (CI run of 2026-12-23): with the OTA's inputs
+    swapped, the loop bench's operating point fails at five of six points, and a run with no
+    value is no catch. The fault now names the wake_final row, which reads the array current
+    100 % from 26.9 mA at tt on a patched copy (`signoff sim signoff/leybal.toml wake`).
