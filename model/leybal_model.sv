@@ -1,0 +1,283 @@
+//==============================================================================
+// leybal_model.sv    Timed real-number model of the Leybal driver
+//==============================================================================
+`timescale 1ns/1ps
+
+module leybal_model #(parameter real STEP_NS = 1.0)
+                     (input logic en, tm, strobe, input logic [7:0] en_cell,
+                      input real pin_dbm, output real pout_dbm, output real iq_ma,
+                      output logic win_hi, win_lo);
+
+  //----------------------------------------------------------------------------
+  // Parameters, read from +params=FILE at time 0
+  //----------------------------------------------------------------------------
+  localparam int NPAR = 29;
+  string names [0:NPAR-1] = '{
+    "temp_c",                                       // ambient
+    "pd_gain", "pd_vsat_v", "pd_knee",              // pre-driver, EMF to drv amplitude
+    "arr_gain", "arr_vsat_v", "arr_knee",           // array and match, drv to rfout
+    "rect",                                         // array DC rise at full swing
+    "wake_delay_ns", "wake_fn_mhz", "wake_zeta",    // bias loop step
+    "vb_v", "vcol_v",                               // shared bias, collector bus
+    "re_ohm", "rb_ohm", "beta",                     // ballast
+    "ic0_ma", "vce0_v", "vbe0_v", "nvt_mv",         // one npn13G2 Nx 4
+    "dvbe_dt_mv_k",
+    "rth_k_w", "cth_pj_k",                          // kit self-heating, one device
+    "couple_k_w", "couple_tau_ns",                  // neighbour cells
+    "rs_ohm", "win_lo_ma", "win_hi_ma", "rail_tau_ns" // test mode
+  };
+  real temp_c, pd_gain, pd_vsat_v, pd_knee, arr_gain, arr_vsat_v, arr_knee, rect, wake_delay_ns,
+       wake_fn_mhz, wake_zeta, vb_v, vcol_v, re_ohm, rb_ohm, beta, ic0_ma, vce0_v, vbe0_v, nvt_mv,
+       dvbe_dt_mv_k, rth_k_w, cth_pj_k, couple_k_w, couple_tau_ns, rs_ohm, win_lo_ma, win_hi_ma,
+       rail_tau_ns;
+  real value [0:NPAR-1];
+  bit  given [0:NPAR-1];
+
+  function automatic int index_of(input string name);
+    for (int i = 0; i < NPAR; i++)
+      if (names[i] == name) return i;
+    return -1;
+  endfunction
+
+  function automatic real p(input string name);
+    int i;
+    i = index_of(name);
+    if (i < 0) $fatal(1, "leybal_model: no parameter %s", name);
+    return value[i];
+  endfunction
+
+  task automatic read_params;
+    string path, line, name, rest;
+    int fd, count, i, number;
+    real x;
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "leybal_model: no +params=FILE given");
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "leybal_model: cannot open parameter file %s", path);
+    number = 0;
+    while ($fgets(line, fd)) begin
+      number++;
+      name = "";
+      count = $sscanf(line, "%s", name);
+      if (count < 1 || name.len() == 0 || name.substr(0, 0) == "#") continue;
+      rest = "";
+      count = $sscanf(line, "%s %f %s", name, x, rest);
+      if (count < 2 || (count == 3 && rest.substr(0, 0) != "#"))
+        $fatal(1, "leybal_model: %s line %0d garbled: %s", path, number, line);
+      if (x != x) $fatal(1, "leybal_model: %s line %0d is not a number", path, number);
+      i = index_of(name);
+      if (i < 0) $fatal(1, "leybal_model: %s line %0d names unknown %s", path, number, name);
+      value[i] = x;
+      given[i] = 1;
+    end
+    $fclose(fd);
+    for (i = 0; i < NPAR; i++)
+      if (!given[i]) $fatal(1, "leybal_model: %s lacks %s", path, names[i]);
+    temp_c         = p("temp_c");
+    pd_gain        = p("pd_gain");
+    pd_vsat_v      = p("pd_vsat_v");
+    pd_knee        = p("pd_knee");
+    arr_gain       = p("arr_gain");
+    arr_vsat_v     = p("arr_vsat_v");
+    arr_knee       = p("arr_knee");
+    rect           = p("rect");
+    wake_delay_ns  = p("wake_delay_ns");
+    wake_fn_mhz    = p("wake_fn_mhz");
+    wake_zeta      = p("wake_zeta");
+    vb_v           = p("vb_v");
+    vcol_v         = p("vcol_v");
+    re_ohm         = p("re_ohm");
+    rb_ohm         = p("rb_ohm");
+    beta           = p("beta");
+    ic0_ma         = p("ic0_ma");
+    vce0_v         = p("vce0_v");
+    vbe0_v         = p("vbe0_v");
+    nvt_mv         = p("nvt_mv");
+    dvbe_dt_mv_k   = p("dvbe_dt_mv_k");
+    rth_k_w        = p("rth_k_w");
+    cth_pj_k       = p("cth_pj_k");
+    couple_k_w     = p("couple_k_w");
+    couple_tau_ns  = p("couple_tau_ns");
+    rs_ohm         = p("rs_ohm");
+    win_lo_ma      = p("win_lo_ma");
+    win_hi_ma      = p("win_hi_ma");
+    rail_tau_ns    = p("rail_tau_ns");
+  endtask
+
+  //----------------------------------------------------------------------------
+  // State
+  //----------------------------------------------------------------------------
+  real re_scale [0:7] = '{1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0};
+  real dtemp    [0:7] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+  real ic       [0:7] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};  // static, A
+  real idc      [0:7] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};  // with RF rectification, A
+  real heat     [0:7] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};  // self-heating rise, K
+  real couple   [0:7] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};  // neighbours' rise, K
+  real power    [0:7] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};  // dissipation, W
+  real wake, wake_rate;  // bias fraction and its slope
+  real sense;            // rail current seen by the window, A
+  real ic_ref;           // healthy static current of the fit point, A
+  real vout;             // rfout amplitude, V
+  real t_en;
+  bit  ready;
+
+  task automatic set_cell(input int k, input real re_scale_k, input real dtemp_k);
+    if (k < 0 || k > 7) $fatal(1, "leybal_model: set_cell(%0d) out of range", k);
+    re_scale[k] = re_scale_k;
+    dtemp[k]    = dtemp_k;
+  endtask
+
+  //----------------------------------------------------------------------------
+  // Ballast equation of one cell
+  //----------------------------------------------------------------------------
+  // vb = Vbe(Ic/2, Tj) + Ic (1 + 1/beta) R_E + Ic R_B / beta, solved for Ic by Newton.
+  // Vbe is one device's: the kit's value at ic0 and at its own self-heated
+  // junction, moved by n VT ln and by dVbe/dT at fixed current.
+  function automatic real cell_current(input real re, input real tj, input real guess);
+    real i0, nvt, slope, tj0, current, f, df, step;
+    i0    = ic0_ma * 1e-3;
+    nvt   = nvt_mv * 1e-3;
+    slope = dvbe_dt_mv_k * 1e-3;
+    tj0   = rth_k_w * i0 * vce0_v;
+    current = (guess > 1e-9) ? guess : i0 * 2.0;
+    for (int n = 0; n < 40; n++) begin
+      f  = vbe0_v + nvt * $ln(current / 2.0 / i0) + slope * (tj - tj0)
+           + current * (1.0 + 1.0 / beta) * re + current * rb_ohm / beta - vb_v;
+      df = nvt / current + (1.0 + 1.0 / beta) * re + rb_ohm / beta;
+      step = f / df;
+      if (current - step < 0.1 * current) current = 0.1 * current;
+      else current = current - step;
+      if (step < 1e-12 && step > -1e-12) break;
+    end
+    return current;
+  endfunction
+
+  // a healthy inner cell at rest, heated by itself and its two neighbours
+  function automatic real healthy_current;
+    real current, rise, vce;
+    current = 0.0;
+    rise = 0.0;
+    for (int n = 0; n < 30; n++) begin
+      current = cell_current(re_ohm, rise, current);
+      vce = vcol_v - current * (1.0 + 1.0 / beta) * re_ohm;
+      rise = current * vce * (rth_k_w / 2.0 + 2.0 * couple_k_w);
+    end
+    return current;
+  endfunction
+
+  //----------------------------------------------------------------------------
+  // AM-AM, Rapp
+  //----------------------------------------------------------------------------
+  function automatic real rapp(input real vin, input real gain, input real vsat, input real knee);
+    real v;
+    v = gain * vin;
+    return v / (1.0 + (v / vsat) ** (2.0 * knee)) ** (1.0 / (2.0 * knee));
+  endfunction
+
+  function automatic real dbm_of(input real amplitude);
+    real watts;
+    watts = amplitude * amplitude / 100.0;
+    return (watts > 1e-13) ? 10.0 * $log10(watts / 1e-3) : -100.0;
+  endfunction
+
+  //----------------------------------------------------------------------------
+  // One time step
+  //----------------------------------------------------------------------------
+  task automatic update(input real dt);
+    real wn, zeta, u, bias, vemf, vdrv, ratio, fill, fill_c, vce, tj, sum, on;
+    real rth, tau_self, tau_couple, left, right;
+
+    // bias loop wake-up, second order after a delay; off at once (vb grounded)
+    wn   = 2.0 * 3.14159265358979 * wake_fn_mhz * 1e-3;
+    zeta = wake_zeta;
+    if (!en) begin
+      wake = 0.0;
+      wake_rate = 0.0;
+    end else begin
+      u = ($realtime - t_en >= wake_delay_ns) ? 1.0 : 0.0;
+      wake_rate = wake_rate + dt * (wn * wn * (u - wake) - 2.0 * zeta * wn * wake_rate);
+      wake = wake + dt * wake_rate;
+    end
+    bias = (wake > 0.0) ? wake : 0.0;
+
+    // cells
+    rth        = rth_k_w;
+    tau_self   = rth * cth_pj_k * 1e-3;
+    tau_couple = couple_tau_ns;
+    sum = 0.0;
+    for (int k = 0; k < 8; k++) begin
+      on = (tm && !en_cell[k]) ? 0.0 : 1.0;
+      tj = dtemp[k] + heat[k] + couple[k];
+      ic[k] = cell_current(re_ohm * re_scale[k], tj, ic[k]);
+      sum += on * ic[k];
+    end
+
+    // RF path, scaled by the array's static current
+    ratio = (ic_ref > 0.0) ? bias * sum / (8.0 * ic_ref) : 0.0;
+    if (tm) ratio = 0.0;
+    vemf = 2.0 * $sqrt(2.0 * 50.0 * 1e-3 * 10.0 ** (pin_dbm / 10.0));
+    vdrv = rapp(vemf, pd_gain * bias, pd_vsat_v * bias + 1e-12, pd_knee);
+    vout = rapp(vdrv, arr_gain * ratio, arr_vsat_v * ratio + 1e-12, arr_knee);
+    pout_dbm = dbm_of(vout);
+
+    // dissipation and temperatures
+    fill   = 1.0 - $exp(-dt / tau_self);
+    fill_c = 1.0 - $exp(-dt / tau_couple);
+    for (int k = 0; k < 8; k++) begin
+      on = (tm && !en_cell[k]) ? 0.0 : 1.0;
+      idc[k] = on * bias * ic[k] * (1.0 + rect * (vout / arr_vsat_v) ** 2);
+      vce = vcol_v - idc[k] * (1.0 + 1.0 / beta) * re_ohm * re_scale[k];
+      power[k] = idc[k] * vce - (tm ? 0.0 : vout * vout / 100.0 / 8.0);
+      if (power[k] < 0.0) power[k] = 0.0;
+    end
+    for (int k = 0; k < 8; k++) begin
+      left  = (k > 0) ? power[k - 1] : 0.0;
+      right = (k < 7) ? power[k + 1] : 0.0;
+      heat[k]   = heat[k] + fill * (power[k] / 2.0 * rth - heat[k]);
+      couple[k] = couple[k] + fill_c * (couple_k_w * (left + right) - couple[k]);
+    end
+    sum = 0.0;
+    for (int k = 0; k < 8; k++) sum += idc[k];
+    iq_ma = sum * 1e3;
+
+    // rail current through R_S in test mode
+    if (tm) sense = sense + (1.0 - $exp(-dt / rail_tau_ns)) * (sum - sense);
+    else sense = 0.0;
+  endtask
+
+  //----------------------------------------------------------------------------
+  // Start, steps, test-mode latches
+  //----------------------------------------------------------------------------
+  initial begin
+    read_params();
+    wake = 0.0;
+    wake_rate = 0.0;
+    sense = 0.0;
+    t_en = 0.0;
+    ic_ref = healthy_current();
+    pout_dbm = -100.0;
+    iq_ma = 0.0;
+    win_hi = 1'b0;
+    win_lo = 1'b0;
+    ready = 1;
+  end
+
+  always @(posedge en) t_en = $realtime;
+
+  always begin
+    #(STEP_NS);
+    if (ready) update(STEP_NS);
+  end
+
+  // latched on strobe's rising edge, held reset while tm is low
+  always @(posedge strobe or negedge tm) begin
+    if (!tm) begin
+      win_hi <= 1'b0;
+      win_lo <= 1'b0;
+    end else begin
+      win_lo <= (sense > win_lo_ma * 1e-3);
+      win_hi <= (sense > win_hi_ma * 1e-3);
+    end
+  end
+
+endmodule
