@@ -11,7 +11,7 @@ module leybal_model #(parameter real STEP_NS = 1.0)
   //----------------------------------------------------------------------------
   // Parameters, read from +params=FILE at time 0
   //----------------------------------------------------------------------------
-  localparam int NPAR = 29;
+  localparam int NPAR = 28;
   string names [0:NPAR-1] = '{
     "temp_c",                                       // ambient
     "pd_gain", "pd_vsat_v", "pd_knee",              // pre-driver, EMF to drv amplitude
@@ -24,12 +24,11 @@ module leybal_model #(parameter real STEP_NS = 1.0)
     "dvbe_dt_mv_k",
     "rth_k_w", "cth_pj_k",                          // kit self-heating, one device
     "couple_k_w", "couple_tau_ns",                  // neighbour cells
-    "rs_ohm", "win_lo_ma", "win_hi_ma", "rail_tau_ns" // test mode
+    "win_lo_ma", "win_hi_ma", "rail_tau_ns"         // test mode
   };
   real temp_c, pd_gain, pd_vsat_v, pd_knee, arr_gain, arr_vsat_v, arr_knee, rect, wake_delay_ns,
        wake_fn_mhz, wake_zeta, vb_v, vcol_v, re_ohm, rb_ohm, beta, ic0_ma, vce0_v, vbe0_v, nvt_mv,
-       dvbe_dt_mv_k, rth_k_w, cth_pj_k, couple_k_w, couple_tau_ns, rs_ohm, win_lo_ma, win_hi_ma,
-       rail_tau_ns;
+       dvbe_dt_mv_k, rth_k_w, cth_pj_k, couple_k_w, couple_tau_ns, win_lo_ma, win_hi_ma, rail_tau_ns;
   real value [0:NPAR-1];
   bit  given [0:NPAR-1];
 
@@ -98,7 +97,6 @@ module leybal_model #(parameter real STEP_NS = 1.0)
     cth_pj_k       = p("cth_pj_k");
     couple_k_w     = p("couple_k_w");
     couple_tau_ns  = p("couple_tau_ns");
-    rs_ohm         = p("rs_ohm");
     win_lo_ma      = p("win_lo_ma");
     win_hi_ma      = p("win_hi_ma");
     rail_tau_ns    = p("rail_tau_ns");
