@@ -116,8 +116,8 @@ module leybal_model #(parameter real STEP_NS = 1.0)
   real sense;            // rail current seen by the window, A
   real ic_ref;           // healthy static current of the fit point, A
   real vout;             // rfout amplitude, V
-  real t_en;
-  bit  ready;
+  real t_en;             // en's last rise, ns
+  bit  awake, ready;
 
   task automatic set_cell(input int k, input real re_scale_k, input real dtemp_k);
     if (k < 0 || k > 7) $fatal(1, "leybal_model: set_cell(%0d) out of range", k);
@@ -191,7 +191,12 @@ module leybal_model #(parameter real STEP_NS = 1.0)
     if (!en) begin
       wake = 0.0;
       wake_rate = 0.0;
+      awake = 0;
     end else begin
+      if (!awake) begin
+        t_en = $realtime;
+        awake = 1;
+      end
       u = ($realtime - t_en >= wake_delay_ns) ? 1.0 : 0.0;
       wake_rate = wake_rate + dt * (wn * wn * (u - wake) - 2.0 * zeta * wn * wake_rate);
       wake = wake + dt * wake_rate;
@@ -252,6 +257,7 @@ module leybal_model #(parameter real STEP_NS = 1.0)
     wake_rate = 0.0;
     sense = 0.0;
     t_en = 0.0;
+    awake = 0;
     ic_ref = healthy_current();
     pout_dbm = -100.0;
     iq_ma = 0.0;
@@ -259,8 +265,6 @@ module leybal_model #(parameter real STEP_NS = 1.0)
     win_lo = 1'b0;
     ready = 1;
   end
-
-  always @(posedge en) t_en = $realtime;
 
   always begin
     #(STEP_NS);
