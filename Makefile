@@ -7,6 +7,8 @@
 #   make test   the measurements' tests, signoff run on every configuration in signoff/, and the
 #               list of what is still open (signoff/pending)
 #   make crossings, make review    runs outside CI (benches/review.toml), tables in build/review
+#   make model-params   the model bench at tt, its parameters copied to model/params_tt.txt
+#   make model-records  the model's long burst and hot-cell step, tables and plots in docs/plots
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
@@ -14,7 +16,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff pending start layout layout-plot clean crossings review testmode-margins loop-drive p1db-settle
+.PHONY: all sim test unit signoff pending start layout layout-plot clean crossings review testmode-margins loop-drive p1db-settle model-params model-records
 all: build/seq_cosim.vvp build/pa_array.gds build/pa_array.named.spice
 
 # The test sequencer, compiled for Icarus inside ngspice (d_cosim, simulation="ivlng").
@@ -93,6 +95,15 @@ p1db-settle:
 	mkdir -p build/review
 	for place in $(P1DB_SETTLE_PLACES); do IFS=: read corner temp <<< "$$place"; \
 	    $(PYTHON) tools/p1db_settle.py $$corner $$temp; done | tee build/review/p1db_settle.log
+
+# The model's parameters at tt, from its bench (meas/model_run.py), for benches that drive the model.
+model-params: all
+	signoff sim signoff/leybal.toml model --corner tt -j $(JOBS) --out build/model_tt | tee build/model_tt.log
+	cp build/model_tt/spec/model/tt/params.txt model/params_tt.txt
+
+# Records too long for the transistors, from the model with model/params_tt.txt.
+model-records:
+	$(PYTHON) tools/model_records.py
 
 clean:
 	rm -rf build

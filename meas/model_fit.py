@@ -115,6 +115,16 @@ def fit_rapp(vin, vout, what="stage"):
     return gain, float(vsat), float(knee)
 
 
+def driver_terms(gain, vsat, knee, r=50.0):
+    """Rapp of the whole driver (EMF in, output amplitude out) as the model's g0_db, psat_dbm,
+    knee: transducer gain 20 log10(2 g), saturation power vsat^2 / 2r."""
+    if not (gain > 0 and vsat > 0 and knee > 0):
+        raise MeasureError(f"Rapp terms must be positive (gain {gain}, vsat {vsat}, knee {knee})")
+    return {"g0_db": 20 * math.log10(2 * gain),
+            "psat_dbm": 10 * math.log10(vsat ** 2 / (2 * r) / 1e-3),
+            "knee": knee}
+
+
 #------------------------------------------------------------------------------
 # Wake-up, second order after a delay
 #------------------------------------------------------------------------------

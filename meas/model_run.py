@@ -224,19 +224,25 @@ def stage_amplitudes(columns, node, path):
 
 
 def rf_parameters(columns, path):
+    """The whole driver's Rapp and rectification from the drive sweep, and the transistors' P1dB."""
     steps = rf.drive_steps(columns, F0, R, currents=("ic",), rail=True, plateau_count=PLATEAUS,
                            path=path, vce=True)
     transistor = rf.at_p1db(steps, SETTLED_PERIODS)["p1db_dbm"]
-    vdrv = stage_amplitudes(columns, "v(xdut.drv)", path)
     vsrc, vout = steps["vsrc"], steps["vout"]
-    pd = model_fit.fit_rapp(vsrc, vdrv, "pre-driver")
-    arr = model_fit.fit_rapp(vdrv, vout, "array")
+    gain, vsat, knee = model_fit.fit_rapp(vsrc, vout, "driver")
     idc = np.sum(steps["ic"], axis=1)
-    x = (vout / arr[1]) ** 2
+    x = (vout / vsat) ** 2
     y = idc / idc[0] - 1.0
-    rect = float(np.sum(x * y) / np.sum(x * x))
-    values = {"pd_gain": pd[0], "pd_vsat_v": pd[1], "pd_knee": pd[2],
-              "arr_gain": arr[0], "arr_vsat_v": arr[1], "arr_knee": arr[2], "rect": rect}
+    values = model_fit.driver_terms(gain, vsat, knee, R)
+    values["rect"] = float(np.sum(x * y) / np.sum(x * x))
+
+    # the compression's share in each block, at the plateau past P1dB
+    vdrv = stage_amplitudes(columns, "v(xdut.drv)", path)
+    k = int(np.argmax(steps["gain_db"][0] - steps["gain_db"] >= 1.0))
+    pre = 20 * math.log10((vdrv[k] / vsrc[k]) / (vdrv[0] / vsrc[0]))
+    print(f"note: at {steps['pout_dbm'][k]:.4g} dBm out the driver's gain has fallen "
+          f"{steps['gain_db'][0] - steps['gain_db'][k]:.3g} dB, the pre-driver's by {-pre:.3g} dB",
+          file=sys.stderr)
     return values, transistor, steps
 
 

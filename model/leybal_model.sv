@@ -11,11 +11,10 @@ module leybal_model #(parameter real STEP_NS = 1.0)
   //----------------------------------------------------------------------------
   // Parameters, read from +params=FILE at time 0
   //----------------------------------------------------------------------------
-  localparam int NPAR = 28;
+  localparam int NPAR = 25;
   string names [0:NPAR-1] = '{
     "temp_c",                                       // ambient
-    "pd_gain", "pd_vsat_v", "pd_knee",              // pre-driver, EMF to drv amplitude
-    "arr_gain", "arr_vsat_v", "arr_knee",           // array and match, drv to rfout
+    "g0_db", "psat_dbm", "knee",                    // AM-AM of the whole driver
     "rect",                                         // array DC rise at full swing
     "wake_delay_ns", "wake_fn_mhz", "wake_zeta",    // bias loop step
     "vb_v", "vcol_v",                               // shared bias, collector bus
@@ -26,7 +25,7 @@ module leybal_model #(parameter real STEP_NS = 1.0)
     "couple_k_w", "couple_tau_ns",                  // neighbour cells
     "win_lo_ma", "win_hi_ma", "rail_tau_ns"         // test mode
   };
-  real temp_c, pd_gain, pd_vsat_v, pd_knee, arr_gain, arr_vsat_v, arr_knee, rect, wake_delay_ns,
+  real temp_c, g0_db, psat_dbm, knee, rect, wake_delay_ns,
        wake_fn_mhz, wake_zeta, vb_v, vcol_v, re_ohm, rb_ohm, beta, ic0_ma, vce0_v, vbe0_v, nvt_mv,
        dvbe_dt_mv_k, rth_k_w, cth_pj_k, couple_k_w, couple_tau_ns, win_lo_ma, win_hi_ma, rail_tau_ns;
   real value [0:NPAR-1];
@@ -73,12 +72,9 @@ module leybal_model #(parameter real STEP_NS = 1.0)
     for (i = 0; i < NPAR; i++)
       if (!given[i]) $fatal(1, "leybal_model: %s lacks %s", path, names[i]);
     temp_c         = p("temp_c");
-    pd_gain        = p("pd_gain");
-    pd_vsat_v      = p("pd_vsat_v");
-    pd_knee        = p("pd_knee");
-    arr_gain       = p("arr_gain");
-    arr_vsat_v     = p("arr_vsat_v");
-    arr_knee       = p("arr_knee");
+    g0_db          = p("g0_db");
+    psat_dbm       = p("psat_dbm");
+    knee           = p("knee");
     rect           = p("rect");
     wake_delay_ns  = p("wake_delay_ns");
     wake_fn_mhz    = p("wake_fn_mhz");
@@ -112,17 +108,21 @@ module leybal_model #(parameter real STEP_NS = 1.0)
   real heat     [0:7] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};  // self-heating rise, K
   real couple   [0:7] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};  // neighbours' rise, K
   real power    [0:7] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};  // dissipation, W
+  real rest     [0:7] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};  // at rest, no RF, A
   real wake, wake_rate;  // bias fraction and its slope
   real sense;            // rail current seen by the window, A
-  real ic_ref;           // healthy static current of the fit point, A
+  real ic_ref;           // healthy cell at rest, A
+  real rest_ratio;       // array at rest over the healthy array
+  real gain, vsat;       // Rapp's gain (rfout over EMF) and saturation, V
   real vout;             // rfout amplitude, V
   real t_en;             // en's last rise, ns
-  bit  awake, ready;
+  bit  awake, ready, stale;
 
   task automatic set_cell(input int k, input real re_scale_k, input real dtemp_k);
     if (k < 0 || k > 7) $fatal(1, "leybal_model: set_cell(%0d) out of range", k);
     re_scale[k] = re_scale_k;
     dtemp[k]    = dtemp_k;
+    stale       = 1;
   endtask
 
   //----------------------------------------------------------------------------
@@ -131,6 +131,9 @@ module leybal_model #(parameter real STEP_NS = 1.0)
   // vb = Vbe(Ic/2, Tj) + Ic (1 + 1/beta) R_E + Ic R_B / beta, solved for Ic by Newton.
   // Vbe is one device's: the kit's value at ic0 and at its own self-heated
   // junction, moved by n VT ln and by dVbe/dT at fixed current.
+  // Above the kit's range (3 mA x Nx a device) the current is held at its edge,
+  // as with a shorted R_E, where the equation alone would run away.
+  localparam real I_MAX = 2 * 3e-3 * 4;
   function automatic real cell_current(input real re, input real tj, input real guess);
     real i0, nvt, slope, tj0, current, f, df, step;
     i0    = ic0_ma * 1e-3;
@@ -147,29 +150,40 @@ module leybal_model #(parameter real STEP_NS = 1.0)
       else current = current - step;
       if (step < 1e-12 && step > -1e-12) break;
     end
-    return current;
+    return (current < I_MAX) ? current : I_MAX;
   endfunction
 
-  // a healthy inner cell at rest, heated by itself and its two neighbours
-  function automatic real healthy_current;
-    real current, rise, vce;
-    current = 0.0;
-    rise = 0.0;
-    for (int n = 0; n < 30; n++) begin
-      current = cell_current(re_ohm, rise, current);
-      vce = vcol_v - current * (1.0 + 1.0 / beta) * re_ohm;
-      rise = current * vce * (rth_k_w / 2.0 + 2.0 * couple_k_w);
+  // every cell at rest with no RF, heated by itself and its neighbours
+  task automatic solve_rest(input bit healthy);
+    real rise  [0:7];
+    real watts [0:7];
+    real re, vce, left, right;
+    for (int k = 0; k < 8; k++) begin
+      rest[k] = 0.0;
+      rise[k] = 0.0;
     end
-    return current;
-  endfunction
+    for (int n = 0; n < 30; n++) begin
+      for (int k = 0; k < 8; k++) begin
+        re = healthy ? re_ohm : re_ohm * re_scale[k];
+        rest[k]  = cell_current(re, (healthy ? 0.0 : dtemp[k]) + rise[k], rest[k]);
+        vce      = vcol_v - rest[k] * (1.0 + 1.0 / beta) * re;
+        watts[k] = rest[k] * vce;
+      end
+      for (int k = 0; k < 8; k++) begin
+        left    = (k > 0) ? watts[k - 1] : 0.0;
+        right   = (k < 7) ? watts[k + 1] : 0.0;
+        rise[k] = watts[k] / 2.0 * rth_k_w + couple_k_w * (left + right);
+      end
+    end
+  endtask
 
   //----------------------------------------------------------------------------
-  // AM-AM, Rapp
+  // AM-AM, Rapp: EMF amplitude of a 50 ohm source in, rfout amplitude out
   //----------------------------------------------------------------------------
-  function automatic real rapp(input real vin, input real gain, input real vsat, input real knee);
+  function automatic real rapp(input real vin, input real g, input real limit, input real p);
     real v;
-    v = gain * vin;
-    return v / (1.0 + (v / vsat) ** (2.0 * knee)) ** (1.0 / (2.0 * knee));
+    v = g * vin;
+    return v / (1.0 + (v / limit) ** (2.0 * p)) ** (1.0 / (2.0 * p));
   endfunction
 
   function automatic real dbm_of(input real amplitude);
@@ -182,7 +196,7 @@ module leybal_model #(parameter real STEP_NS = 1.0)
   // One time step
   //----------------------------------------------------------------------------
   task automatic update(input real dt);
-    real wn, zeta, u, bias, vemf, vdrv, ratio, fill, fill_c, vce, tj, sum, on;
+    real wn, zeta, u, bias, vemf, ratio, fill, fill_c, vce, tj, sum, on;
     real rth, tau_self, tau_couple, left, right;
 
     // bias loop wake-up, second order after a delay; off at once (vb grounded)
@@ -215,12 +229,18 @@ module leybal_model #(parameter real STEP_NS = 1.0)
       sum += on * ic[k];
     end
 
-    // RF path, scaled by the array's static current
-    ratio = (ic_ref > 0.0) ? bias * sum / (8.0 * ic_ref) : 0.0;
-    if (tm) ratio = 0.0;
-    vemf = 2.0 * $sqrt(2.0 * 50.0 * 1e-3 * 10.0 ** (pin_dbm / 10.0));
-    vdrv = rapp(vemf, pd_gain * bias, pd_vsat_v * bias + 1e-12, pd_knee);
-    vout = rapp(vdrv, arr_gain * ratio, arr_vsat_v * ratio + 1e-12, arr_knee);
+    // RF path, scaled by the bias and by the array's current at rest. The fit
+    // already holds each drive level's own self-heating, so the heating that
+    // the drive moves below does not scale the gain again.
+    if (stale) begin
+      solve_rest(0);
+      rest_ratio = 0.0;
+      for (int k = 0; k < 8; k++) rest_ratio += rest[k] / (8.0 * ic_ref);
+      stale = 0;
+    end
+    ratio = tm ? 0.0 : bias * rest_ratio;
+    vemf = $sqrt(8.0 * 50.0 * 1e-3 * 10.0 ** (pin_dbm / 10.0));
+    vout = rapp(vemf, gain * ratio, vsat * ratio + 1e-12, knee);
     pout_dbm = dbm_of(vout);
 
     // dissipation and temperatures
@@ -228,7 +248,7 @@ module leybal_model #(parameter real STEP_NS = 1.0)
     fill_c = 1.0 - $exp(-dt / tau_couple);
     for (int k = 0; k < 8; k++) begin
       on = (tm && !en_cell[k]) ? 0.0 : 1.0;
-      idc[k] = on * bias * ic[k] * (1.0 + rect * (vout / arr_vsat_v) ** 2);
+      idc[k] = on * bias * ic[k] * (1.0 + rect * (vout / vsat) ** 2);
       vce = vcol_v - idc[k] * (1.0 + 1.0 / beta) * re_ohm * re_scale[k];
       power[k] = idc[k] * vce - (tm ? 0.0 : vout * vout / 100.0 / 8.0);
       if (power[k] < 0.0) power[k] = 0.0;
@@ -258,7 +278,12 @@ module leybal_model #(parameter real STEP_NS = 1.0)
     sense = 0.0;
     t_en = 0.0;
     awake = 0;
-    ic_ref = healthy_current();
+    gain = 10.0 ** (g0_db / 20.0) / 2.0;
+    vsat = $sqrt(100.0 * 1e-3 * 10.0 ** (psat_dbm / 10.0));
+    solve_rest(1);
+    ic_ref = 0.0;
+    for (int k = 0; k < 8; k++) ic_ref += rest[k] / 8.0;
+    stale = 1;
     pout_dbm = -100.0;
     iq_ma = 0.0;
     win_hi = 1'b0;

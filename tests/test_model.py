@@ -76,18 +76,18 @@ def test_cell_currents_solve_the_ballast_equation(sweep_vvp, tmp_path):
     assert rows["hot"][3] > rows["cold"][3]
 
 
-def test_sweep_p1db_is_the_cascade_of_its_two_limiters(sweep_vvp, tmp_path):
+def test_sweep_p1db_is_its_rapp_limiter(sweep_vvp, tmp_path):
     done, sweep, _ = run(sweep_vvp, HAND, tmp_path)
     assert done.returncode == 0, done.stdout + done.stderr
     pin, pout = model_fit.read_sweep(sweep)
     p = model_fit.read_params(HAND)
     vemf = np.sqrt(8 * 50 * 1e-3 * 10 ** (pin / 10))
-    vdrv = model_fit.rapp(vemf, p["pd_gain"], p["pd_vsat_v"], p["pd_knee"])
-    vout = model_fit.rapp(vdrv, p["arr_gain"], p["arr_vsat_v"], p["arr_knee"])
+    vsat = math.sqrt(100 * 1e-3 * 10 ** (p["psat_dbm"] / 10))
+    vout = model_fit.rapp(vemf, 10 ** (p["g0_db"] / 20) / 2, vsat, p["knee"])
     expected = model_fit.p1db(pin, 10 * np.log10(vout ** 2 / 100 / 1e-3))
-    assert model_fit.p1db(pin, pout) == pytest.approx(expected, abs=0.1)
-    gain = pout[0] - pin[0]
-    assert gain == pytest.approx(20 * math.log10(2 * p["pd_gain"] * p["arr_gain"]), abs=0.1)
+    assert model_fit.p1db(pin, pout) == pytest.approx(expected, abs=0.02)
+    assert pout[0] - pin[0] == pytest.approx(p["g0_db"], abs=0.02)
+    assert np.max(pout) == pytest.approx(p["psat_dbm"], abs=0.3)
 
 
 @pytest.mark.parametrize("edit", ["missing_file", "missing_name", "garbled_value", "unknown_name"])

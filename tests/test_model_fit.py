@@ -60,6 +60,14 @@ def test_fit_rapp_rejects_garbled_input(vin, vout):
         model_fit.fit_rapp(vin, vout)
 
 
+def test_driver_terms_known_answer():
+    terms = model_fit.driver_terms(5.0, 1.0, 1.5)
+    assert terms["g0_db"] == pytest.approx(20.0)
+    assert terms["psat_dbm"] == pytest.approx(10.0)
+    with pytest.raises(MeasureError):
+        model_fit.driver_terms(5.0, -1.0, 1.5)
+
+
 #------------------------------------------------------------------------------
 # P1dB
 #------------------------------------------------------------------------------
