@@ -26,13 +26,13 @@ module model_burst;
     if (file == 0) $fatal(1, "model_burst: cannot write %s", path);
 
     // en and the burst together at 100 ns
-    $fwrite(file, "# t_ns pin_dbm pout_dbm iq_ma rise0_k rise3_k\n");
+    $fwrite(file, "# t_ns pin_dbm pout_dbm iq_ma tj0_c tj3_c\n");
     #100;
     en = 1'b1;
     pin_dbm = pin_burst;
     for (real t = 0.0; t <= BURST_NS; t += SAMPLE_NS) begin
       $fwrite(file, "%.1f %.3f %.5f %.5f %.4f %.4f\n", t, pin_dbm, pout_dbm, iq_ma,
-              dut.heat[0] + dut.couple[0], dut.heat[3] + dut.couple[3]);
+              dut.temp_c + dut.heat[0] + dut.couple[0], dut.temp_c + dut.heat[3] + dut.couple[3]);
       #(SAMPLE_NS);
     end
     $fclose(file);

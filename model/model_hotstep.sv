@@ -28,12 +28,13 @@ module model_hotstep;
     // settled in mission, then cell 3 10 K hotter at t = 0
     en = 1'b1;
     #5000;
-    $fwrite(file, "# t_ns ic0_ma .. ic7_ma rise2_k rise3_k rise4_k\n");
+    $fwrite(file, "# t_ns ic0_ma .. ic7_ma tj2_c tj3_c tj4_c\n");
     for (real t = -20.0; t <= RECORD_NS; t += SAMPLE_NS) begin
       if (t == 0.0) dut.set_cell(3, 1.0, 10.0);
       $fwrite(file, "%.1f", t);
       for (int k = 0; k < 8; k++) $fwrite(file, " %.5f", dut.ic[k] * 1e3);
-      for (int k = 2; k < 5; k++) $fwrite(file, " %.4f", dut.heat[k] + dut.couple[k]);
+      for (int k = 2; k < 5; k++)
+        $fwrite(file, " %.4f", dut.temp_c + dut.dtemp[k] + dut.heat[k] + dut.couple[k]);
       $fwrite(file, "\n");
       #(SAMPLE_NS);
     end

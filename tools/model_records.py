@@ -67,16 +67,17 @@ def main():
     #--------------------------------------------------------------------------
     pin, p1db = input_p1db()
     burst = run("model_burst", f"+pin={pin:.3f}")
-    t, pout, iq, rise0, rise3 = burst[:, 0], burst[:, 2], burst[:, 3], burst[:, 4], burst[:, 5]
+    t, pout, iq, tj0, tj3 = burst[:, 0], burst[:, 2], burst[:, 3], burst[:, 4], burst[:, 5]
     rows = []
     for when in BURST_TIMES_NS:
         k = int(np.argmin(np.abs(t - when)))
         rows.append([f"{t[k]:.0f}", f"{pout[k]:.3f}", f"{pout[k] - pin:.3f}", f"{iq[k]:.3f}",
-                     f"{rise0[k]:.3f}", f"{rise3[k]:.3f}"])
+                     f"{tj0[k]:.2f}", f"{tj3[k]:.2f}"])
     table(PLOTS / "model_burst_tt.md",
           [f"Model record (tools/model_records.py, `make model-records`): en and a {pin:.2f} dBm burst",
            f"(the model's input P1dB, output {p1db:.2f} dBm) start together; {source}."],
-          ["t (ns)", "Pout (dBm)", "gain (dB)", "array current (mA)", "cell 0 rise (K)", "cell 3 rise (K)"],
+          ["t (ns)", "Pout (dBm)", "gain (dB)", "array current (mA)", "cell 0 junction (C)",
+           "cell 3 junction (C)"],
           rows)
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
     axes[0].plot(t[t > 0], pout[t > 0] - pin)
@@ -95,19 +96,19 @@ def main():
     # Cell 3 stepped 10 K hotter
     #--------------------------------------------------------------------------
     step = run("model_hotstep")
-    t, ic, rise = step[:, 0], step[:, 1:9], step[:, 9:12]
+    t, ic, tj = step[:, 0], step[:, 1:9], step[:, 9:12]
     rows = []
     for when in STEP_TIMES_NS:
         k = int(np.argmin(np.abs(t - when)))
         others = np.delete(ic[k], 3)
         rows.append([f"{t[k]:g}", f"{ic[k, 3]:.4f}", f"{np.median(others):.4f}",
-                     f"{(ic[k, 3] / np.median(others) - 1) * 100:.2f}", f"{rise[k, 1]:.3f}",
-                     f"{rise[k, 0]:.3f}"])
+                     f"{(ic[k, 3] / np.median(others) - 1) * 100:.2f}", f"{tj[k, 1]:.2f}",
+                     f"{tj[k, 0]:.2f}"])
     table(PLOTS / "model_hotstep_tt.md",
           ["Model record (tools/model_records.py, `make model-records`): cell 3 given a 10 K instance",
            f"offset at t = 0 in mission, no RF; {source}."],
-          ["t (ns)", "cell 3 (mA)", "others' median (mA)", "deviation (%)", "cell 3 rise (K)",
-           "cell 2 rise (K)"],
+          ["t (ns)", "cell 3 (mA)", "others' median (mA)", "deviation (%)", "cell 3 junction (C)",
+           "cell 2 junction (C)"],
           rows)
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     for k in range(8):
