@@ -5,8 +5,8 @@
 
 module model_burst;
 
-  localparam real BURST_NS  = 20000.0;
-  localparam real SAMPLE_NS = 5.0;
+  localparam real BURST_NS  = 100000.0;
+  localparam real SAMPLE_NS = 10.0;
 
   logic       en = 1'b0, tm = 1'b0, strobe = 1'b0;
   logic [7:0] en_cell = 8'hFF;

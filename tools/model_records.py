@@ -17,8 +17,8 @@ PARAMS = ROOT / "model" / "params_tt.txt"
 BUILD = ROOT / "build" / "model_records"
 PLOTS = ROOT / "docs" / "plots"
 MODEL = ROOT / "model" / "leybal_model.sv"
-BURST_TIMES_NS = (0, 200, 300, 400, 500, 700, 1000, 2000, 5000, 10000, 20000)
-STEP_TIMES_NS = (-10, 0.5, 2, 5, 10, 20, 50, 100, 200)
+BURST_TIMES_NS = (500, 600, 700, 1000, 2000, 5000, 10000, 20000, 50000, 100000)
+STEP_TIMES_NS = (-10, 0.5, 5, 20, 100, 1000, 5000, 20000, 50000)
 
 
 def run(driver, *args):
@@ -80,10 +80,11 @@ def main():
            "cell 3 junction (C)"],
           rows)
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
-    axes[0].plot(t[t > 0], pout[t > 0] - pin)
+    on = pout > -90
+    axes[0].plot(t[on], pout[on] - pin)
     axes[0].set_ylabel("gain (dB)")
-    axes[0].set_ylim(np.max(pout - pin) - 4, np.max(pout - pin) + 0.5)
-    axes[1].plot(t[t > 0], iq[t > 0])
+    axes[0].set_ylim(np.max(pout - pin) - 10, np.max(pout - pin) + 1)
+    axes[1].plot(t[on], iq[on])
     axes[1].set_ylabel("array current (mA)")
     axes[1].set_xlabel("time from en and burst (ns)")
     axes[1].set_xscale("log")
@@ -113,6 +114,7 @@ def main():
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     for k in range(8):
         axis.plot(t, ic[:, k], label=f"cell {k}", lw=1.5 if k == 3 else 0.8)
+    axis.set_xscale("symlog", linthresh=1.0)
     axis.set_xlabel("time from the step (ns)")
     axis.set_ylabel("collector current (mA)")
     axis.set_title("Model: cell 3 stepped 10 K hotter (params_tt)", fontsize=10)
