@@ -1,23 +1,12 @@
-// seq: Leybal's production-test sequencer (1.2 V logic, one clock, synchronous outputs).
-//
-// Idle, reset and after done: tm = 0 and en = 8'hFF (mission; the test_block also puts every base
-// on vb while tm = 0, whatever en holds). A rising edge of start (synchronised by two flops) runs
-// the test: tm = 1, then for cell k = 0..7: en = one-hot k, wait a counted settle time, strobe the
-// latched window comparators twice, and set bit k when both samples read win_lo = 1 and
-// win_hi = 0. Then tm = 0, en = 8'hFF, and the word goes out on sdo, one bit a clock, in this frame:
-//
-//   idle 0 | start 1 | bit 0 .. bit 7 | parity (odd over the eight bits) | stop 0 | idle 0
-//
-// done rises with the stop bit and holds until the next start or reset.
-// Sampling: strobe is high for one clock; the comparator flip-flops take it on its rising edge,
-// and their outputs are read two clocks later (the strobe's rising edge plus one full clock of
-// margin for the level shift, the top's inverters and the bridges).
+//==============================================================================
+// seq.sv    Production-test sequencer of the output array
+//==============================================================================
 `timescale 1ns / 1ps
 
 module seq #(
     parameter int unsigned SETTLE    = 12,  // clocks from a cell's enable to its first strobe
-    parameter int unsigned SETTLE_TM = 30,  // for cell 0: entering test mode moves the rail too
-    parameter int unsigned GAP       = 2    // clocks between the two samples' strobes
+    parameter int unsigned SETTLE_TM = 30,  // cell 0: entering test mode moves the rail too
+    parameter int unsigned GAP       = 2    // clocks between a cell's two strobes
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -31,6 +20,9 @@ module seq #(
     output logic       done
 );
 
+  //----------------------------------------------------------------------------
+  // State
+  //----------------------------------------------------------------------------
   typedef enum logic [2:0] {
     S_IDLE  = 3'd0,
     S_WAIT  = 3'd1,
@@ -40,22 +32,25 @@ module seq #(
     S_SHIFT = 3'd5
   } state_t;
 
-  localparam int CW = 8;  // counter width: settle counts up to 255 clocks
+  localparam int CW = 8;  // settle counts up to 255 clocks
 
   state_t        state;
   logic [CW-1:0] cnt;
   logic [2:0]    k;        // cell under test
-  logic          second;   // 0: first sample of the cell, 1: second
-  logic          pass;     // first sample of the cell was inside the window
+  logic          second;   // second sample of the cell
+  logic          pass;     // first sample inside the window
   logic [7:0]    word;
-  logic [9:0]    frame;    // start, bits 0..7, parity; shifted out LSB first, then the stop bit
-  logic [3:0]    nbits;    // frame bits left to send (10 of them, then the stop bit)
+  logic [9:0]    frame;    // start bit, word and odd parity, LSB first
+  logic [3:0]    nbits;    // frame bits left, then the stop bit
   logic          start_s1, start_s2, start_d;
 
   wire in_win    = win_lo & ~win_hi;
   wire start_evt = start_s2 & ~start_d;
   wire [7:0] word_next = word | ({7'd0, pass & in_win} << k);
 
+  //----------------------------------------------------------------------------
+  // Start synchroniser
+  //----------------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       start_s1 <= 1'b0;
@@ -68,6 +63,9 @@ module seq #(
     end
   end
 
+  //----------------------------------------------------------------------------
+  // Sequence
+  //----------------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state  <= S_IDLE;
@@ -113,6 +111,9 @@ module seq #(
           strobe <= 1'b0;
           state  <= S_STBLO;
         end
+        // The comparator flip-flops take strobe on its rising edge. Their
+        // outputs are read a full clock later, for the level shift, the top's
+        // inverters and the d_cosim bridges.
         S_STBLO: begin
           state <= S_READ;
         end

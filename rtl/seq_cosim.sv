@@ -1,10 +1,11 @@
-// seq_cosim: seq for ngspice's d_cosim (Icarus through ivlng), with one input vector and one output
-// vector, so the port order that the bridge sees is fixed by the bit order below.
-//   din  = {clk, rst_n, start, win_hi, win_lo}                 (din[4] is the first in the list)
-//   dout = {tm, strobe, en[7], ..., en[0], sdo, done}          (dout[11] is the first in the list)
-// In the deck: a... [clk rst_n start win_hi win_lo] [tm strobe en7 .. en0 sdo done] model
+//==============================================================================
+// seq_cosim.sv    The sequencer wrapped for ngspice's d_cosim
+//==============================================================================
 `timescale 1ns / 1ps
 
+// One input and one output vector, so the bridge's port order is their bit
+// order, highest first. The deck lists [clk rst_n start win_hi win_lo] and
+// [tm strobe en7 .. en0 sdo done].
 module seq_cosim (
     input  wire [4:0]  din,
     output wire [11:0] dout
