@@ -86,10 +86,12 @@ module seq_tb;
   //----------------------------------------------------------------------------
   // Scoreboard
   //----------------------------------------------------------------------------
-  // Each strobe's comparator reading, taken two falling clock edges after it;
-  // a cell passes when both of its samples lie inside the window
-  int seen   [8];
-  bit in_window [8];
+  // A cell passes when both of its samples lie inside the window. Each sample
+  // is read two falling clock edges after its strobe.
+  int seen     [8];
+  bit in_window[8];
+  bit first_in [8];
+  bit second_in[8];
   bit bad_strobe;
 
   function automatic int onehot_index(input logic [7:0] value);
@@ -107,29 +109,59 @@ module seq_tb;
 
   task automatic clear_scoreboard;
     for (int i = 0; i < 8; i++) begin
-      seen[i]   = 0;
+      seen[i]      = 0;
       in_window[i] = 1'b1;
+      first_in[i]  = 1'b0;
+      second_in[i] = 1'b0;
     end
     bad_strobe = 1'b0;
   endtask
 
   function automatic logic [7:0] scoreboard_word;
-    logic [7:0] word;
-    for (int i = 0; i < 8; i++) word[i] = (seen[i] == 2) && in_window[i];
-    return word;
+    logic [7:0] passed;
+    for (int i = 0; i < 8; i++) passed[i] = (seen[i] == 2) && in_window[i];
+    return passed;
   endfunction
 
   always @(posedge strobe) begin : score
     int cell_index;
+    bit reading;
     cell_index = onehot_index(en_cell);
     if (cell_index < 0 || tm !== 1'b1) begin
       bad_strobe = 1'b1;
     end else begin
       repeat (2) @(negedge clk);
+      reading = (win_lo === 1'b1) && (win_hi === 1'b0);
+      if (seen[cell_index] == 0) first_in[cell_index] = reading;
+      else second_in[cell_index] = reading;
       seen[cell_index]++;
-      in_window[cell_index] &= (win_lo === 1'b1) && (win_hi === 1'b0);
+      in_window[cell_index] &= reading;
     end
   end
+
+  //----------------------------------------------------------------------------
+  // Cell changed between its two samples
+  //----------------------------------------------------------------------------
+  int  change_cell = -1;
+  real change_scale;
+
+  always @(posedge strobe) begin
+    if (change_cell >= 0 && en_cell === 8'h01 << change_cell && seen[change_cell] == 0) begin
+      #1 u_model.set_cell(change_cell, change_scale, 0.0);
+      change_cell = -1;
+    end
+  end
+
+  task automatic changed_cell(input int cell_index, input real first_scale, input real second_scale,
+                              input string name);
+    u_model.set_cell(cell_index, first_scale, 0.0);
+    change_cell  = cell_index;
+    change_scale = second_scale;
+    run_case(name, 8'hFF & ~(8'h01 << cell_index));
+    check(seen[cell_index] == 2 && first_in[cell_index] != second_in[cell_index],
+          $sformatf("%s: the two samples differ", name));
+    u_model.set_cell(cell_index, 1.0, 0.0);
+  endtask
 
   //----------------------------------------------------------------------------
   // One test
@@ -138,6 +170,7 @@ module seq_tb;
   bit         frame_ok;
   int         run_clocks;
   int         interrupt_at = -1;  // en value at which a second start is given
+  bit         hold_start   = 1'b0;
 
   task automatic run_test;
     logic [7:0] data;
@@ -152,7 +185,7 @@ module seq_tb;
       @(negedge clk);
       if (++n > 8) timeout("test mode after start");
     end
-    start = 1'b0;
+    if (!hold_start) start = 1'b0;
 
     run_clocks = 0;
     while (tm !== 1'b0) begin
@@ -293,15 +326,18 @@ module seq_tb;
   bit steady;
 
   initial begin
+    // power-up reset
     rst_n = 1'b0;
     repeat (3) @(posedge clk);
     #1 check(outputs_idle(), "power-up reset: outputs known and at rest");
     @(negedge clk) rst_n = 1'b1;
     expect_idle(5, "power-up reset: at rest after release");
 
+    // wake-up
     en = 1'b1;
     repeat (WAKE_CLOCKS) @(negedge clk);
 
+    // healthy, shorted and doubled cells
     run_case("healthy", 8'd255);
     healthy_clocks = run_clocks;
 
@@ -313,9 +349,15 @@ module seq_tb;
     run_case("cell 5 doubled", 8'd223);
     u_model.set_cell(5, 1.0, 0.0);
 
+    // samples that disagree
+    changed_cell(4, 1.0, 0.0, "cell 4 shorted after its first sample");
+    changed_cell(6, 2.0, 1.0, "cell 6 mended after its first sample");
+
+    // window edges
     window_edge(0, 0.0, 1.0, "upper");
     window_edge(7, 2.0, 1.0, "lower");
 
+    // second start at cell 3
     interrupt_at = 8'h08;
     run_case("start during a test", 8'd255);
     check(interrupt_at == -1, "start during a test: the second start was given");
@@ -329,6 +371,19 @@ module seq_tb;
     end
     check(steady, "start during a test: no second test follows");
 
+    // start held high
+    hold_start = 1'b1;
+    run_case("start held high through a test", 8'd255);
+    steady = 1'b1;
+    repeat (20) begin
+      @(negedge clk);
+      steady &= tm === 1'b0 && done === 1'b1;
+    end
+    check(steady, "start held high: no second test follows");
+    start      = 1'b0;
+    hold_start = 1'b0;
+
+    // done's hold
     steady = 1'b1;
     repeat (HOLD_CLOCKS) begin
       @(negedge clk);
@@ -343,9 +398,11 @@ module seq_tb;
       end
     join
 
+    // reset in every state
     for (int state = S_IDLE; state <= S_SHIFT; state++) reset_in_state(state);
     run_case("healthy after the resets", 8'd255);
 
+    // figures
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);
     $display("seq_tb: end");

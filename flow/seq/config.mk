@@ -18,10 +18,10 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES    = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN  = 0.1
-export SETUP_SLACK_MARGIN = 0.5
-# every stage loads it: the SDC that the flow writes between stages drops derates
-export PLATFORM_TCL       = $(SEQ_FLOW_DIR)derate.tcl
+export HOLD_SLACK_MARGIN = 0.1
+# Every stage loads the derate here, because the SDC that the flow writes
+# between stages drops it.
+export PLATFORM_TCL      = $(SEQ_FLOW_DIR)derate.tcl
 
 #------------------------------------------------------------------------------
 # Floorplan and placement
