@@ -1,4 +1,6 @@
-# Leybal: build, simulate and test.
+#==============================================================================
+# Makefile           Build, simulate and test Leybal
+#==============================================================================
 #   make        builds what the benches need from source (the sequencer for ngspice's d_cosim
 #               and the output array's layout and extraction, build/pa_array.*)
 #   make layout the output array's layout alone; make layout-plot its picture in docs/plots
@@ -10,6 +12,7 @@
 #   make model-params   the model bench at tt, its parameters copied to model/params_tt.txt
 #   make model-records  the model's long burst and hot-cell step, tables and plots in docs/plots
 #   make model-plot     transistors and model, Pout and gain against Pin, from make model-params
+#   make hotcell-sweep, make plots, make datasheet    the datasheet's curves and tables
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
@@ -17,7 +20,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff pending start layout layout-plot clean crossings review testmode-margins loop-drive p1db-settle model-params model-records model-plot
+.PHONY: all sim test unit signoff pending start layout layout-plot clean crossings review testmode-margins loop-drive p1db-settle model-params model-records model-plot hotcell-sweep plots datasheet
 all: build/seq_cosim.vvp build/pa_array.gds build/pa_array.named.spice
 
 # The test sequencer, compiled for Icarus inside ngspice (d_cosim, simulation="ivlng").
@@ -51,8 +54,10 @@ sim: all
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, whatever the one before it gave; the target fails after the last.
 signoff: all
-	@for config in $(CONFIGS); do echo "==== signoff run $$config"; signoff run $$config || exit 1; done
+	@failed=0; for config in $(CONFIGS); do echo "==== signoff run $$config"; \
+	    signoff run $$config || { echo "==== $$config failed"; failed=1; }; done; exit $$failed
 
 pending:
 	@echo "==== signoff/pending: what is open, with its reason"
@@ -108,6 +113,24 @@ model-records:
 
 model-plot:
 	$(PYTHON) tools/model_amam_plot.py build/model_tt/spec/model/tt tt
+
+# The datasheet's curves and tables, from a sign-off run's folder (make test leaves one in
+# build/signoff/leybal/spec) and the hot-cell sweep; the model's curve from that run's model bench.
+RUNDIR ?= build/signoff/leybal/spec
+RUN_LABEL ?= the sign-off run
+RUN_TAG ?= signoff run
+HOTCELL_TEMPS := -20,0,27,55,85
+MODEL_SWEEP ?= $(wildcard $(RUNDIR)/model/tt/model_sweep.txt)
+hotcell-sweep: all
+	mkdir -p build
+	signoff sim signoff/leybal.toml hotcell --corner tt --at temp=$(HOTCELL_TEMPS) -j $(JOBS) --out build/hotcell_sweep | tee build/hotcell_sweep.log
+
+plots:
+	$(PYTHON) tools/plots.py $(RUNDIR) --tag "$(RUN_TAG)" --hotcell build/hotcell_sweep/spec \
+	    --hotcell-tag "signoff sim, 5 temperatures" $(if $(MODEL_SWEEP),--model $(MODEL_SWEEP))
+
+datasheet:
+	$(PYTHON) tools/datasheet_tables.py $(RUNDIR) --label "$(RUN_LABEL)" --tag "$(RUN_TAG)" --splice docs/datasheet.md
 
 clean:
 	rm -rf build

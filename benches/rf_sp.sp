@@ -1,4 +1,7 @@
 rf_sp: small-signal S-parameters of the whole Leybal driver, 50 ohm in and out
+*==============================================================================
+* rf_sp.sp           Small-signal S-parameters of the whole driver
+*==============================================================================
 * Figures (meas.rf_sp_post, from sp.txt): gain_db (|S21| at 2.45 GHz), mu_min (least
 * Edwards-Sinsky mu from 10 MHz to 20 GHz), mu_f_ghz, s11_db, s22_db. Mission mode.
 * The two ports are ngspice's 50 ohm port sources; they also hold rfin and rfout at 0 V DC.

@@ -1,4 +1,7 @@
 twotone: output third-order intercept of the whole Leybal driver, two tones 20 MHz apart
+*==============================================================================
+* twotone.sp         Output third-order intercept, two tones
+*==============================================================================
 * Tones at 2.44 and 2.46 GHz, each 0.02 V EMF through 50 ohm (about -8 dBm out each, well below
 * compression), into a 50 ohm load. After 30 ns of settling from the operating point, the last
 * 50 ns hold whole cycles of both tones and of both third-order products (2.42 and 2.48 GHz).

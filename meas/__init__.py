@@ -1,3 +1,6 @@
+#==============================================================================
+# __init__.py        Leybal's own measurements
+#==============================================================================
 """Leybal's own measurements: the figures that the benches print, computed from what ngspice wrote.
 
 Each module is product code with short tests in tests/. A measurement that cannot be made raises

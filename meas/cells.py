@@ -1,3 +1,6 @@
+#==============================================================================
+# cells.py           Cell currents from operating points
+#==============================================================================
 """Cell-current measurements from operating points: hot-cell deviation, nodeset agreement, mismatch.
 
 Each op file is what ngspice's wrdata writes after an op: one row, vectors ic0..ic7 (A, collector

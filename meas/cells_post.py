@@ -1,3 +1,6 @@
+#==============================================================================
+# cells_post.py      Hotcell, nodeset and mismatch figures
+#==============================================================================
 """Cell currents of the hotcell, nodeset and mismatch benches: `python3 -m meas.cells_post MODE`.
 
 hotcell [--hot 3] [--dtemp 10]: cold.txt and hot.txt (ic0..ic7, vbe<hot>) -> ic_dev_pct,

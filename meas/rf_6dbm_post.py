@@ -1,3 +1,6 @@
+#==============================================================================
+# rf_6dbm_post.py    Compression figures at 6 dBm output
+#==============================================================================
 """Compression at 6 dBm output of the rf_6dbm bench: `python3 -m meas.rf_6dbm_post [--f0 2.45e9] [--r 50]`.
 
 Reads $SIGNOFF_DIR/tran.txt (uniform time from linearize; v(amp), v(src), v(rfout), ib0..ib7) and

@@ -1,3 +1,6 @@
+#==============================================================================
+# rf_sp_post.py      S-parameter figures and stability factor
+#==============================================================================
 """S-parameter figures of the rf_sp bench: `python3 -m meas.rf_sp_post [--f0 2.45e9]`.
 
 Reads $SIGNOFF_DIR/sp.txt (wrdata of frequency, s_1_1, s_1_2, s_2_1, s_2_2 from an .sp analysis,

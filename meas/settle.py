@@ -1,3 +1,6 @@
+#==============================================================================
+# settle.py          Settle time and peak-to-final ratio
+#==============================================================================
 """Settle time and peak-to-final ratio of a sampled waveform (for the wake bench).
 
 settle_time: from a given start time, the first time after which the waveform stays within

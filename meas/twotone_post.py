@@ -1,3 +1,6 @@
+#==============================================================================
+# twotone_post.py    OIP3 from a two-tone transient
+#==============================================================================
 """OIP3 of the twotone bench: `python3 -m meas.twotone_post [--f1 2.44e9 --f2 2.46e9 --window 50e-9] [--r 50]`.
 
 Reads $SIGNOFF_DIR/tt.txt (uniform time from linearize; v(rfout)) and prints oip3_dbm from the

@@ -1,3 +1,6 @@
+#==============================================================================
+# word.py            Pass word decoded from sdo and clock
+#==============================================================================
 """Decode the test sequencer's pass word from the sdo and clock waveforms of a transient.
 
 rtl/seq.sv shifts each word out on sdo, one bit a clock, changing sdo on the clock's rising edge:

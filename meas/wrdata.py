@@ -1,3 +1,6 @@
+#==============================================================================
+# wrdata.py          Reader of ngspice wrdata files
+#==============================================================================
 """Read a file that ngspice's wrdata wrote with wr_singlescale and wr_vecnames set.
 
 The first line names the columns: the scale, then each vector; a complex vector takes two

@@ -1,3 +1,6 @@
+#==============================================================================
+# test_cells.py      Tests of the cell-current measurements
+#==============================================================================
 """Tests of meas.cells and meas.cells_post: known answers, both orders, missing or bad input."""
 
 import math

@@ -1,3 +1,6 @@
+#==============================================================================
+# test_testmode_edit.py Tests of the defective-cell netlist edit
+#==============================================================================
 """Tests of edit_emitter in meas/testmode_run.py: the netlist edit that makes the production
 test's defective cells (cell K's emitter rsil in pa_array shorted, doubled, or lengthened)."""
 

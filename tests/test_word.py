@@ -1,3 +1,6 @@
+#==============================================================================
+# test_word.py       Tests of the pass-word decoder
+#==============================================================================
 """Tests of meas/word.py: the sequencer's sdo frame decoded from sampled waveforms."""
 
 import numpy as np

@@ -1,4 +1,7 @@
 * eight generic npn cells with emitter and base ballast, one of them 10 K hotter (scratch; not IP)
+*==============================================================================
+* meas_cells.cir     Eight generic ballasted cells, one hot
+*==============================================================================
 * Writes the meas_*.txt beside it: ngspice -b meas_cells.cir (run in tests/cases; ngspice-45). Test input of tests/test_rf.py / test_cells.py.
 .param dt3=0
 .model qn npn is=1e-16 bf=700 vaf=50

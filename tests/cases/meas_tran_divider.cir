@@ -1,4 +1,7 @@
 * stepped EMF into a 50/50 divider, two plateaus 1.0 V and 1.6 V (scratch; not IP)
+*==============================================================================
+* meas_tran_divider.cir Stepped EMF into a 50/50 divider
+*==============================================================================
 * Writes the meas_*.txt beside it: ngspice -b meas_tran_divider.cir (run in tests/cases; ngspice-45). Test input of tests/test_rf.py / test_cells.py.
 * plateau 0: 0..8.7 ns, ramp 0.2 ns, plateau 1: 8.9 ns to the end; 21 periods of 2.45 GHz = 8.571 ns.
 * tstop is a whole number (345) of linearize steps: otherwise linearize adds a point past the end.

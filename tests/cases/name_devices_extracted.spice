@@ -1,3 +1,6 @@
+*==============================================================================
+* name_devices_extracted.spice Short extracted pa_array case
+*==============================================================================
 * pa_array, extracted by Magic (a short case for layout/name_devices.py)
 .subckt pa_array col drv b0 b1 b2 b3 b4 b5 b6 b7 g0 g1 g2 g3 g4 g5 g6 g7 gnd
 X0 e0 g0 cap_cmim l=65.8u w=65.8u

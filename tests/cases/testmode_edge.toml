@@ -1,4 +1,6 @@
-# testmode_edge: a cell whose current sits at the low window edge (design review R9).
+#==============================================================================
+# testmode_edge.toml A cell at the low window edge
+#==============================================================================
 # Run: python3 -m meas.testmode_run tests/cases/testmode_edge.toml (command bench testmode_edge, tt).
 # Cell 3's emitter rsil (the one at port g3 of pa_array, in a copy of the netlist) gets an extra rsil
 # of the same width in series, extra_l_um long. At tt that puts the cell's test-mode current on the

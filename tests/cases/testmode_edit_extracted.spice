@@ -1,3 +1,6 @@
+*==============================================================================
+* testmode_edit_extracted.spice Small pa_array in extracted form
+*==============================================================================
 * testmode_edit_extracted: a small pa_array in an extracted-like form: devices renamed and
 * grouped by kind, inner nets renamed (cell k: base net1k, emitter net2k), '+' continuation lines,
 * port order kept, other subcircuits before and after (with rsil devices on nets named g2 and g5,

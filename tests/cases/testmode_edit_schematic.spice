@@ -1,3 +1,6 @@
+*==============================================================================
+* testmode_edit_schematic.spice Small pa_array in schematic form
+*==============================================================================
 * testmode_edit_schematic: a small pa_array in the hand-written form of cells/pa_array.spice.
 * Input of tests/test_testmode_edit.py (the edit of meas/testmode_run.py); only its shape matters.
 * Each cell's R_E has its own length (8.70u + k x 0.01u), so a test sees which device was copied.
