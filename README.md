@@ -28,13 +28,17 @@ by hand from the project's root.
     make sim      the whole driver at typical, 27 C, with a table of every row its benches feed
     make layout   the output array's layout alone, and `make layout-plot` its picture
     make crossings, make review    runs outside CI (benches/review.toml), tables in build/review
+    make model-params, make model-records, make model-plot    the model's parameters at tt,
+                  its long records and its curve against the transistors
+    make hotcell-sweep, make plots, make datasheet    the datasheet's curves and tables from a
+                  run folder (RUNDIR, build/signoff/leybal/spec by default)
 
 `make start` regenerates the benches' start point (benches/start.inc) after a change that moves
 the mission operating point.
 
 The tools needed are make and a C tool chain, Python 3 with numpy and pytest (matplotlib for the
-plots), ngspice, Icarus Verilog (iverilog, vvp), KLayout's Python module, `signoff`, and the IHP
-SG13G2 kit under $PDK_ROOT. .ci/run installs make, gcc, numpy and pytest where they are missing, and
+plots), ngspice, Icarus Verilog (iverilog, vvp), KLayout's Python module, Yosys and OpenROAD with
+OpenROAD-flow-scripts under $FLOW_HOME, `signoff`, and the IHP SG13G2 kit under $PDK_ROOT. .ci/run installs make, gcc, numpy and pytest where they are missing, and
 fails where any of the others is.
 
 ## Sign-off
@@ -56,8 +60,11 @@ The folders of the project are given below.
 | cells/       | one block a file, hand-written SPICE subcircuits, leybal the top                 |
 | layout/      | the output array's layout script, its picture and the naming of its extraction   |
 | rtl/         | the test sequencer (seq.sv) and its co-simulation wrapper                        |
+| flow/seq/    | the sequencer's configuration for the stock OpenROAD flow                        |
+| model/       | the timed real-number model, its drivers and its generated tt parameters         |
 | benches/     | plain ngspice decks and the command benches' scripts                             |
 | meas/        | the project's own measurements, with tests in tests/                             |
 | tools/       | tables and plots from a run, and the review runs' helpers                        |
+| tests/       | the measurements' tests, and the sequencer's bench around the model (seq_tb.sv)  |
 | tests/cases/ | test inputs written here; tests/faults/ holds the deliberate test bugs (patches) |
 | docs/        | datasheet, architecture, design failures, design review, plots                   |

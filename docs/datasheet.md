@@ -321,6 +321,24 @@ doubled R_E takes it under the low edge. On the first cut's circuit, in five mis
 tt, the least healthy margin to an edge was 19.9 mV and a doubled-R_E cell stood 18.1 mV under the
 low edge (design review R5 run, not yet repeated on the drawn array).
 
+### 6.4 Sequencer bench and flow
+
+The sequencer has its own self-checking Icarus bench (tests/seq_tb.sv), in which it drives the
+model of section 7 at the model's tt parameters with a 100 ns clock. The bench checks the word of a
+healthy array, of a cell with its R_E shorted and of one with its R_E doubled, cells just inside and
+just outside each window edge, cells whose two samples disagree, a start during a running test,
+start held high, and reset in every state of the sequencer. Each word is compared with a fixed
+value and with the word that the model's comparators imply, and every output must be known (no X
+or Z) after each reset. The bench counts its checks and its failures (rows seq_bench_checks and
+seq_bench_failures).
+
+The sequencer is also taken through the kit's stock OpenROAD-flow-scripts for ihp-sg13g2 by
+meas/seq_flow.py (flow/seq), with the clock test_clk at 100 ns, timed at the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The table gives the figures of the run
+that section 5 names.
+
+<!-- figures: seq -->
+
 ## 7. Model and its agreement
 
 The timed real-number model (model/leybal_model.sv) describes the whole driver's AM-AM

@@ -1,7 +1,7 @@
 # Leybal design failures
 
-Each entry is a design that did not work when simulated, with its cause and its fix. Figures are
-from the schematic (no layout exists yet) and name the run that made them. "Hand run of the RF
+Each entry is a design that did not work when simulated, with its cause and its fix. Figures name the
+run that made them, and are from the schematic unless the entry names the extracted array. "Hand run of the RF
 chain" means a scratch deck, not kept, holding predriver, pa_array, the coils and the match, with
 the bias given by ideal sources (vb 0.955 V, ipd 100 uA) in place of replica_bias; it was used only
 to choose sizes, and every figure in the datasheet comes from the project's benches instead.
