@@ -11,7 +11,6 @@
 #   make crossings, make review    runs outside CI (benches/review.toml), tables in build/review
 #   make model-params   the model bench at tt, its parameters copied to model/params_tt.txt
 #   make model-records  the model's long burst and hot-cell step, tables and plots in docs/plots
-#   make model-plot     transistors and model, Pout and gain against Pin, from make model-params
 #   make hotcell-sweep, make plots, make datasheet    the datasheet's curves and tables
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -20,7 +19,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff pending start layout layout-plot clean crossings review testmode-margins loop-drive p1db-settle model-params model-records model-plot hotcell-sweep plots datasheet
+.PHONY: all sim test unit signoff pending start layout layout-plot clean crossings review testmode-margins loop-drive p1db-settle model-params model-records hotcell-sweep plots datasheet
 all: build/seq_cosim.vvp build/pa_array.gds build/pa_array.named.spice
 
 # The test sequencer, compiled for Icarus inside ngspice (d_cosim, simulation="ivlng").
@@ -110,9 +109,6 @@ model-params: all
 # Records too long for the transistors, from the model with model/params_tt.txt.
 model-records:
 	$(PYTHON) tools/model_records.py
-
-model-plot:
-	$(PYTHON) tools/model_amam_plot.py build/model_tt/spec/model/tt tt
 
 # The datasheet's curves and tables, from a sign-off run's folder (make test leaves one in
 # build/signoff/leybal/spec) and the hot-cell sweep; the model's curve from that run's model bench.

@@ -28,8 +28,8 @@ by hand from the project's root.
     make sim      the whole driver at typical, 27 C, with a table of every row its benches feed
     make layout   the output array's layout alone, and `make layout-plot` its picture
     make crossings, make review    runs outside CI (benches/review.toml), tables in build/review
-    make model-params, make model-records, make model-plot    the model's parameters at tt,
-                  its long records and its curve against the transistors
+    make model-params, make model-records    the model's parameters at tt and its long
+                  records (a burst, a hot cell's step)
     make hotcell-sweep, make plots, make datasheet    the datasheet's curves and tables from a
                   run folder (RUNDIR, build/signoff/leybal/spec by default)
 
