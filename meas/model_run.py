@@ -19,7 +19,7 @@ import numpy as np
 
 from . import MeasureError
 from . import model_fit, rf, settle, wrdata
-from .testmode_run import (ERROR_PATTERNS, BenchError, header_param, stdcell_text, subckt_names,
+from .testmode_run import (BenchError, header_param, run_ngspice, stdcell_text, subckt_names,
                            used_stdcells)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -35,7 +35,7 @@ SETTLED_PERIODS = 400    # the plateaus around P1dB, as the rf_p1db bench's post
 CELL_NX = 4
 HOT_CELL, HOT_DTEMP = 3, 10.0
 T_EN, T_TM, T_CELL0, T_CELL1 = 2e-6, 4.5e-6, 5e-6, 6e-6
-TIMEOUT_S = 1800
+TIMEOUT_S = 2400      # one deck; the rf_p1db sweep took 21 minutes at tt beside other benches
 
 # Thermal coupling between neighbouring cells: a point source on a silicon half-space,
 # R = 1 / (2 pi k r) and tau = r^2 / (4 alpha), r the array's pitch. The kit models no coupling.
@@ -117,18 +117,7 @@ def run_deck(setup, deck, outputs):
     for name in outputs:
         if (setup.dir / name).exists():
             (setup.dir / name).unlink()
-    with open(log, "w") as out:
-        try:
-            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.dir, stdout=out,
-                                  stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{deck.name}: ngspice took over {TIMEOUT_S} s") from None
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if any(p.search(line) for p in ERROR_PATTERNS)]
-    if proc.returncode != 0 or bad:
-        raise BenchError(f"{deck.name}: ngspice exit {proc.returncode}; {'; '.join(bad[:5]) or 'see ' + str(log)}")
-    if re.search(r"(?i)transient op", text):
-        print(f"note: {deck.name}: an operating point fell back to a transient one", file=sys.stderr)
+    run_ngspice(setup.dir, deck.name, log, deck.name, TIMEOUT_S)
     return [wrdata.read(setup.dir / name) for name in outputs]
 
 

@@ -311,6 +311,24 @@ ERROR_PATTERNS = [
 ]
 
 
+def run_ngspice(folder, deck_name, log, label, timeout_s):
+    """ngspice -b on a deck in folder, its output to log; the log's text, or BenchError."""
+    with open(log, "w") as out:
+        try:
+            proc = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=out,
+                                  stderr=subprocess.STDOUT, timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{label}: ngspice took over {timeout_s} s") from None
+    text = Path(log).read_text(errors="replace")
+    bad = [line for line in text.splitlines() if any(p.search(line) for p in ERROR_PATTERNS)]
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"{label}: ngspice exit {proc.returncode}; "
+                         f"{'; '.join(bad[:5]) or 'see ' + str(log)}")
+    if re.search(r"(?i)transient op", text):
+        print(f"note: {label}: an operating point fell back to a transient one", file=sys.stderr)
+    return text
+
+
 def run_deck(setup, name, netlist_text, starts, t_stop, extra=""):
     netlist_path = setup.dir / f"{name}_netlist.spice"
     netlist_path.write_text(netlist_text)
@@ -320,19 +338,7 @@ def run_deck(setup, name, netlist_text, starts, t_stop, extra=""):
     data = setup.dir / f"{name}.txt"
     if data.exists():
         data.unlink()
-    with open(log, "w") as out:
-        try:
-            proc = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.dir, stdout=out,
-                                  stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice took over {TIMEOUT_S} s") from None
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if any(p.search(line) for p in ERROR_PATTERNS)]
-    if proc.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice exit {proc.returncode}; "
-                         f"{'; '.join(bad[:5]) or 'see ' + str(log)}")
-    if re.search(r"(?i)transient op", text):
-        print(f"note: {name}: the operating point fell back to a transient one", file=sys.stderr)
+    run_ngspice(setup.dir, deck.name, log, name, TIMEOUT_S)
     cols = wrdata.read(data)
     if cols["time"][-1] < 0.999 * t_stop:
         raise BenchError(f"{name}: the transient stopped at {cols['time'][-1]:.3g} s")

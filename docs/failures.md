@@ -248,3 +248,15 @@ to choose sizes, and every figure in the datasheet comes from the project's benc
     swapped, the loop bench's operating point fails at five of six points, and a run with no
     value is no catch. The fault now names the wake_final row, which reads the array current
     100 % from 26.9 mA at tt on a patched copy (`signoff sim signoff/leybal.toml wake`).
+
+## 12. Model (third session)
+
+47. **The model's P1dB 0.27 dB under the transistors' at tt** (model bench, tt, on the extracted
+    array's rf_p1db sweep). The pre-driver and the array were fitted as two Rapp stages, and the
+    pre-driver's gain rises slightly before it compresses, which two limiters cannot follow. The
+    drive's own self-heating, already inside the fitted curve, was also applied a second time
+    through the cell currents (0.19 dB more). Fix: one Rapp limiter through the whole sweep, its
+    gain scaled only by the wake-up and by the array's current at rest: 0.057 dB at tt
+    (`signoff sim signoff/leybal.toml model --corner tt`).
+48. **The model's wake-up started one delay early.** An always block on en's edge raced the model's
+    time step at the same time. Fix: the step itself takes en's rise.
