@@ -334,10 +334,9 @@ seq_bench_failures).
 
 The sequencer is also taken through the kit's stock OpenROAD-flow-scripts for ihp-sg13g2 by
 meas/seq_flow.py (flow/seq), with the clock test_clk at 100 ns, timed at the slow (1.08 V, 125 C)
-and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. The table gives the figures of the run
-that section 5 names.
-
-<!-- figures: seq -->
+and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, with a hold margin of 0.1 ns asked of
+the flow's repair. Its worst setup and hold slacks and the violations left after detailed routing
+are the rows seq_setup, seq_hold and seq_route of section 5.2.
 
 ## 7. Model and its agreement
 

@@ -22,7 +22,7 @@ Each finding of the first review is given below with what shows it and its statu
 | R8 | IO rail first winds up the loop | wake runs (a) vddio first then a fast vcc step and (b) en before vddio; project row wake_peak (peak over final at most 1.5) | built: enable is en AND vcc-good, vb held low and the Miller node clamped until then, vb clamp at about 1.35 V; wake_peak met (at most 1.03 in the CI run of 2026-12-23; the ratio is taken over the main run's settled current, Leybal design failures, entry 29); the slow wake in order b and the unheld bases are repaired (review of the first cut, C1 and C2) |
 | R9 | comparators sampled asynchronously | comparators latched on strobe with hysteresis; two samples must agree; project row edge_repeat (tests/cases/testmode_edge.toml: a cell at the low window edge, the word twice, no unknown bit) | built |
 | R10 | hot-cell budget used the wrong dVbe/dT | hotcell prints vbe_shift_mv_per_k beside ic_dev_pct | built: about -0.6 to -0.7 mV/K at the hot cell's current |
-| R11 | efficiency stretch out of class-A reach | rf_p1db prints eff_pct at every corner | built: rf_p1db prints eff_pct at every corner; at P1dB (7.9 to 9.3 dBm, higher than the plan's 6.7) the array's average current rises, and the stretch row printed met (21.9 to 22.0 %) in the README's run |
+| R11 | efficiency stretch out of class-A reach | rf_p1db prints eff_pct at every corner | built: rf_p1db prints eff_pct at every corner; at P1dB (7.9 to 9.3 dBm, higher than the plan's 6.7) the array's average current rises, and the row printed met (21.16 to 21.85 %) in the run that the datasheet's section 5 names |
 
 ## 2. Second review of the plan (cases by reading, nothing simulated by the reviewer)
 
