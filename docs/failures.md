@@ -260,3 +260,22 @@ to choose sizes, and every figure in the datasheet comes from the project's benc
     (`signoff sim signoff/leybal.toml model --corner tt`).
 48. **The model's wake-up started one delay early.** An always block on en's edge raced the model's
     time step at the same time. Fix: the step itself takes en's rise.
+
+## 13. Review runs (third session)
+
+49. **The loop bench's operating point failed at the ss crossing** (ss, -20 C, 1.26 V, IO rail
+    3.63 V; `make crossings` on the repaired circuit with the extracted array): "temperature
+    limiting function received NaN" in the first step, then every node at NaN, trouble at the
+    replica's QA0, and the transient fallback failed. Cause: the loop bench's start point
+    (benches/start_loop.inc) set the replica's own nodes to their typical values, which at this
+    crossing put the replica's self-heating HBTs far from their solution. The mission benches,
+    whose start point leaves the replica's transistors alone, converged there. Fix: the replica's
+    nodes are left out of the loop bench's start point; a hand copy of the deck without them
+    converged by gmin stepping (vb 0.990 V, array 24.6 mA). The loop bench at the three corners, both
+    temperatures, then gave the phase margins of the datasheet's earlier run at tt and slow_cold,
+    and at fast_hot 79.42 deg at -20 C and 79.21 deg at 85 C (`signoff sim signoff/leybal.toml
+    loop`), where the start point with the replica's nodes gave 78.68 deg at -20 C. Hand copies of
+    the fast_hot, -20 C deck with and without those nodes found the same vb (0.9648 V) and array
+    current (29.07 mA); the nodes that moved carry no DC current (the idle comparators' internals,
+    the start-up's off devices and floating nets of the extraction), so the figure moves by
+    0.74 deg with where Newton leaves them.
