@@ -293,8 +293,8 @@ out. The counts below are the sequencer's defaults, and the clock is 10 MHz in t
 | whole test                         | 208          | 20.8 us        |
 
 Cell 0 waits longer because entering test mode moves the sensed rail too. The rail settled
-0.15 us after each cell's enable (first cut's circuit, design review R5 run), against the
-1.2 us (12 clocks) that the sequencer allows.
+within 0.20 us of each cell's enable (design review R5 run, section 10), against the 1.2 us
+(12 clocks) that the sequencer allows.
 
 ### 6.3 Pass word
 
@@ -317,9 +317,9 @@ three words below, with the defective cells made on an edited copy of the netlis
 In ci2 the three words were 255, 251 and 223 at tt and slow_cold. At fast_hot the healthy word
 was 255 and the other two decks had not finished within the bench's time limit, so these rows
 were not judged (section 9). A shorted R_E lifts the cell's current above the high edge and a
-doubled R_E takes it under the low edge. On the first cut's circuit, in five mismatch samples at
-tt, the least healthy margin to an edge was 19.9 mV and a doubled-R_E cell stood 18.1 mV under the
-low edge (design review R5 run, not yet repeated on the drawn array).
+doubled R_E takes it under the low edge. In five mismatch samples at tt, the least healthy
+margin to an edge was 27.5 mV and a doubled-R_E cell stood at least 22.4 mV under the low edge
+(design review R5 run, section 10).
 
 ### 6.4 Sequencer bench and flow
 
@@ -441,30 +441,37 @@ converged at tt only. The items below stand open in signoff/pending, each with i
 
 ## 10. Runs outside CI
 
-These runs are make targets (benches/review.toml, with `signoff sim`), too long for CI. Their
-figures are from the first runs, on the first cut's circuit (one npn13G2 Nx 8 a cell and the first
-bias block, schematic, 40-period drive plateaus). They have not been repeated on the repaired
-circuit and the drawn array, which signoff/pending lists.
+These runs are make targets (benches/review.toml, with `signoff sim`), too long for CI. The
+figures below are from their runs of 2026-12-23 on the circuit of section 5, with the extracted
+array and the other blocks as schematics.
 
-The crossings of the operating ranges (`make crossings`) met every row at each crossing, as the
-table below gives. The mixed crossings keep the MOS at tt.
+The crossings of the operating ranges (`make crossings`, 106 minutes on three cores) ran each
+block's shortest bench at the four crossings below. The mixed crossings keep the MOS at tt. Every
+row was met at each crossing except nodeset, whose cold start failed at all four as at the corners
+(section 9). At the ss crossing the loop bench's operating point failed on its first start point
+(Leybal design failures, entry 49); the figure given is from its run after the fix
+(`signoff sim benches/review.toml loop --corner cross_ss_cold_high`). The words are those of the
+healthy, shorted-R_E and doubled-R_E cases.
 
-| crossing                                | P1dB dBm | gain dB | mu_min | ib at 6 dBm uA | drop at 6 dBm dB | hot cell % | loop PM deg | wake us | pq mW | vce peak V |
-|-----------------------------------------|----------|---------|--------|----------------|------------------|------------|-------------|---------|-------|------------|
-| ff, 85 C, 1.14 V, 2.97 V                | 8.609    | 22.38   | 1.072  | 3.615          | 0.439            | 5.10       | 74.13       | 0.779   | 50.5  | -          |
-| ss, -20 C, 1.26 V, 3.63 V               | 8.335    | 23.10   | 1.048  | 4.877          | 0.486            | 5.01       | 75.30       | 0.645   | 47.9  | 1.846      |
-| hbt bcs, res and cap wcs, 85 C, 1.14 V  | 7.310    | 22.06   | 1.048  | 3.063          | 0.678            | 4.96       | 73.44       | 0.699   | 42.2  | 1.600      |
-| hbt wcs, res and cap bcs, -20 C, 1.26 V | 9.791    | 22.95   | 1.071  | 5.808          | 0.312            | 5.08       | 75.89       | 0.538   | 57.3  | 2.019      |
+| crossing                                | P1dB dBm | gain dB | mu_min | ib at 6 dBm uA | drop at 6 dBm dB | hot cell % | loop PM deg | wake us | pq mW | vce peak V | eff % | words       |
+|-----------------------------------------|----------|---------|--------|----------------|------------------|------------|-------------|---------|-------|------------|-------|-------------|
+| ff, 85 C, 1.14 V, 2.97 V                | 8.675    | 22.58   | 1.072  | 3.743          | 0.418            | 4.94       | 79.16       | 0.660   | 52.2  | 1.748      | 21.13 | 255/251/223 |
+| ss, -20 C, 1.26 V, 3.63 V               | 8.213    | 23.14   | 1.048  | 4.839          | 0.501            | 5.04       | 80.76       | 0.995   | 47.3  | 1.836      | 20.66 | 255/251/223 |
+| hbt bcs, res and cap wcs, 85 C, 1.14 V  | 7.400    | 22.29   | 1.048  | 3.149          | 0.655            | 4.82       | 79.83       | 0.842   | 43.4  | 1.604      | 18.81 | 255/251/223 |
+| hbt wcs, res and cap bcs, -20 C, 1.26 V | 9.676    | 22.96   | 1.071  | 5.753          | 0.320            | 5.11       | 80.48       | 0.748   | 56.6  | 2.006      | 24.44 | 255/251/223 |
 
-At the first crossing the test words were 255, 251 and 223. At the fourth, the collector reached
-2.02 V at P1dB, at the edge of the model's 2.0 V range, with the base current still flowing into
-every base.
+The hbt bcs crossing with slow passives at 85 C gives the least P1dB (7.40 dBm) and efficiency
+(18.81 %). At the hbt wcs crossing with fast passives, the collector reaches 2.01 V at P1dB, the
+upper end of the model's fitted range, with base current still flowing into every base.
 
-Design review R5 (`make testmode-margins`, five mismatch samples at tt) gave the window margins of
-section 6.3. The netlist edit for the doubled cell adds a device, which moves ngspice's mismatch
-draws, so that run is a different draw for the other cells. Design review R7 (`make loop-drive`)
-loaded each bias line as under the 6 dBm drive, and the loop's phase margin moved by under
-0.1 degree at tt, slow_cold (-20 C, 1.14 V) and fast_hot (-20 C, 1.26 V).
+Design review R5 (`make testmode-margins`, five mismatch samples at tt) gave a least window margin
+of 27.5 mV for a healthy cell at its strobes, and the doubled-R_E cell stood at least 22.4 mV under
+the low edge. The netlist edit for the doubled cell adds a device, which moves ngspice's mismatch
+draws, so that case is a different draw for the other cells. The sensed rail settled within
+0.20 us of each cell's enable, against the 1.2 us (12 clocks) that the sequencer allows. Design
+review R7 (`make loop-drive`) loaded each bias line as under the 6 dBm drive, and the loop's phase
+margin moved by under 0.05 degree at tt (27 C, 1.2 V), slow_cold (-20 C, 1.14 V) and fast_hot
+(-20 C, 1.26 V).
 
 ## 11. Regenerating the tables and curves
 

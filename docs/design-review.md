@@ -48,7 +48,7 @@ Figures are from the runs that the datasheet's section 5 names unless a run is n
 | C4 | locked mismatch row unmet | blocks the specification | each cell as two npn13G2 Nx 4 under its one R_E (three attempts recorded in Leybal design failures, entry 36) | mismatch (locked, 30 samples) | met on the extracted array |
 | C5 | the nodeset row's cold start is not cold | major | the cold deck has no nodeset: every node and supply from zero, supplies ramped by a DC sweep in 1 % steps | nodeset (locked) | built; on the repaired circuit the cold ramp converges at tt only (transient fallback at slow_cold, failure at fast_hot), and at none of the four crossings; three more attempts recorded (Leybal design failures, entry 44): unmet, open in signoff/pending |
 | C6 | documents disagree with the netlists | minor | each figure given once: ipd 1.0 mA, R_G 74 ohm, bias_ota's ports, the choke's 13 mV, the 26.9 mA nominal of wake_final and wake_post, the cell's 3.36 mA and 168 mV in the architecture | reading of README, architecture, cell files and wake_post | done |
-| C7 | crossings not run by the project | major | `make crossings` (benches/review.toml, outside CI) runs each block's shortest bench at the four crossings | recorded run, table in the datasheet, section 10 | run on the first cut's circuit (every row met); testmode at the first crossing only; not yet repeated on the repaired circuit: pending |
-| C8 | review runs R5 and R7 open | minor | `make testmode-margins` (R5 margins and the settle after each cell enable), `make loop-drive` (R7) | recorded runs, in the datasheet, section 10 | run on the first cut's circuit: least healthy margin 19.9 mV, doubled-R_E cell 18.1 mV under the low edge (5 samples at tt); settle after an enable 0.15 us against 1.2 us; phase margin moved by under 0.1 degree with the 6 dBm base current |
+| C7 | crossings not run by the project | major | `make crossings` (benches/review.toml, outside CI) runs each block's shortest bench at the four crossings | recorded run, table in the datasheet, section 10 | run on the repaired circuit with the extracted array, testmode at all four: every row met but nodeset (cold start failed at all four), and loop_pm at the ss crossing, met after the fix of Leybal design failures, entry 49 (80.76 deg) |
+| C8 | review runs R5 and R7 open | minor | `make testmode-margins` (R5 margins and the settle after each cell enable), `make loop-drive` (R7) | recorded runs, in the datasheet, section 10 | run on the repaired circuit with the extracted array: least healthy margin 27.5 mV, doubled-R_E cell at least 22.4 mV under the low edge (5 samples at tt); settle after an enable at most 0.20 us against 1.2 us; phase margin moved by under 0.05 degree with the 6 dBm base current |
 | C9 | loop bench's phase-margin arithmetic untested | minor | the arithmetic in meas.loop, with short tests (known two-pole loops, positive feedback, a missing crossing, garbled records) | tests/test_loop.py; the planted OTA fault | built; the fault is still caught |
 | C10 | the main row never asks the slow corner for P1dB at 85 C | major | project row p1db_temps: P1dB at least 6 dBm at both temperature ends of every corner | p1db_temps | built |
