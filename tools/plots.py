@@ -75,20 +75,24 @@ def gain_plot(run, tag):
 # Output power and gain against input power
 #------------------------------------------------------------------------------
 def read_model(path):
-    """pin_dbm and pout_dbm columns of the model's sweep; '#' lines and a header line are skipped."""
+    """pin_dbm and pout_dbm, the first two columns of the model's sweep (the model bench writes
+    iq_ma third); '#' lines and a header line are skipped, and every row has the same count."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    rows = []
+    rows, width = [], None
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
-        if not words or words[0].startswith("#") or words == ["pin_dbm", "pout_dbm"]:
+        if not words or words[0].startswith("#") or words[:2] == ["pin_dbm", "pout_dbm"]:
             continue
         try:
-            pin, pout = (float(word) for word in words)
+            values = [float(word) for word in words]
         except ValueError:
-            raise MeasureError(f"{path}, line {number}: not two numbers ({line.strip()!r})") from None
-        rows.append((pin, pout))
+            raise MeasureError(f"{path}, line {number}: not numbers ({line.strip()!r})") from None
+        if len(values) < 2 or (width is not None and len(values) != width):
+            raise MeasureError(f"{path}, line {number}: {len(values)} columns ({line.strip()!r})")
+        width = len(values)
+        rows.append(values[:2])
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two points")
     data = np.array(rows)

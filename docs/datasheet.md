@@ -18,7 +18,7 @@ production test mode checks every cell's current against a window and returns an
 The circuit is hand-written SPICE in four blocks. The output array is drawn, and every figure of
 sections 4 and 5 comes from its extracted netlist, with the other blocks simulated as schematics
 with junction areas and estimated wire loads. Those figures are from the fresh-clone CI run of
-2026-12-23, named ci2 in this datasheet, unless another run is named.
+2026-12-23, named ci4 in this datasheet, unless another run is named.
 
 ## 2. Block diagram and pins
 
@@ -119,11 +119,11 @@ over the plateau's last half, beside the least average base current at the drive
 | fast_hot  | -20 C       | 1.26 V | 9.84       | 2.008                | 1.45                                     |
 | fast_hot  | 85 C        | 1.26 V | 9.20       | 1.905                | 3.42                                     |
 
-From the extracted array in ci2, with P1dB and the peak from rf_p1db and the base current from the
+From the extracted array in ci4, with P1dB and the peak from rf_p1db and the base current from the
 base_current row.
 <!-- end generated -->
 
-In ci2 the peak exceeded BVceo's 1.6 V target everywhere but at slow_cold, 85 C, and stayed far
+In ci4 the peak exceeded BVceo's 1.6 V target everywhere but at slow_cold, 85 C, and stayed far
 below BVcbo. Every base current was positive, into the base, with the least margin at fast_hot,
 -20 C (1.45 uA). There the peak at P1dB (2.01 V) reaches the upper end of the model's fit, so
 figures beyond P1dB at that corner rest on an extrapolated model. The base current is judged at
@@ -135,12 +135,12 @@ Each npn13G2 unit carries 0.42 mA at quiescence, an eighth of a cell's 3.36 mA, 
 ## 5. Electrical characteristics
 
 <!-- generated: tools/datasheet_tables.py run -->
-The figures are from the fresh-clone CI run of 2026-12-23 (ci2), a `signoff run signoff/leybal.toml`
-whose verdict was SIGNOFF FAIL.
+The figures are from the fresh-clone CI run of 2026-12-23 (ci4), a `signoff run signoff/leybal.toml`
+whose verdict was SIGNOFF OPEN.
 <!-- end generated -->
-That run is tagged ci2 in the tables. Every bench in it simulated the extracted array
+That run is tagged ci4 in the tables. Every bench in it simulated the extracted array
 (capacitance only) with the other blocks as schematics. Figures are printed as signoff measured
-them, each status is signoff's own verdict, and section 9 gives the causes of the verdict.
+them, each status is signoff's own verdict, and section 9 gives the one row left open.
 
 ### 5.1 Summary
 
@@ -159,11 +159,11 @@ The main figures are summarized below over every corner and condition that each 
 | current shift of a cell 10 K hotter | every corner at -20 and 85 C             | <= 20 %           | 3.976  | -      | 6.248  | %    |
 | cell-current sigma over mean        | tt, 30 mismatch samples                  | <= 5 %            | 0.9555 | -      | 2.559  | %    |
 | least base current at 6 dBm output  | every corner at -20 and 85 C, vcc 1.26 V | >= 0 uA           | 1.452  | -      | 10.78  | uA   |
-| bias-loop phase margin              | every corner at -20 and 85 C             | >= 50 deg         | 78.68  | -      | 81.88  | deg  |
+| bias-loop phase margin              | every corner at -20 and 85 C             | >= 50 deg         | 79.21  | -      | 81.88  | deg  |
 | quiescent-current settling after en | every corner at -20 and 85 C             | <= 2 us           | 0.5874 | 0.7817 | 1.057  | us   |
 
 min and max are over every corner, temperature and sample that the row ran, and typ is tt at 27 C
-where the run has it. From the extracted array, ci2.
+where the run has it. From the extracted array, ci4.
 <!-- end generated -->
 
 ### 5.2 Rows of the specification at the three corners
@@ -172,31 +172,31 @@ Every locked row is listed below with its figure at each corner. Where a row run
 temperatures, both are given, and a mismatch row gives the range of its samples.
 
 <!-- generated: tools/datasheet_tables.py locked -->
-| row                | parameter                                                                                                         | limit             | tt                                           | slow_cold                                    | fast_hot                                    | from                 | status                |
-|--------------------|-------------------------------------------------------------------------------------------------------------------|-------------------|----------------------------------------------|----------------------------------------------|---------------------------------------------|----------------------|-----------------------|
-| gain               | small-signal transducer power gain at 2.45 GHz, 50 ohm in and out                                                 | >= 14 dB          | 24.37 (-20 C) / 21.39 (85 C)                 | 23.06 (-20 C) / 20.06 (85 C)                 | 25.67 (-20 C) / 22.67 (85 C)                | extracted array, ci2 | met                   |
-| compression_6dbm   | small-signal gain less the gain at the drive giving 6 dBm output                                                  | >= -1 and <= 1 dB | 0.4146 (-20 C) / 0.5187 (85 C)               | 0.5448 (-20 C) / 0.7215 (85 C)               | 0.3147 (-20 C) / 0.378 (85 C)               | extracted array, ci2 | met                   |
-| hot_cell           | one cell 10 K hotter (instance offset, with self-heating): its collector current from the median of the others    | <= 20 %           | 5.71 (-20 C) / 4.47 (85 C)                   | 5.107 (-20 C) / 3.976 (85 C)                 | 6.248 (-20 C) / 4.888 (85 C)                | extracted array, ci2 | met                   |
-| base_current       | least average base current of the eight cells, positive into the base, at the drive giving 6 dBm on a 1.26 V rail | >= 0 uA           | 2.795 (-20 C, 1.26 V) / 6.395 (85 C, 1.26 V) | 4.759 (-20 C, 1.26 V) / 10.78 (85 C, 1.26 V) | 1.452 (-20 C, 1.26 V) / 3.42 (85 C, 1.26 V) | extracted array, ci2 | met                   |
-| mismatch           | standard deviation of the eight cell currents over their mean, each fixed-seed sample, no trim                    | <= 5 %            | 0.956 to 2.56 (30 samples)                   | -                                            | -                                           | extracted array, ci2 | met                   |
-| loop_pm            | replica-bias loop phase margin, with the array's base current as load                                             | >= 50 deg         | 79.69 (-20 C) / 80.49 (85 C)                 | 80.71 (-20 C) / 81.88 (85 C)                 | 78.68 (-20 C) / 79.21 (85 C)                | extracted array, ci2 | met                   |
-| wake               | from enable until the quiescent current stays within 2% of its final value                                        | <= 2 us           | 0.8402 (-20 C) / 0.7524 (85 C)               | 1.057 (-20 C) / 0.9675 (85 C)                | 0.6665 (-20 C) / 0.5874 (85 C)              | extracted array, ci2 | met                   |
-| test_healthy       | 8-bit pass word (bit k is cell k) with every cell healthy, sequencer co-simulated                                 | >= 255 and <= 255 | 255 (log)                                    | 255 (log)                                    | 255 (log)                                   | extracted array, ci2 | pending: not measured |
-| test_short         | pass word with the emitter resistor of cell 2 shorted: bit 2 alone clear                                          | >= 251 and <= 251 | 251 (log)                                    | 251 (log)                                    | -                                           | extracted array, ci2 | pending: not measured |
-| test_double        | pass word with the emitter resistor of cell 5 doubled: bit 5 alone clear                                          | >= 223 and <= 223 | 223 (log)                                    | 223 (log)                                    | -                                           | extracted array, ci2 | pending: not measured |
-| quiescent_power    | quiescent power from both rails, taken from a transient after settling                                            | <= 72 mW          | 49.4                                         | -                                            | -                                           | extracted array, ci2 | met                   |
-| oip3               | figure twotone.oip3_dbm                                                                                           | >= 16 dBm         | 19.29                                        | -                                            | -                                           | extracted array, ci2 | stretch, met          |
-| efficiency         | collector efficiency of the array at P1dB                                                                         | >= 18 %           | 21.72                                        | 21.85                                        | 21.16                                       | extracted array, ci2 | stretch, met          |
-| main_tt            | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.595                                        | -                                            | -                                           | extracted array, ci2 | met                   |
-| main               | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.595                                        | 7.94                                         | 9.205                                       | extracted array, ci2 | met                   |
-| rf_stability       | least Edwards-Sinsky mu factor from 10 MHz to 20 GHz                                                              | >= 1              | 1.058                                        | 1.048                                        | 1.072                                       | extracted array, ci2 | met                   |
-| nodeset            | largest difference of any cell's current between operating points from cold and hot nodesets                      | <= 1 %            | 1.058e-06 (log)                              | -                                            | -                                           | extracted array, ci2 | pending: not measured |
-| model_p1db         | \|model P1dB - transistor P1dB\|, model parameters from block runs at the same corner                             | <= 0.5 dB         | -                                            | -                                            | -                                           | -                    | pending: not built    |
-| seq_bench_failures | self-checking Icarus bench around the model, with a reset test failing on any unknown output                      | <= 0              | -                                            | -                                            | -                                           | -                    | pending: not built    |
-| seq_bench_checks   | checks that the bench made                                                                                        | >= 8              | -                                            | -                                            | -                                           | -                    | pending: not built    |
-| seq_setup          | worst setup slack at the slow and fast corners with a 5% derate, stock OpenROAD flow                              | >= 0 ns           | -                                            | -                                            | -                                           | -                    | pending: not built    |
-| seq_hold           | worst hold slack at the slow and fast corners with a 5% derate                                                    | >= 0 ns           | -                                            | -                                            | -                                           | -                    | pending: not built    |
-| seq_route          | violations left after detailed routing                                                                            | <= 0              | -                                            | -                                            | -                                           | -                    | pending: not built    |
+| row                | parameter                                                                                                         | limit             | tt                                           | slow_cold                                    | fast_hot                                    | from                               | status                |
+|--------------------|-------------------------------------------------------------------------------------------------------------------|-------------------|----------------------------------------------|----------------------------------------------|---------------------------------------------|------------------------------------|-----------------------|
+| gain               | small-signal transducer power gain at 2.45 GHz, 50 ohm in and out                                                 | >= 14 dB          | 24.37 (-20 C) / 21.39 (85 C)                 | 23.06 (-20 C) / 20.06 (85 C)                 | 25.67 (-20 C) / 22.67 (85 C)                | extracted array, ci4               | met                   |
+| compression_6dbm   | small-signal gain less the gain at the drive giving 6 dBm output                                                  | >= -1 and <= 1 dB | 0.4146 (-20 C) / 0.5187 (85 C)               | 0.5448 (-20 C) / 0.7215 (85 C)               | 0.3147 (-20 C) / 0.378 (85 C)               | extracted array, ci4               | met                   |
+| hot_cell           | one cell 10 K hotter (instance offset, with self-heating): its collector current from the median of the others    | <= 20 %           | 5.71 (-20 C) / 4.47 (85 C)                   | 5.107 (-20 C) / 3.976 (85 C)                 | 6.248 (-20 C) / 4.888 (85 C)                | extracted array, ci4               | met                   |
+| base_current       | least average base current of the eight cells, positive into the base, at the drive giving 6 dBm on a 1.26 V rail | >= 0 uA           | 2.795 (-20 C, 1.26 V) / 6.395 (85 C, 1.26 V) | 4.759 (-20 C, 1.26 V) / 10.78 (85 C, 1.26 V) | 1.452 (-20 C, 1.26 V) / 3.42 (85 C, 1.26 V) | extracted array, ci4               | met                   |
+| mismatch           | standard deviation of the eight cell currents over their mean, each fixed-seed sample, no trim                    | <= 5 %            | 0.956 to 2.56 (30 samples)                   | -                                            | -                                           | extracted array, ci4               | met                   |
+| loop_pm            | replica-bias loop phase margin, with the array's base current as load                                             | >= 50 deg         | 79.69 (-20 C) / 80.49 (85 C)                 | 80.71 (-20 C) / 81.88 (85 C)                 | 79.42 (-20 C) / 79.21 (85 C)                | extracted array, ci4               | met                   |
+| wake               | from enable until the quiescent current stays within 2% of its final value                                        | <= 2 us           | 0.8402 (-20 C) / 0.7524 (85 C)               | 1.057 (-20 C) / 0.9675 (85 C)                | 0.6665 (-20 C) / 0.5874 (85 C)              | extracted array, ci4               | met                   |
+| test_healthy       | 8-bit pass word (bit k is cell k) with every cell healthy, sequencer co-simulated                                 | >= 255 and <= 255 | 255                                          | 255                                          | 255                                         | extracted array, ci4               | met                   |
+| test_short         | pass word with the emitter resistor of cell 2 shorted: bit 2 alone clear                                          | >= 251 and <= 251 | 251                                          | 251                                          | 251                                         | extracted array, ci4               | met                   |
+| test_double        | pass word with the emitter resistor of cell 5 doubled: bit 5 alone clear                                          | >= 223 and <= 223 | 223                                          | 223                                          | 223                                         | extracted array, ci4               | met                   |
+| quiescent_power    | quiescent power from both rails, taken from a transient after settling                                            | <= 72 mW          | 49.4                                         | -                                            | -                                           | extracted array, ci4               | met                   |
+| oip3               | figure twotone.oip3_dbm                                                                                           | >= 16 dBm         | 19.29                                        | -                                            | -                                           | extracted array, ci4               | stretch, met          |
+| efficiency         | collector efficiency of the array at P1dB                                                                         | >= 18 %           | 21.72                                        | 21.85                                        | 21.16                                       | extracted array, ci4               | stretch, met          |
+| main_tt            | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.595                                        | -                                            | -                                           | extracted array, ci4               | met                   |
+| main               | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.595                                        | 7.94                                         | 9.205                                       | extracted array, ci4               | met                   |
+| rf_stability       | least Edwards-Sinsky mu factor from 10 MHz to 20 GHz                                                              | >= 1              | 1.058                                        | 1.048                                        | 1.072                                       | extracted array, ci4               | met                   |
+| nodeset            | largest difference of any cell's current between operating points from cold and hot nodesets                      | <= 1 %            | 1.058e-06 (log)                              | -                                            | -                                           | extracted array, ci4               | pending: not measured |
+| model_p1db         | \|model P1dB - transistor P1dB\|, model parameters from block runs at the same corner                             | <= 0.5 dB         | 0.057                                        | 0.01326                                      | 0.08104                                     | model against the transistors, ci4 | met                   |
+| seq_bench_failures | self-checking Icarus bench around the model, with a reset test failing on any unknown output                      | <= 0              | 0                                            | -                                            | -                                           | model (Icarus), ci4                | met                   |
+| seq_bench_checks   | checks that the bench made                                                                                        | >= 8              | 78                                           | -                                            | -                                           | model (Icarus), ci4                | met                   |
+| seq_setup          | worst setup slack at the slow and fast corners with a 5% derate, stock OpenROAD flow                              | >= 0 ns           | 77.55                                        | -                                            | -                                           | routed logic, ci4                  | met                   |
+| seq_hold           | worst hold slack at the slow and fast corners with a 5% derate                                                    | >= 0 ns           | 0.09071                                      | -                                            | -                                           | routed logic, ci4                  | met                   |
+| seq_route          | violations left after detailed routing                                                                            | <= 0              | 0                                            | -                                            | -                                           | routed logic, ci4                  | met                   |
 
 A figure marked (log) was printed at that corner in the run's log, but the row was not judged,
 because another corner gave it no value.
@@ -208,22 +208,19 @@ The rows below are the project's own, added for the design reviews' cases. They 
 same run.
 
 <!-- generated: tools/datasheet_tables.py project -->
-| row                        | parameter                                                                                                                   | limit         | tt                                 | slow_cold                          | fast_hot                          | from                 | status                |
-|----------------------------|-----------------------------------------------------------------------------------------------------------------------------|---------------|------------------------------------|------------------------------------|-----------------------------------|----------------------|-----------------------|
-| wake_peak                  | peak array current over its final value, IO rail first then a fast vcc step, and en before the IO rail                      | <= 1.5        | 1.015 (-20 C) / 1.005 (85 C)       | 1.002 (-20 C) / 1 (85 C)           | 1.038 (-20 C) / 1.018 (85 C)      | extracted array, ci2 | met                   |
-| wake_final                 | array current after wake-up from discharged supplies, distance from 26.9 mA                                                 | <= 20 %       | 1.785 (-20 C) / 1.831 (85 C)       | 10.2 (-20 C) / 7.035 (85 C)        | 8.082 (-20 C) / 12.27 (85 C)      | extracted array, ci2 | met                   |
-| mission_after_test         | least cell current after reset and after done, sequencer co-simulated                                                       | >= 2.4 mA     | 3.358 (log)                        | 3.02 (log)                         | 3.775 (log)                       | extracted array, ci2 | pending: not measured |
-| edge_repeat                | 1 when a cell set at a window edge gives the same word twice with no unknown bit                                            | >= 1 and <= 1 | 1                                  | -                                  | -                                 | extracted array, ci2 | met                   |
-| wake_order_settle          | from the last supply good until the array current stays within 2 % of its final value, en high before vddio or tied to dvdd | <= 2 us       | 0.5235 (-20 C) / 0.4769 (85 C)     | 0.779 (-20 C) / 0.7007 (85 C)      | 0.3237 (-20 C) / 0.2989 (85 C)    | extracted array, ci2 | met                   |
-| wake_order_final           | array current at the end of the late-supply runs, distance from 26.9 mA                                                     | <= 20 %       | 1.785 (-20 C) / 1.831 (85 C)       | 10.2 (-20 C) / 7.035 (85 C)        | 8.082 (-20 C) / 12.27 (85 C)      | extracted array, ci2 | met                   |
-| wake_order_settle_mismatch | as wake_order_settle, every sample of a fixed-seed mismatch run                                                             | <= 2 us       | -                                  | 0.733 to 0.815 (10 samples)        | -                                 | extracted array, ci2 | met                   |
-| wake_order_final_mismatch  | as wake_order_final, every sample of a fixed-seed mismatch run                                                              | <= 20 %       | -                                  | 7.75 to 14.1 (10 samples)          | -                                 | extracted array, ci2 | met                   |
-| bias_off                   | largest array current while the bias is meant to be off (en low or vddio under a third), over 26.9 mA, four supply orders   | <= 1 %        | 0.004697 (-20 C) / 0.00241 (85 C)  | 0.004845 (-20 C) / 0.002783 (85 C) | 0.004135 (-20 C) / 0.01891 (85 C) | extracted array, ci2 | met                   |
-| bias_mismatch              | sigma over mean of the mean cell current, fixed-seed mismatch samples (a ratio)                                             | <= 0.04       | 0.02204 (sigma/mean of 30 samples) | -                                  | -                                 | extracted array, ci2 | met                   |
-| p1db_temps                 | output power at 1 dB compression into 50 ohm, whole circuit, each corner at -20 C and 85 C                                  | >= 6 dBm      | 8.91 (-20 C) / 8.157 (85 C)        | 7.94 (-20 C) / 7.065 (85 C)        | 9.842 (-20 C) / 9.205 (85 C)      | extracted array, ci2 | met                   |
-
-A figure marked (log) was printed at that corner in the run's log, but the row was not judged,
-because another corner gave it no value.
+| row                        | parameter                                                                                                                   | limit         | tt                                 | slow_cold                          | fast_hot                          | from                 | status |
+|----------------------------|-----------------------------------------------------------------------------------------------------------------------------|---------------|------------------------------------|------------------------------------|-----------------------------------|----------------------|--------|
+| wake_peak                  | peak array current over its final value, IO rail first then a fast vcc step, and en before the IO rail                      | <= 1.5        | 1.015 (-20 C) / 1.005 (85 C)       | 1.002 (-20 C) / 1 (85 C)           | 1.038 (-20 C) / 1.018 (85 C)      | extracted array, ci4 | met    |
+| wake_final                 | array current after wake-up from discharged supplies, distance from 26.9 mA                                                 | <= 20 %       | 1.785 (-20 C) / 1.831 (85 C)       | 10.2 (-20 C) / 7.035 (85 C)        | 8.082 (-20 C) / 12.27 (85 C)      | extracted array, ci4 | met    |
+| mission_after_test         | least cell current after reset and after done, sequencer co-simulated                                                       | >= 2.4 mA     | 3.358                              | 3.02                               | 3.775                             | extracted array, ci4 | met    |
+| edge_repeat                | 1 when a cell set at a window edge gives the same word twice with no unknown bit                                            | >= 1 and <= 1 | 1                                  | -                                  | -                                 | extracted array, ci4 | met    |
+| wake_order_settle          | from the last supply good until the array current stays within 2 % of its final value, en high before vddio or tied to dvdd | <= 2 us       | 0.5235 (-20 C) / 0.4769 (85 C)     | 0.779 (-20 C) / 0.7007 (85 C)      | 0.3237 (-20 C) / 0.2989 (85 C)    | extracted array, ci4 | met    |
+| wake_order_final           | array current at the end of the late-supply runs, distance from 26.9 mA                                                     | <= 20 %       | 1.785 (-20 C) / 1.831 (85 C)       | 10.2 (-20 C) / 7.035 (85 C)        | 8.082 (-20 C) / 12.27 (85 C)      | extracted array, ci4 | met    |
+| wake_order_settle_mismatch | as wake_order_settle, every sample of a fixed-seed mismatch run                                                             | <= 2 us       | -                                  | 0.733 to 0.815 (10 samples)        | -                                 | extracted array, ci4 | met    |
+| wake_order_final_mismatch  | as wake_order_final, every sample of a fixed-seed mismatch run                                                              | <= 20 %       | -                                  | 7.75 to 14.1 (10 samples)          | -                                 | extracted array, ci4 | met    |
+| bias_off                   | largest array current while the bias is meant to be off (en low or vddio under a third), over 26.9 mA, four supply orders   | <= 1 %        | 0.004697 (-20 C) / 0.00241 (85 C)  | 0.004845 (-20 C) / 0.002783 (85 C) | 0.004135 (-20 C) / 0.01891 (85 C) | extracted array, ci4 | met    |
+| bias_mismatch              | sigma over mean of the mean cell current, fixed-seed mismatch samples (a ratio)                                             | <= 0.04       | 0.02204 (sigma/mean of 30 samples) | -                                  | -                                 | extracted array, ci4 | met    |
+| p1db_temps                 | output power at 1 dB compression into 50 ohm, whole circuit, each corner at -20 C and 85 C                                  | >= 6 dBm      | 8.91 (-20 C) / 8.157 (85 C)        | 7.94 (-20 C) / 7.065 (85 C)        | 9.842 (-20 C) / 9.205 (85 C)      | extracted array, ci4 | met    |
 <!-- end generated -->
 
 ### 5.4 Curves
@@ -232,26 +229,26 @@ The curves are drawn by tools/plots.py (section 11). Each title names its bench,
 and run.
 
 Transducer gain, input and output match and the mu factor from 10 MHz to 20 GHz at tt, 27 C, from
-rf_sp in ci2.
+rf_sp in ci4.
 
 ![S-parameters and mu at tt](plots/gain_tt.png)
 
 Output power and gain against available input power at tt, 27 C, from rf_p1db's stepped drive in
-ci2. The red line is 1 dB under the small-signal gain. The model's curve is drawn on the same axes
-once its sweep exists (section 7).
+ci4, with the model's own sweep from the model bench of the same run (section 7) on the same axes.
+The red line is 1 dB under the small-signal gain.
 
 ![output power and gain against input power at tt](plots/compression_tt.png)
 
 Collector current of every cell against temperature at tt, with cell 3 10 K hotter than the
 others, from the hotcell bench run at -20, 0, 27, 55 and 85 C on the extracted array
 (`signoff sim signoff/leybal.toml hotcell --corner tt --at temp=-20,0,27,55,85 -j 2`, run of
-2026-12-23 on the same circuit as ci2). The hot cell carries 5.7 % more than the median of the
+2026-12-23 on the same circuit as ci4). The hot cell carries 5.7 % more than the median of the
 others at -20 C, 5.1 % at 27 C and 4.5 % at 85 C. The seven others share one current, since the
 bench draws no mismatch.
 
 ![cell currents against temperature, one cell hot](plots/hotcell_tt.png)
 
-Start-up from discharged supplies at tt, 27 C, from the wake bench's main run in ci2. The supplies
+Start-up from discharged supplies at tt, 27 C, from the wake bench's main run in ci4. The supplies
 ramp over 1 us and en rises at 2 us. The array current settles within 2 % by 0.78 us after en.
 
 ![wake-up at tt](plots/wake_tt.png)
@@ -314,9 +311,7 @@ three words below, with the defective cells made on an edited copy of the netlis
 | R_E of cell 2 shorted  | 251  | 0xFB | testmode.short_word   |
 | R_E of cell 5 doubled  | 223  | 0xDF | testmode.double_word  |
 
-In ci2 the three words were 255, 251 and 223 at tt and slow_cold. At fast_hot the healthy word
-was 255 and the other two decks had not finished within the bench's time limit, so these rows
-were not judged (section 9). A shorted R_E lifts the cell's current above the high edge and a
+In ci4 the three words were 255, 251 and 223 at every corner. A shorted R_E lifts the cell's current above the high edge and a
 doubled R_E takes it under the low edge. In five mismatch samples at tt, the least healthy
 margin to an edge was 27.5 mV and a doubled-R_E cell stood at least 22.4 mV under the low edge
 (design review R5 run, section 10).
@@ -369,7 +364,16 @@ The table below gives every figure that the model bench printed at each corner i
 section 5.
 
 <!-- generated: tools/datasheet_tables.py model -->
-The model bench did not run in ci2.
+| figure                         | tt       | slow_cold | fast_hot |
+|--------------------------------|----------|-----------|----------|
+| model.cell_ic_err_pct          | 0.007773 | -0.1627   | 0.3648   |
+| model.hot_cell_err_pct         | 0.3885   | 0.4586    | 0.3428   |
+| model.p1db_delta_db            | 0.057    | 0.01326   | 0.08104  |
+| model.p1db_model_dbm           | 8.538    | 7.953     | 9.123    |
+| model.p1db_transistor_dbm      | 8.595    | 7.94      | 9.205    |
+| rf_p1db.p1db_dbm (transistors) | 8.595    | 7.94      | 9.205    |
+
+The model's figures as its bench printed them, and the extracted array's P1dB, ci4.
 <!-- end generated -->
 
 Two records are too long for the transistors and come from the model with model/params_tt.txt
@@ -397,9 +401,8 @@ The picture below is generated by `make layout-plot` from the drawn GDS.
 
 ![the drawn array](plots/pa_array.png)
 
-A run of the array's own configuration (signoff/pa_array.toml, kind analog) on 2026-12-23, on the
-same layout script as ci2 (`signoff run signoff/pa_array.toml`), ended in SIGNOFF PASS with the
-results below.
+In ci4 the array's own configuration (`signoff run signoff/pa_array.toml`, kind analog) ended in
+SIGNOFF PASS with the results below.
 
 | check        | result                                                                        |
 |--------------|-------------------------------------------------------------------------------|
@@ -411,32 +414,15 @@ results below.
 
 ## 9. What is unmet
 
-The run of section 5 ended in SIGNOFF FAIL for three causes, each mended after it. The testmode
-bench at fast_hot passed its 20-minute limit while every bench shared the cores, the planted OTA
-fault's patch no longer applied to the restyled bias block, and the nodeset row's cold ramp
-converged at tt only. The items below stand open in signoff/pending, each with its reason.
+The run of section 5 ended in SIGNOFF OPEN. Every row of the specification and every project row
+was met except nodeset, whose truly cold start converged at tt only, and every planted fault was
+caught. The nodeset row stays open after three recorded attempts, with its best figure, as
+signoff/pending gives below.
 
 <!-- generated: tools/datasheet_tables.py pending -->
-| open item                | reason                                                                                                                                                                                                                                                                                                                                                                |
-|--------------------------|-----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| model_p1db (row)         | the real-number model (AM-AM, wake-up, cell currents, thermal coupling) and its command bench are not built yet                                                                                                                                                                                                                                                       |
-| seq_bench_failures (row) | the sequencer's self-checking Icarus bench around the model, with its reset test, is not built yet                                                                                                                                                                                                                                                                    |
-| seq_bench_checks (row)   | the sequencer's self-checking Icarus bench around the model, with its reset test, is not built yet                                                                                                                                                                                                                                                                    |
-| seq_setup (row)          | the sequencer's stock OpenROAD flow script (slow and fast corners, 5 % derate) is not built yet                                                                                                                                                                                                                                                                       |
-| seq_hold (row)           | the sequencer's stock OpenROAD flow script (slow and fast corners, 5 % derate) is not built yet                                                                                                                                                                                                                                                                       |
-| seq_route (row)          | the sequencer's stock OpenROAD flow script is not built yet                                                                                                                                                                                                                                                                                                           |
-| model                    | the timed real-number SystemVerilog model (model/leybal_model.sv) with parameters from block runs at each corner is not built yet                                                                                                                                                                                                                                     |
-| seq_bench                | the self-checking bench around the model, and the Icarus reset test failing on any unknown output, are not built yet                                                                                                                                                                                                                                                  |
-| seq_flow                 | the sequencer through the kit's stock OpenROAD flow by one short script is not built yet                                                                                                                                                                                                                                                                              |
-| fault_circuit_model      | the second circuit fault, one that must move a figure of the model, waits for the model                                                                                                                                                                                                                                                                               |
-| fault_logic              | the logic fault waits for the sequencer's bench and flow                                                                                                                                                                                                                                                                                                              |
-| datasheet                | the datasheet is not written yet; the README's results table stands in for now                                                                                                                                                                                                                                                                                        |
-| crossings_repaired       | the crossings, R5 margins and R7 runs were recorded on the first cut's circuit only; they are not yet repeated on the repaired bias and the drawn array, and testmode ran at the first crossing only                                                                                                                                                                  |
-| nodeset (row)            | the truly cold start of design review C5 (every node and supply from zero, supplies ramped by a DC sweep) does not converge by itself on the repaired circuit with the extracted array: the ramp needed ngspice's transient fallback at slow_cold and failed at fast_hot (CI run in a fresh clone, 2026-12-23); tt converged; the hot start converges at every corner |
-| test_healthy (row)       | testmode at fast_hot on the extracted array runs past its limit (one deck of three still running after 33 minutes in a fresh-clone CI run, 2026-12-23); tt and slow_cold give their words; the bench's run time is to be cut                                                                                                                                          |
-| test_short (row)         | testmode at fast_hot on the extracted array runs past its time limit (see test_healthy); the row's word is not measured there                                                                                                                                                                                                                                         |
-| test_double (row)        | testmode at fast_hot on the extracted array runs past its time limit (see test_healthy); the row's word is not measured there                                                                                                                                                                                                                                         |
-| mission_after_test (row) | testmode at fast_hot on the extracted array runs past its time limit (see test_healthy); the row's figure is not measured there                                                                                                                                                                                                                                       |
+| open item     | reason                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                 |
+|---------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| nodeset (row) | unmet after three recorded attempts (Leybal design failures, entry 44): the truly cold start of design review C5 (every node and supply from zero, supplies ramped by a DC sweep) does not converge by itself on the repaired circuit with the extracted array; the ramp needs ngspice's transient fallback at slow_cold and stops at the pre-driver's mirror at fast_hot, and the cold start fails at the four crossings of the review runs too; best figure 1.06e-6 % at tt; the hot start converges at every corner |
 <!-- end generated -->
 
 ## 10. Runs outside CI

@@ -243,7 +243,9 @@ to choose sizes, and every figure in the datasheet comes from the project's benc
     from 0.7 to 0.2 mV in 100 ns, which held the step near 12 ps under the corner's reltol of
     1e-4. Fix: the testmode decks set reltol 1e-3, the simulator's default, for their digital
     word: 69 s from 0 to 13.8 us on the same deck (a copy with trapezoidal integration and
-    reltol 1e-4, run beside it, had not reached 13.8 us after two and a half minutes).
+    reltol 1e-4, run beside it, had not reached 13.8 us after two and a half minutes). The whole
+    testmode bench at fast_hot then gave 255, 251 and 223 in 14 minutes on one core (`signoff
+    sim`), and again in the fresh-clone CI run of 2026-12-23 named ci4 in the datasheet.
 46. **The OTA fault was not counted as caught** (CI run of 2026-12-23): with the OTA's inputs
     swapped, the loop bench's operating point fails at five of six points, and a run with no
     value is no catch. The fault now names the wake_final row, which reads the array current
