@@ -8,30 +8,20 @@ whose values.csv holds every row's figure at every corner and condition that it 
 status is signoff's own verdict from that run's report.json (its spec items, and its notes for the
 stretch rows), never judged again here; a failed row is marked pending where signoff/pending holds
 its key. Limits and units come from the configuration (signoff/leybal.toml with the locked limits
-it includes). The datasheet's own tables come from tools/datasheet_tables.py.
+it includes). The run's files are read, and fail when garbled, by tools/datasheet_tables.py, which
+makes the datasheet's own tables.
 """
 
-import csv
-import json
-import re
 import sys
-import tomllib
-from collections import defaultdict
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ["tt", "slow_cold", "fast_hot"]
+from datasheet_tables import (CORNERS, TableError, configuration, limit, pending_keys, read_report,
+                              read_values)
 
 
 def rows():
-    config = tomllib.loads((ROOT / "signoff/leybal.toml").read_text())
-    limits = tomllib.loads((ROOT / config["include"]).read_text())
+    limits, config = configuration()
     return limits["spec"] + config.get("spec", [])
-
-
-def limit(row):
-    parts = [f">= {row['min']:g}" if "min" in row else "", f"<= {row['max']:g}" if "max" in row else ""]
-    return " and ".join(part for part in parts if part) + (f" {row['unit']}" if row.get("unit") else "")
 
 
 def conditions(where):
@@ -44,16 +34,10 @@ def conditions(where):
 
 
 def main():
-    values = defaultdict(lambda: defaultdict(list))
-    with open(Path(sys.argv[1]) / "values.csv", newline="") as stream:
-        for record in csv.DictReader(stream):
-            corner, _, rest = record["where"].partition(" ")
-            values[record["row"]][corner.rstrip(",")].append((rest.strip(" ,"), float(record["value"])))
-    pending = {line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines()
-               if line.strip() and not line.lstrip().startswith("#")}
-    report = json.loads((Path(sys.argv[1]).parent / "report.json").read_text())["checks"]["spec"]
-    verdicts = {item["name"]: item["status"] for item in report["items"]}
-    stretch = dict(re.findall(r"stretch row (\S+), (\w+)", " ".join(report["notes"])))
+    run = Path(sys.argv[1])
+    values = read_values(run, {row["name"] for row in rows()})
+    pending = pending_keys()
+    _, verdicts, stretch = read_report(run)
     print("| row | figure | limit | tt | slow_cold | fast_hot | status |")
     print("|---|---|---|---|---|---|---|")
     for row in rows():
@@ -82,4 +66,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except TableError as error:
+        sys.exit(f"results_table: {error}")
