@@ -255,6 +255,15 @@ module seq_tb;
     check(ok, what);
   endtask
 
+  task automatic expect_done(input int count, input string what);
+    bit ok = 1'b1;
+    repeat (count) begin
+      @(negedge clk);
+      ok &= tm === 1'b0 && done === 1'b1;
+    end
+    check(ok, what);
+  endtask
+
   //----------------------------------------------------------------------------
   // Window edges
   //----------------------------------------------------------------------------
@@ -364,22 +373,12 @@ module seq_tb;
     check(run_clocks == healthy_clocks,
           $sformatf("start during a test: %0d clocks in test mode, %0d undisturbed",
                     run_clocks, healthy_clocks));
-    steady = 1'b1;
-    repeat (20) begin
-      @(negedge clk);
-      steady &= tm === 1'b0 && done === 1'b1;
-    end
-    check(steady, "start during a test: no second test follows");
+    expect_done(20, "start during a test: no second test follows");
 
     // start held high
     hold_start = 1'b1;
     run_case("start held high through a test", 8'd255);
-    steady = 1'b1;
-    repeat (20) begin
-      @(negedge clk);
-      steady &= tm === 1'b0 && done === 1'b1;
-    end
-    check(steady, "start held high: no second test follows");
+    expect_done(20, "start held high: no second test follows");
     start      = 1'b0;
     hold_start = 1'b0;
 
