@@ -3,14 +3,14 @@
 #==============================================================================
 #   make        builds what the benches need from source (the sequencer for ngspice's d_cosim
 #               and the output array's layout and extraction, build/pa_array.*)
-#   make layout the output array's layout alone; make layout-plot its picture in docs/plots
+#   make layout the output array's layout alone; make layout-plot its picture in doc/plots
 #   make sim    the main job: the whole driver at typical, 27 C; prints a table of every row its
 #               benches feed (figure, corner, temperature, value, limit)
 #   make test   the measurements' tests, signoff run on every configuration in signoff/, and the
 #               list of what is still open (signoff/pending)
 #   make crossings, make review    runs outside CI (benches/review.toml), tables in build/review
 #   make model-params   the model bench at tt, its parameters copied to model/params_tt.txt
-#   make model-records  the model's long burst and hot-cell step, tables and plots in docs/plots
+#   make model-records  the model's long burst and hot-cell step, tables and plots in doc/plots
 #   make hotcell-sweep, make plots, make datasheet    the datasheet's curves and tables
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
@@ -43,7 +43,7 @@ layout:
 	$(PYTHON_EXE) layout/pa_array.py build/pa_array.gds
 
 layout-plot: build/pa_array.gds
-	$(PYTHON_EXE) layout/plot_pa_array.py build/pa_array.gds docs/plots/pa_array.png
+	$(PYTHON_EXE) layout/plot_pa_array.py build/pa_array.gds doc/plots/pa_array.png
 
 sim: all
 	signoff sim signoff/leybal.toml rf_sp rf_p1db wake --corner tt --at temp=27 -j $(JOBS) --out build/sim | tee build/sim.log
@@ -126,7 +126,7 @@ plots:
 	    --hotcell-tag "signoff sim, 5 temperatures" $(if $(MODEL_SWEEP),--model $(MODEL_SWEEP))
 
 datasheet:
-	$(PYTHON) tools/datasheet_tables.py $(RUNDIR) --label "$(RUN_LABEL)" --tag "$(RUN_TAG)" --splice docs/datasheet.md
+	$(PYTHON) tools/datasheet_tables.py $(RUNDIR) --label "$(RUN_LABEL)" --tag "$(RUN_TAG)" --splice doc/datasheet.md
 
 clean:
 	rm -rf build

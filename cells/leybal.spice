@@ -41,7 +41,7 @@ XOwin_lob win_lo win_lo_n dvdd gnd sg13g2_inv_2
 * RF path
 
 *------------------------------------------------------------------------------
-* C_IN 3.75 pF, 13 ohm at 2.45 GHz
+* C_IN 3.75 pF, 17.3 ohm at 2.45 GHz
 XCIN  rfin pin cap_cmim w=50u l=50u
 XPD   pin drv ipd vcc en_i gnd predriver
 * L_PD resonates the array input

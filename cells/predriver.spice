@@ -6,8 +6,8 @@
 *------------------------------------------------------------------------------
 * Bias mirror
 *------------------------------------------------------------------------------
-* QD is an exact 1:8 copy of Q1 (Nx 1 against Nx 8, R_ED and R_BD eight units
-* in series), so Q1 carries 8 x ipd at every corner and temperature
+* QD is a 1:8 copy of Q1 (Nx 1 against Nx 8, R_ED and R_BD eight units in
+* series): Q1 carries 8.1 to 8.4 x ipd over the corners and temperatures
 XQD    ipd  bd   ed   gnd  npn13G2  Nx=1
 XRBD1  ipd  bd1  gnd       rppd     w=1u  l=8.2u
 XRBD2  bd1  bd2  gnd       rppd     w=1u  l=8.2u

@@ -106,7 +106,7 @@ XCVB1  vb   gnd   cap_cmim    w=63.2u l=63.2u
 XCVB2  vb   gnd   cap_cmim    w=63.2u l=63.2u
 XCVB3  vb   gnd   cap_cmim    w=63.2u l=63.2u
 XMNVB  vb   dis   gnd   gnd   sg13_hv_nmos  w=2u    l=0.5u  ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* clamp at about 1.35 V against wind-up
+* clamp from about 1.1 V against wind-up
 XMPCL  vset pb    vddio vddio sg13_hv_pmos  w=10u   l=2u    ng=1  as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMPCB  ncl  ncl   vset  vset  sg13_hv_pmos  w=8u    l=1u    ng=1  as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XRSET  ncl  gnd   gnd         rppd          w=0.5u  l=79.5u

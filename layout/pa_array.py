@@ -143,7 +143,7 @@ def cell(k, cx):
 #------------------------------------------------------------------------------
 # Array
 #------------------------------------------------------------------------------
-# Cells mirrored about the centre, 0 1 2 3 | 4 5 6 7, a dummy column at each end.
+# Cells as translated copies, 0 to 7 from left to right about the centre, a dummy column at each end.
 columns = [(k, (k - (CELLS - 1) / 2) * PITCH) for k in range(CELLS)]
 for k, cx in columns:
     cell(k, cx)

@@ -1,7 +1,7 @@
 #==============================================================================
 # plot_pa_array.py    Picture of the drawn output array
 #==============================================================================
-"""Write docs/plots/pa_array.png from build/pa_array.gds: `$PYTHON_EXE layout/plot_pa_array.py`."""
+"""Write doc/plots/pa_array.png from build/pa_array.gds: `$PYTHON_EXE layout/plot_pa_array.py`."""
 
 import os
 import sys
@@ -9,7 +9,7 @@ import sys
 import klayout.lay as lay
 
 GDS = sys.argv[1] if len(sys.argv) > 1 else "build/pa_array.gds"
-PNG = sys.argv[2] if len(sys.argv) > 2 else "docs/plots/pa_array.png"
+PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/pa_array.png"
 LYP = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 view = lay.LayoutView()

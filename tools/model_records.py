@@ -15,7 +15,7 @@ from meas import MeasureError, model_fit  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 PARAMS = ROOT / "model" / "params_tt.txt"
 BUILD = ROOT / "build" / "model_records"
-PLOTS = ROOT / "docs" / "plots"
+PLOTS = ROOT / "doc" / "plots"
 MODEL = ROOT / "model" / "leybal_model.sv"
 BURST_TIMES_NS = (500, 600, 700, 1000, 2000, 5000, 10000, 20000, 50000, 100000)
 STEP_TIMES_NS = (-10, 0.5, 5, 20, 100, 1000, 5000, 20000, 50000)
@@ -122,7 +122,7 @@ def main():
     figure.tight_layout()
     figure.savefig(PLOTS / "model_hotstep_tt.png", dpi=90)
     plt.close(figure)
-    print(f"model-records: docs/plots/model_burst_tt.(md,png), docs/plots/model_hotstep_tt.(md,png)")
+    print(f"model-records: doc/plots/model_burst_tt.(md,png), doc/plots/model_hotstep_tt.(md,png)")
     return 0
 
 

@@ -5,7 +5,7 @@
 [--hotcell SWEEPDIR --hotcell-tag NAME]`.
 
 RUNDIR is the spec folder of a `signoff run signoff/leybal.toml`; SWEEPDIR is the spec folder of
-the hotcell temperature sweep. Each PNG in docs/plots names its bench, corner, netlist and run.
+the hotcell temperature sweep. Each PNG in doc/plots names its bench, corner, netlist and run.
 """
 
 import argparse
@@ -17,7 +17,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import MeasureError, rf, wrdata  # noqa: E402
 
-OUT = Path(__file__).resolve().parent.parent / "docs/plots"
+OUT = Path(__file__).resolve().parent.parent / "doc/plots"
 CELLS = 8
 HOT = 3
 

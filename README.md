@@ -6,7 +6,7 @@ and it delivers at least 6 dBm at 1 dB compression into 50 ohm from a 1.2 V coll
 
 ## Datasheet and results
 
-The datasheet, "Leybal 2.45 GHz power-amplifier driver, datasheet", is in docs/. Its section 5
+The datasheet, "Leybal 2.45 GHz power-amplifier driver, datasheet", is in doc/. Its section 5
 holds every row of the locked limits and the project's own rows at the three corners, generated
 from a sign-off run by tools/datasheet_tables.py, with each figure's netlist and run, and its
 section 9 lists what is still open (signoff/pending). `python3 tools/results_table.py RUNDIR`
@@ -14,7 +14,7 @@ prints the same rows as one compact table.
 
 The circuits as built are described in "Leybal architecture, as built", the design failures met so
 far with their causes and fixes in "Leybal design failures", and the design reviews' findings with
-their tests in "Leybal design review: the project's table", all under docs/.
+their tests in "Leybal design review: the project's table", all under doc/.
 
 ## Build and test
 
@@ -67,4 +67,4 @@ The folders of the project are given below.
 | tools/       | tables and plots from a run, and the review runs' helpers                        |
 | tests/       | the measurements' tests, and the sequencer's bench around the model (seq_tb.sv)  |
 | tests/cases/ | test inputs written here; tests/faults/ holds the deliberate test bugs (patches) |
-| docs/        | datasheet, architecture, design failures, design review, plots                   |
+| doc/         | datasheet, architecture, design failures, design review, plots                   |

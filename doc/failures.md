@@ -6,7 +6,7 @@ chain" means a scratch deck, not kept, holding predriver, pa_array, the coils an
 the bias given by ideal sources (vb 0.955 V, ipd 100 uA) in place of replica_bias; it was used only
 to choose sizes, and every figure in the datasheet comes from the project's benches instead.
 
-## 1. RF path (first session)
+## 1. RF path
 
 1. **Bare array: negative input resistance, mu below 1.** Hand run of the array alone (50 ohm at
    drv, choke 6 nH, high-pass match), ngspice .sp at tt: input impedance -4 - j46 ohm at 2.45 GHz,
@@ -30,7 +30,7 @@ to choose sizes, and every figure in the datasheet comes from the project's benc
    0.91 at 0.94 GHz. Cause: the choke's impedance below the band with the array's negative output
    conductance there. Fix: choke 5 nH and R_PD lowered from 51 to 35 ohm (mu 1.05).
 
-## 2. Benches and tools (first session)
+## 2. Benches and tools
 
 6. **Operating point failed at -20 C with the hot cell.** hotcell bench, tt at -20 C (`signoff sim
    signoff/leybal.toml hotcell --corner tt`): after the +10 K offset on cell 3, ngspice's Newton
@@ -67,7 +67,7 @@ to choose sizes, and every figure in the datasheet comes from the project's benc
     converged, to the same currents as the runs that had converged before. The nodeset bench keeps
     its own cold and hot starts for the output cells.
 
-## 3. Bias loop (first session, hand runs and `signoff sim` of the loop and wake benches)
+## 3. Bias loop (hand runs and `signoff sim` of the loop and wake benches)
 
 12. **Array current 21.3 to 30.6 mA over the corners** with a plain PTAT reference over rsil
     (rsil's corners are +-14 %), too near the 20 % bound of the wake_final row. Fix: the reference
@@ -82,7 +82,7 @@ to choose sizes, and every figure in the datasheet comes from the project's benc
 16. **Settling 1.09 us at tt with a 2 pF Miller capacitor.** Fix: 1 pF; 0.56 us, phase margin 72
     to 78 degrees.
 
-## 4. Production test (first session, `signoff sim` and hand runs of the testmode bench)
+## 4. Production test (`signoff sim` and hand runs of the testmode bench)
 
 17. **d_cosim found no sequencer**: ngspice lower-cases d_cosim's sim_args, so a path with capitals
     was not found, and ngspice only warned and ran with the outputs stuck at 0. Fix: the bench
@@ -100,10 +100,10 @@ to choose sizes, and every figure in the datasheet comes from the project's benc
 22. **Repeated time points in wrdata output** broke the word decoder's check. Fix: it accepts
     non-decreasing time and rejects only time going backwards.
 23. **The netlist edit for a defective cell carried an end-of-line comment** into the copied
-    device, so a series copy's l= fell inside the comment (found by its test, run in the first
-    session). Fix: end-of-line comments are dropped before the edit.
+    device, so a series copy's l= fell inside the comment (found by its test). Fix: end-of-line
+    comments are dropped before the edit.
 
-## 5. Measurements (first session)
+## 5. Measurements
 
 24. **A two-tone test input gave no IM3 products** (-122 dBm): ngspice's B source computed (x)^3
     on |x| for a negative base. Fix: v(x)*v(x)*v(x) in the test deck.
@@ -111,7 +111,7 @@ to choose sizes, and every figure in the datasheet comes from the project's benc
     added a final point. Fix: stop times are whole multiples of the step, and the drive
     measurement skips each plateau's last sample.
 
-## 6. Compression at slow_cold, 85 C (first session)
+## 6. Compression at slow_cold, 85 C
 
 26. **Gain 1.18 dB down at 6 dBm at slow_cold, 85 C** (`signoff run signoff/leybal.toml`,
     compression_6dbm; 1.12 dB on the 1.26 V rail). A hand run of that deck with the stages' nodes
@@ -121,7 +121,7 @@ to choose sizes, and every figure in the datasheet comes from the project's benc
     (R_REF 5 % longer); the row then read 0.77 dB worst (`signoff sim signoff/leybal.toml rf_6dbm
     --corner slow_cold,tt`). Quiescent power at tt rises by about 5 mW.
 
-## 7. Benches (first session, continued)
+## 7. Benches, further
 
 27. **The nodeset bench's cold start failed at fast_hot, 85 C**, after the bias changes of entry 26
     (`signoff run` in a clean clone): with the output cells' bases set far down (0.3 to 0.6 V),
@@ -147,7 +147,7 @@ to choose sizes, and every figure in the datasheet comes from the project's benc
     bases are not held while the bias block has no supply. Under the final current, so the R8 row
     holds, but it is open (signoff/pending).
 
-## 8. Bias block (second session, review of the first cut C1 to C3, schematic)
+## 8. Bias block (review of the first cut C1 to C3, schematic)
 
 31. **The reference held a low-current state** (design review C1). Wake run b (en high before the IO
     rail rises) alone, first cut, slow_cold, seeds 1 to 10: 2 us after vddio was good the array
@@ -173,7 +173,7 @@ to choose sizes, and every figure in the datasheet comes from the project's benc
 35. **A first OTA compensation of 8 pF** gave a loop unity-gain frequency of 0.64 to 1.1 MHz (loop
     bench, three corners). Fix: 4 pF; 1.25 to 2.16 MHz and 78.7 to 81.9 degrees.
 
-## 9. Output array and its layout (second session)
+## 9. Output array and its layout
 
 36. **Mismatch with R_E at 46 ohm** (C4, attempt 2 of 3). Mismatch row at tt, 30 samples, on a
     copy with one Nx 8 device a cell and rsil l = 11.86 um: 4.64 % worst, against the 2.0 % a
@@ -195,7 +195,7 @@ to choose sizes, and every figure in the datasheet comes from the project's benc
     every terminal on gnd, sit at zero current, where the kit's self-heating model stalls. Fix:
     the shorted dummies are left out of the simulated netlist, as LVS drops them.
 
-## 10. Benches (second session)
+## 10. Cold start and operating points
 
 40. **The nodeset row's cold start from zero** (design review C5). Hand runs of the nodeset decks
     with no start: ngspice's own source stepping failed at all three corners (NaN in the HBTs'
@@ -221,7 +221,7 @@ to choose sizes, and every figure in the datasheet comes from the project's benc
     rf_sp and hotcell converged at every corner and both temperature ends (`signoff sim
     signoff/leybal.toml rf_sp hotcell`).
 
-## 11. Benches (third session)
+## 11. Cold start and the production test at fast_hot
 
 44. **The nodeset row's cold start at fast_hot and slow_cold**, three more attempts on hand copies
     of the CI run's cold decks (ngspice 45, one thread each). Finer ramp, 0.25 % steps: slow_cold
@@ -251,7 +251,7 @@ to choose sizes, and every figure in the datasheet comes from the project's benc
     value is no catch. The fault now names the wake_final row, which reads the array current
     100 % from 26.9 mA at tt on a patched copy (`signoff sim signoff/leybal.toml wake`).
 
-## 12. Model (third session)
+## 12. Model
 
 47. **The model's P1dB 0.27 dB under the transistors' at tt** (model bench, tt, on the extracted
     array's rf_p1db sweep). The pre-driver and the array were fitted as two Rapp stages, and the
@@ -263,7 +263,7 @@ to choose sizes, and every figure in the datasheet comes from the project's benc
 48. **The model's wake-up started one delay early.** An always block on en's edge raced the model's
     time step at the same time. Fix: the step itself takes en's rise.
 
-## 13. Review runs (third session)
+## 13. Review runs
 
 49. **The loop bench's operating point failed at the ss crossing** (ss, -20 C, 1.26 V, IO rail
     3.63 V; `make crossings` on the repaired circuit with the extracted array): "temperature

@@ -62,9 +62,10 @@ resistor is left unbypassed, R_F (95 ohm rppd through a 1.95 pF DC block) sets t
 50 ohm, and R_PD (35 ohm) across the load coil takes the interstage Q down. The load coil L_PD
 (2 nH, in the top) resonates the array's input at 2.45 GHz.
 
-Q1 runs at 8 mA. Its mirror diode QD is an exact 1:8 copy (Nx 1 against Nx 8, and emitter and base
-resistors of eight of Q1's units in series), fed 1.0 mA from ipd, so the ratio holds at every
-corner and temperature and both base currents drop the same voltage in their feeds. With 5 mA the
+Q1 runs at 8 mA. Its mirror diode QD is a 1:8 copy (Nx 1 against Nx 8, and emitter and base
+resistors of eight of Q1's units in series), fed 1.0 mA from ipd, so both base currents drop the
+same voltage in their feeds and Q1 carries 8.1 to 8.4 times ipd over the corners and
+temperatures. With 5 mA the
 stage compressed 0.3 dB at 6 dBm out at slow_cold, 85 C (Leybal design failures, entry 26).
 
 ### 4.2 Output array
@@ -89,7 +90,7 @@ two draws under the same R_E, at the same emitter area, current density and head
 
 The array is drawn by layout/pa_array.py, which places the kit's PCells one at a time with
 KLayout's Python module. There is one column a cell at a 72 um pitch, cells 0 to 7 from left to
-right, mirrored about the centre between cells 3 and 4, and a dummy column at each end holds two
+right as translated copies, centred on the array's middle between cells 3 and 4, and a dummy column at each end holds two
 npn13G2 of Nx 4 tied to a substrate tap. Each column holds, from the bottom, the drive line
 (TopMetal1, along the array), C_F, R_G and R_B with the base node, the two npn13G2 16 um apart,
 the collector bus (TopMetal2, along the array, reached from each collector by a via stack), the
@@ -149,7 +150,7 @@ to vddio.
 Enable is en AND vcc on dvdd (the NAND reads vcc as a logic input), shifted to vddio as ena (high
 for on) and dis (high for off). While the block is off, pb and pc are pulled to vddio and na to
 ground, the OTA's Miller node is clamped to dvdd so that M5 holds vb low, and MNVB grounds vb. A
-PMOS clamp holds vb under about 1.35 V against wind-up. While the IO rail is down, the test block's
+PMOS clamp, which starts to conduct at about 1.1 V, holds vb against wind-up. While the IO rail is down, the test block's
 base switches are all off and every base line would float, so the test block holds each bk low with
 an lv NMOS whose gate follows vcc through a 300 kohm rhigh. An hv NMOS gated by vddio releases the
 hold once the IO rail is up, so the hold needs no supply but vcc, whose ramp is what pumped the

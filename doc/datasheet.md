@@ -391,8 +391,8 @@ heating settles, while the transistors' hotcell bench gives 5.07 % at tt, 27 C.
 ## 8. Layout
 
 The output array is drawn by layout/pa_array.py from the kit's PCells with KLayout's Python
-module. It holds one column a cell at a 72 um pitch, cells 0 to 7 from left to right, mirrored
-about the centre between cells 3 and 4, with a dummy column of two npn13G2 Nx 4 at each end. Each
+module. It holds one column a cell at a 72 um pitch, cells 0 to 7 from left to right as
+translated copies centred between cells 3 and 4, with a dummy column of two npn13G2 Nx 4 at each end. Each
 column holds, from the bottom, the drive line, C_F, R_G and R_B, the cell's two transistors 16 um
 apart, the collector bus on TopMetal2, R_E and above it the two capacitors of C_E. R_FB and C_FB
 sit at the centre, where col and drv are fed. The drawing is 676 um by 317 um.
@@ -465,7 +465,7 @@ The tables of sections 3, 4, 5, 7 and 9 are generated from a sign-off run's spec
 into this file between their markers. The label names the run in the text and the tag in the
 tables.
 
-    python3 tools/datasheet_tables.py build/signoff/leybal/spec --label "LABEL" --tag TAG --splice docs/datasheet.md
+    python3 tools/datasheet_tables.py build/signoff/leybal/spec --label "LABEL" --tag TAG --splice doc/datasheet.md
 
 The curves of section 5.4 come from the same run folder, and the hot-cell curve from its own sweep.
 The model's sweep, when it exists, is a text file of two columns (pin_dbm, pout_dbm, with pin the
