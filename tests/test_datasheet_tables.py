@@ -37,7 +37,9 @@ def make_run(folder, values=VALUES):
     (run / "testmode/tt").mkdir(parents=True)
     (run / "testmode/tt/command.log").write_text("note: words\nhealthy_word = 255\n")
     (run / "rf_p1db/fast_hot_temp_-20").mkdir(parents=True)
-    (run / "rf_p1db/fast_hot_temp_-20/post.log").write_text("p1db_dbm = 9.8\nvce_peak_v = 2.008\n")
+    (run / "rf_p1db/fast_hot_temp_-20/post.log").write_text("p1db_dbm = 9.8\nvce_peak_v = 2.008\neff_pct = 21.5\n")
+    (run / "rf_p1db/slow_cold_temp_85").mkdir(parents=True)
+    (run / "rf_p1db/slow_cold_temp_85/post.log").write_text("p1db_dbm = 7.06\neff_pct = 17.6\n")
     return run
 
 
@@ -65,6 +67,16 @@ def test_rows_with_corners_source_and_status(tmp_path):
     stress = [cell.strip() for cell in line_of(done.stdout.split("datasheet_tables.py stress")[1], "| fast_hot ")
               .split("|")[1:-1]]
     assert stress == ["fast_hot", "-20 C", "1.26 V", "9.80", "2.008", "-"]
+
+
+def test_efficiency_at_every_run_against_the_stretch_figure(tmp_path):
+    done = generate(make_run(tmp_path), "--tag", "ci9")
+    assert done.returncode == 0, done.stderr
+    block = done.stdout.split("datasheet_tables.py efficiency")[1].split("end generated")[0]
+    rows = [[cell.strip() for cell in line.split("|")[1:-1]] for line in block.splitlines()
+            if line.startswith("| slow_cold") or line.startswith("| fast_hot")]
+    assert rows == [["slow_cold", "85 C", "1.14 V", "7.06", "17.60", "UNDER"],
+                    ["fast_hot", "-20 C", "1.26 V", "9.80", "21.50", "at or above"]]
 
 
 def test_missing_or_garbled_values_fail(tmp_path):

@@ -266,22 +266,28 @@ def folder_place(name, defaults):
     return corner, float(words.get("temp", defaults[corner][0])), float(words.get("vdd", defaults[corner][1]))
 
 
-def stress_table(run, limits, values, tag):
-    """The collector's peak at P1dB (rf_p1db's vce_peak_v) and the base current at 6 dBm, 1.26 V."""
+def p1db_runs(run, limits):
+    """{(corner, temperature, rail): figures} of every rf_p1db run folder, in corner order."""
     defaults = {c["name"]: (c["temp"], c["vdd"]) for c in limits["corner"]}
     places = {}
     for folder in sorted((run / "rf_p1db").glob("*/")):
         place = folder_place(folder.name, defaults)
         if place and place not in places:
             places[place] = logged_figures(folder)
+    return {place: places[place] for place in sorted(places, key=lambda p: (CORNERS.index(p[0]), p[1]))}
+
+
+def stress_table(run, limits, values, tag):
+    """The collector's peak at P1dB (rf_p1db's vce_peak_v) and the base current at 6 dBm, 1.26 V."""
+    defaults = {c["name"]: (c["temp"], c["vdd"]) for c in limits["corner"]}
+    places = p1db_runs(run, limits)
     base = {}
     for corner, runs in values.get("base_current", {}).items():
         for where, value in runs:
             temp = re.search(r"temp=(-?[0-9.]+)", where)
             base[corner, float(temp[1]) if temp else defaults[corner][0]] = value
     lines = []
-    for corner, temp, vdd in sorted(places, key=lambda p: (CORNERS.index(p[0]), p[1])):
-        figures = places[corner, temp, vdd]
+    for (corner, temp, vdd), figures in places.items():
         peak, p1db = figures.get("vce_peak_v"), figures.get("p1db_dbm")
         ib = base.get((corner, temp))
         lines.append([corner, f"{temp:g} C", f"{vdd:g} V", f"{p1db:.2f}" if p1db is not None else "-",
@@ -292,6 +298,23 @@ def stress_table(run, limits, values, tag):
                       "least base current at 6 dBm, 1.26 V (uA)"], lines)
             + f"\n\nFrom the {source(run, 'rf_p1db').replace('-', 'run')} in {tag}, with P1dB and the peak from "
               "rf_p1db and the base current from the base_current row.")
+
+
+def efficiency_table(run, limits, tag):
+    """Collector efficiency at P1dB at every rf_p1db run, against the stretch row's figure."""
+    row = next(row for row in limits["spec"] if row["name"] == "efficiency")
+    lines = []
+    for (corner, temp, vdd), figures in p1db_runs(run, limits).items():
+        p1db, efficiency = figures.get("p1db_dbm"), figures.get("eff_pct")
+        against = "-" if efficiency is None else "at or above" if efficiency >= row["min"] else "UNDER"
+        lines.append([corner, f"{temp:g} C", f"{vdd:g} V", f"{p1db:.2f}" if p1db is not None else "-",
+                      f"{efficiency:.2f}" if efficiency is not None else "-", against])
+    if not lines:
+        return "No rf_p1db run folder was found in the run."
+    return (markdown(["corner", "temperature", "vcc", "P1dB (dBm)", "collector efficiency (%)",
+                      f"against {row['min']:g} %"], lines)
+            + f"\n\nFrom rf_p1db on the {source(run, 'rf_p1db').replace('-', 'run')} in {tag}, every corner and "
+              "temperature that the main and p1db_temps rows ran.")
 
 
 def blocks(run, label, tag):
@@ -309,6 +332,7 @@ def blocks(run, label, tag):
         "locked": characteristics(run, locked, values, verdicts, stretch, pending, tag),
         "project": characteristics(run, own, values, verdicts, stretch, pending, tag),
         "stress": stress_table(run, limits, values, tag),
+        "efficiency": efficiency_table(run, limits, tag),
         "model": model_table(run, tag),
         "pending": pending_table(),
     }.items()}

@@ -223,7 +223,16 @@ same run.
 | p1db_temps                 | output power at 1 dB compression into 50 ohm, whole circuit, each corner at -20 C and 85 C                                  | >= 6 dBm      | 8.91 (-20 C) / 8.157 (85 C)        | 7.94 (-20 C) / 7.065 (85 C)        | 9.842 (-20 C) / 9.205 (85 C)      | extracted array, ci4 | met    |
 <!-- end generated -->
 
-### 5.4 Curves
+### 5.4 Efficiency at both temperature ends
+
+Collector efficiency of the array at P1dB is a stretch figure (18 %). It is given below at both
+temperature ends of every corner, from each rf_p1db run of the main and p1db_temps rows, and the
+last column says where it falls under 18 %.
+
+<!-- generated: tools/datasheet_tables.py efficiency -->
+<!-- end generated -->
+
+### 5.5 Curves
 
 The curves are drawn by tools/plots.py (section 11). Each title names its bench, corner, netlist
 and run.
@@ -467,7 +476,7 @@ tables.
 
     python3 tools/datasheet_tables.py build/signoff/leybal/spec --label "LABEL" --tag TAG --splice doc/datasheet.md
 
-The curves of section 5.4 come from the same run folder, and the hot-cell curve from its own sweep.
+The curves of section 5.5 come from the same run folder, and the hot-cell curve from its own sweep.
 The model's sweep, when it exists, is a text file of two columns (pin_dbm, pout_dbm, with pin the
 available input power).
 
