@@ -78,7 +78,8 @@ to choose sizes, and every figure in the datasheet comes from the project's benc
 14. **8 uA drawn at en = 0** by that clamp, through the unbiased input pair running backwards.
     Fix: a switch in the mirror's common source; about 2 nA now.
 15. **vb clamp drew 12 to 27 uA at the working vb** when set at 1.17 V (hv PMOS subthreshold
-    slope). Fix: clamp raised to about 1.35 V; 0.5 to 3 uA.
+    slope). Fix: clamp raised, to start at about 1.1 V (1.09 to 1.12 V in the operating points
+    of the review of the drawn array, D12); 0.5 to 3 uA.
 16. **Settling 1.09 us at tt with a 2 pF Miller capacitor.** Fix: 1 pF; 0.56 us, phase margin 72
     to 78 degrees.
 
