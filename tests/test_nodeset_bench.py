@@ -3,7 +3,9 @@
 #==============================================================================
 """The nodeset bench's decks, and its verdict on ngspice runs that fail or stop short."""
 
+import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -41,22 +43,57 @@ def run_bench(tmp_path, log):
     return done, run_dir
 
 
+def load_bench():
+    spec = importlib.util.spec_from_file_location("nodeset_bench", ROOT / "benches/nodeset.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def rail_levels(cold, name, ramp):
+    """The value of the deck's B source NAME at a ramp position, vdd 1.2 V and vddio 3.3 V."""
+    match = re.search(rf"(?m)^B{name} \S+ 0 v=(\S+)$", cold)
+    assert match, f"no B{name} in the cold deck"
+    expression = match[1].replace("{vddio}", "3.3").replace("{vdd}", "1.2").replace("v(ramp)", "ramp")
+    return [eval(expression, {"min": min, "max": max, "ramp": point}) for point in ramp]
+
+
 def test_cold_deck_ramps_the_supplies_from_zero(tmp_path):
-    done, run_dir = run_bench(tmp_path, "No. of Data Rows : 101")
+    done, run_dir = run_bench(tmp_path, "No. of Data Rows : 401")
     assert done.returncode == 0, done.stderr
     assert "iq_delta_pct = 0" in done.stdout
     cold = (run_dir / "cold.sp").read_text()
     hot = (run_dir / "hot.sp").read_text()
-    assert ".nodeset" not in cold and "dc vramp 0 1 0.01" in cold and ".option itl2=500" in cold
+    assert ".nodeset" not in cold and "dc vramp 0 1 0.0025" in cold and ".option itl2=500" in cold
     assert "\nop\n" not in cold and "\nop\n" in hot
-    for rail in ("ECC vccs 0 ramp 0 {vdd}", "EIO vios 0 ramp 0 {vddio}", "EDV dvs 0 ramp 0 {vdd}"):
-        assert rail in cold
+    assert not re.search(r"(?m)^V(CC|IO|DV|HI) ", cold)
     assert "VCC  vccs 0 {vdd}" in hot and ".nodeset v(xdut.xarr.xq0a.t)=60" in hot and ".nodeset v(xdut.xarr.xq0b.t)=60" in hot
 
 
+def test_cold_ramp_raises_the_io_rail_after_the_others(tmp_path):
+    done, run_dir = run_bench(tmp_path, "No. of Data Rows : 401")
+    assert done.returncode == 0, done.stderr
+    cold = (run_dir / "cold.sp").read_text()
+    ramp = [0, 0.25, 0.5, 0.75, 1]
+    for rail in ("CC", "DV", "HI"):
+        assert rail_levels(cold, rail, ramp) == pytest.approx([0, 0.6, 1.2, 1.2, 1.2])
+    assert rail_levels(cold, "IO", ramp) == pytest.approx([0, 0, 0, 1.65, 3.3])
+
+
+@pytest.mark.parametrize("lines", [
+    ["VCC vccs 0 {vdd}", "VDV dvs 0 {vdd}", "VHI hi 0 {vdd}"],
+    ["VCC vccs 0 {vdd}", "VIO vios 0 {vddio}", "VHI hi 0 {vdd}"],
+])
+def test_mission_supplies_missing_fail(lines):
+    with pytest.raises(SystemExit) as stop:
+        load_bench().cold_supplies(lines)
+    assert "supply to ramp" in str(stop.value)
+
+
 @pytest.mark.parametrize("log", [
-    "No. of Data Rows : 101\nNote: Transient op started",
-    "No. of Data Rows : 101\nError: The operating point could not be simulated successfully.",
+    "No. of Data Rows : 401\nNote: Transient op started",
+    "No. of Data Rows : 401\nError: The operating point could not be simulated successfully.",
+    "No. of Data Rows : 101",
     "No. of Data Rows : 57",
 ])
 def test_failed_or_short_ramp_fails(tmp_path, log):
