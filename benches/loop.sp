@@ -15,20 +15,25 @@ loop: phase margin of the replica-bias loop, with the array's base current as it
 .option rshunt=1e12
 .include start_loop.inc
 
-* supplies through a small source resistance
-Vvcc   vcc_s   0 {vdd}
+* supplies through a small source resistance, each at its value with vramp at 1
+* Where Newton and gmin stepping miss the operating point, ngspice's source stepping raises
+* vramp: vcc, dvdd and the enables over its first half and the IO rail over its second, so the
+* enable latch forms in its on state (as in mission.inc). With every rail stepped together it
+* failed at tt and fast_hot, -20 C.
+Vramp  ramp    0 1
+Bvcc   vcc_s   0 v={vdd}*min(2*v(ramp),1)
 Rvcc   vcc_s   vcc 0.1
-Vdvdd  dvdd_s  0 {vdd}
+Bdvdd  dvdd_s  0 v={vdd}*min(2*v(ramp),1)
 Rdvdd  dvdd_s  dvdd 1
-Vio    vio_s   0 {vddio}
+Bio    vio_s   0 v={vddio}*max(2*v(ramp)-1,0)
 Rio    vio_s   vddio 0.5
 
 * logic: mission mode, everything enabled
-Ven    en_s  0 {vdd}
+Ben    en_s  0 v={vdd}*min(2*v(ramp),1)
 Ren    en_s  en 300
 Vtm    tm    0 0
 Vstb   strobe 0 0
-Vcen   cen_s 0 {vdd}
+Bcen   cen_s 0 v={vdd}*min(2*v(ramp),1)
 Rcen   cen_s cen 300
 
 * the loop's break: vb (OTA side) -> vbr (replica side)

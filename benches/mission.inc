@@ -5,13 +5,19 @@
 .include ../cells/replica_bias.spice
 .include ../cells/leybal.spice
 XDUT rfin rfout vcc vddio dvdd en tm strobe en0 en1 en2 en3 en4 en5 en6 en7 win_hi win_lo 0 leybal
-VCC  vccs 0 {vdd}
+* Supplies, each at its value with vramp at 1. Where Newton and gmin stepping miss the operating
+* point, ngspice's source stepping raises vramp: vcc, dvdd and the logic high over its first half
+* and the IO rail over its second, so the enable latch in replica_bias forms in its on state.
+* With every rail stepped together, source stepping failed at ss, -20 C, 1.26 V, where gmin
+* stepping had failed too. The nodeset bench's cold start sweeps vramp itself.
+VRAMP ramp 0 1
+BCC  vccs 0 v={vdd}*min(2*v(ramp),1)
 RCC  vccs vcc 0.1
-VIO  vios 0 {vddio}
+BIO  vios 0 v={vddio}*max(2*v(ramp)-1,0)
 RIO  vios vddio 0.5
-VDV  dvs 0 {vdd}
+BDV  dvs 0 v={vdd}*min(2*v(ramp),1)
 RDV  dvs dvdd 1
-VHI  hi 0 {vdd}
+BHI  hi 0 v={vdd}*min(2*v(ramp),1)
 REN  hi en 200
 RTM  tm 0 200
 RST  strobe 0 200

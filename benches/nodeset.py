@@ -23,33 +23,30 @@ def cell_start(base=None, emitter=None, rise=0.0):
 
 
 # The cold start has no nodeset: every node starts at 0 V with the supplies at zero (cells off, no
-# thermal rise, the reference at zero current), and a DC sweep takes the supplies up to their
-# value in 0.25 % steps, each from the last, with ngspice's gmin stepping where Newton alone fails
-# and 500 Newton iterations a point (the default 50 failed at ff, 85 C, 1.14 V, 70 % up the ramp).
-# ngspice's own source stepping from zero failed at every corner (NaN in the HBTs' self-heating).
-# The collector rail, dvdd and the logic inputs rise over the first half of the sweep and the IO
-# rail over the second, so the enable latch in replica_bias forms in its on state. With the IO
-# rail rising beside dvdd the latch held off to dvdd 0.57 to 0.81 V and then let the whole bias
-# chain on in one step, which Newton could not take at fast_hot. With 1 % steps the new order
-# still stopped at fast_hot, 68 % up, as vb turned the cells on.
+# thermal rise, the reference at zero current), and a DC sweep of mission.inc's vramp takes the
+# supplies up to their value in 0.25 % steps, each from the last, with ngspice's gmin stepping
+# where Newton alone fails and 500 Newton iterations a point (the default 50 failed at ff, 85 C,
+# 1.14 V, 70 % up the ramp). ngspice's own source stepping from zero, with every rail stepped
+# together, failed at every corner (NaN in the HBTs' self-heating).
+# vramp raises vcc, dvdd and the logic inputs over its first half and the IO rail over its second,
+# so the enable latch in replica_bias forms in its on state. With the IO rail rising beside dvdd
+# the latch held off to dvdd 0.57 to 0.81 V and then let the whole bias chain on in one step,
+# which Newton could not take at fast_hot. With 1 % steps the new order still stopped at
+# fast_hot, 68 % up, as vb turned the cells on.
 # The cell currents are then read from the last point, in a plot of their own.
 STARTS = {"cold": None, "hot": cell_start(1.05, 0.3, 60.0)}
 RAMP = "dc vramp 0 1 0.0025"
 RAMP_POINTS = 401
-SUPPLY = re.compile(r"(?i)^V(\w+)\s+(\S+)\s+0\s+(\{vdd\}|\{vddio\})\s*$")
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|Transient op", re.I | re.M)
 
 
 def cold_supplies(lines):
-    """The mission supplies as sources driven by the ramp node: the {vdd} rails over its first
-    half, the {vddio} rail over its second."""
-    rails = [SUPPLY.match(line) for line in lines]
-    kinds = [rail[3].lower() for rail in rails if rail]
-    if kinds.count("{vdd}") < 3 or kinds.count("{vddio}") != 1:
-        sys.exit("nodeset: benches/mission.inc needs three {vdd} supplies and one {vddio} supply to ramp")
-    shape = {"{vdd}": "{vdd}*min(2*v(ramp),1)", "{vddio}": "{vddio}*max(2*v(ramp)-1,0)"}
-    out = [f"B{rail[1]} {rail[2]} 0 v={shape[rail[3].lower()]}" if rail else line for line, rail in zip(lines, rails)]
-    return out + ["VRAMP ramp 0 0", ".option itl2=500"]
+    """mission.inc's lines for the cold ramp, which sweeps its vramp."""
+    if not any(re.match(r"(?i)VRAMP\s+ramp\s+0\s+1\s*$", line) for line in lines):
+        sys.exit("nodeset: benches/mission.inc has no source VRAMP at 1 to sweep")
+    if not any(re.match(r"(?i)B\w+\s+\S+\s+0\s+v=.*\{vddio\}.*v\(ramp\)", line) for line in lines):
+        sys.exit("nodeset: benches/mission.inc has no IO rail on vramp")
+    return lines + [".option itl2=500"]
 
 
 def deck(start, header, netlist):

@@ -52,7 +52,7 @@ def load_bench():
 
 def rail_levels(cold, name, ramp):
     """The value of the deck's B source NAME at a ramp position, vdd 1.2 V and vddio 3.3 V."""
-    match = re.search(rf"(?m)^B{name} \S+ 0 v=(\S+)$", cold)
+    match = re.search(rf"(?m)^B{name}\s+\S+\s+0\s+v=(\S+)$", cold)
     assert match, f"no B{name} in the cold deck"
     expression = match[1].replace("{vddio}", "3.3").replace("{vdd}", "1.2").replace("v(ramp)", "ramp")
     return [eval(expression, {"min": min, "max": max, "ramp": point}) for point in ramp]
@@ -66,8 +66,8 @@ def test_cold_deck_ramps_the_supplies_from_zero(tmp_path):
     hot = (run_dir / "hot.sp").read_text()
     assert ".nodeset" not in cold and "dc vramp 0 1 0.0025" in cold and ".option itl2=500" in cold
     assert "\nop\n" not in cold and "\nop\n" in hot
-    assert not re.search(r"(?m)^V(CC|IO|DV|HI) ", cold)
-    assert "VCC  vccs 0 {vdd}" in hot and ".nodeset v(xdut.xarr.xq0a.t)=60" in hot and ".nodeset v(xdut.xarr.xq0b.t)=60" in hot
+    assert "VRAMP ramp 0 1" in cold and "VRAMP ramp 0 1" in hot and not re.search(r"(?m)^V(CC|IO|DV|HI) ", cold)
+    assert ".nodeset v(xdut.xarr.xq0a.t)=60" in hot and ".nodeset v(xdut.xarr.xq0b.t)=60" in hot
 
 
 def test_cold_ramp_raises_the_io_rail_after_the_others(tmp_path):
@@ -80,14 +80,14 @@ def test_cold_ramp_raises_the_io_rail_after_the_others(tmp_path):
     assert rail_levels(cold, "IO", ramp) == pytest.approx([0, 0, 0, 1.65, 3.3])
 
 
-@pytest.mark.parametrize("lines", [
-    ["VCC vccs 0 {vdd}", "VDV dvs 0 {vdd}", "VHI hi 0 {vdd}"],
-    ["VCC vccs 0 {vdd}", "VIO vios 0 {vddio}", "VHI hi 0 {vdd}"],
+@pytest.mark.parametrize("lines, message", [
+    (["BCC vccs 0 v={vdd}*min(2*v(ramp),1)", "BIO vios 0 v={vddio}*max(2*v(ramp)-1,0)"], "no source VRAMP"),
+    (["VRAMP ramp 0 1", "BCC vccs 0 v={vdd}*min(2*v(ramp),1)", "VIO vios 0 {vddio}"], "no IO rail on vramp"),
 ])
-def test_mission_supplies_missing_fail(lines):
+def test_mission_without_its_ramp_fails(lines, message):
     with pytest.raises(SystemExit) as stop:
         load_bench().cold_supplies(lines)
-    assert "supply to ramp" in str(stop.value)
+    assert message in str(stop.value)
 
 
 @pytest.mark.parametrize("log", [
