@@ -69,7 +69,7 @@ def deck(dump):
 def main():
     with tempfile.TemporaryDirectory() as folder:
         init = [f"osdi {path}" for path in sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))]
-        Path(folder, ".spiceinit").write_text("\n".join(["set num_threads=1", *init]) + "\n")
+        Path(folder, ".spiceinit").write_text("\n".join(["set num_threads=1", *init, "optran 1 1 1 0 1u 0"]) + "\n")
         Path(folder, "start.sp").write_text(deck(Path(folder, "all.txt")))
         done = subprocess.run(["ngspice", "-b", "start.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
                               env=dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=folder))
