@@ -23,24 +23,30 @@ def cell_start(base=None, emitter=None, rise=0.0):
 
 
 # The cold start has no nodeset: every node starts at 0 V with the supplies at zero (cells off, no
-# thermal rise, the reference at zero current), and a DC sweep takes the supplies up to their
-# value in 1 % steps, each from the last, with ngspice's gmin stepping where Newton alone fails and
-# 500 Newton iterations a point (the default 50 failed at ff, 85 C, 1.14 V, 70 % up the ramp).
-# ngspice's own source stepping from zero failed at every corner (NaN in the HBTs' self-heating).
+# thermal rise, the reference at zero current), and a DC sweep of mission.inc's vramp takes the
+# supplies up to their value in 0.25 % steps, each from the last, with ngspice's gmin stepping
+# where Newton alone fails and 500 Newton iterations a point (the default 50 failed at ff, 85 C,
+# 1.14 V, 70 % up the ramp). ngspice's own source stepping from zero, with every rail stepped
+# together, failed at every corner (NaN in the HBTs' self-heating).
+# vramp raises vcc, dvdd and the logic inputs over its first half and the IO rail over its second,
+# so the enable latch in replica_bias forms in its on state. With the IO rail rising beside dvdd
+# the latch held off to dvdd 0.57 to 0.81 V and then let the whole bias chain on in one step,
+# which Newton could not take at fast_hot. With 1 % steps the new order still stopped at
+# fast_hot, 68 % up, as vb turned the cells on.
 # The cell currents are then read from the last point, in a plot of their own.
 STARTS = {"cold": None, "hot": cell_start(1.05, 0.3, 60.0)}
-RAMP = "dc vramp 0 1 0.01"
-RAMP_POINTS = 101
-SUPPLY = re.compile(r"(?i)^V(\w+)\s+(\S+)\s+0\s+(\{vdd\}|\{vddio\})\s*$")
+RAMP = "dc vramp 0 1 0.0025"
+RAMP_POINTS = 401
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|Transient op", re.I | re.M)
 
 
 def cold_supplies(lines):
-    """The mission supplies as sources scaled by the ramp node."""
-    out = [SUPPLY.sub(r"E\1 \2 0 ramp 0 \3", line) for line in lines]
-    if sum(1 for line in lines if SUPPLY.match(line)) < 3:
-        sys.exit("nodeset: benches/mission.inc has fewer than three supplies to ramp")
-    return out + ["VRAMP ramp 0 0", ".option itl2=500"]
+    """mission.inc's lines for the cold ramp, which sweeps its vramp."""
+    if not any(re.match(r"(?i)VRAMP\s+ramp\s+0\s+1\s*$", line) for line in lines):
+        sys.exit("nodeset: benches/mission.inc has no source VRAMP at 1 to sweep")
+    if not any(re.match(r"(?i)B\w+\s+\S+\s+0\s+v=.*\{vddio\}.*v\(ramp\)", line) for line in lines):
+        sys.exit("nodeset: benches/mission.inc has no IO rail on vramp")
+    return lines + [".option itl2=500"]
 
 
 def deck(start, header, netlist):
