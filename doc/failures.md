@@ -282,3 +282,41 @@ to choose sizes, and every figure in the datasheet comes from the project's benc
     current (29.07 mA); the nodes that moved carry no DC current (the idle comparators' internals,
     the start-up's off devices and floating nets of the extraction), so the figure moves by
     0.74 deg with where Newton leaves them.
+
+## 14. Cold start and operating points by DC means
+
+The runs below are on the extracted array, with ngspice's transient fallback taken away (the
+configurations' init line `optran 1 1 1 0 1u 0`), so that an operating point that Newton, gmin
+stepping and source stepping all miss fails its run.
+
+50. **The cold start's ramp folded at the enable latch** (design review D7, nodeset bench). The
+    enable latch in replica_bias is bistable while dvdd is low. With the IO rail rising beside
+    dvdd, the latch held off until dvdd reached 0.57 to 0.81 V, and the reference, vb, the
+    pre-driver's mirror and the cells then came on in one ramp step, which Newton could not take
+    at fast_hot. The order that the review proposed, with the IO rail ramped after the others,
+    still stopped at fast_hot with 1 % steps, 68 % up the ramp, where vb turned the cells on, and
+    dynamic gmin, true gmin and source stepping all failed there. Fix: vcc, dvdd and the logic
+    inputs rise over the first half of the sweep and the IO rail over the second, in 0.25 %
+    steps. The row was then met at the three corners and the four crossings, 1.4e-5 to 1.3e-4 %
+    (`signoff sim signoff/leybal.toml nodeset`, and `signoff sim benches/review.toml nodeset` at
+    each crossing). Entries 40, 41 and 44 describe the earlier ramp.
+51. **Operating points reached only by ngspice's transient fallback** (design review D8). The CI
+    run named ci4 noted it for loop at tt and fast_hot, -20 C, and for rf_6dbm at slow_cold,
+    -20 C, 1.26 V. Where Newton and gmin stepping missed, ngspice's source stepping raised every
+    rail together and failed, and the transient fallback then found a point. Tried on op-only
+    copies of the decks: 500 DC iterations a point (results changed from one condition to the
+    next with no pattern); source stepping first (noopiter, gminsteps 0), which failed at 85 C at
+    every corner; the loop's start point with all of replica_bias left out, which failed at
+    fast_hot, 85 C. Fix: the fallback is taken away in both configurations; the mission and loop
+    benches feed their rails from sources scaled by a ramp source held at 1 V, so that source
+    stepping raises vcc, dvdd and the logic inputs first and the IO rail last; the loop's start
+    point keeps the reference, the latch and the OTA (the replica units stay out, entry 49); the
+    start points were regenerated. Every condition that CI runs then converged by Newton, gmin
+    or source stepping (`signoff sim` of hotcell, loop, rf_sp and mismatch; op-only copies of
+    the other decks and of both circuit faults). A mismatch run at fast_hot, sample 2, which CI
+    does not run, still fails every method; a cold-ramp copy of that deck converges in 10 s.
+52. **Start points solved on the schematic array.** benches/make_start.py solves the whole
+    driver with the schematic of pa_array, while the benches simulate its extraction, so 50 of
+    the mission benches' nodesets and 82 of the loop bench's name nodes that the extraction does
+    not have, and ngspice ignores them with a warning. Not mended: the other nodesets place every
+    bench's Newton start, and the operating points above converge with them.
