@@ -30,12 +30,12 @@ TOPS = ("cells/replica_bias.spice", "cells/leybal.spice")
 
 F0 = 2.45e9
 R = 50.0
-PLATEAUS = 14            # as the rf_p1db bench
-SETTLED_PERIODS = 400    # the plateaus around P1dB, as the rf_p1db bench's post
+COARSE_PLATEAUS = 8      # the rf_p1db bench's first pass
+SETTLED_PLATEAUS = 3     # and its second: small signal and the two settled levels
 CELL_NX = 4
 HOT_CELL, HOT_DTEMP = 3, 10.0
 T_EN, T_TM, T_CELL0, T_CELL1 = 2e-6, 4.5e-6, 5e-6, 6e-6
-TIMEOUT_S = 2400      # one deck; the rf_p1db sweep took 21 minutes at tt beside other benches
+TIMEOUT_S = 1200      # one deck; the rf_p1db passes take about 4 minutes on one core
 
 # Thermal coupling between neighbouring cells: a point source on a silicon half-space,
 # R = 1 / (2 pi k r) and tau = r^2 / (4 alpha), r the array's pitch. The kit models no coupling.
@@ -101,13 +101,16 @@ def write_deck(setup, bench_text, name):
 
 
 def rf_bench_text():
-    """benches/rf_p1db.sp with the pre-driver's output (the array's input) written as well."""
+    """benches/rf_p1db.sp with the pre-driver's output (the array's input) written as well, in
+    both passes' records."""
     text = (BENCHES / "rf_p1db.sp").read_text()
     text = re.sub(r"(?im)^\.param\s+vdd\s*=.*$", "", text)
     text = re.sub(r"(?im)^(\.save v\(amp\).*)$", r"\1 v(xdut.drv)", text)
-    text, count = re.subn(r"(?im)^(wrdata tran\.txt v\(amp\) v\(src\) v\(rfout\))", r"\1 v(xdut.drv)", text)
-    if count != 1:
-        raise BenchError("benches/rf_p1db.sp has no 'wrdata tran.txt v(amp) v(src) v(rfout)' to extend")
+    text, count = re.subn(r"(?im)^(\s*wrdata (coarse|tran)\.txt v\(amp\) v\(src\) v\(rfout\))",
+                          r"\1 v(xdut.drv)", text)
+    if count != 2:
+        raise BenchError("benches/rf_p1db.sp has not the two lines 'wrdata coarse.txt' and "
+                         "'wrdata tran.txt v(amp) v(src) v(rfout)' to extend")
     text = re.sub(r"(?im)^\.control\s*$", ".control\nset num_threads=1", text)
     return text
 
@@ -200,39 +203,57 @@ def cell_parameters(cold, path):
 
 
 def stage_amplitudes(columns, node, path):
-    """|phasor| of node at F0 on each plateau of v(amp), over the windows that rf.drive_steps uses."""
-    t, amp = wrdata.need(columns, "time", "v(amp)", path=path)
+    """|phasor| of node at F0 on each plateau of v(amp), over the windows that rf.drive_steps uses
+    and with its scaling by the EMF's known amplitude."""
+    t, amp, src = wrdata.need(columns, "time", "v(amp)", "v(src)", path=path)
     (x,) = wrdata.need(columns, node, path=path)
     found = rf.plateaus(t, amp, F0)
     out = []
-    for i0, i1, _ in found:
+    for i0, i1, level in found:
         t_end = t[i1 - 1]
-        periods = math.floor((t_end - (t[i0] + t_end) / 2) * F0 + 1e-6)
-        out.append(abs(rf.phasor(t, x, F0, t_end - periods / F0, t_end)))
+        periods = min(math.floor((t_end - t[i0]) / 2 * F0 + 1e-6), rf.WINDOW_PERIODS)
+        t0 = t_end - periods / F0
+        out.append(abs(rf.phasor(t, x, F0, t0, t_end)) * level / abs(rf.phasor(t, src, F0, t0, t_end)))
     return np.array(out)
 
 
-def rf_parameters(columns, path):
-    """The whole driver's Rapp and rectification from the drive sweep, and the transistors' P1dB."""
-    steps = rf.drive_steps(columns, F0, R, currents=("ic",), rail=True, plateau_count=PLATEAUS,
-                           path=path, vce=True)
-    transistor = rf.at_p1db(steps, SETTLED_PERIODS)["p1db_dbm"]
-    vsrc, vout = steps["vsrc"], steps["vout"]
+def sweep_points(coarse, settled):
+    """The Rapp fit's drive levels: the first pass's plateaus outside the settled pair, and the
+    settled pair, in rising order (vsrc, vout, summed ic)."""
+    lo, hi = settled["vsrc"][-2], settled["vsrc"][-1]
+    keep = (coarse["vsrc"] < lo) | (coarse["vsrc"] > hi)
+    vsrc = np.concatenate([coarse["vsrc"][keep], settled["vsrc"][-2:]])
+    vout = np.concatenate([coarse["vout"][keep], settled["vout"][-2:]])
+    idc = np.concatenate([np.sum(coarse["ic"][keep], axis=1), np.sum(settled["ic"][-2:], axis=1)])
+    order = np.argsort(vsrc)
+    if vsrc[order[0]] != coarse["vsrc"][0]:
+        raise MeasureError("the first pass's small-signal plateau is not the lowest drive level")
+    return vsrc[order], vout[order], idc[order]
+
+
+def rf_parameters(coarse_columns, settled_columns, paths):
+    """The whole driver's Rapp and rectification from both drive passes, and the transistors' P1dB
+    from the settled one."""
+    coarse = rf.drive_steps(coarse_columns, F0, R, currents=("ic",), rail=True,
+                            plateau_count=COARSE_PLATEAUS, path=paths[0], vce=True)
+    settled = rf.drive_steps(settled_columns, F0, R, currents=("ic",), rail=True,
+                             plateau_count=SETTLED_PLATEAUS, path=paths[1], vce=True)
+    transistor = rf.at_p1db(settled, settled=True)["p1db_dbm"]
+    vsrc, vout, idc = sweep_points(coarse, settled)
     gain, vsat, knee = model_fit.fit_rapp(vsrc, vout, "driver")
-    idc = np.sum(steps["ic"], axis=1)
     x = (vout / vsat) ** 2
     y = idc / idc[0] - 1.0
     values = model_fit.driver_terms(gain, vsat, knee, R)
     values["rect"] = float(np.sum(x * y) / np.sum(x * x))
 
-    # the compression's share in each block, at the plateau past P1dB
-    vdrv = stage_amplitudes(columns, "v(xdut.drv)", path)
-    k = int(np.argmax(steps["gain_db"][0] - steps["gain_db"] >= 1.0))
-    pre = 20 * math.log10((vdrv[k] / vsrc[k]) / (vdrv[0] / vsrc[0]))
-    print(f"note: at {steps['pout_dbm'][k]:.4g} dBm out the driver's gain has fallen "
-          f"{steps['gain_db'][0] - steps['gain_db'][k]:.3g} dB, the pre-driver's by {-pre:.3g} dB",
-          file=sys.stderr)
-    return values, transistor, steps
+    # the compression's share in each block, at the first-pass plateau past P1dB
+    vdrv = stage_amplitudes(coarse_columns, "v(xdut.drv)", paths[0])
+    drop = coarse["gain_db"][0] - coarse["gain_db"]
+    k = int(np.argmax(drop >= 1.0))
+    pre = 20 * math.log10((vdrv[k] / coarse["vsrc"][k]) / (vdrv[0] / coarse["vsrc"][0]))
+    print(f"note: at {coarse['pout_dbm'][k]:.4g} dBm out the driver's gain has fallen "
+          f"{drop[k]:.3g} dB, the pre-driver's by {-pre:.3g} dB (first pass)", file=sys.stderr)
+    return values, transistor, settled
 
 
 def wake_parameters(columns, rs, path):
@@ -309,8 +330,8 @@ def main():
     wake_values, test_current = wake_parameters(wake, rs, "wake.txt")
 
     rf_deck = write_deck(setup, rf_bench_text(), "model_rf")
-    (sweep,) = run_deck(setup, rf_deck, ["tran.txt"])
-    rf_values, transistor_p1db, steps = rf_parameters(sweep, "tran.txt")
+    coarse, settled = run_deck(setup, rf_deck, ["coarse.txt", "tran.txt"])
+    rf_values, transistor_p1db, steps = rf_parameters(coarse, settled, ("coarse.txt", "tran.txt"))
 
     values = {"temp_c": setup.temp}
     values.update(rf_values)

@@ -23,7 +23,10 @@ PLATEAU_PERIODS = 20        # shorter plateaus are ramps or starts, not drive st
 SAMPLES_PER_CYCLE = 8       # least samples per cycle of the highest frequency measured
 FREQ_TOL = 1e-3             # a sweep point or an integer cycle count within 0.1%
 SRC_TOL = 0.01              # the EMF's measured amplitude within 1% of the plateau's v(amp)
-SETTLED_TOL = 0.01          # a settled plateau may lose 1% of its length to the ramp before it
+WINDOW_PERIODS = 20         # figures from the last half of a plateau, at most its last 20 periods
+SETTLE_WINDOWS = 3          # a plateau has settled where its last three windows agree:
+SETTLE_DB = 0.003           #   gain within 0.003 dB
+SETTLE_CURRENT = 0.001      #   each cell's mean current within 0.1% of the cells' mean
 
 
 # ---- small helpers ----------------------------------------------------------------------------
@@ -167,14 +170,23 @@ def plateaus(t, level, f0, tol=PLATEAU_TOL, min_periods=PLATEAU_PERIODS):
     return found
 
 
+def measure_window(t, src, out, currents, f0, t0, t1):
+    """|EMF| and |output| at f0 and each current's mean over [t0, t1]."""
+    return (abs(phasor(t, src, f0, t0, t1)), abs(phasor(t, out, f0, t0, t1)),
+            [window_mean(t, x, t0, t1).real for x in currents])
+
+
 def drive_steps(columns, f0=2.45e9, r=50.0, currents=(), rail=False, plateau_count=None,
                 path="tran.txt", vce=False):
-    """Per plateau of v(amp), measured over its last half (ending one sample before the
-    plateau's last) cut to whole periods of f0:
-    {"pavail_dbm", "pout_dbm", "gain_db", "vsrc", "vout"} as arrays over the plateaus, plus a
+    """Per plateau of v(amp), measured over its last half, at most WINDOW_PERIODS periods (ending
+    one sample before the plateau's last), cut to whole periods of f0:
+    {"pavail_dbm", "pout_dbm", "gain_db", "vsrc" (v(amp)), "vout"} as arrays over the plateaus, plus a
     (plateaus x 8) array for each current name in currents ("ib", "ic"), "vcc" if rail,
-    "vce_peak" (the highest of vce0..vce7 in the window) if vce, and "periods" (each plateau's
-    length in periods of f0)."""
+    "vce_peak" (the highest of vce0..vce7 in the window) if vce, "periods" (each plateau's
+    length in periods of f0), and the settling of each plateau over its last SETTLE_WINDOWS
+    windows of WINDOW_PERIODS: "settle_db" (spread of the gain) and "settle_current" (largest
+    spread of a cell's mean current over the cells' mean magnitude), nan where the plateau is
+    too short to hold them."""
     t, amp, src, out = need(columns, "time", "v(amp)", "v(src)", "v(rfout)", path=path)
     names = [f"{kind}{k}" for kind in currents for k in range(CELLS)]
     extra = need(columns, *names, *(["v(vcc)"] if rail else []), path=path)
@@ -192,22 +204,43 @@ def drive_steps(columns, f0=2.45e9, r=50.0, currents=(), rail=False, plateau_cou
     levels = np.array([lev for _, _, lev in found])
     if np.any(np.diff(levels) <= 0):
         raise MeasureError(f"{path}: the plateaus of v(amp) do not rise ({levels})")
-    rows = []
+    cell_currents = extra[:len(names)]
+    rows, settle = [], []
     for i0, i1, lev in found:
         t_end = t[i1 - 1]     # not the last sample: linearize may place one past the run's end
-        periods = math.floor((t_end - (t[i0] + t_end) / 2) * f0 + 1e-6)
+        span = t_end - t[i0]
+        periods = min(math.floor(span / 2 * f0 + 1e-6), WINDOW_PERIODS)
         t0 = t_end - periods / f0
-        vs = phasor(t, src, f0, t0, t_end)
-        vo = phasor(t, out, f0, t0, t_end)
-        if abs(abs(vs) - lev) > SRC_TOL * lev:
+        vs, vo, means = measure_window(t, src, out, extra, f0, t0, t_end)
+        if abs(vs - lev) > SRC_TOL * lev:
             raise MeasureError(f"{path}: at the plateau v(amp) = {lev:.6g} V the EMF v(src) has "
-                               f"{abs(vs):.6g} V at {f0:.6g} Hz (is v(src) the source's EMF?)")
-        pavail = dbm(abs(vs) ** 2 / (8 * r), f"available power at v(amp) = {lev:.6g} V")
-        pout = dbm(abs(vo) ** 2 / (2 * r), f"{path}: output power at v(amp) = {lev:.6g} V")
-        means = [window_mean(t, x, t0, t_end).real for x in extra]
+                               f"{vs:.6g} V at {f0:.6g} Hz (is v(src) the source's EMF?)")
+        # Linearize interpolates between timepoints that lie off its grid, which loses 0.2 to
+        # 0.5 % of the fundamental; the loss is the same on every node, so the output is scaled
+        # by the EMF's known amplitude (v(amp)) over its measured one.
+        vo *= lev / vs
+        pavail = dbm(lev ** 2 / (8 * r), f"available power at v(amp) = {lev:.6g} V")
+        pout = dbm(vo ** 2 / (2 * r), f"{path}: output power at v(amp) = {lev:.6g} V")
         inside = (t >= t0) & (t <= t_end)
         peak = max(float(np.max(x[inside])) for x in vces) if vces else None
-        rows.append((pavail, pout, pout - pavail, abs(vs), abs(vo), means, peak))
+        rows.append((pavail, pout, pout - pavail, lev, vo, means, peak))
+
+        # settling: the last SETTLE_WINDOWS whole windows of WINDOW_PERIODS
+        spread_db = spread_current = math.nan
+        if span * f0 >= SETTLE_WINDOWS * WINDOW_PERIODS - 1e-6:
+            gains, cells = [], []
+            for j in range(SETTLE_WINDOWS):
+                t1 = t_end - j * WINDOW_PERIODS / f0
+                vs_j, vo_j, means_j = measure_window(t, src, out, cell_currents, f0,
+                                                      t1 - WINDOW_PERIODS / f0, t1)
+                gains.append(db20(vo_j / vs_j, f"{path}: gain at v(amp) = {lev:.6g} V"))
+                cells.append(means_j)
+            spread_db = float(np.ptp(gains))
+            if cell_currents:
+                cells = np.array(cells)
+                scale = np.mean(np.abs(cells))
+                spread_current = float(np.max(np.ptp(cells, axis=0)) / scale) if scale > 0 else math.nan
+        settle.append((spread_db, spread_current))
     steps = {
         "pavail_dbm": np.array([row[0] for row in rows]),
         "pout_dbm": np.array([row[1] for row in rows]),
@@ -215,6 +248,8 @@ def drive_steps(columns, f0=2.45e9, r=50.0, currents=(), rail=False, plateau_cou
         "vsrc": np.array([row[3] for row in rows]),
         "vout": np.array([row[4] for row in rows]),
         "periods": np.array([(t[i1] - t[i0]) * f0 for i0, i1, _ in found]),
+        "settle_db": np.array([row[0] for row in settle]),
+        "settle_current": np.array([row[1] for row in settle]),
     }
     means = np.array([row[5] for row in rows]).reshape(len(rows), -1)
     if vce:
@@ -224,6 +259,24 @@ def drive_steps(columns, f0=2.45e9, r=50.0, currents=(), rail=False, plateau_cou
     if rail:
         steps["vcc"] = means[:, -1]
     return steps
+
+
+def check_settled(steps, indices, what):
+    """Raise where a plateau in indices is too short to show settling, or where its gain or a
+    cell's current moved more than SETTLE_DB or SETTLE_CURRENT over its last SETTLE_WINDOWS windows."""
+    need_periods = SETTLE_WINDOWS * WINDOW_PERIODS
+    for j in indices:
+        spread_db, spread_current = steps["settle_db"][j], steps["settle_current"][j]
+        if steps["periods"][j] < need_periods:
+            raise MeasureError(f"{what} lies on plateau {j}, which lasts {steps['periods'][j]:.4g} periods: "
+                               f"too short to show settling ({need_periods} needed)")
+        if not spread_db <= SETTLE_DB:
+            raise MeasureError(f"plateau {j} around {what} has not settled: its gain moves {spread_db:.3g} dB "
+                               f"over its last {need_periods} periods (at most {SETTLE_DB:g})")
+        if not spread_current <= SETTLE_CURRENT:
+            raise MeasureError(f"plateau {j} around {what} has not settled: a cell's current moves "
+                               f"{spread_current * 100:.3g} % over its last {need_periods} periods "
+                               f"(at most {SETTLE_CURRENT * 100:g} %)")
 
 
 def first_crossing(values, target, what):
@@ -238,11 +291,14 @@ def first_crossing(values, target, what):
                        f"(values {np.array2string(values, precision=3)})")
 
 
-def at_6dbm(steps, target=6.0):
+def at_6dbm(steps, target=6.0, settled=False):
     """gain_drop_db (small-signal gain, from the lowest plateau, less the gain at Pout = target),
-    ib_min_ua (least of the eight cells' mean base currents there) and pout_max_dbm."""
+    ib_min_ua (least of the eight cells' mean base currents there) and pout_max_dbm. With settled,
+    the two plateaus around the target must have settled (check_settled)."""
     pout, gain = steps["pout_dbm"], steps["gain_db"]
     k, frac = first_crossing(pout, target, "Pout in dBm")
+    if settled:
+        check_settled(steps, (k - 1, k), f"Pout = {target:g} dBm")
     ib = lerp(steps["ib"][k - 1], steps["ib"][k], frac)
     return {
         "gain_drop_db": finite(gain[0] - lerp(gain[k - 1], gain[k], frac), "gain drop"),
@@ -251,20 +307,16 @@ def at_6dbm(steps, target=6.0):
     }
 
 
-def at_p1db(steps, settled_periods=None):
+def at_p1db(steps, settled=False):
     """p1db_dbm (Pout where the gain first falls 1 dB below the lowest plateau's), gain_ss_db,
     eff_pct = Pout / (v(vcc) x sum of mean ic) x 100 at that point, and vce_peak_v (the highest
-    collector-emitter voltage of any cell) where steps hold it, each interpolated. With
-    settled_periods, the two plateaus around P1dB must each last that many periods of f0."""
+    collector-emitter voltage of any cell) where steps hold it, each interpolated. With settled,
+    the two plateaus around P1dB must have settled (check_settled)."""
     pout, gain = steps["pout_dbm"], steps["gain_db"]
     drop = gain[0] - gain
     k, frac = first_crossing(drop, 1.0, "gain drop in dB (no 1 dB compression point)")
-    if settled_periods is not None:
-        short = [j for j in (k - 1, k) if steps["periods"][j] < settled_periods * (1 - SETTLED_TOL)]
-        if short:
-            raise MeasureError(f"P1dB lies between plateaus {k - 1} and {k}, and plateau {short[0]} lasts "
-                               f"{steps['periods'][short[0]]:.4g} periods, under the {settled_periods:g} "
-                               "that let the bias settle")
+    if settled:
+        check_settled(steps, (k - 1, k), "P1dB")
     eff = []
     for j in (k - 1, k):
         pdc = steps["vcc"][j] * np.sum(steps["ic"][j])

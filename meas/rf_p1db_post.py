@@ -5,7 +5,8 @@
 
 Reads $SIGNOFF_DIR/tran.txt (uniform time from linearize; v(amp), v(src), v(rfout), v(vcc),
 ic0..ic7, vce0..vce7) and prints p1db_dbm, gain_ss_db, eff_pct (collector efficiency at P1dB)
-and vce_peak_v (the highest collector-emitter voltage of any cell at P1dB).
+and vce_peak_v (the highest collector-emitter voltage of any cell at P1dB). With --settled, the
+two plateaus around P1dB must have settled (meas.rf.check_settled).
 """
 
 import argparse
@@ -19,8 +20,8 @@ def main():
     parser.add_argument("--r", type=float, default=50.0, help="source and load resistance (ohm)")
     parser.add_argument("--plateaus", type=int, default=None, help="number of drive plateaus expected")
     parser.add_argument("--file", default="tran.txt", help="file in $SIGNOFF_DIR")
-    parser.add_argument("--settled", type=float, default=None,
-                        help="least length in periods of the two plateaus around P1dB")
+    parser.add_argument("--settled", action="store_true",
+                        help="fail where a plateau around P1dB has not settled")
     args = parser.parse_args()
 
     def measure():

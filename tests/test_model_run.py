@@ -111,5 +111,47 @@ def test_coupling_known_answer():
 def test_rf_bench_text_writes_the_array_input():
     text = model_run.rf_bench_text()
     assert "v(xdut.drv)" in text.split("wrdata tran.txt", 1)[1].splitlines()[0]
+    assert "v(xdut.drv)" in text.split("wrdata coarse.txt", 1)[1].splitlines()[0]
     assert "set num_threads=1" in text
     assert not any(line.lower().startswith(".param vdd") for line in text.splitlines())
+
+
+def test_sweep_points_keep_the_settled_pair_and_the_first_pass_outside_it():
+    coarse = {"vsrc": np.array([0.01, 0.08, 0.1, 0.126, 0.158]), "vout": np.array([0.1, 0.7, 0.8, 0.9, 1.0]),
+              "ic": np.ones((5, 8)) * np.array([[1], [2], [3], [4], [5]])}
+    settled = {"vsrc": np.array([0.01, 0.095, 0.112]), "vout": np.array([0.1, 0.79, 0.85]),
+               "ic": np.ones((3, 8)) * np.array([[1], [30], [40]])}
+    vsrc, vout, idc = model_run.sweep_points(coarse, settled)
+    assert list(vsrc) == [0.01, 0.08, 0.095, 0.112, 0.126, 0.158]      # 0.1 lies inside the pair
+    assert list(vout) == [0.1, 0.7, 0.79, 0.85, 0.9, 1.0]
+    assert list(idc) == [8, 16, 240, 320, 32, 40]
+    low = dict(settled, vsrc=np.array([0.001, 0.005, 0.009]))
+    with pytest.raises(MeasureError, match="not the lowest"):
+        model_run.sweep_points(coarse, low)
+
+
+def rapp_drive(levels, periods, gain=8.0, vsat=1.5, knee=2.0):
+    """Stepped-drive columns (tests/test_rf.py's drive) whose output amplitude on each plateau is
+    a Rapp limiter's of the EMF, the array's input written at half the output."""
+    from test_rf import drive
+    columns = drive(levels, out=lambda vs: vs, periods=periods)
+    amp = columns["v(amp)"]
+    columns["v(rfout)"] = columns["v(src)"] * gain / (1 + (gain * amp / vsat) ** (2 * knee)) ** (1 / (2 * knee))
+    columns["v(xdut.drv)"] = columns["v(rfout)"] / 2
+    return columns
+
+
+def test_rf_parameters_on_both_passes():
+    # a Rapp limiter, sampled at the first pass's 2 dB steps and at a settled pair around P1dB
+    coarse = rapp_drive([0.01] + list(0.0998 * 10 ** (np.arange(7) / 10)), 24)
+    settled = rapp_drive([0.01, 0.155, 0.175], 96)       # 1 dB at 0.164 V
+    values, transistor, steps = model_run.rf_parameters(coarse, settled, ("coarse.txt", "tran.txt"))
+    from meas import rf
+    assert transistor == rf.at_p1db(rf.drive_steps(settled, currents=("ic",), rail=True))["p1db_dbm"]
+    assert values["g0_db"] == pytest.approx(20 * math.log10(2 * 8.0), abs=0.01)
+    assert values["knee"] == pytest.approx(2.0, rel=0.02)
+    assert values["psat_dbm"] == pytest.approx(10 * math.log10(1.5 ** 2 / 100 / 1e-3), abs=0.05)
+    with pytest.raises(MeasureError, match=r"8 plateaus of v\(amp\), 3 expected"):
+        model_run.rf_parameters(coarse, coarse, ("coarse.txt", "tran.txt"))
+    with pytest.raises(MeasureError, match="too short to show settling"):
+        model_run.rf_parameters(coarse, rapp_drive([0.01, 0.155, 0.175], 40), ("coarse.txt", "tran.txt"))

@@ -1,7 +1,7 @@
 #==============================================================================
 # test_plots.py    Tests of the plots' model-sweep reader
 #==============================================================================
-"""The model's pin_dbm and pout_dbm columns; a missing or garbled file fails."""
+"""The model's pin_dbm and pout_dbm columns and rf_p1db's two passes; a missing or garbled file fails."""
 
 import sys
 from pathlib import Path
@@ -10,7 +10,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 from meas import MeasureError  # noqa: E402
-from plots import read_model  # noqa: E402
+from plots import compression_records, read_model  # noqa: E402
+from test_rf import drive, write_wrdata  # noqa: E402
 
 
 def test_columns_read_in_order(tmp_path):
@@ -38,3 +39,24 @@ def test_garbled_sweep_fails(tmp_path, text):
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         read_model(tmp_path / "none.txt")
+
+
+def test_compression_records_read_both_passes(tmp_path):
+    write_wrdata(tmp_path / "coarse.txt", drive([0.01, 0.1, 0.2, 0.4, 0.8]))
+    write_wrdata(tmp_path / "tran.txt", drive([0.01, 0.45, 0.5], periods=64))
+    coarse, settled = compression_records(tmp_path)
+    assert list(coarse["vsrc"]) == pytest.approx([0.01, 0.1, 0.2, 0.4, 0.8])
+    assert list(settled["vsrc"]) == pytest.approx([0.01, 0.45, 0.5])
+    assert coarse["gain_db"][0] == pytest.approx(settled["gain_db"][0], abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["coarse.txt", "tran.txt"])
+def test_compression_records_missing_or_garbled_pass_fails(tmp_path, name):
+    write_wrdata(tmp_path / "coarse.txt", drive([0.01, 0.1, 0.2]))
+    write_wrdata(tmp_path / "tran.txt", drive([0.01, 0.45, 0.5], periods=64))
+    (tmp_path / name).write_text("time v(amp)\n0 1\n")
+    with pytest.raises(MeasureError):
+        compression_records(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        compression_records(tmp_path)

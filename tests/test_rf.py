@@ -246,17 +246,141 @@ def test_tanh_amplifier_p1db_and_efficiency():
     assert "vce_peak_v" not in got
 
 
-def test_p1db_needs_settled_plateaus_around_it():
-    columns = drive(LEVELS, periods=24)
+SETTLE_LEVELS = [0.01, 0.5, 0.6, 0.7]      # tanh amplifier: 1 dB drop between 0.5 and 0.6 V
+LEVELS_6DBM = [0.01, 0.3, 0.36, 0.45]      # and 6 dBm out between 0.3 and 0.36 V
+TAU = 30 / F0
+
+
+def drifting(columns, plateau, gain_step=0.0, current_step=0.0, cell=None):
+    """columns with the output (and each cell's ic and ib, or one cell's) on one plateau scaled by
+    1 + step exp(-(t - t0) / TAU), t0 the plateau's start: a settling tail."""
+    t = columns["time"]
+    start = rf.plateaus(t, columns["v(amp)"], F0)[plateau][0]
+    end = rf.plateaus(t, columns["v(amp)"], F0)[plateau][1]
+    tail = np.zeros_like(t)
+    tail[start:end + 1] = np.exp(-(t[start:end + 1] - t[start]) / TAU)
+    out = dict(columns)
+    out["v(rfout)"] = columns["v(rfout)"] * (1 + gain_step * tail)
+    for k in range(8) if cell is None else [cell]:
+        for kind in ("ib", "ic"):
+            out[f"{kind}{k}"] = columns[f"{kind}{k}"] * (1 + current_step * tail)
+    return out
+
+
+def window_mean_tail(step, t_end, periods):
+    """Mean of the tail 1 + step exp(-t / TAU) over the window [t_end - periods, t_end] (t from the
+    plateau's start, in periods of F0): what a window's phasor or mean reads of it."""
+    a, b = (t_end - periods) / F0, t_end / F0
+    return 1 + step * TAU * (math.exp(-a / TAU) - math.exp(-b / TAU)) / (b - a)
+
+
+def window_gain_db(step, t_end, periods):
+    return 20 * math.log10(window_mean_tail(step, t_end, periods))
+
+
+END = 96 - 1 / 16                        # a 96-period plateau's windows end one sample early
+
+
+def tail_for(spread, cell=None):
+    """Tail step whose last three 20-period windows spread by spread (dB of gain, or with cell,
+    that cell's current over the cells' mean current)."""
+    unit = 1e-3
+    if cell is None:
+        per_unit = window_gain_db(unit, END - 40, 20) - window_gain_db(unit, END, 20)
+    else:
+        per_unit = (window_mean_tail(unit, END - 40, 20) - window_mean_tail(unit, END, 20)) * IC[cell] / np.mean(IC)
+    return unit * spread / per_unit
+
+
+def test_output_power_immune_to_interpolation_loss():
+    # every node read halfway between its samples, as linearize reads timepoints off its grid:
+    # the fundamental loses cos(pi / 32), 0.042 dB, which the EMF's known amplitude takes out
+    clean = drive([0.01, 0.3, 0.36], spp=32)
+    lossy = dict(clean)
+    for name in ("v(src)", "v(rfout)"):
+        x = clean[name]
+        lossy[name] = np.concatenate([(x[:-1] + x[1:]) / 2, x[-1:]])
+    t = clean["time"]
+    window = (t[-2] - 10 / F0, t[-2])
+    loss = 20 * math.log10(abs(rf.phasor(t, lossy["v(rfout)"], F0, *window))
+                           / abs(rf.phasor(t, clean["v(rfout)"], F0, *window)))
+    assert loss == pytest.approx(20 * math.log10(math.cos(math.pi / 32)), abs=1e-4)
+    a = rf.drive_steps(clean, F0, R)
+    b = rf.drive_steps(lossy, F0, R)
+    assert b["pout_dbm"] == pytest.approx(a["pout_dbm"], abs=2e-4)
+    assert b["gain_db"] == pytest.approx(a["gain_db"], abs=2e-4)
+    assert b["vsrc"] == pytest.approx([0.01, 0.3, 0.36], rel=1e-9)
+
+
+def test_settled_plateaus_measured_over_their_last_20_periods():
+    # a 0.5 % tail on plateau 2 (tau 30 periods, 96 periods long): measured over periods 76..96,
+    # not over the last half, which reads it 1.7 times higher
+    base = rf.drive_steps(drive(SETTLE_LEVELS, periods=96), F0, R, ("ic",), True)
+    steps = rf.drive_steps(drifting(drive(SETTLE_LEVELS, periods=96), 2, gain_step=0.005), F0, R, ("ic",), True)
+    expect = window_gain_db(0.005, END, 20)
+    assert steps["gain_db"][2] - base["gain_db"][2] == pytest.approx(expect, rel=0.02)
+    assert window_gain_db(0.005, END, END / 2) > 1.5 * expect
+    assert steps["gain_db"][1] == pytest.approx(base["gain_db"][1], abs=1e-9)
+
+
+def test_settle_spread_known_answer():
+    # tail of 2 %: the last three 20-period windows of a 96-period plateau span the envelope's
+    # means over periods 35..55 and 75..95
+    steps = rf.drive_steps(drifting(drive(SETTLE_LEVELS, periods=96), 1, gain_step=0.02, current_step=0.02),
+                           F0, R, ("ic",), True)
+    expect = window_gain_db(0.02, END - 40, 20) - window_gain_db(0.02, END, 20)
+    assert steps["settle_db"][1] == pytest.approx(expect, rel=0.02)
+    spread = (window_mean_tail(0.02, END - 40, 20) - window_mean_tail(0.02, END, 20)) * np.max(IC) / np.mean(IC)
+    assert steps["settle_current"][1] == pytest.approx(spread / window_mean_tail(0.02, END - 20, 60), rel=0.02)
+    assert steps["settle_db"][2] == pytest.approx(0, abs=1e-6)
+    assert math.isnan(steps["settle_db"][0]) is False          # 96 periods hold three windows
+    short = rf.drive_steps(drive(SETTLE_LEVELS, periods=40), F0, R, ("ic",), True)
+    assert np.all(np.isnan(short["settle_db"]))
+
+
+@pytest.mark.parametrize("plateau", [1, 2])
+def test_p1db_fails_on_either_unsettled_plateau(plateau):
+    columns = drive(SETTLE_LEVELS, periods=96)
+    settled = rf.at_p1db(rf.drive_steps(columns, F0, R, ("ic",), True), settled=True)
+    assert settled == rf.at_p1db(rf.drive_steps(columns, F0, R, ("ic",), True))
+    # a tail that moves the gain 0.8 of the limit over the last 60 periods passes; twice as much fails
+    steps = rf.drive_steps(drifting(columns, plateau, gain_step=tail_for(0.8 * rf.SETTLE_DB)), F0, R, ("ic",), True)
+    assert steps["settle_db"][plateau] == pytest.approx(0.8 * rf.SETTLE_DB, rel=0.02)
+    rf.at_p1db(steps, settled=True)
+    steps = rf.drive_steps(drifting(columns, plateau, gain_step=tail_for(1.6 * rf.SETTLE_DB)), F0, R, ("ic",), True)
+    with pytest.raises(MeasureError, match=f"plateau {plateau} around P1dB has not settled: its gain"):
+        rf.at_p1db(steps, settled=True)
+    rf.at_p1db(steps)                                              # without the check it reads on
+
+
+@pytest.mark.parametrize("cell", [0, 6])
+def test_one_cells_unsettled_current_fails_in_either_place(cell):
+    columns = drive(SETTLE_LEVELS, periods=96)
+    small, large = tail_for(0.8 * rf.SETTLE_CURRENT, cell), tail_for(1.6 * rf.SETTLE_CURRENT, cell)
+    steps = rf.drive_steps(drifting(columns, 2, current_step=small, cell=cell), F0, R, ("ic",), True)
+    assert steps["settle_current"][2] == pytest.approx(0.8 * rf.SETTLE_CURRENT, rel=0.03)
+    rf.at_p1db(steps, settled=True)
+    steps = rf.drive_steps(drifting(columns, 2, current_step=large, cell=cell), F0, R, ("ic",), True)
+    with pytest.raises(MeasureError, match="a cell's current moves"):
+        rf.at_p1db(steps, settled=True)
+    columns = drive(LEVELS_6DBM, periods=96)
+    rf.at_6dbm(rf.drive_steps(drifting(columns, 1, current_step=small, cell=cell), F0, R, ("ib",)), settled=True)
+    steps = rf.drive_steps(drifting(columns, 1, current_step=large, cell=cell), F0, R, ("ib",))
+    with pytest.raises(MeasureError, match="around Pout = 6 dBm has not settled"):
+        rf.at_6dbm(steps, settled=True)
+
+
+def test_settle_needs_long_plateaus_and_numbers():
+    steps = rf.drive_steps(drive(SETTLE_LEVELS, periods=59), F0, R, ("ic",), True)
+    with pytest.raises(MeasureError, match="too short to show settling"):
+        rf.at_p1db(steps, settled=True)
+    rf.at_p1db(steps)
+    columns = drive(SETTLE_LEVELS, periods=96)
+    columns["ic3"] = columns["ic3"].copy()
+    columns["ic3"][int(80 * 16 + 96 * 16 * 2)] = np.nan                    # inside plateau 2's windows
     steps = rf.drive_steps(columns, F0, R, ("ic",), True)
-    assert steps["periods"] == pytest.approx([24] * len(LEVELS), abs=1.01)
-    k, _ = rf.first_crossing(steps["gain_db"][0] - steps["gain_db"], 1.0, "drop")
-    assert rf.at_p1db(steps, settled_periods=24)["p1db_dbm"] == rf.at_p1db(steps)["p1db_dbm"]
-    with pytest.raises(MeasureError, match=f"plateau {k - 1} lasts"):
-        rf.at_p1db(steps, settled_periods=30)
-    steps["periods"][k - 1] = 40
-    with pytest.raises(MeasureError, match=f"plateau {k} lasts"):
-        rf.at_p1db(steps, settled_periods=30)
+    with pytest.raises(MeasureError, match="current moves nan"):
+        rf.check_settled(steps, (2,), "P1dB")
 
 
 @pytest.mark.parametrize("vce", [VCE, VCE[::-1]])
@@ -352,6 +476,25 @@ def test_drive_posts_on_files(tmp_path):
     fails(run_post("meas.rf_6dbm_post", tmp_path))
     (tmp_path / "tran.txt").unlink()
     fails(run_post("meas.rf_6dbm_post", tmp_path))
+
+
+def test_drive_posts_check_settling_when_asked(tmp_path):
+    columns = drive([0.01, 0.5, 0.6], periods=96)
+    write_wrdata(tmp_path / "tran.txt", columns)
+    got = figures(run_post("meas.rf_p1db_post", tmp_path, "--plateaus", "3", "--settled"))
+    assert got == figures(run_post("meas.rf_p1db_post", tmp_path, "--plateaus", "3"))
+    write_wrdata(tmp_path / "tran.txt", drifting(columns, 2, gain_step=tail_for(1.6 * rf.SETTLE_DB)))
+    figures(run_post("meas.rf_p1db_post", tmp_path, "--plateaus", "3"))
+    done = run_post("meas.rf_p1db_post", tmp_path, "--plateaus", "3", "--settled")
+    fails(done)
+    assert "plateau 2 around P1dB has not settled" in done.stderr
+    columns = drive([0.01, 0.3, 0.36, 0.9], periods=96)
+    write_wrdata(tmp_path / "tran.txt", columns)
+    figures(run_post("meas.rf_6dbm_post", tmp_path, "--plateaus", "4", "--settled"))
+    write_wrdata(tmp_path / "tran.txt", drifting(columns, 1, current_step=tail_for(1.6 * rf.SETTLE_CURRENT, 0), cell=0))
+    done = run_post("meas.rf_6dbm_post", tmp_path, "--plateaus", "4", "--settled")
+    fails(done)
+    assert "around Pout = 6 dBm has not settled" in done.stderr
 
 
 def test_drive_posts_on_an_ngspice_file(tmp_path):

@@ -27,6 +27,7 @@ def base_currents(folder):
         raise MeasureError(f"{folder}: {len(records)} rf_6dbm records; one expected")
     steps = rf.drive_steps(wrdata.read(records[0]), currents=("ib",), path=records[0])
     k, frac = rf.first_crossing(steps["pout_dbm"], 6.0, "Pout in dBm")
+    rf.check_settled(steps, (k - 1, k), "Pout = 6 dBm")
     return steps["ib"][0], rf.lerp(steps["ib"][k - 1], steps["ib"][k], frac)
 
 

@@ -1,9 +1,9 @@
 #==============================================================================
 # p1db_settle.py    P1dB from settled drive plateaus, against the CI bench
 #==============================================================================
-"""`python3 tools/p1db_settle.py CORNER TEMP`: runs rf_p1db there, then a copy of its deck that
-holds only the small-signal plateau and the two plateaus around P1dB, each of those two 20 times
-longer (800 periods, measured over the last 400), and prints both P1dB figures."""
+"""`python3 tools/p1db_settle.py CORNER TEMP`: runs rf_p1db there, then a copy of its deck whose
+second pass holds five levels 0.25 dB apart around the first pass's estimate, the first for 600
+periods and the others for 200, and prints both P1dB figures."""
 
 import re
 import subprocess
@@ -15,25 +15,31 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import MeasureError, rf, wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-STRETCH = 20
+LONG_HOLDS = (600, 200)
+EDITS = (    # (what, pattern, replacement), each to match exactly once in benches/rf_p1db.sp
+    ("holds", r"(?m)^(\.param ss=\S+ step=\S+ q=\S+) hold_lo=\d+ hold_hi=\d+[ \t]*$",
+     rf"\1 hold_lo={LONG_HOLDS[0]} hold_hi={LONG_HOLDS[1]}"),
+    ("second-pass length", r"ss \+ hold_lo \+ hold_hi \+ 2\}", "ss + hold_lo + 4*hold_hi + 5}"),
+    ("second-pass source", r"(?m)^VTWO two 0 pwl\(.*\{hi\}\)[ \t]*$",
+     "VTWO two 0 pwl(0 0.01 {ss*per} 0.01 {(ss+1)*per} {lo} {(ss+1+hold_lo)*per} {lo} "
+     "{(ss+2+hold_lo)*per} {lo*(hi/lo)**0.25} {(ss+2+hold_lo+hold_hi)*per} {lo*(hi/lo)**0.25} "
+     "{(ss+3+hold_lo+hold_hi)*per} {lo*(hi/lo)**0.5} {(ss+3+hold_lo+2*hold_hi)*per} {lo*(hi/lo)**0.5} "
+     "{(ss+4+hold_lo+2*hold_hi)*per} {lo*(hi/lo)**0.75} {(ss+4+hold_lo+3*hold_hi)*per} {lo*(hi/lo)**0.75} "
+     "{(ss+5+hold_lo+3*hold_hi)*per} {hi})"),
+    ("low level", r"\(place - 0\.4\)/20", "(place - 0.5)/20"),
+    ("high level", r"\(place \+ 0\.4\)/20", "(place + 0.5)/20"),
+    ("include", r"(?m)^\.include mission\.inc[ \t]*$", f".include {ROOT}/benches/mission.inc"),
+)
 
 
-def levels(text):
-    """The drive plateaus' EMF levels from the deck's VAMP pwl."""
-    line = re.search(r"(?m)^VAMP amp 0 pwl\((.*)\)\s*$", text)
-    if not line:
-        raise MeasureError("benches/rf_p1db.sp has no VAMP pwl line")
-    words = re.sub(r"\{[^}]*\}", "T", line.group(1)).split()
-    values = [float(word) for word in words[1::2]]
-    return sorted(set(values), key=values.index)
-
-
-def settled_deck(text, low, high):
-    vamp = (f"VAMP amp 0 pwl(0 0.01 {{1*tp}} 0.01 {{1*tp+tr}} {low} {{{1 + STRETCH}*tp}} {low} "
-            f"{{{1 + STRETCH}*tp+tr}} {high})")
-    text = re.sub(r"(?m)^VAMP amp 0 pwl\(.*\)\s*$", vamp, text)
-    text = re.sub(r"(?m)^\.tran .*$", f".tran {{tstep}} {{{1 + 2 * STRETCH}*40*32*tstep}}", text)
-    return text.replace(".include mission.inc", f".include {ROOT}/benches/mission.inc")
+def settled_deck(text):
+    """benches/rf_p1db.sp with its second pass at five levels, 0.5 dB either side of the first
+    pass's estimate, held LONG_HOLDS periods."""
+    for what, pattern, replacement in EDITS:
+        text, count = re.subn(pattern, replacement, text)
+        if count != 1:
+            raise MeasureError(f"benches/rf_p1db.sp: the {what} to lengthen matched {count} times, not once")
+    return text
 
 
 def sim(config, bench, corner, temp, out):
@@ -45,27 +51,34 @@ def sim(config, bench, corner, temp, out):
         sys.exit(f"p1db_settle: {' '.join(command)} failed:\n{done.stderr}")
 
 
+def levels(folder, bench):
+    """The settled pass's two levels (V of EMF) from a run folder's tran.txt."""
+    records = sorted(folder.glob(f"spec/{bench}/*/tran.txt"))
+    if len(records) != 1:
+        raise MeasureError(f"{folder}: {len(records)} {bench} records; one expected")
+    steps = rf.drive_steps(wrdata.read(records[0]), currents=("ic",), rail=True, path=records[0])
+    return steps["vsrc"][1], steps["vsrc"][-1]
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
     corner, temp = sys.argv[1:]
     out = ROOT / "build/review" / f"p1db_{corner}_{temp}"
-    sim("signoff/leybal.toml", "rf_p1db", corner, temp, out / "ci")
     try:
-        records = sorted((out / "ci").glob("spec/rf_p1db/*/tran.txt"))
-        if len(records) != 1:
-            raise MeasureError(f"{len(records)} rf_p1db records; one expected")
-        steps = rf.drive_steps(wrdata.read(records[0]), currents=("ic",), rail=True, path=records[0])
-        k, _ = rf.first_crossing(steps["gain_db"][0] - steps["gain_db"], 1.0, "gain drop")
-        text = (ROOT / "benches/rf_p1db.sp").read_text()
-        plateaus = levels(text)
-        if len(plateaus) != len(steps["gain_db"]):
-            raise MeasureError(f"{len(plateaus)} levels in the deck, {len(steps['gain_db'])} plateaus measured")
+        deck = settled_deck((ROOT / "benches/rf_p1db.sp").read_text())
     except MeasureError as error:
         sys.exit(f"p1db_settle: {error}")
-    print(f"p1db_settle {corner} {temp} C: P1dB between EMF {plateaus[k - 1]} and {plateaus[k]} V")
-    (ROOT / "build/review/rf_p1db_settled.sp").write_text(settled_deck(text, plateaus[k - 1], plateaus[k]))
+    sim("signoff/leybal.toml", "rf_p1db", corner, temp, out / "ci")
+    (ROOT / "build/review").mkdir(parents=True, exist_ok=True)
+    (ROOT / "build/review/rf_p1db_settled.sp").write_text(deck)
     sim("benches/review.toml", "rf_p1db_settled", corner, temp, out / "settled")
+    try:
+        ci, settled = levels(out / "ci", "rf_p1db"), levels(out / "settled", "rf_p1db_settled")
+    except MeasureError as error:
+        sys.exit(f"p1db_settle: {error}")
+    print(f"p1db_settle {corner} {temp} C: second pass at {ci[0]:.5g} and {ci[1]:.5g} V of EMF; "
+          f"the long copy from {settled[0]:.5g} to {settled[1]:.5g} V")
 
 
 if __name__ == "__main__":

@@ -101,20 +101,28 @@ def read_model(path):
     return data[:, 0], data[:, 1]
 
 
+def compression_records(folder):
+    """The rf_p1db run's two passes as drive steps: the first (coarse.txt, 21 periods a level)
+    and the settled second (tran.txt: small signal and the two levels around P1dB)."""
+    return [rf.drive_steps(wrdata.read(folder / name), 2.45e9, 50.0, currents=("ic",), rail=True,
+                           path=folder / name) for name in ("coarse.txt", "tran.txt")]
+
+
 def compression_plot(run, tag, model=None):
     """model: (pin_dbm, pout_dbm) arrays of the model's sweep, or None."""
     plt = pyplot()
     folder = run / "rf_p1db/tt"
-    steps = rf.drive_steps(wrdata.read(folder / "tran.txt"), 2.45e9, 50.0, currents=("ic",), rail=True)
-    pin, pout, gain = steps["pavail_dbm"], steps["pout_dbm"], steps["gain_db"]
+    coarse, settled = compression_records(folder)
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    top.plot(pin, pout, "o-", label="transistors")
-    bottom.plot(pin, gain, "o-", label="transistors")
+    top.plot(coarse["pavail_dbm"], coarse["pout_dbm"], "o-", label="transistors, 21 periods a level")
+    bottom.plot(coarse["pavail_dbm"], coarse["gain_db"], "o-", label="transistors, 21 periods a level")
+    top.plot(settled["pavail_dbm"][1:], settled["pout_dbm"][1:], "s", label="transistors, settled")
+    bottom.plot(settled["pavail_dbm"][1:], settled["gain_db"][1:], "s", label="transistors, settled")
     if model is not None:
         model_pin, model_pout = model
         top.plot(model_pin, model_pout, "--", label="model")
         bottom.plot(model_pin, model_pout - model_pin, "--", label="model")
-    bottom.axhline(gain[0] - 1, color="red", lw=0.5)
+    bottom.axhline(settled["gain_db"][0] - 1, color="red", lw=0.5)
     top.set_ylabel("output power (dBm)")
     bottom.set_ylabel("gain (dB)")
     bottom.set_xlabel("available input power (dBm)")
