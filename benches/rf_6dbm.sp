@@ -4,8 +4,8 @@ rf_6dbm: compression and base current of the whole Leybal driver at the drive gi
 *==============================================================================
 * An AC analysis at 2.45 GHz gives the EMF that would give 6 dBm out at the small-signal gain.
 * From the settled operating point, one transient then steps the source's EMF through 50 ohm
-* into a 50 ohm load: a small-signal plateau of 0.01 V, that EMF for 280 periods of 2.45 GHz,
-* 1.2 dB more for 64 (6 dBm lies between them while the compression there is under 1.2 dB), and
+* into a 50 ohm load: a small-signal plateau of 0.01 V, that EMF for 300 periods of 2.45 GHz,
+* 1.2 dB more for 100 (6 dBm lies between them while the compression there is under 1.2 dB), and
 * 0.3155 V for 22. The array's current settles some 300 periods after the first step (the bias
 * loop). meas.rf_6dbm_post prints gain_drop_db (small-signal gain less the gain at 6 dBm out),
 * ib_min_ua (least of the eight cells' average base currents there, positive into the base) and
@@ -14,7 +14,7 @@ rf_6dbm: compression and base current of the whole Leybal driver at the drive gi
 .param f0=2.45e9 per={1/f0} tstep={1/(32*f0)}
 * levels set by the control block; lengths in periods
 .param lo=0.07 hi=0.08
-.param ss=24 hold_lo=280 hold_hi=64 top=22
+.param ss=24 hold_lo=300 hold_hi=100 top=22
 .include mission.inc
 
 * the signal generator: EMF amp x sin(2 pi f0 t), 50 ohm source resistance; VAC carries the
@@ -30,9 +30,9 @@ RLD  rfout 0 50
 .tran {tstep} {(ss+top+hold_lo+hold_hi+3)*per}
 
 * KLU gave the same figures as the default solver on these transients (to 1e-4 dB) in about a
-* third less time; it is not used for .noise, which it breaks. reltol 1e-3 (1e-4 in the
-* configuration) moved P1dB 0.011 dB at fast_hot, 85 C, and saved another 13 %.
-.option klu reltol=1e-3
+* third less time; it is not used for .noise, which it breaks. Keep reltol at 1e-4: with KLU and
+* 1e-3 the operating point at slow_cold, 85 C, 1.26 V failed.
+.option klu
 
 .control
 set wr_singlescale

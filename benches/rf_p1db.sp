@@ -6,7 +6,7 @@ rf_p1db: output power at 1 dB compression of the whole Leybal driver, and the ar
 * 50 ohm load. The array's current settles some 400 periods of 2.45 GHz after a drive step (the
 * bias loop), so the first pass (21-period plateaus 2 dB apart, coarse.txt) only places P1dB.
 * The second (tran.txt) holds the small-signal level, then one level 0.4 dB under that estimate
-* for 400 periods and one 0.4 dB over it for 80. meas.rf_p1db_post takes P1dB between those two
+* for 400 periods and one 0.4 dB over it for 100. meas.rf_p1db_post takes P1dB between those two
 * and fails where either has not settled; it prints p1db_dbm, gain_ss_db, eff_pct (Pout over the
 * array's collector DC power, at P1dB) and vce_peak_v (the highest collector-emitter voltage of
 * any cell, at P1dB).
@@ -14,7 +14,7 @@ rf_p1db: output power at 1 dB compression of the whole Leybal driver, and the ar
 .param f0=2.45e9 per={1/f0} tstep={1/(32*f0)}
 * pass and second-pass levels, set by the control block; lengths in periods
 .param pass=1 lo=0.1 hi=0.112
-.param ss=24 step=21 q={step+1} hold_lo=400 hold_hi=80
+.param ss=24 step=21 q={step+1} hold_lo=400 hold_hi=100
 .param stop={pass == 1 ? ss + 7*q + 1 : ss + hold_lo + hold_hi + 2}
 .include mission.inc
 
@@ -35,9 +35,9 @@ RLD  rfout 0 50
 + v(xdut.xarr.e5) v(xdut.xarr.e6) v(xdut.xarr.e7)
 
 * KLU gave the same figures as the default solver on these transients (to 1e-4 dB) in about a
-* third less time; it is not used for .noise, which it breaks. reltol 1e-3 (1e-4 in the
-* configuration) moved P1dB 0.011 dB at fast_hot, 85 C, and saved another 13 %.
-.option klu reltol=1e-3
+* third less time; it is not used for .noise, which it breaks. Keep reltol at 1e-4: with KLU and
+* 1e-3 the operating point at slow_cold, 85 C, 1.26 V failed.
+.option klu
 
 .control
 set wr_singlescale

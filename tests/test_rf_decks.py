@@ -30,7 +30,7 @@ def deck(name, stand_in=STAND_IN):
     text = re.sub(r"(?m)^\.save .*\n(\+.*\n)*", "", text)
     text = re.sub(r"(?m)^\s*let (ic|ib|vce)\d=.*\n", "", text)
     text = re.sub(r"(?m)^(\s*wrdata \S+) .*$", r"\1 v(amp) v(src) v(rfout)", text)
-    return text.replace(".option klu reltol=1e-3", ".option reltol=1e-3")
+    return text.replace(".option klu", "")
 
 
 def run(tmp_path, text):
@@ -56,7 +56,7 @@ def test_p1db_first_pass_places_the_second(tmp_path):
     assert 20 * math.log10(hi / place) == pytest.approx(0.4, abs=1e-4)
     steps = rf.drive_steps(wrdata.read(tmp_path / "tran.txt"), plateau_count=3)
     assert steps["vsrc"][1:] == pytest.approx([lo, hi], rel=1e-4)
-    assert steps["periods"] == pytest.approx([24, 400, 80], abs=1.01)
+    assert steps["periods"] == pytest.approx([24, 400, 100], abs=1.01)
     coarse = rf.drive_steps(wrdata.read(tmp_path / "coarse.txt"), plateau_count=8)
     assert coarse["vsrc"][1] == pytest.approx(0.0998, rel=1e-6)
     # P1dB between the settled pair, against the stand-in's own (gain from the 0.01 V plateau)
