@@ -163,3 +163,98 @@ Figures are from the runs that the datasheet's section 5 names unless a run is n
      - project row p1db_temps: P1dB at least 6 dBm at both temperature ends of every corner
      - p1db_temps
      - built
+
+4. Review of the drawn array and the repaired circuit (D1 to D13)
+-----------------------------------------------------------------
+
+The review of the circuit with the drawn array found the cases below, given in the same form.
+D1 to D6 concern the drawing of the output array and the pre-driver's R_PD, and stay open until
+the array is redrawn. Figures are from the runs named in each line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - finding, in short
+     - severity
+     - fix
+     - row or run
+     - status
+   * - D1
+     - wire and via resistance of the drawn array costs about 4.7 dB of gain, hidden by the capacitance-only extraction
+     - blocks the specification
+     - via arrays as wide as the plates on C_E, C_F and the R_E ends, the C_E tap at the strap's centre, gk on thick metal; a table of every path's series resistance from the drawn via counts
+     - the path table in the datasheet's layout section; a recorded run with signoff's rc extraction of the redrawn array
+     - open: the array is not redrawn yet
+   * - D2
+     - metal and vias over the kit's current limits
+     - major
+     - wider straps, at least 9 vias at each R_E end, collector risers the bar's full width
+     - the same table, every wire and via against the kit's DC limits
+     - open: the array is not redrawn yet
+   * - D3
+     - the live HBTs have no contacted substrate tie
+     - major
+     - every HBT's ring contacted and strapped to a grounded ring around the array
+     - LVS with the ring on gnd; the drawing
+     - open: the array is not redrawn yet
+   * - D4
+     - the emitter return is not drawn
+     - major
+     - a ground bus on thick metal joining every C_E bottom plate and R_E end to one gnd port
+     - LVS; the path table
+     - open: the array is not redrawn yet
+   * - D5
+     - the array is not common-centroid, and a cell's two devices share one emitter node (one device 10 K hotter takes 23 % more than its partner)
+     - major
+     - each device with its own R_E and C_E, the halves of every cell mirrored about the array's centre
+     - mismatch and hot_cell on the redrawn array; a recorded run with one device 10 K hotter; half-cell defects in test mode, listed
+     - open: the array is not redrawn yet
+   * - D6
+     - the pre-driver's R_PD is drawn at a length the kit cannot make, which hides an instability at fast_hot, -20 C
+     - major
+     - rppd w=5.4u l=0.5u (37.0 ohm)
+     - a project row holding rf_sp.mu_min at 1 or more at both temperature ends of every corner
+     - open: the resistor and the row come with the redrawn array
+   * - D7
+     - the cold start's DC ramp folds at the enable latch
+     - blocks the specification
+     - vcc, dvdd and the logic inputs ramped over the first half of the sweep and the IO rail over the second, in 0.25 % steps (Leybal design failures, entry 50)
+     - nodeset row at the three corners; ``make crossings`` at the four crossings
+     - D7_STATUS
+   * - D8
+     - operating points reached only by ngspice's transient fallback
+     - major
+     - the fallback taken away in both configurations, so that a missed operating point fails its run; rails on sources scaled by one ramp source, so that source stepping raises them in the latch's order; the loop's start point keeps the reference, latch and OTA (entry 51)
+     - no fallback can occur in a CI run; every condition of CI converged by Newton, gmin or source stepping
+     - D8_STATUS
+   * - D9
+     - CI took 234 CPU-minutes, about two hours on 2 cores
+     - major
+     - D9_FIX
+     - CI at most 120 CPU-minutes, no single simulation over 6 minutes, recorded in the README
+     - D9_STATUS
+   * - D10
+     - the production test's margins under mismatch rest on five samples, and the comparators' offset was never simulated
+     - major
+     - D10_FIX
+     - ``make testmode-margins``: 20 samples at tt and 10 each at slow_cold and fast_hot, healthy, every R_E shorted and every R_E doubled on the same draws, comparators included
+     - D10_STATUS
+   * - D11
+     - the efficiency stretch figure was quoted at the corners' own temperatures only
+     - minor
+     - efficiency at both temperature ends of every corner, from the rf_p1db runs of the main and p1db_temps rows
+     - the datasheet, section 5.4 (generated table)
+     - D11_STATUS
+   * - D12
+     - comments that the circuit does not bear out
+     - minor
+     - corrected: the vb clamp starts at about 1.1 V, C_IN is 17.3 ohm, the pre-driver's mirror gives 8.1 to 8.4 times ipd, the cells are translated copies
+     - reading of the cell files, layout script, architecture and datasheet
+     - done
+   * - D13
+     - project files named issues and sessions, and the review table was not where the specification names it
+     - minor
+     - plain section titles in signoff/leybal.toml and the design failures; the documents under doc/, this table in doc/design_review.rst
+     - reading
+     - done
