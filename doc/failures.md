@@ -320,3 +320,29 @@ stepping and source stepping all miss fails its run.
     the mission benches' nodesets and 82 of the loop bench's name nodes that the extraction does
     not have, and ngspice ignores them with a warning. Not mended: the other nodesets place every
     bench's Newton start, and the operating points above converge with them.
+
+## 15. The RF benches' cost and accuracy
+
+The runs below are `signoff sim` of rf_p1db and rf_6dbm on the extracted array, one thread each,
+with the older bench rerun beside the new one where a figure is compared.
+
+53. **P1dB read 0.06 to 0.13 dB low by the 14-plateau bench.** The old bench's P1dB was 8.595,
+    7.065, 9.836 and 9.205 dBm at tt 27 C, slow_cold 85 C, fast_hot -20 C and fast_hot 85 C,
+    against 8.659, 7.143, 9.911 and 9.337 dBm from five settled levels 0.25 dB apart (`make
+    p1db-settle`'s long copy). Cause: linear interpolation over 1.5 dB steps on a curving gain
+    drop (0.04 to 0.10 dB), and linearize losing 0.2 to 0.5 % of the fundamental where time
+    points fall off its grid (0.02 to 0.04 dB). Fix: a first pass that only places P1dB, then a
+    settled pair 0.4 dB either side of it, and the output power scaled by the known EMF over the
+    measured one. The new bench gives 8.647, 7.105, 9.895 and 9.329 dBm there, within 0.04 dB of
+    the settled reference, and 0.051 and 0.059 dB above the old bench at tt 27 C and fast_hot,
+    -20 C.
+54. **First-pass plateaus of 20 periods were one sample short**, so the record showed three
+    plateaus at fast_hot and slow_cold, 85 C. Fix: 21 periods.
+55. **rf_6dbm's 20-period top plateau was cut short** at tt, -20 C. Fix: 22 periods.
+56. **KLU with reltol 1e-3 failed rf_6dbm's operating point** at slow_cold, 85 C, 1.26 V, where
+    op-only copies with either change alone converged. Fix: KLU kept (the same figures to four
+    decimals in about a third less time), reltol left at 1e-4.
+57. **rf_6dbm's upper level had not settled after 64 periods**: 0.0032 dB at fast_hot 85 C,
+    0.0061 dB at slow_cold 85 C, and 0.108 % of a cell's base current at slow_cold -20 C, against
+    the bench's settling limits. Fix: 100 periods, after which every one of its 12 conditions
+    settled.
