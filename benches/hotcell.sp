@@ -14,6 +14,10 @@ RLD  rfout 0 50
 .control
 set wr_singlescale
 set wr_vecnames
+* the start point at this temperature (benches/start.inc)
+let start = $temp
+alterparam start_temp = $&start
+reset
 op
 let ic0=@q.xdut.xarr.xq0a.qnpn13g2[ic] + @q.xdut.xarr.xq0b.qnpn13g2[ic]
 let ic1=@q.xdut.xarr.xq1a.qnpn13g2[ic] + @q.xdut.xarr.xq1b.qnpn13g2[ic]

@@ -4,6 +4,11 @@
 """Write benches/start.inc and benches/start_loop.inc: the mission operating point at typical,
 as .nodeset cards.
 
+start.inc holds the typical corner's point at 27 C, -20 C and 85 C, chosen by the parameter
+start_temp, which each bench that includes mission.inc sets from its own temperature before its
+first analysis. From the 27 C point alone the operating points at -20 C needed source stepping,
+which missed with KLU in the RF decks (Leybal design failures, entry 58).
+
 The whole driver's operating point, from ngspice's all-zero start, failed at some corners (the
 self-heating HBTs' first Newton steps gave NaN; Leybal design failures, entry 11). A nodeset only
 sets where Newton starts: every bench that includes mission.inc starts from this typical solution,
@@ -14,9 +19,9 @@ start_loop.inc holds the same point for the loop bench, which composes the block
 the top's instance names (xtb, xarr, xpd; the replica xrb has none) and nets (vb, vbr on the break, ipd, iwin, vcc_pa,
 col, drv, b0..b7).
 
-It runs ngspice once, at the typical corner (the kit's typical model sections, 27 C, 1.2 V and
-3.3 V), on benches/mission.inc without its start cards, and keeps every node of the driver. From an
-all-zero start that operating point fails too (NaN in the self-heating HBTs), and the cells carry no
+It runs ngspice at the typical corner (the kit's typical model sections, 1.2 V and 3.3 V), first
+at 27 C and then at -20 C and 85 C from the new 27 C point, on benches/mission.inc without its
+start cards, and keeps every node of the driver. From an all-zero start that operating point fails too (NaN in the self-heating HBTs), and the cells carry no
 seeds of their own, so Newton starts from the point that the committed start.inc holds, with the
 bias core's nodes set anew from SEEDS (rounded from a typical run): a change of the core then
 still converges.
@@ -40,16 +45,36 @@ SEEDS = {"pb": 2.26, "pc": 2.27, "na": 1.69, "ea": 0.71, "ec": 0.715, "eb": 0.71
          "vref": 0.121, "ve": 0.121}
 
 
+TEMPS = (27, -20, 85)
+# start_temp below COLD takes the -20 C point, above HOT the 85 C point, else the 27 C one
+COLD, HOT = 3.5, 56.0
+CARD = re.compile(r"^\.nodeset v\(([^)]+)\)=\{start_temp < \S+ \? (\S+) : start_temp > \S+ \? (\S+) : (\S+)\}$")
+
+
+PLAIN = re.compile(r"^\.nodeset v\(([^)]+)\)=([^{\s]+)$")
+
+
+def typical(text):
+    """{node: volts} of the 27 C point in start.inc's cards (or of plain cards, as in a one-point file)."""
+    found = {}
+    for line in text.split("\n"):
+        if match := CARD.match(line):
+            found[match[1]] = match[4]
+        elif match := PLAIN.match(line):
+            found[match[1]] = match[2]
+    return found
+
+
 def previous():
-    """The .nodeset cards of the committed start.inc, less the nodes that SEEDS sets."""
+    """The 27 C point of the committed start.inc as .nodeset cards, less the nodes that SEEDS sets."""
     path = ROOT / "benches/start.inc"
     if not path.is_file():
         return []
-    return [line for line in path.read_text().split("\n") if line.startswith(".nodeset")
-            and not any(f"(xdut.xrb.{node})" in line for node in SEEDS)]
+    return [f".nodeset v({node})={volts}" for node, volts in typical(path.read_text()).items()
+            if not any(node == f"xdut.xrb.{seed}" for seed in SEEDS)]
 
 
-def deck(dump):
+def deck(dump, temp=27, start=None):
     mission = [line.replace("../cells/", f"{ROOT}/cells/") for line in (ROOT / "benches/mission.inc").read_text().split("\n")
                if not re.match(r"(?i)\.include\s+start\.inc", line)]
     return "\n".join([
@@ -58,35 +83,54 @@ def deck(dump):
         f".include {KIT / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}",
         *(f".include {ROOT / 'cells' / leaf}.spice" for leaf in LEAVES),
         ".option reltol=1e-4 itl1=500 rshunt=1e12",
-        ".temp 27", ".param vdd=1.2 vddio=3.3",
+        f".temp {temp}", ".param vdd=1.2 vddio=3.3",
         *mission,
-        *previous(),
+        *(start if start is not None else previous()),
         *(f".nodeset v(xdut.xrb.{node})={volts}" for node, volts in SEEDS.items()),
         "RSRC rfin 0 50", "RLD rfout 0 50",
         ".control", "op", f"print all > {dump}", ".endc", ".end", ""])
 
 
-def main():
+def solve(temp, start=None):
+    """[(node, volts)] of the driver's operating point at typical and temp."""
     with tempfile.TemporaryDirectory() as folder:
         init = [f"osdi {path}" for path in sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))]
         Path(folder, ".spiceinit").write_text("\n".join(["set num_threads=1", *init, "optran 1 1 1 0 1u 0"]) + "\n")
-        Path(folder, "start.sp").write_text(deck(Path(folder, "all.txt")))
+        Path(folder, "start.sp").write_text(deck(Path(folder, "all.txt"), temp, start))
         done = subprocess.run(["ngspice", "-b", "start.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
                               env=dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=folder))
         text = done.stdout + done.stderr
         if done.returncode or re.search(r"(?im)^\s*error|could not be simulated|Transient op", text) or not Path(folder, "all.txt").is_file():
-            sys.exit("make_start: the typical operating point did not converge:\n" + text[-2000:])
+            sys.exit(f"make_start: the typical operating point at {temp} C did not converge:\n" + text[-2000:])
         values = re.findall(r"(?m)^\s*(xdut\.[\w.]+)\s*=\s*(\S+)", Path(folder, "all.txt").read_text())
     # The bias block's HBT internal nodes (thermal and substrate) are left to Newton: seeded at
     # their typical values they gave NaN in the first step at slow_cold, -20 C, 1.14 V.
     values = [(node, volts) for node, volts in values if not node.startswith("xdut.xrb.xq")]
     if len(values) < 100:
-        sys.exit(f"make_start: only {len(values)} nodes of the driver in the operating point")
+        sys.exit(f"make_start: only {len(values)} nodes of the driver in the operating point at {temp} C")
+    return values
+
+
+def main():
+    points = {27: solve(27)}
+    # the other temperatures start from the new 27 C point
+    cards = [f".nodeset v({node})={volts}" for node, volts in points[27]
+             if not any(node == f"xdut.xrb.{seed}" for seed in SEEDS)]
+    for temp in TEMPS[1:]:
+        points[temp] = solve(temp, cards)
+    values = points[27]
+    at = {temp: dict(points[temp]) for temp in TEMPS}
+    missing = [node for node, _ in values if any(node not in at[temp] for temp in TEMPS)]
+    if missing:
+        sys.exit(f"make_start: {len(missing)} nodes lack a point at some temperature, such as {missing[0]}")
     lines = ["*" + RULE, "* start.inc          Mission operating point as nodesets", "*" + RULE,
              "* GENERATED by benches/make_start.py (`make start`); do not edit.",
-             "* The mission operating point of the whole driver at typical (tt, 27 C, 1.2 V, 3.3 V), as",
-             "* .nodeset cards: where Newton starts for the benches that include mission.inc.",
-             *(f".nodeset v({node})={float(volts):.6g}" for node, volts in values)]
+             "* The mission operating point of the whole driver at typical (tt, 1.2 V, 3.3 V) at 27, -20",
+             "* and 85 C, as .nodeset cards chosen by start_temp: where Newton starts for the benches",
+             "* that include mission.inc.",
+             ".param start_temp=27",
+             *(f".nodeset v({node})={{start_temp < {COLD:g} ? {float(at[-20][node]):.6g} : start_temp > {HOT:g} ? "
+               f"{float(at[85][node]):.6g} : {float(at[27][node]):.6g}}}" for node, _ in values)]
     (ROOT / "benches/start.inc").write_text("\n".join(lines) + "\n")
     nets = {"vb", "ipd", "iwin", "vcc_pa", "col", "drv", *(f"b{k}" for k in range(8))}
     # The replica's units (its four HBTs and the window's, their base and emitter resistors) are
@@ -103,7 +147,8 @@ def main():
              "* The typical mission operating point, as .nodeset cards, under the loop bench's names.",
              *(f".nodeset v({node})={float(volts):.6g}" for node, volts in loop.items())]
     (ROOT / "benches/start_loop.inc").write_text("\n".join(lines) + "\n")
-    print(f"make_start: {len(values)} nodes written to benches/start.inc, {len(loop)} to benches/start_loop.inc")
+    print(f"make_start: {len(values)} nodes at {len(TEMPS)} temperatures written to benches/start.inc, "
+          f"{len(loop)} to benches/start_loop.inc")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = 8
 
-# The hot start takes the typical mission solution (benches/start.inc) for the rest of the driver,
+# The hot start takes the typical mission solution at 27 C (benches/start.inc) for the rest of the driver,
 # with every cell's base high, its emitter at 0.3 V and its junction 60 K above ambient.
 def cell_start(base=None, emitter=None, rise=0.0):
     start = {f"xdut.xarr.xq{k}{d}.t": rise for k in range(CELLS) for d in "ab"}
@@ -61,7 +61,8 @@ def deck(start, header, netlist):
             sys.exit("nodeset: benches/nodeset.sp has no op line to replace by the supply ramp")
         cards = []
     else:
-        typical = dict(re.findall(r"(?m)^\.nodeset v\(([^)]+)\)=(\S+)", (ROOT / "benches/start.inc").read_text()))
+        typical = {node: chosen or plain for node, chosen, plain in re.findall(
+            r"(?m)^\.nodeset v\(([^)]+)\)=(?:\{start_temp .* : (\S+)\}|([^{\s]+))$", (ROOT / "benches/start.inc").read_text())}
         if not typical:
             sys.exit("nodeset: benches/start.inc holds no start point")
         cards = [f".nodeset v({node})={volts}" for node, volts in (typical | STARTS[start]).items()]

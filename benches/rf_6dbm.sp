@@ -37,6 +37,10 @@ RLD  rfout 0 50
 .control
 set wr_singlescale
 set wr_vecnames
+* the start point at this temperature (benches/start.inc)
+let start = $temp
+alterparam start_temp = $&start
+reset
 ac lin 1 2.45e9 2.45e9
 let lo = sqrt(2*50*1e-3*10^(6/10))/mag(v(rfout))
 let hi = lo*10^(1.2/20)

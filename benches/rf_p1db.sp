@@ -42,6 +42,10 @@ RLD  rfout 0 50
 .control
 set wr_singlescale
 set wr_vecnames
+* the start point at this temperature (benches/start.inc)
+let start = $temp
+alterparam start_temp = $&start
+reset
 set pass = 1
 while $pass < 3
   run

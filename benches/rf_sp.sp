@@ -12,6 +12,10 @@ V2   rfout 0 dc 0 ac 1 portnum 2 z0 50
 .control
 set wr_singlescale
 set wr_vecnames
+* the start point at this temperature (benches/start.inc)
+let start = $temp
+alterparam start_temp = $&start
+reset
 op
 * 10 MHz steps from 10 MHz to 20 GHz: 2.45 GHz is a point of the sweep
 sp lin 1999 10meg 20g

@@ -17,6 +17,10 @@ RLD  rfout 0 50
 .control
 set wr_singlescale
 set wr_vecnames
+* the start point at this temperature (benches/start.inc)
+let start = $temp
+alterparam start_temp = $&start
+reset
 run
 linearize v(rfout)
 wrdata tt.txt v(rfout)
