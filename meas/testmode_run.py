@@ -23,6 +23,7 @@ figure for it.
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -36,15 +37,19 @@ from . import window, wrdata
 from .word import UnknownBit, decode
 
 CLK_PERIOD = 100e-9   # 10 MHz
+T_CLK = 50.5e-9       # first rising clock edge
 T_RST = 0.5e-6        # reset released
 T_EN = 0.8e-6         # global enable, after the rails
-T_START = 5.0e-6      # first start: the bias loop wakes and settles in mission by then (2 us spec)
+# The cell currents were within 1e-5 of their final values 1.7 us after en at the three corners
+# (slow_cold the slowest); the specification allows 2 us.
+T_START = 3.0e-6      # first start
 # seq.sv defaults: SETTLE_TM 30, SETTLE 12, GAP 2: cell 0 takes 40 clocks, the others 22 each,
-# plus 3 of start synchronising and 11 of frame: 208 clocks. Wait 230 before reading done.
-T_SEQ = 230 * CLK_PERIOD
-T_MISSION = 3.0e-6    # mission after done, before the last sample of the cell currents
+# plus 3 of start synchronising and 11 of frame: done rose 20.75 us after start. Read it at 215.
+T_SEQ = 215 * CLK_PERIOD
+T_MISSION = 0.5e-6    # mission after done, before the last sample of the cell currents
+T_STEP = 20e-9        # largest time step
 R_DRIVE = 1e3         # source impedance of each logic drive into the top's pins
-TIMEOUT_S = 2400      # one deck; three decks share the cores with every other bench in CI
+TIMEOUT_S = 900       # one deck; about a minute of CPU on the development machine
 
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SEQ_SOURCES = ("rtl/seq.sv", "rtl/seq_cosim.sv")
@@ -226,6 +231,18 @@ class Setup:
 
 # ---- deck ------------------------------------------------------------------------------------
 
+def clock_events(t_stop):
+    """d_source lines of the sequencer's clock: edges at T_CLK + k/2 periods, up to past t_stop."""
+    lines = ["* test_clk, 10 MHz", "0 0s"]
+    k = 0
+    while True:
+        t = T_CLK + k * CLK_PERIOD / 2
+        lines.append(f"{t:.9g} {'1s' if k % 2 == 0 else '0s'}")
+        if t > t_stop:
+            return "\n".join(lines) + "\n"
+        k += 1
+
+
 def deck_text(setup, name, netlist_path, starts, t_stop, extra=""):
     vdd = setup.vdd
     inc = [f".include {setup.header}", f".include {netlist_path}"]
@@ -254,12 +271,18 @@ Ren en_s en {R_DRIVE:g}
 Rrfin rfin 0 50
 Rrfout rfout 0 50
 
-* clock 10 MHz, 1 ns edges; reset and start with 1 ns edges
-Vclk clka 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+* The clock is digital: an analog pulse's four breakpoints a period held the time step near
+* 0.1 ns after each, and took two thirds of the run. clka, its copy, is for decoding sdo.
+Aclk [d_clk] clock_source
+.model clock_source d_source(input_file="{name}_clock.txt")
+Aclka [d_clk] [clka] dac_clock
+.model dac_clock dac_bridge out_low=0 out_high={vdd:.6g} out_undef={vdd / 2:.6g} t_rise=1n t_fall=1n
+Rclka clka 0 100k
+* reset and start with 1 ns edges
 Vrst rsta 0 pwl(0 0 {T_RST:.9g} 0 {T_RST + 1e-9:.9g} {vdd})
 Vstart sta 0 pwl({' '.join(start_pwl)})
-* clock, reset, start: one threshold (a band would give Icarus two edges per clock edge)
-Aclk [clka rsta sta] [d_clk d_rst_n d_start] adc_ctl
+* reset, start: one threshold (a band would give Icarus two edges per edge)
+Actl [rsta sta] [d_rst_n d_start] adc_ctl
 .model adc_ctl adc_bridge in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=10p fall_delay=10p
 * window outputs: a band, so a mid-rail level reaches the sequencer as unknown
 Awin [win_hi win_lo] [d_win_hi d_win_lo] adc_win
@@ -293,7 +316,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 2n {t_stop:.9g}
+tran {T_STEP:.9g} {t_stop:.9g}
 wrdata {name}.txt v(clka) v(sdoa) v(donea) v(tm) v(win_hi) v(win_lo) {cells}
 .endc
 .end
@@ -313,12 +336,16 @@ ERROR_PATTERNS = [
 
 def run_ngspice(folder, deck_name, log, label, timeout_s):
     """ngspice -b on a deck in folder, its output to log; the log's text, or BenchError."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
         try:
             proc = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=out,
                                   stderr=subprocess.STDOUT, timeout=timeout_s)
         except subprocess.TimeoutExpired:
             raise BenchError(f"{label}: ngspice took over {timeout_s} s") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    print(f"note: {label}: ngspice {cpu:.0f} s of CPU", file=sys.stderr)
     text = Path(log).read_text(errors="replace")
     bad = [line for line in text.splitlines() if any(p.search(line) for p in ERROR_PATTERNS)]
     if proc.returncode != 0 or bad:
@@ -332,6 +359,7 @@ def run_ngspice(folder, deck_name, log, label, timeout_s):
 def run_deck(setup, name, netlist_text, starts, t_stop, extra=""):
     netlist_path = setup.dir / f"{name}_netlist.spice"
     netlist_path.write_text(netlist_text)
+    (setup.dir / f"{name}_clock.txt").write_text(clock_events(t_stop))
     deck = setup.dir / f"{name}.sp"
     deck.write_text(deck_text(setup, name, netlist_path, starts, t_stop, extra))
     log = setup.dir / f"{name}.log"
