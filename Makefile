@@ -86,8 +86,9 @@ review: testmode-margins loop-drive p1db-settle
 
 testmode-margins: all
 	mkdir -p build/review
-	failed=0; signoff sim benches/review.toml testmode_margins -j $(JOBS) --out build/review/r5 | tee build/review/r5.log || failed=1; \
-	$(PYTHON) tools/sim_table.py benches/review.toml build/review/r5 | tee build/review/r5.md; exit $$failed
+	failed=0; signoff sim benches/review.toml testmode_margins testmode_check -j $(JOBS) --out build/review/r5 | tee build/review/r5.log || failed=1; \
+	$(PYTHON) tools/sim_table.py benches/review.toml build/review/r5 | tee build/review/r5.md; \
+	$(PYTHON) tools/margins_table.py build/review/r5 | tee build/review/r5_cells.md; exit $$failed
 
 LOOP_DRIVE_PLACES := fast_hot:-20:1.26 slow_cold:-20:1.14 tt:27:1.2
 loop-drive:

@@ -11,6 +11,8 @@ co-simulated through XSPICE d_cosim (Icarus, build/seq_cosim.vvp, which `make` b
 
     python3 -m meas.testmode_run                       healthy, cell 2 R_E shorted, cell 5 R_E doubled
     python3 -m meas.testmode_run tests/cases/X.toml    one case file (see tests/cases/testmode_edge.toml)
+    python3 -m meas.testmode_run --margins             design review R5 and R7 over one mismatch sample
+    python3 -m meas.testmode_run --check K             cell K's defects alone against every cell's
 
 Figures: healthy_word, short_word, double_word (the words decoded from sdo by meas.word),
 mission_ic_min_ma (least cell current of the eight in mission, after reset and after done, healthy
@@ -243,22 +245,14 @@ def clock_events(t_stop):
         k += 1
 
 
-def deck_text(setup, name, netlist_path, starts, t_stop, extra=""):
-    vdd = setup.vdd
+def include_lines(setup, netlist_path):
     inc = [f".include {setup.header}", f".include {netlist_path}"]
     if setup.stdcells:
         inc.append(f".include {setup.stdcells}")
-    inc += [f".include {p}" for p in setup.tops]
-    start_pwl = ["0 0"]
-    for t in starts:  # one 1 us pulse on start for each run of the sequence
-        start_pwl += [f"{t:.9g} 0", f"{t + 1e-9:.9g} {vdd}", f"{t + 1e-6:.9g} {vdd}",
-                      f"{t + 1e-6 + 1e-9:.9g} 0"]
-    cells = " ".join(f"@q.xdut.xarr.xq{k}{d}.qnpn13g2[ic]" for k in range(8) for d in "ab")
-    cells += " " + os.environ.get("TESTMODE_SAVE", "") + " " + extra  # more vectors to write
-    return f"""* Leybal testmode: {name}
-{chr(10).join(inc)}
+    return inc + [f".include {p}" for p in setup.tops]
 
-* power-up: the three rails ramp from 0 (0.1 to 0.6 us, IO rail first), then en rises at
+
+POWER_UP = f"""* power-up: the three rails ramp from 0 (0.1 to 0.6 us, IO rail first), then en rises at
 * T_EN through a real source impedance; the bias loop wakes by its own start-up. The operating
 * point is then the trivial all-off one: with the rails up at t = 0 it failed at fast_hot and
 * slow_cold (the HBT self-heating models' first Newton steps gave NaN).
@@ -270,7 +264,29 @@ Ren en_s en {R_DRIVE:g}
 * RF ports loaded by 50 ohm (design review R2), no RF drive in test mode
 Rrfin rfin 0 50
 Rrfout rfout 0 50
+"""
 
+# reltol 1e-3, the simulator's default, for a digital word: a shorted cell saturates and its
+# collector rings at 0.5 GHz for about 100 ns, which held the step near 12 ps with the corner's
+# 1e-4 (the fast_hot short deck ran past 40 minutes; 69 s with 1e-3 over the same cell)
+OPTIONS = ".option rshunt=1e12 method=gear reltol=1e-3"
+
+DUT = "XDUT rfin rfout vcc vddio dvdd en tm strobe en0 en1 en2 en3 en4 en5 en6 en7 win_hi win_lo 0 leybal"
+
+
+def deck_text(setup, name, netlist_path, starts, t_stop, extra="", head="", tail=""):
+    vdd = setup.vdd
+    inc = include_lines(setup, netlist_path)
+    start_pwl = ["0 0"]
+    for t in starts:  # one 1 us pulse on start for each run of the sequence
+        start_pwl += [f"{t:.9g} 0", f"{t + 1e-9:.9g} {vdd}", f"{t + 1e-6:.9g} {vdd}",
+                      f"{t + 1e-6 + 1e-9:.9g} 0"]
+    cells = " ".join(f"@q.xdut.xarr.xq{k}{d}.qnpn13g2[ic]" for k in range(8) for d in "ab")
+    cells += " " + os.environ.get("TESTMODE_SAVE", "") + " " + extra  # more vectors to write
+    return f"""* Leybal testmode: {name}
+{head}{chr(10).join(inc)}
+
+{POWER_UP}
 * The clock is digital: an analog pulse's four breakpoints a period held the time step near
 * 0.1 ns after each, and took two thirds of the run. clka, its copy, is for decoding sdo.
 Aclk [d_clk] clock_source
@@ -304,11 +320,8 @@ Rstrobe strobe_d strobe {R_DRIVE:g}
 Rsdo sdoa 0 100k
 Rdone donea 0 100k
 
-XDUT rfin rfout vcc vddio dvdd en tm strobe en0 en1 en2 en3 en4 en5 en6 en7 win_hi win_lo 0 leybal
-* reltol 1e-3, the simulator's default, for a digital word: a shorted cell saturates and its
-* collector rings at 0.5 GHz for about 100 ns, which held the step near 12 ps with the corner's
-* 1e-4 (the fast_hot short deck ran past 40 minutes; 69 s with 1e-3 over the same cell)
-.option rshunt=1e12 method=gear reltol=1e-3
+{DUT}
+{tail}{OPTIONS}
 
 .save v(clka) v(sdoa) v(donea) v(tm) v(strobe) v(win_hi) v(win_lo) {cells}
 .control
@@ -356,12 +369,12 @@ def run_ngspice(folder, deck_name, log, label, timeout_s):
     return text
 
 
-def run_deck(setup, name, netlist_text, starts, t_stop, extra=""):
+def run_deck(setup, name, netlist_text, starts, t_stop, extra="", head="", tail=""):
     netlist_path = setup.dir / f"{name}_netlist.spice"
     netlist_path.write_text(netlist_text)
     (setup.dir / f"{name}_clock.txt").write_text(clock_events(t_stop))
     deck = setup.dir / f"{name}.sp"
-    deck.write_text(deck_text(setup, name, netlist_path, starts, t_stop, extra))
+    deck.write_text(deck_text(setup, name, netlist_path, starts, t_stop, extra, head, tail))
     log = setup.dir / f"{name}.log"
     data = setup.dir / f"{name}.txt"
     if data.exists():
@@ -454,36 +467,314 @@ def main_case(setup, case_path):
     return 0
 
 
-# Design review R5 and R7: the comparators' inputs at each strobe, and the sensed rail after
-# each cell's enable, healthy and with cell 5's R_E doubled.
+# ---- design review R5 and R7: margins over mismatch --------------------------------------------
+# Every deck of one sample shares one netlist, in which only node names change, so that every device
+# keeps its mismatch draw: ngspice draws in the order of the kit's devices, and plain R, V and
+# XSPICE elements draw nothing (a hand check at tt: a plain R and a V source put before the array
+# left all sixteen array currents unchanged; one more rsil there moved them by up to 15 %). The
+# defects are elements at the end of the deck, on global nodes at each emitter rsil's two ends.
+
+CELLS = window.CELLS
+FAULT_BYPASS = 1e-3            # ohm: bypass of the extra rsil, and the short across R_E
 MARGIN_NODES = "v(xdut.vcc_pa) v(xdut.xtb.tap_lo) v(xdut.iwin) v(strobe) " + " ".join(f"v(en{k})" for k in range(8))
+
+# comparator trip points: each test sets the comparator to the far state for T_RESET, steps its
+# input to the test level and reads its output T_DECIDE later. The sequencer strobes 1.3 us after
+# a cell's enable and the rail settled within 0.2 us of it (R7), so 1.0 us is the time it allows.
+T_TEST = T_START + 3.0e-6      # first test: after the comparators' bias wakes with tm (30 clocks)
+T_RESET = 0.5e-6
+T_DECIDE = 1.0e-6
+T_EDGE = 1e-9
+RESET_V = 40e-3                # the far state: about a healthy cell's input at the other edge
+TRIP_BRACKET = 16e-3           # first round from -16 to +16 mV
+TRIP_ROUNDS = 4                # 5 levels, then 3 a round: 0.125 mV brackets
+DRAW_TOLERANCE = 1e-4          # mission cell currents of two decks of one sample, relative
+
+
+def fault_netlist(text):
+    """(text, params): a copy of the netlist in which cell k's emitter rsil in pa_array joins the
+    global nodes fault_ek (the emitter) and fault_rk (its other end, port gk before); params[k]
+    are that rsil's parameters. Nothing is added or removed."""
+    before, ports, body, after = split_subckt(text, "pa_array")
+    params = {}
+    for cell in range(CELLS):
+        port = f"g{cell}"
+        hits = [i for i, line in enumerate(body)
+                if (parsed := instance_nodes(line, "rsil")) and port in (n.lower() for n in parsed[1][:2])]
+        if len(hits) != 1:
+            raise BenchError(f"{len(hits)} rsil devices in pa_array touch {port}; 1 expected")
+        name, nodes, rest = instance_nodes(body[hits[0]], "rsil")
+        ends = [n.lower() for n in nodes[:2]]
+        emitter = nodes[1 - ends.index(port)]
+        if emitter.lower() in ports:
+            raise BenchError(f"{name}'s emitter end {emitter} is a port of pa_array")
+        nodes = [f"fault_r{cell}" if n.lower() == port else n for n in nodes]
+        body[hits[0]] = " ".join([name] + nodes + ["rsil"] + rest)
+        renamed = []
+        for line in body:
+            words = line.split()
+            renamed.append(" ".join(words[:1] + [f"fault_e{cell}" if w.lower() == emitter.lower() else w
+                                                  for w in words[1:]]))
+        body = renamed
+        params[cell] = rest
+    return "\n".join(before + body + after) + "\n", params
+
+
+def fault_head():
+    return ".global " + " ".join(f"fault_e{k} fault_r{k}" for k in range(CELLS)) + "\n"
+
+
+def fault_tail(params, kind="healthy", cells=range(CELLS)):
+    """Deck lines after the DUT: every cell's extra rsil, bypassed unless the cell is doubled;
+    a short across the emitter rsil of each shorted cell."""
+    if kind not in ("healthy", "short", "double"):
+        raise BenchError(f"unknown case {kind}")
+    lines = [f"* defects: {kind}" + (f" on cells {' '.join(str(k) for k in cells)}" if kind != "healthy" else "")]
+    for k in range(CELLS):
+        lines.append(f"Xfault_extra{k} fault_r{k} 0 0 rsil {' '.join(params[k])}")
+        if not (kind == "double" and k in cells):
+            lines.append(f"Rfault_bypass{k} fault_r{k} 0 {FAULT_BYPASS:g}")
+        if kind == "short" and k in cells:
+            lines.append(f"Rfault_short{k} fault_e{k} fault_r{k} {FAULT_BYPASS:g}")
+    return "\n".join(lines) + "\n"
+
+
+def probe_netlist(text, pwl):
+    """A copy of the netlist in which each window comparator in test_block compares its tap with
+    that tap less a probe source: inp - inn is pwl["lo"] or pwl["hi"] (lists of (t, volts))."""
+    before, ports, body, after = split_subckt(text, "test_block")
+    found = {}
+    for i, line in enumerate(body):
+        parsed = instance_nodes(line, "test_block_cmp")
+        if parsed and parsed[0].upper() in ("XCLO", "XCHI"):
+            found[parsed[0].upper()] = i
+    if sorted(found) != ["XCHI", "XCLO"]:
+        raise BenchError(f"test_block holds comparators {sorted(found)}; XCLO and XCHI expected")
+    extra = []
+    for name, side in (("XCLO", "lo"), ("XCHI", "hi")):
+        inst, nodes, rest = instance_nodes(body[found[name]], "test_block_cmp")
+        node = f"probe_{side}_n"
+        points = " ".join(f"{t:.9g} {v:.9g}" for t, v in pwl[side])
+        extra.append(f"Vprobe_{side} {nodes[0]} {node} pwl({points})")
+        body[found[name]] = " ".join([inst, nodes[0], node] + nodes[2:] + ["test_block_cmp"] + rest)
+    return "\n".join(before + body + extra + after) + "\n"
+
+
+def probe_schedule(tests):
+    """(pwl, reads) for one trip deck. tests: list of slots, each (direction, level_lo, level_hi);
+    each slot sets both comparators to the far state, then steps each to its level. reads: for
+    each slot, (time of the far state's check, time of the decision)."""
+    pwl = {"lo": [(0.0, RESET_V)], "hi": [(0.0, RESET_V)]}
+    reads, t = [], T_TEST
+    for direction, level_lo, level_hi in tests:
+        far = -RESET_V if direction == "rise" else RESET_V
+        for side, level in (("lo", level_lo), ("hi", level_hi)):
+            pwl[side] += [(t, pwl[side][-1][1]), (t + T_EDGE, far),
+                          (t + T_RESET, far), (t + T_RESET + T_EDGE, level)]
+        reads.append((t + T_RESET - 2 * T_EDGE, t + T_RESET + T_DECIDE - 2 * T_EDGE))
+        t += T_RESET + T_DECIDE
+    for side in pwl:
+        pwl[side].append((t, pwl[side][-1][1]))
+    return pwl, reads
+
+
+def trip_deck_text(setup, name, netlist_path, t_stop, head, tail):
+    """Test mode held by the deck with cell 0 on, no sequencer, no strobe."""
+    vdd = setup.vdd
+    def drive(pin, before, after):
+        levels = (vdd if before else 0, vdd if after else 0)
+        return (f"V{pin} {pin}_d 0 pwl(0 {levels[0]:g} {T_START:.9g} {levels[0]:g} "
+                f"{T_START + T_EDGE:.9g} {levels[1]:g})\nR{pin} {pin}_d {pin} {R_DRIVE:g}")
+    drives = [drive("tm", 0, 1), drive("en0", 1, 1)] + [drive(f"en{k}", 1, 0) for k in range(1, CELLS)]
+    cells = " ".join(f"@q.xdut.xarr.xq{k}{d}.qnpn13g2[ic]" for k in range(CELLS) for d in "ab")
+    vectors = f"v(xdut.xtb.xclo.d) v(xdut.xtb.xchi.d) v(tm) {cells}"
+    return f"""* Leybal testmode: {name}, the window comparators' trip points
+{head}{chr(10).join(include_lines(setup, netlist_path))}
+
+{POWER_UP}
+* test mode from T_START with cell 0 on, as the sequencer sets it; strobe held low
+{chr(10).join(drives)}
+Rstrobe strobe 0 {R_DRIVE:g}
+Cwh win_hi 0 5f
+Cwl win_lo 0 5f
+
+{DUT}
+{tail}{OPTIONS}
+
+.save {vectors}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+tran {T_STEP:.9g} {t_stop:.9g}
+wrdata {name}.txt {vectors}
+.endc
+.end
+"""
+
+
+def mission_currents(cols):
+    return cell_currents(cols, T_START - 0.1e-6)
+
+
+def same_draws(reference, cols, name):
+    """The sample's draws reached this deck: its mission cell currents match the healthy deck's."""
+    got = mission_currents(cols)
+    worst = float(np.max(np.abs(got / reference - 1)))
+    if worst > DRAW_TOLERANCE:
+        raise MeasureError(f"{name}: mission cell currents differ from the healthy deck's by up to "
+                           f"{worst:.2e}: not the same mismatch draws")
+    print(f"note: {name}: mission cell currents within {worst:.1e} of the healthy deck's", file=sys.stderr)
+
+
+def find_trips(setup, netlist_text, head, tail, reference):
+    """The four trip points (window.TRIPS, volts) and their half-width, by rounds of trip decks."""
+    searches = {f"{side}_{direction}": window.TripSearch(direction, -TRIP_BRACKET, TRIP_BRACKET)
+                for side in ("lo", "hi") for direction in ("rise", "fall")}
+    for round_ in range(TRIP_ROUNDS):
+        levels = {key: search.levels() for key, search in searches.items()}
+        tests = [("rise", lo, hi) for lo, hi in zip(levels["lo_rise"], levels["hi_rise"])]
+        tests += [("fall", lo, hi) for lo, hi in zip(levels["lo_fall"], levels["hi_fall"])]
+        pwl, reads = probe_schedule(tests)
+        name = f"margin_trip{round_}"
+        t_stop = reads[-1][1] + 4 * T_EDGE
+        netlist_path = setup.dir / f"{name}_netlist.spice"
+        netlist_path.write_text(probe_netlist(netlist_text, pwl))
+        deck = setup.dir / f"{name}.sp"
+        deck.write_text(trip_deck_text(setup, name, netlist_path, t_stop, head, tail))
+        data = setup.dir / f"{name}.txt"
+        if data.exists():
+            data.unlink()
+        run_ngspice(setup.dir, deck.name, setup.dir / f"{name}.log", name, TIMEOUT_S)
+        cols = wrdata.read(data)
+        if cols["time"][-1] < 0.999 * t_stop:
+            raise BenchError(f"{name}: the transient stopped at {cols['time'][-1]:.3g} s")
+        same_draws(reference, cols, name)
+        for side in ("lo", "hi"):
+            (d,) = wrdata.need(cols, f"v(xdut.xtb.xc{side}.d)", path=name)
+            far = window.levels_read(cols["time"], d, [r[0] for r in reads], setup.vdd)
+            after = window.levels_read(cols["time"], d, [r[1] for r in reads], setup.vdd)
+            for (direction, *_), state in zip(tests, far):
+                if state != (0 if direction == "rise" else 1):
+                    raise MeasureError(f"{name}: the {side} comparator did not reach its far state "
+                                       f"before a {direction} test")
+            for direction in ("rise", "fall"):
+                chosen = [a for (d_, *_), a in zip(tests, after) if d_ == direction]
+                want = 1 if direction == "rise" else 0
+                switched = [None if a is None else a == want for a in chosen]
+                searches[f"{side}_{direction}"].update(levels[f"{side}_{direction}"], switched)
+    trips = {key: search.trip()[0] for key, search in searches.items()}
+    width = max(search.trip()[1] for search in searches.values())
+    return trips, width
+
+
+def sequence_record(cols):
+    inside = cols["time"] >= T_START
+    return {key: value[inside] for key, value in cols.items()}
+
+
+def sequence_inputs(setup, record, name):
+    strobe, vcc_pa, tap_lo, iwin = wrdata.need(record, "v(strobe)", "v(xdut.vcc_pa)", "v(xdut.xtb.tap_lo)",
+                                               "v(xdut.iwin)", path=name)
+    return window.strobe_inputs(record["time"], strobe, vcc_pa, tap_lo, iwin, setup.vdd)
+
+
+def run_sequence(setup, name, netlist_text, head, tail):
+    t_stop = T_START + T_SEQ
+    cols = run_deck(setup, name, netlist_text, [T_START], t_stop, MARGIN_NODES, head, tail)
+    check_done(setup, cols, t_stop)
+    word = words_of(setup, cols, 1)[0]
+    return cols, word
+
+
+def check_word(kind, word, margins, resolution):
+    """Where a margin is clearly positive, the sequencer's own bit must agree."""
+    for k, margin in enumerate(margins):
+        bit = (word >> k) & 1
+        if margin > resolution and bit != (1 if kind == "healthy" else 0):
+            raise MeasureError(f"{kind}: cell {k} has a margin of {margin * 1e3:.3f} mV but bit {bit} "
+                               f"in word {word}: the margins and the latched comparators disagree")
 
 
 def main_margins(setup):
-    t_stop = T_START + T_SEQ + 0.2e-6
-    found = {}
-    for name, edit in (("healthy", None), ("double", (5, "double"))):
-        text = setup.netlist_text
-        if edit:
-            text, device = edit_emitter(text, edit[0], edit[1])
-        cols = run_deck(setup, f"margin_{name}", text, [T_START], t_stop, MARGIN_NODES)
-        t = cols["time"]
-        inside = t >= T_START
-        t_seq = t[inside]
-        record = {key: value[inside] for key, value in cols.items()}
-        strobe, vcc_pa, tap_lo, iwin = wrdata.need(record, "v(strobe)", "v(xdut.vcc_pa)", "v(xdut.xtb.tap_lo)",
-                                                   "v(xdut.iwin)", path=f"margin_{name}")
-        got = window.margins(t_seq, strobe, vcc_pa, tap_lo, iwin, setup.vdd, edit[0] if edit else None)
-        found[name] = got
-        if name == "healthy":
-            enables = wrdata.need(record, *(f"v(en{k})" for k in range(8)), path="margin_healthy")
-            (tm,) = wrdata.need(record, "v(tm)", path="margin_healthy")
-            settle = window.enable_settling(t_seq, enables, tm, strobe, vcc_pa, setup.vdd)
-    print(f"healthy_margin_mv = {min(found['healthy']['healthy_margin_mv'], found['double']['healthy_margin_mv']):.4g}")
-    print(f"double_margin_mv = {found['double']['defect_margin_mv']:.4g}")
+    netlist_text, params = fault_netlist(setup.netlist_text)
+    head = fault_head()
+    inputs, words = {}, {}
+    for kind in ("healthy", "short", "double"):
+        name = f"margin_{kind}"
+        cols, words[kind] = run_sequence(setup, name, netlist_text, head, fault_tail(params, kind))
+        record = sequence_record(cols)
+        inputs[kind] = sequence_inputs(setup, record, name)
+        if kind == "healthy":
+            reference = mission_currents(cols)
+            enables = wrdata.need(record, *(f"v(en{k})" for k in range(CELLS)), path=name)
+            (tm,) = wrdata.need(record, "v(tm)", path=name)
+            strobe, vcc_pa = wrdata.need(record, "v(strobe)", "v(xdut.vcc_pa)", path=name)
+            settle = window.enable_settling(record["time"], enables, tm, strobe, vcc_pa, setup.vdd)
+    trips, width = find_trips(setup, netlist_text, head, fault_tail(params), reference)
+
+    margins = {
+        "healthy": window.cell_margins("healthy", *inputs["healthy"], trips),
+        "short": window.cell_margins("short", *inputs["short"], trips),
+        "double": window.cell_margins("double", *inputs["double"], trips),
+    }
+    zero = dict.fromkeys(window.TRIPS, 0.0)
+    bare = {kind: window.cell_margins(kind, *inputs[kind], zero) for kind in margins}
+    for kind in margins:
+        check_word(kind, words[kind], margins[kind], width)
+
+    print("note: trip points (mV): " + ", ".join(f"{k} {v * 1e3:+.3f}" for k, v in trips.items())
+          + f", each within {width * 1e3:.3f}", file=sys.stderr)
+    for kind in margins:
+        print(f"note: {kind} margins by cell (mV), comparators included: "
+              + " ".join(f"{m * 1e3:.2f}" for m in margins[kind]), file=sys.stderr)
+    for kind in margins:
+        print(f"{kind}_word = {words[kind]}")
+    print(f"healthy_margin_mv = {margins['healthy'].min() * 1e3:.4g}")
+    print(f"short_margin_mv = {margins['short'].min() * 1e3:.4g}")
+    print(f"double_margin_mv = {margins['double'].min() * 1e3:.4g}")
+    print(f"healthy_fails = {int(np.sum(margins['healthy'] < 0))}")
+    print(f"short_escapes = {int(np.sum(margins['short'] < 0))}")
+    print(f"double_escapes = {int(np.sum(margins['double'] < 0))}")
+    for k in range(CELLS):
+        for kind in margins:
+            print(f"cell{k}_{kind}_mv = {margins[kind][k] * 1e3:.4g}")
+    for kind in margins:
+        print(f"{kind}_input_margin_mv = {bare[kind].min() * 1e3:.4g}")
+    for side in ("lo", "hi"):
+        rise, fall = trips[f"{side}_rise"], trips[f"{side}_fall"]
+        print(f"{side}_offset_mv = {(rise + fall) / 2 * 1e3:.4g}")
+        print(f"{side}_hysteresis_mv = {(rise - fall) / 2 * 1e3:.4g}")
+    print(f"trip_within_mv = {width * 1e3:.3g}")
     print(f"settle_tm_us = {settle['settle_tm_us']:.4g}")
     print(f"settle_max_us = {settle['settle_max_us']:.4g}")
     print(f"settle_cell = {settle['settle_cell']:g}")
+    return 0
+
+
+def main_check(setup, cell):
+    """One cell's defect alone against every cell's at once, on the same draws: the largest
+    difference of that cell's comparator inputs at its strobes."""
+    if not 0 <= cell < CELLS:
+        raise BenchError(f"cell {cell} is not one of 0..{CELLS - 1}")
+    netlist_text, params = fault_netlist(setup.netlist_text)
+    head = fault_head()
+    for kind in ("short", "double"):
+        got = {}
+        for cells, label in ((range(CELLS), "all"), ([cell], "one")):
+            name = f"check_{kind}_{label}"
+            cols, word = run_sequence(setup, name, netlist_text, head, fault_tail(params, kind, cells))
+            print(f"note: {name}: word {word}", file=sys.stderr)
+            got[label] = sequence_inputs(setup, sequence_record(cols), name)
+        low = np.abs(got["all"][0][cell] - got["one"][0][cell])
+        high = np.abs(got["all"][1][cell] - got["one"][1][cell])
+        print(f"note: {kind}: cell {cell} inputs, every cell defective (mV): low "
+              + " ".join(f"{v * 1e3:.4f}" for v in got["all"][0][cell]) + ", high "
+              + " ".join(f"{v * 1e3:.4f}" for v in got["all"][1][cell]) + "; alone: low "
+              + " ".join(f"{v * 1e3:.4f}" for v in got["one"][0][cell]) + ", high "
+              + " ".join(f"{v * 1e3:.4f}" for v in got["one"][1][cell]), file=sys.stderr)
+        print(f"check_{kind}_uv = {max(low.max(), high.max()) * 1e6:.4g}")
     return 0
 
 
@@ -492,10 +783,12 @@ def main(argv):
         setup = Setup()
         if len(argv) > 1 and argv[1] == "--margins":
             return main_margins(setup)
+        if len(argv) > 2 and argv[1] == "--check":
+            return main_check(setup, int(argv[2]))
         if len(argv) > 1:
             return main_case(setup, argv[1])
         return main_default(setup)
-    except (BenchError, MeasureError, KeyError, OSError) as error:
+    except (BenchError, MeasureError, KeyError, OSError, ValueError) as error:
         print(f"testmode: {error}", file=sys.stderr)
         return 1
 

@@ -30,26 +30,123 @@ def rising_edges(t, x, level, what):
     return t[k] + (level - x[k]) / (x[k + 1] - x[k]) * (t[k + 1] - t[k])
 
 
-def margins(t, strobe, vcc_pa, tap_lo, iwin, vdd, defective=None):
-    """healthy_margin_mv: the least, over the healthy cells' strobes, of tap_lo - vcc_pa (above
-    the low edge) and vcc_pa - iwin (below the high edge); defect_margin_mv: the least, over the
-    defective cell's strobes, of vcc_pa - tap_lo (its current under the low edge). Cell k owns
-    strobes 2k and 2k + 1 of one sequence."""
+def strobe_inputs(t, strobe, vcc_pa, tap_lo, iwin, vdd):
+    """The two comparators' differential inputs at the strobes of one sequence, arrays of
+    (CELLS, STROBES_PER_CELL) in volts, cell k owning strobes 2k and 2k + 1: low = tap_lo - vcc_pa
+    (win_lo's comparator, 1 when positive) and high = iwin - vcc_pa (win_hi's, 1 when positive)."""
     t, strobe, vcc_pa, tap_lo, iwin = series(t, strobe, vcc_pa, tap_lo, iwin)
     edges = rising_edges(t, strobe, vdd / 2, "strobe")
     if len(edges) != CELLS * STROBES_PER_CELL:
         raise MeasureError(f"{len(edges)} strobes; {CELLS * STROBES_PER_CELL} expected in one sequence")
     at = {name: np.interp(edges, t, x) for name, x in (("vcc_pa", vcc_pa), ("tap_lo", tap_lo), ("iwin", iwin))}
-    low = at["tap_lo"] - at["vcc_pa"]
-    high = at["vcc_pa"] - at["iwin"]
-    owner = np.arange(len(edges)) // STROBES_PER_CELL
-    healthy = owner != (defective if defective is not None else -1)
-    figures = {"healthy_margin_mv": float(np.min(np.minimum(low, high)[healthy]) * 1e3)}
+    low = (at["tap_lo"] - at["vcc_pa"]).reshape(CELLS, STROBES_PER_CELL)
+    high = (at["iwin"] - at["vcc_pa"]).reshape(CELLS, STROBES_PER_CELL)
+    return low, high
+
+
+def margins(t, strobe, vcc_pa, tap_lo, iwin, vdd, defective=None):
+    """healthy_margin_mv: the least, over the healthy cells' strobes, of tap_lo - vcc_pa (above
+    the low edge) and vcc_pa - iwin (below the high edge); defect_margin_mv: the least, over the
+    defective cell's strobes, of vcc_pa - tap_lo (its current under the low edge). Comparator
+    inputs only, with no offset."""
+    low, high = strobe_inputs(t, strobe, vcc_pa, tap_lo, iwin, vdd)
+    healthy = np.arange(CELLS) != (defective if defective is not None else -1)
+    figures = {"healthy_margin_mv": float(np.min(np.minimum(low, -high)[healthy]) * 1e3)}
     if defective is not None:
         if not 0 <= defective < CELLS:
             raise MeasureError(f"defective cell {defective} is not one of 0..{CELLS - 1}")
         figures["defect_margin_mv"] = float(np.min(-low[~healthy]) * 1e3)
     return figures
+
+
+# ---- margins the latched comparators see --------------------------------------------------
+
+TRIPS = ("lo_rise", "lo_fall", "hi_rise", "hi_fall")
+
+
+def cell_margins(kind, low, high, trips):
+    """Each cell's least margin over its strobes (volts, positive when the latched comparators
+    decide as they should), from strobe_inputs and the comparators' trip points (TRIPS, volts:
+    the input at which a comparator that is low goes high, and one that is high goes low, within
+    the time the sequencer allows). Each decision is charged with the trip point that makes it
+    switch, so the hysteresis counts against the margin whatever state the comparator was in.
+    healthy: win_lo 1 and win_hi 0; short: win_hi 1; double: win_lo 0."""
+    missing = [name for name in TRIPS if name not in trips]
+    if missing:
+        raise MeasureError(f"trip points {', '.join(missing)} missing")
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    if low.shape != (CELLS, STROBES_PER_CELL) or high.shape != low.shape:
+        raise MeasureError(f"inputs of shape {low.shape} and {high.shape}; ({CELLS}, {STROBES_PER_CELL}) expected")
+    if kind == "healthy":
+        each = np.minimum(low - trips["lo_rise"], trips["hi_fall"] - high)
+    elif kind == "short":
+        each = high - trips["hi_rise"]
+    elif kind == "double":
+        each = trips["lo_fall"] - low
+    else:
+        raise MeasureError(f"unknown case {kind}")
+    return each.min(axis=1)
+
+
+def levels_read(t, d, times, vdd):
+    """d at each of times: 1 at or above 0.7 vdd, 0 at or below 0.3 vdd, None between."""
+    t, d = series(t, d, what="the comparator's output")
+    times = np.asarray(times, dtype=float)
+    if len(times) and (times.min() < t[0] or times.max() > t[-1]):
+        raise MeasureError("a read time lies outside the record")
+    values = np.interp(times, t, d)
+    return [1 if v >= 0.7 * vdd else 0 if v <= 0.3 * vdd else None for v in values]
+
+
+class TripSearch:
+    """A search for one trip point by rounds of test levels. direction "rise": the comparator is
+    set low and stepped to each level; "fall": set high. A level switches it when it reads high
+    (rise) or low (fall) after the wait. The first round takes `first` levels spanning the
+    bracket, ends included, and the ends must fall on either side of the trip; later rounds take
+    `points` levels inside the bracket left."""
+
+    def __init__(self, direction, low, high, first=5, points=3):
+        if direction not in ("rise", "fall"):
+            raise ValueError(f"direction {direction}")
+        if not low < high or first < 2 or points < 1:
+            raise ValueError("an empty bracket or too few levels")
+        self.direction, self.low, self.high = direction, float(low), float(high)
+        self.first, self.points, self.rounds = first, points, 0
+
+    def levels(self):
+        if self.rounds == 0:
+            return list(np.linspace(self.low, self.high, self.first))
+        return list(np.linspace(self.low, self.high, self.points + 2)[1:-1])
+
+    def update(self, levels, switched):
+        """Narrow the bracket from the levels of levels() and whether each switched (bools)."""
+        if len(levels) != len(switched):
+            raise MeasureError(f"{len(levels)} levels but {len(switched)} results")
+        if any(s is None for s in switched):
+            raise MeasureError(f"a {self.direction} test ended between the levels: undecided")
+        order = np.argsort(levels)
+        levels = [float(levels[i]) for i in order]
+        switched = [bool(switched[i]) for i in order]
+        # rise: a low comparator goes high above the trip; fall: a high one goes low below it
+        above = switched if self.direction == "rise" else [not s for s in switched]
+        if above != sorted(above):
+            raise MeasureError(f"{self.direction} results are not monotonic in the level: "
+                               + ", ".join(f"{v * 1e3:.3f} mV {s}" for v, s in zip(levels, switched)))
+        if self.rounds == 0 and (above[0] or not above[-1]):
+            raise MeasureError(f"the {self.direction} trip lies outside {self.low * 1e3:.3g} to {self.high * 1e3:.3g} mV")
+        bounds = [self.low] + levels + [self.high]
+        k = above.index(True) if True in above else len(above)
+        if self.rounds == 0:
+            self.low, self.high = levels[k - 1], levels[k]
+        else:
+            self.low, self.high = bounds[k], bounds[k + 1]
+        self.rounds += 1
+
+    def trip(self):
+        """(middle of the bracket, its half-width), volts."""
+        if self.rounds == 0:
+            raise MeasureError("no round of the trip search has run")
+        return (self.low + self.high) / 2, (self.high - self.low) / 2
 
 
 def enable_settling(t, enables, tm, strobe, vcc_pa, vdd):
