@@ -484,7 +484,11 @@ MARGIN_NODES = "v(xdut.vcc_pa) v(xdut.xtb.tap_lo) v(xdut.iwin) v(strobe) " + " "
 T_TEST = T_START + 3.0e-6      # first test: after the comparators' bias wakes with tm (30 clocks)
 T_RESET = 0.5e-6
 T_DECIDE = 1.0e-6
-T_EDGE = 1e-9
+T_EDGE = 10e-9
+T_READ = 2e-9                  # reads this long before the next edge
+# Trip decks' largest time step: with 20 ns, one stopped with 'timestep too small' where a
+# comparator flipped between the clock-free deck's long steps (tt, sample 3); 5 ns ran it.
+T_TRIP_STEP = 5e-9
 RESET_V = 40e-3                # the far state: about a healthy cell's input at the other edge
 TRIP_BRACKET = 16e-3           # first round from -16 to +16 mV
 TRIP_ROUNDS = 4                # 5 levels, then 3 a round: 0.125 mV brackets
@@ -571,7 +575,7 @@ def probe_schedule(tests):
         for side, level in (("lo", level_lo), ("hi", level_hi)):
             pwl[side] += [(t, pwl[side][-1][1]), (t + T_EDGE, far),
                           (t + T_RESET, far), (t + T_RESET + T_EDGE, level)]
-        reads.append((t + T_RESET - 2 * T_EDGE, t + T_RESET + T_DECIDE - 2 * T_EDGE))
+        reads.append((t + T_RESET - T_READ, t + T_RESET + T_DECIDE - T_READ))
         t += T_RESET + T_DECIDE
     for side in pwl:
         pwl[side].append((t, pwl[side][-1][1]))
@@ -607,7 +611,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran {T_STEP:.9g} {t_stop:.9g}
+tran {T_TRIP_STEP:.9g} {t_stop:.9g}
 wrdata {name}.txt {vectors}
 .endc
 .end
@@ -660,10 +664,9 @@ def find_trips(setup, netlist_text, head, tail, reference):
                     raise MeasureError(f"{name}: the {side} comparator did not reach its far state "
                                        f"before a {direction} test")
             for direction in ("rise", "fall"):
-                chosen = [a for (d_, *_), a in zip(tests, after) if d_ == direction]
-                want = 1 if direction == "rise" else 0
-                switched = [None if a is None else a == want for a in chosen]
-                searches[f"{side}_{direction}"].update(levels[f"{side}_{direction}"], switched)
+                chosen = [a for (kind, *_), a in zip(tests, after) if kind == direction]
+                searches[f"{side}_{direction}"].update(levels[f"{side}_{direction}"],
+                                                       window.switched(chosen, direction))
     trips = {key: search.trip()[0] for key, search in searches.items()}
     width = max(search.trip()[1] for search in searches.values())
     return trips, width

@@ -98,6 +98,13 @@ def levels_read(t, d, times, vdd):
     return [1 if v >= 0.7 * vdd else 0 if v <= 0.3 * vdd else None for v in values]
 
 
+def switched(states, direction):
+    """Whether each read (levels_read) shows the comparator switched: high after a rise test, low
+    after a fall test. A read between the thresholds had not switched in the time allowed."""
+    want = {"rise": 1, "fall": 0}[direction]
+    return [state == want for state in states]
+
+
 class TripSearch:
     """A search for one trip point by rounds of test levels. direction "rise": the comparator is
     set low and stepped to each level; "fall": set high. A level switches it when it reads high

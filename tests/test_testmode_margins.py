@@ -118,6 +118,17 @@ def value_at(pwl, t):
     return np.interp(t, times, values)
 
 
+def test_undecided_reads_move_the_trip_outward():
+    # a rise test that reads mid-rail at 2 mV (trip 1.9 mV) counts as not switched
+    search = window.TripSearch("rise", -16 * MV, 16 * MV)
+    for _ in range(4):
+        levels = search.levels()
+        reads = [1 if v > 2.2 * MV else None if v > 1.9 * MV else 0 for v in levels]
+        search.update(levels, window.switched(reads, "rise"))
+    middle, half = search.trip()
+    assert abs(middle - 2.2 * MV) <= half
+
+
 def test_probe_schedule():
     tests = [("rise", -2 * MV, 5 * MV), ("fall", 1 * MV, -3 * MV), ("rise", 4 * MV, -1 * MV)]
     pwl, reads = probe_schedule(tests)
@@ -234,6 +245,9 @@ def test_search_refuses(direction):
         search.update(levels, [(v > 0) if other == "rise" else (v < 0) for v in levels])
     with pytest.raises(MeasureError, match="undecided"):
         search.update(levels, [True, None, True, True, True])
+    # an undecided read never counts as switched
+    assert window.switched([1, None, 0], direction) == ([True, False, False] if direction == "rise"
+                                                        else [False, False, True])
     with pytest.raises(MeasureError, match="monotonic"):
         search.update(levels, [False, True, False, True, True] if direction == "rise"
                       else [True, False, True, False, False])
