@@ -487,7 +487,8 @@ T_DECIDE = 1.0e-6
 T_EDGE = 10e-9
 T_READ = 2e-9                  # reads this long before the next edge
 # Trip decks' largest time step: with 20 ns, one stopped with 'timestep too small' where a
-# comparator flipped between the clock-free deck's long steps (tt, sample 3); 5 ns ran it.
+# comparator flipped between the clock-free deck's long steps (tt, sample 3); 5 ns ran it. tm and
+# the enables keep 1 ns edges: with 10 ns, entering test mode stopped so at 6 of 8 samples.
 T_TRIP_STEP = 5e-9
 RESET_V = 40e-3                # the far state: about a healthy cell's input at the other edge
 TRIP_BRACKET = 16e-3           # first round from -16 to +16 mV
@@ -588,7 +589,7 @@ def trip_deck_text(setup, name, netlist_path, t_stop, head, tail):
     def drive(pin, before, after):
         levels = (vdd if before else 0, vdd if after else 0)
         return (f"V{pin} {pin}_d 0 pwl(0 {levels[0]:g} {T_START:.9g} {levels[0]:g} "
-                f"{T_START + T_EDGE:.9g} {levels[1]:g})\nR{pin} {pin}_d {pin} {R_DRIVE:g}")
+                f"{T_START + 1e-9:.9g} {levels[1]:g})\nR{pin} {pin}_d {pin} {R_DRIVE:g}")
     drives = [drive("tm", 0, 1), drive("en0", 1, 1)] + [drive(f"en{k}", 1, 0) for k in range(1, CELLS)]
     cells = " ".join(f"@q.xdut.xarr.xq{k}{d}.qnpn13g2[ic]" for k in range(CELLS) for d in "ab")
     vectors = f"v(xdut.xtb.xclo.d) v(xdut.xtb.xchi.d) v(tm) {cells}"
@@ -704,18 +705,19 @@ def main_margins(setup):
     netlist_text, params = fault_netlist(setup.netlist_text)
     head = fault_head()
     inputs, words = {}, {}
-    for kind in ("healthy", "short", "double"):
+    name = "margin_healthy"
+    cols, words["healthy"] = run_sequence(setup, name, netlist_text, head, fault_tail(params))
+    record = sequence_record(cols)
+    inputs["healthy"] = sequence_inputs(setup, record, name)
+    enables = wrdata.need(record, *(f"v(en{k})" for k in range(CELLS)), path=name)
+    (tm,) = wrdata.need(record, "v(tm)", path=name)
+    strobe, vcc_pa = wrdata.need(record, "v(strobe)", "v(xdut.vcc_pa)", path=name)
+    settle = window.enable_settling(record["time"], enables, tm, strobe, vcc_pa, setup.vdd)
+    trips, width = find_trips(setup, netlist_text, head, fault_tail(params), mission_currents(cols))
+    for kind in ("short", "double"):
         name = f"margin_{kind}"
         cols, words[kind] = run_sequence(setup, name, netlist_text, head, fault_tail(params, kind))
-        record = sequence_record(cols)
-        inputs[kind] = sequence_inputs(setup, record, name)
-        if kind == "healthy":
-            reference = mission_currents(cols)
-            enables = wrdata.need(record, *(f"v(en{k})" for k in range(CELLS)), path=name)
-            (tm,) = wrdata.need(record, "v(tm)", path=name)
-            strobe, vcc_pa = wrdata.need(record, "v(strobe)", "v(xdut.vcc_pa)", path=name)
-            settle = window.enable_settling(record["time"], enables, tm, strobe, vcc_pa, setup.vdd)
-    trips, width = find_trips(setup, netlist_text, head, fault_tail(params), reference)
+        inputs[kind] = sequence_inputs(setup, sequence_record(cols), name)
 
     margins = {
         "healthy": window.cell_margins("healthy", *inputs["healthy"], trips),
