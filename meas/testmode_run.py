@@ -486,10 +486,11 @@ T_RESET = 0.5e-6
 T_DECIDE = 1.0e-6
 T_EDGE = 10e-9
 T_READ = 2e-9                  # reads this long before the next edge
-# Trip decks' largest time step: with 20 ns, one stopped with 'timestep too small' where a
-# comparator flipped between the clock-free deck's long steps (tt, sample 3); 5 ns ran it. tm and
+# Trip decks' largest time step, tried in turn: ngspice stops now and then with 'timestep too
+# small' where a comparator flips, and which step gets through varies (tt, sample 3 of a run:
+# 20 ns stopped, 5 ns ran; sample 6: 5 ns stopped, 20 and 2 ns ran; itl4=50 did not help). tm and
 # the enables keep 1 ns edges: with 10 ns, entering test mode stopped so at 6 of 8 samples.
-T_TRIP_STEP = 5e-9
+T_TRIP_STEPS = (20e-9, 5e-9, 2e-9)
 RESET_V = 40e-3                # the far state: about a healthy cell's input at the other edge
 TRIP_BRACKET = 16e-3           # first round from -16 to +16 mV
 TRIP_ROUNDS = 4                # 5 levels, then 3 a round: 0.125 mV brackets
@@ -583,7 +584,7 @@ def probe_schedule(tests):
     return pwl, reads
 
 
-def trip_deck_text(setup, name, netlist_path, t_stop, head, tail):
+def trip_deck_text(setup, name, netlist_path, t_stop, head, tail, step):
     """Test mode held by the deck with cell 0 on, no sequencer, no strobe."""
     vdd = setup.vdd
     def drive(pin, before, after):
@@ -612,7 +613,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran {T_TRIP_STEP:.9g} {t_stop:.9g}
+tran {step:.9g} {t_stop:.9g}
 wrdata {name}.txt {vectors}
 .endc
 .end
@@ -633,6 +634,24 @@ def same_draws(reference, cols, name):
     print(f"note: {name}: mission cell currents within {worst:.1e} of the healthy deck's", file=sys.stderr)
 
 
+def run_trip_deck(setup, name, netlist_path, t_stop, head, tail):
+    """The trip deck's record, from the first of T_TRIP_STEPS at which ngspice gets through."""
+    deck, data = setup.dir / f"{name}.sp", setup.dir / f"{name}.txt"
+    for i, step in enumerate(T_TRIP_STEPS):
+        deck.write_text(trip_deck_text(setup, name, netlist_path, t_stop, head, tail, step))
+        if data.exists():
+            data.unlink()
+        try:
+            run_ngspice(setup.dir, deck.name, setup.dir / f"{name}.log", name, TIMEOUT_S)
+            return wrdata.read(data)
+        except BenchError as error:
+            if "timestep too small" not in str(error).lower() or i == len(T_TRIP_STEPS) - 1:
+                raise
+            print(f"note: {name}: 'timestep too small' with steps up to {step * 1e9:g} ns; run again "
+                  f"with {T_TRIP_STEPS[i + 1] * 1e9:g} ns", file=sys.stderr)
+    raise BenchError(f"{name}: no time step left to try")
+
+
 def find_trips(setup, netlist_text, head, tail, reference):
     """The four trip points (window.TRIPS, volts) and their half-width, by rounds of trip decks."""
     searches = {f"{side}_{direction}": window.TripSearch(direction, -TRIP_BRACKET, TRIP_BRACKET)
@@ -646,13 +665,7 @@ def find_trips(setup, netlist_text, head, tail, reference):
         t_stop = reads[-1][1] + 4 * T_EDGE
         netlist_path = setup.dir / f"{name}_netlist.spice"
         netlist_path.write_text(probe_netlist(netlist_text, pwl))
-        deck = setup.dir / f"{name}.sp"
-        deck.write_text(trip_deck_text(setup, name, netlist_path, t_stop, head, tail))
-        data = setup.dir / f"{name}.txt"
-        if data.exists():
-            data.unlink()
-        run_ngspice(setup.dir, deck.name, setup.dir / f"{name}.log", name, TIMEOUT_S)
-        cols = wrdata.read(data)
+        cols = run_trip_deck(setup, name, netlist_path, t_stop, head, tail)
         if cols["time"][-1] < 0.999 * t_stop:
             raise BenchError(f"{name}: the transient stopped at {cols['time'][-1]:.3g} s")
         same_draws(reference, cols, name)

@@ -277,3 +277,47 @@ def test_same_draws():
     moved[names[9]] = base[names[9]] * 1.001
     with pytest.raises(MeasureError, match="draws"):
         same_draws(reference, moved, "moved")
+
+
+# ---- trip decks' time step -------------------------------------------------------------------
+
+def fake_runs(monkeypatch, tmp_path, outcomes):
+    """run_ngspice replaced: each call takes the next outcome (an error text, or None to write a
+    record); returns the list of time steps that the decks asked for."""
+    import re
+
+    from meas import testmode_run
+
+    asked = []
+
+    def fake(folder, deck_name, log, label, timeout_s):
+        asked.append(float(re.search(r"(?m)^tran (\S+) ", (folder / deck_name).read_text())[1]))
+        outcome = outcomes[len(asked) - 1]
+        if outcome:
+            raise BenchError(f"{label}: ngspice exit 1; {outcome}")
+        (folder / "trip.txt").write_text("time v(tm)\n0 0\n1e-6 1.2\n")
+        return ""
+
+    monkeypatch.setattr(testmode_run, "run_ngspice", fake)
+    setup = type("Setup", (), {"dir": tmp_path, "vdd": VDD, "header": tmp_path / "h.spice",
+                               "stdcells": None, "tops": []})()
+    return asked, lambda: testmode_run.run_trip_deck(setup, "trip", tmp_path / "n.spice", 1e-6, "", "")
+
+
+def test_trip_deck_tries_smaller_steps(monkeypatch, tmp_path):
+    stall = "doAnalyses: TRAN:  Timestep too small; time = 1.5e-05"
+    asked, run = fake_runs(monkeypatch, tmp_path, [stall, None])
+    cols = run()
+    assert asked == [20e-9, 5e-9] and cols["v(tm)"][-1] == 1.2
+
+
+def test_trip_deck_other_errors_and_the_last_step_fail(monkeypatch, tmp_path):
+    asked, run = fake_runs(monkeypatch, tmp_path, ["Error: no such vector"])
+    with pytest.raises(BenchError, match="no such vector"):
+        run()
+    assert asked == [20e-9]
+    stall = "Timestep too small"
+    asked, run = fake_runs(monkeypatch, tmp_path, [stall, stall, stall])
+    with pytest.raises(BenchError, match="too small"):
+        run()
+    assert asked == [20e-9, 5e-9, 2e-9]
