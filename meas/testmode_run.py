@@ -274,7 +274,7 @@ OPTIONS = ".option rshunt=1e12 method=gear reltol=1e-3"
 DUT = "XDUT rfin rfout vcc vddio dvdd en tm strobe en0 en1 en2 en3 en4 en5 en6 en7 win_hi win_lo 0 leybal"
 
 
-def deck_text(setup, name, netlist_path, starts, t_stop, extra="", head="", tail=""):
+def deck_text(setup, name, netlist_path, starts, t_stop, extra="", head="", tail="", step=T_STEP):
     vdd = setup.vdd
     inc = include_lines(setup, netlist_path)
     start_pwl = ["0 0"]
@@ -329,7 +329,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran {T_STEP:.9g} {t_stop:.9g}
+tran {step:.9g} {t_stop:.9g}
 wrdata {name}.txt v(clka) v(sdoa) v(donea) v(tm) v(win_hi) v(win_lo) {cells}
 .endc
 .end
@@ -369,18 +369,31 @@ def run_ngspice(folder, deck_name, log, label, timeout_s):
     return text
 
 
-def run_deck(setup, name, netlist_text, starts, t_stop, extra="", head="", tail=""):
+def run_stepped(setup, name, write_deck, steps):
+    """ngspice on the deck that write_deck(step) writes, with each largest time step of steps in
+    turn while it stops with 'timestep too small'; the record of the first that gets through."""
+    deck, data = setup.dir / f"{name}.sp", setup.dir / f"{name}.txt"
+    for i, step in enumerate(steps):
+        deck.write_text(write_deck(step))
+        if data.exists():
+            data.unlink()
+        try:
+            run_ngspice(setup.dir, deck.name, setup.dir / f"{name}.log", name, TIMEOUT_S)
+            return wrdata.read(data)
+        except BenchError as error:
+            if "timestep too small" not in str(error).lower() or i == len(steps) - 1:
+                raise
+            print(f"note: {name}: 'timestep too small' with steps up to {step * 1e9:g} ns; run again "
+                  f"with {steps[i + 1] * 1e9:g} ns", file=sys.stderr)
+    raise BenchError(f"{name}: no time step to try")
+
+
+def run_deck(setup, name, netlist_text, starts, t_stop, extra="", head="", tail="", steps=(T_STEP,)):
     netlist_path = setup.dir / f"{name}_netlist.spice"
     netlist_path.write_text(netlist_text)
     (setup.dir / f"{name}_clock.txt").write_text(clock_events(t_stop))
-    deck = setup.dir / f"{name}.sp"
-    deck.write_text(deck_text(setup, name, netlist_path, starts, t_stop, extra, head, tail))
-    log = setup.dir / f"{name}.log"
-    data = setup.dir / f"{name}.txt"
-    if data.exists():
-        data.unlink()
-    run_ngspice(setup.dir, deck.name, log, name, TIMEOUT_S)
-    cols = wrdata.read(data)
+    cols = run_stepped(setup, name, lambda step: deck_text(setup, name, netlist_path, starts, t_stop,
+                                                           extra, head, tail, step), steps)
     if cols["time"][-1] < 0.999 * t_stop:
         raise BenchError(f"{name}: the transient stopped at {cols['time'][-1]:.3g} s")
     return cols
@@ -486,11 +499,13 @@ T_RESET = 0.5e-6
 T_DECIDE = 1.0e-6
 T_EDGE = 10e-9
 T_READ = 2e-9                  # reads this long before the next edge
-# Trip decks' largest time step, tried in turn: ngspice stops now and then with 'timestep too
-# small' where a comparator flips, and which step gets through varies (tt, sample 3 of a run:
-# 20 ns stopped, 5 ns ran; sample 6: 5 ns stopped, 20 and 2 ns ran; itl4=50 did not help). tm and
-# the enables keep 1 ns edges: with 10 ns, entering test mode stopped so at 6 of 8 samples.
-T_TRIP_STEPS = (20e-9, 5e-9, 2e-9)
+# Largest time steps, tried in turn: under mismatch ngspice stops now and then with 'timestep
+# too small' where a comparator flips or test mode begins, and which step gets through varies
+# (trip decks at tt, sample 3 of a run: 20 ns stopped, 5 ns ran; sample 6: 5 ns stopped, 20 and
+# 2 ns ran; itl4=50 did not help; the healthy sequence at slow_cold, sample 1: 20 ns stopped at tm's
+# rise, 5 ns ran). The trip decks' tm and enables keep 1 ns edges: with 10 ns, entering test mode
+# stopped so at 6 of 8 samples.
+STEPS = (T_STEP, 5e-9, 2e-9)
 RESET_V = 40e-3                # the far state: about a healthy cell's input at the other edge
 TRIP_BRACKET = 16e-3           # first round from -16 to +16 mV
 TRIP_ROUNDS = 4                # 5 levels, then 3 a round: 0.125 mV brackets
@@ -634,24 +649,6 @@ def same_draws(reference, cols, name):
     print(f"note: {name}: mission cell currents within {worst:.1e} of the healthy deck's", file=sys.stderr)
 
 
-def run_trip_deck(setup, name, netlist_path, t_stop, head, tail):
-    """The trip deck's record, from the first of T_TRIP_STEPS at which ngspice gets through."""
-    deck, data = setup.dir / f"{name}.sp", setup.dir / f"{name}.txt"
-    for i, step in enumerate(T_TRIP_STEPS):
-        deck.write_text(trip_deck_text(setup, name, netlist_path, t_stop, head, tail, step))
-        if data.exists():
-            data.unlink()
-        try:
-            run_ngspice(setup.dir, deck.name, setup.dir / f"{name}.log", name, TIMEOUT_S)
-            return wrdata.read(data)
-        except BenchError as error:
-            if "timestep too small" not in str(error).lower() or i == len(T_TRIP_STEPS) - 1:
-                raise
-            print(f"note: {name}: 'timestep too small' with steps up to {step * 1e9:g} ns; run again "
-                  f"with {T_TRIP_STEPS[i + 1] * 1e9:g} ns", file=sys.stderr)
-    raise BenchError(f"{name}: no time step left to try")
-
-
 def find_trips(setup, netlist_text, head, tail, reference):
     """The four trip points (window.TRIPS, volts) and their half-width, by rounds of trip decks."""
     searches = {f"{side}_{direction}": window.TripSearch(direction, -TRIP_BRACKET, TRIP_BRACKET)
@@ -665,7 +662,8 @@ def find_trips(setup, netlist_text, head, tail, reference):
         t_stop = reads[-1][1] + 4 * T_EDGE
         netlist_path = setup.dir / f"{name}_netlist.spice"
         netlist_path.write_text(probe_netlist(netlist_text, pwl))
-        cols = run_trip_deck(setup, name, netlist_path, t_stop, head, tail)
+        cols = run_stepped(setup, name, lambda step: trip_deck_text(setup, name, netlist_path, t_stop,
+                                                                    head, tail, step), STEPS)
         if cols["time"][-1] < 0.999 * t_stop:
             raise BenchError(f"{name}: the transient stopped at {cols['time'][-1]:.3g} s")
         same_draws(reference, cols, name)
@@ -699,7 +697,7 @@ def sequence_inputs(setup, record, name):
 
 def run_sequence(setup, name, netlist_text, head, tail):
     t_stop = T_START + T_SEQ
-    cols = run_deck(setup, name, netlist_text, [T_START], t_stop, MARGIN_NODES, head, tail)
+    cols = run_deck(setup, name, netlist_text, [T_START], t_stop, MARGIN_NODES, head, tail, STEPS)
     check_done(setup, cols, t_stop)
     word = words_of(setup, cols, 1)[0]
     return cols, word

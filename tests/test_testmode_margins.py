@@ -279,7 +279,7 @@ def test_same_draws():
         same_draws(reference, moved, "moved")
 
 
-# ---- trip decks' time step -------------------------------------------------------------------
+# ---- time step tried in turn -------------------------------------------------------------------
 
 def fake_runs(monkeypatch, tmp_path, outcomes):
     """run_ngspice replaced: each call takes the next outcome (an error text, or None to write a
@@ -301,7 +301,8 @@ def fake_runs(monkeypatch, tmp_path, outcomes):
     monkeypatch.setattr(testmode_run, "run_ngspice", fake)
     setup = type("Setup", (), {"dir": tmp_path, "vdd": VDD, "header": tmp_path / "h.spice",
                                "stdcells": None, "tops": []})()
-    return asked, lambda: testmode_run.run_trip_deck(setup, "trip", tmp_path / "n.spice", 1e-6, "", "")
+    deck = lambda step: f"* trip\ntran {step:.9g} 1e-06\n"
+    return asked, lambda: testmode_run.run_stepped(setup, "trip", deck, testmode_run.STEPS)
 
 
 def test_trip_deck_tries_smaller_steps(monkeypatch, tmp_path):
