@@ -346,3 +346,32 @@ with the older bench rerun beside the new one where a figure is compared.
     0.0061 dB at slow_cold 85 C, and 0.108 % of a cell's base current at slow_cold -20 C, against
     the bench's settling limits. Fix: 100 periods, after which every one of its 12 conditions
     settled.
+58. **The RF decks' operating point at -20 C missed with KLU.** A trial of CI on the merged
+    benches (`.ci/run` in a fresh clone) lost rf_6dbm at tt, -20 C and at slow_cold, -20 C,
+    1.26 V, and rf_p1db at tt, -20 C: from the 27 C start point, Newton and both gmin methods
+    failed, and source stepping, which had found these points without KLU, failed in the
+    transient's own operating point with KLU (hand copies of the three decks; a plain op with
+    KLU still converged by source stepping). Fix: benches/start.inc holds the typical point at
+    27, -20 and 85 C, and each mission bench picks the one nearest its own temperature before
+    its first analysis. On hand copies of the three decks Newton then converged at once.
+
+## 16. The production test's cost and the margins run
+
+59. **The production test took 23 CPU-minutes** (testmode and testmode_edge at three corners,
+    `signoff sim`). The analog clock's four breakpoints a period held the step near 0.1 ns after
+    each, and the step was limited to 2 ns. Fix: the sequencer's clock is a digital source, with
+    an analog copy kept only to decode the word; the step is limited to 20 ns; the sequence
+    starts at 3 us (the cell currents were within 1e-5 of their final value 1.7 us after en at
+    slow_cold); done is read at 215 clocks; 0.5 us of mission follows. Decks went from 126 to
+    138 s to 46 to 60 s, with the same words, mission_ic_min_ma and comparator inputs at every
+    strobe within 8 uV (the shorted cell at fast_hot, 685 mV past its edge; elsewhere 0.14 uV).
+60. **A deck with no analog clock stalled** ('timestep too small') when tm fell, at fast_hot (a
+    hand copy). Fix: the analog copy of the clock is kept.
+61. **Decks under mismatch stalled with 'timestep too small'** where a comparator flips or test
+    mode begins, in the margins run (trip decks at tt, samples 3 and 6; the healthy sequence at
+    slow_cold, sample 1; 6 of 8 trip decks when tm had 10 ns edges). itl4 = 50 did not help.
+    Fix: tm and the enables keep 1 ns edges, and the margins run's decks try a largest step of
+    20, 5 and 2 ns in turn, with a note. In the recorded run 21 of 280 decks needed 5 ns and one
+    needed 2 ns. The CI decks keep their one step of 20 ns and passed at every corner.
+62. **A comparator read mid-rail** 1.0 us after a trip test's step (tt, sample 6). Fix: a read
+    between the thresholds counts as not switched, which shortens the margin.
