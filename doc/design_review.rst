@@ -39,7 +39,7 @@ Each finding of the first review is given below with what shows it and its statu
    * - R5
      - mismatch budget
      - mismatch row, 30 fixed-seed samples; Nx 8 cells; replica of four Nx 1 units
-     - built; ``make testmode-margins`` repeated on the repaired circuit with the extracted array (the datasheet, section 10): least healthy margin 27.5 mV, doubled-R_E cell at least 22.4 mV under the low edge, 5 samples at tt
+     - built; ``make testmode-margins`` over 20 mismatch samples at tt and 10 each at slow_cold and fast_hot, healthy and both defects on the same draws, comparators included (design review D10, the datasheet, section 6.5): no healthy part failed and no faulty part passed; least doubled-R_E margin 8.44 mV at slow_cold
    * - R6
      - 13 pF MIM can't be drawn
      - C_E as two 6.5 pF cap_cmim (4330 um2 each, under 5625 um2); rf_sp gain
@@ -237,9 +237,9 @@ the array is redrawn. Figures are from the runs named in each line.
    * - D10
      - the production test's margins under mismatch rest on five samples, and the comparators' offset was never simulated
      - major
-     - D10_FIX
+     - none needed in the circuit: the run found no healthy part failed and no faulty part passed, so the window copy QW stays one unit; the run itself as the review asked, with the comparators' trip points found on the same draws
      - ``make testmode-margins``: 20 samples at tt and 10 each at slow_cold and fast_hot, healthy, every R_E shorted and every R_E doubled on the same draws, comparators included
-     - D10_STATUS
+     - run on the extracted array (the datasheet, section 6.5): least healthy margin 17.57, 16.56 and 25.27 mV, least doubled-R_E margin 10.35, 8.44 and 15.98 mV, least shorted-R_E margin 453.0, 321.3 and 627.2 mV at tt, slow_cold and fast_hot; no fail or escape in 40 samples; one defective cell against all eight agree within 0.06 uV
    * - D11
      - the efficiency stretch figure was quoted at the corners' own temperatures only
      - minor

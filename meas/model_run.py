@@ -1,11 +1,8 @@
 #==============================================================================
 # model_run.py    Model bench: block runs, fits and the model's P1dB
 #==============================================================================
-"""model: the real-number model's parameters from block runs at the corner, and its P1dB.
-
-A command bench (signoff/leybal.toml), run with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST
-set. It prints p1db_delta_db, |model P1dB - transistor P1dB|, with both P1dB figures.
-"""
+"""model: the real-number model's parameters from block runs at the corner (the architecture,
+section 6)."""
 
 import math
 import os

@@ -1,27 +1,8 @@
 #==============================================================================
 # testmode_run.py    Production-test bench with the sequencer co-simulated
 #==============================================================================
-"""testmode: Leybal's production test on the whole driver, with the sequencer co-simulated.
-
-A command bench (signoff/leybal.toml). It starts in the project root with SIGNOFF_DIR (its run
-folder), SIGNOFF_HEADER (the corner's model lines, .temp, .param vdd/vddio) and SIGNOFF_NETLIST
-(the leaf cells, pa_array among them) set. It writes one ngspice deck a case into SIGNOFF_DIR,
-each holding the leybal top (cells/leybal.spice, with cells/replica_bias.spice) and rtl/seq.sv
-co-simulated through XSPICE d_cosim (Icarus, build/seq_cosim.vvp, which `make` builds).
-
-    python3 -m meas.testmode_run                       healthy, cell 2 R_E shorted, cell 5 R_E doubled
-    python3 -m meas.testmode_run tests/cases/X.toml    one case file (see tests/cases/testmode_edge.toml)
-    python3 -m meas.testmode_run --margins             design review R5 and R7 over one mismatch sample
-    python3 -m meas.testmode_run --check K             cell K's defects alone against every cell's
-
-Figures: healthy_word, short_word, double_word (the words decoded from sdo by meas.word),
-mission_ic_min_ma (least cell current of the eight in mission, after reset and after done, healthy
-run); a case file prints its own figure (edge_repeat). A defective cell is made by editing a COPY of
-the netlist text: the rsil inside .subckt pa_array that touches port gK is replaced (a short, two
-copies in series, or a series extra length). Port names survive extraction; device names may not.
-Any failed simulation, missing file or undecodable stream ends the run with a non-zero exit and no
-figure for it.
-"""
+"""testmode: the production test on the whole driver, with the sequencer co-simulated (the
+architecture, section 6)."""
 
 import os
 import re

@@ -299,7 +299,7 @@ out. The counts below are the sequencer's defaults, and the clock is 10 MHz in t
 | whole test                         | 208          | 20.8 us        |
 
 Cell 0 waits longer because entering test mode moves the sensed rail too. The rail settled
-within 0.20 us of each cell's enable (design review R5 run, section 10), against the 1.2 us
+within 0.25 us of each cell's enable over the mismatch samples of section 6.5, against the 1.2 us
 (12 clocks) that the sequencer allows.
 
 ### 6.3 Pass word
@@ -320,10 +320,8 @@ three words below, with the defective cells made on an edited copy of the netlis
 | R_E of cell 2 shorted  | 251  | 0xFB | testmode.short_word   |
 | R_E of cell 5 doubled  | 223  | 0xDF | testmode.double_word  |
 
-In ci4 the three words were 255, 251 and 223 at every corner. A shorted R_E lifts the cell's current above the high edge and a
-doubled R_E takes it under the low edge. In five mismatch samples at tt, the least healthy
-margin to an edge was 27.5 mV and a doubled-R_E cell stood at least 22.4 mV under the low edge
-(design review R5 run, section 10).
+A shorted R_E lifts the cell's current above the high edge and a doubled R_E takes it under the
+low edge. The words of each run are in section 5.2, and the margins over mismatch in section 6.5.
 
 ### 6.4 Sequencer bench and flow
 
@@ -341,6 +339,35 @@ meas/seq_flow.py (flow/seq), with the clock test_clk at 100 ns, timed at the slo
 and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, with a hold margin of 0.1 ns asked of
 the flow's repair. Its worst setup and hold slacks and the violations left after detailed routing
 are the rows seq_setup, seq_hold and seq_route of section 5.2.
+
+### 6.5 Margins over mismatch
+
+The window decision was simulated over fixed-seed mismatch samples of the whole driver with the
+extracted array: 20 at tt, 27 C, and 10 each at slow_cold and fast_hot (`make testmode-margins`,
+benches/review.toml, run of 2026-12-23, 280 decks, 205 CPU-minutes). Each sample ran the sequence
+healthy, with every cell's R_E shorted, and with every cell's R_E doubled, on the same draws. The
+test enables one cell at a time, and a single defective cell gave the same comparator inputs as all
+eight within 0.06 uV (cell 5, tt, samples 1 and 2). The comparators' rising and falling trip points
+were found on the same draws, to within 0.0625 mV: each comparator is set to its far state, its
+input is stepped, and its latch's input is read 1.0 us later, as the sequencer strobes 1.3 us after
+an enable. Each margin is taken against the trip point that would switch the decision, so offset
+and hysteresis both count against it. The least margins are given below.
+
+| corner    | samples | least healthy margin (mV) | least shorted-R_E margin (mV) | least doubled-R_E margin (mV) | healthy parts failed | faulty parts passed |
+|-----------|---------|---------------------------|-------------------------------|-------------------------------|----------------------|---------------------|
+| tt        | 20      | 17.57                     | 453.0                         | 10.35                         | 0                    | 0                   |
+| slow_cold | 10      | 16.56                     | 321.3                         | 8.44                          | 0                    | 0                   |
+| fast_hot  | 10      | 25.27                     | 627.2                         | 15.98                         | 0                    | 0                   |
+
+The sequencer's own words agreed in every sample: 255 healthy, 0 with every R_E shorted or
+doubled. At the comparators' inputs alone the least margins were 22.51, 19.62 and 28.33 mV healthy
+and 15.79, 12.63 and 20.54 mV doubled. The comparators' offsets had standard deviations of 1.5 to
+2.3 mV, and read 1.0 us after a step their half-hysteresis was 2.0 to 6.0 mV (about 0.7 mV less
+after 3.0 us); the 2.4 mV of section 6.1 is the DC figure. The doubled-R_E margin is the tightest:
+at slow_cold it averaged 16.7 mV with a standard deviation of 3.8 mV a cell, so a normal tail puts
+an escape at about 4e-5 a part over eight cells (an estimate, not a simulated count). The sensed
+rail settled within 0.25 us of each cell's enable over the 40 samples, against the 1.2 us that the
+sequencer allows.
 
 ## 7. Model and its agreement
 
@@ -459,12 +486,7 @@ The hbt bcs crossing with slow passives at 85 C gives the least P1dB (7.40 dBm) 
 (18.81 %). At the hbt wcs crossing with fast passives, the collector reaches 2.01 V at P1dB, the
 upper end of the model's fitted range, with base current still flowing into every base.
 
-Design review R5 (`make testmode-margins`, five mismatch samples at tt) gave a least window margin
-of 27.5 mV for a healthy cell at its strobes, and the doubled-R_E cell stood at least 22.4 mV under
-the low edge. The netlist edit for the doubled cell adds a device, which moves ngspice's mismatch
-draws, so that case is a different draw for the other cells. The sensed rail settled within
-0.20 us of each cell's enable, against the 1.2 us (12 clocks) that the sequencer allows. Design
-review R7 (`make loop-drive`) loaded each bias line as under the 6 dBm drive, and the loop's phase
+Design review R5 and D10 (`make testmode-margins`) are given in section 6.5. Design review R7 (`make loop-drive`) loaded each bias line as under the 6 dBm drive, and the loop's phase
 margin moved by under 0.05 degree at tt (27 C, 1.2 V), slow_cold (-20 C, 1.14 V) and fast_hot
 (-20 C, 1.26 V).
 
