@@ -128,8 +128,11 @@ def main():
              "* The mission operating point of the whole driver at typical (tt, 1.2 V, 3.3 V) at 27, -20",
              "* and 85 C, as .nodeset cards chosen by start_temp: where Newton starts for the benches",
              "* that include mission.inc.",
+             "* A node whose name ends in a number (a device's inner node) keeps its 27 C value: ngspice",
+             "* refuses a braced value on such a name.",
              ".param start_temp=27",
-             *(f".nodeset v({node})={{start_temp < {COLD:g} ? {float(at[-20][node]):.6g} : start_temp > {HOT:g} ? "
+             *(f".nodeset v({node})={float(at[27][node]):.6g}" if re.search(r"\.\d+$", node) else
+               f".nodeset v({node})={{start_temp < {COLD:g} ? {float(at[-20][node]):.6g} : start_temp > {HOT:g} ? "
                f"{float(at[85][node]):.6g} : {float(at[27][node]):.6g}}}" for node, _ in values)]
     (ROOT / "benches/start.inc").write_text("\n".join(lines) + "\n")
     nets = {"vb", "ipd", "iwin", "vcc_pa", "col", "drv", *(f"b{k}" for k in range(8))}
