@@ -111,7 +111,24 @@ def solve(temp, start=None):
     return values
 
 
+def drawn_names(path=ROOT / "build/pa_array.named.spice"):
+    """The nets and device names of the extracted array (make builds it)."""
+    if not path.is_file():
+        sys.exit(f"make_start: no {path.relative_to(ROOT)}; run make first")
+    words = [line.split() for line in path.read_text().lower().split("\n") if line[:1].lower() == "x"]
+    return {word for line in words for word in line[:-1] if "=" not in word} | {line[0] for line in words}
+
+
+def extracted(node, drawn):
+    """Whether the extracted array has the node: any node outside xdut.xarr, an array net, or a
+    named device's inner node."""
+    if not node.startswith("xdut.xarr."):
+        return True
+    return node[len("xdut.xarr."):].split(".")[0] in drawn
+
+
 def main():
+    drawn = drawn_names()
     points = {27: solve(27)}
     # the other temperatures start from the new 27 C point
     cards = [f".nodeset v({node})={volts}" for node, volts in points[27]
@@ -128,12 +145,12 @@ def main():
              "* The mission operating point of the whole driver at typical (tt, 1.2 V, 3.3 V) at 27, -20",
              "* and 85 C, as .nodeset cards chosen by start_temp: where Newton starts for the benches",
              "* that include mission.inc.",
-             "* A node whose name ends in a number (a device's inner node) keeps its 27 C value: ngspice",
-             "* refuses a braced value on such a name.",
+             "* A node of the array that its extraction lacks keeps a plain 27 C value: ngspice ignores a",
+             "* nodeset on a missing node, but stops on a braced one.",
              ".param start_temp=27",
-             *(f".nodeset v({node})={float(at[27][node]):.6g}" if re.search(r"\.\d+$", node) else
-               f".nodeset v({node})={{start_temp < {COLD:g} ? {float(at[-20][node]):.6g} : start_temp > {HOT:g} ? "
-               f"{float(at[85][node]):.6g} : {float(at[27][node]):.6g}}}" for node, _ in values)]
+             *(f".nodeset v({node})={{start_temp < {COLD:g} ? {float(at[-20][node]):.6g} : start_temp > {HOT:g} ? "
+               f"{float(at[85][node]):.6g} : {float(at[27][node]):.6g}}}" if extracted(node, drawn) else
+               f".nodeset v({node})={float(at[27][node]):.6g}" for node, _ in values)]
     (ROOT / "benches/start.inc").write_text("\n".join(lines) + "\n")
     nets = {"vb", "ipd", "iwin", "vcc_pa", "col", "drv", *(f"b{k}" for k in range(8))}
     # The replica's units (its four HBTs and the window's, their base and emitter resistors) are
