@@ -65,7 +65,7 @@ pending:
 test: unit pending signoff
 
 # The benches' start point (benches/start.inc), generated from the typical mission solution.
-start:
+start: all
 	$(PYTHON) benches/make_start.py
 
 # Crossings of the specification's ranges: each block's shortest bench, one corner at a time,

@@ -33,8 +33,9 @@ by hand from the project's root.
     make hotcell-sweep, make plots, make datasheet    the datasheet's curves and tables from a
                   run folder (RUNDIR, build/signoff/leybal/spec by default)
 
-`make start` regenerates the benches' start point (benches/start.inc) after a change that moves
-the mission operating point.
+`make start` regenerates the benches' start points (benches/start.inc, at 27, -20 and 85 C) after
+a change that moves the mission operating point. `make testmode-margins` runs the production test
+over mismatch samples, outside CI.
 
 The tools needed are make and a C tool chain, Python 3 with numpy and pytest (matplotlib for the
 plots), ngspice, Icarus Verilog (iverilog, vvp), KLayout's Python module, Yosys and OpenROAD with
