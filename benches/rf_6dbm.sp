@@ -30,9 +30,11 @@ RLD  rfout 0 50
 .tran {tstep} {(ss+top+hold_lo+hold_hi+3)*per}
 
 * KLU gave the same figures as the default solver on these transients (to 1e-4 dB) in about a
-* third less time; it is not used for .noise, which it breaks. Keep reltol at 1e-4: with KLU and
-* 1e-3 the operating point at slow_cold, 85 C, 1.26 V failed.
-.option klu
+* third less time; it is not used for .noise, which it breaks. reltol 1e-3, the simulator's
+* default, against the configuration's 1e-4: P1dB 0.01 dB higher and the compression at 6 dBm
+* within 0.003 dB, in 11 to 15 % less time; from the start points of benches/start.inc the
+* operating point converges with it at every condition of CI (Leybal design failures, entry 63).
+.option klu reltol=1e-3
 
 .control
 set wr_singlescale

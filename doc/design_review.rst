@@ -2,9 +2,10 @@
 Leybal design review: the project's table
 =========================================
 
-For each finding of "Leybal design review of the architecture" (R1 to R11) and each case of the
-second review of the plan (cases 1 and 2), the bench, test or recorded run that shows it, and its
-status now. The run that made each figure is named in "Leybal 2.45 GHz power-amplifier driver,
+For each finding of "Leybal design review of the architecture" (R1 to R11), each case of the
+second review of the plan (cases 1 and 2), of the review of the first cut (C1 to C10) and of the
+review of the drawn array and the repaired circuit (D1 to D13), the bench, test or recorded run that
+shows it, and its status now. The run that made each figure is named in "Leybal 2.45 GHz power-amplifier driver,
 datasheet", section 5, a ``signoff run signoff/leybal.toml`` on the extracted array unless said
 otherwise. The review runs named below are in that datasheet's section 10.
 
@@ -47,7 +48,7 @@ Each finding of the first review is given below with what shows it and its statu
    * - R7
      - bias OTA output starved
      - bias_ota's output stage sources 300 uA; loop_pm and wake at both temperature ends
-     - built; ``make loop-drive`` and the settle after each cell enable repeated on the repaired circuit with the extracted array (the datasheet, section 10): phase margin moved by under 0.05 degree, settle at most 0.20 us
+     - built; ``make loop-drive`` and the settle after each cell enable repeated on the repaired circuit with the extracted array (the datasheet, section 10): phase margin moved by under 0.05 degree; settle at most 0.25 us over the 40 mismatch samples of design review D10
    * - R8
      - IO rail first winds up the loop
      - wake runs (a) vddio first then a fast vcc step and (b) en before vddio; project row wake_peak (peak over final at most 1.5)
@@ -132,7 +133,7 @@ Figures are from the runs that the datasheet's section 5 names unless a run is n
      - major
      - the cold deck has no nodeset: every node and supply from zero, supplies ramped by a DC sweep in 1 % steps
      - nodeset (locked)
-     - built; on the repaired circuit the cold ramp converges at tt only (transient fallback at slow_cold, failure at fast_hot), and at none of the four crossings; three more attempts recorded (Leybal design failures, entry 44): unmet, open in signoff/pending
+     - built and met: the cold ramp raises vcc, dvdd and the logic inputs first and the IO rail last (design review D7); the row left signoff/pending
    * - C6
      - documents disagree with the netlists
      - minor
@@ -144,13 +145,13 @@ Figures are from the runs that the datasheet's section 5 names unless a run is n
      - major
      - ``make crossings`` (benches/review.toml, outside CI) runs each block's shortest bench at the four crossings
      - recorded run, table in the datasheet, section 10
-     - run on the repaired circuit with the extracted array, testmode at all four: every row met but nodeset (cold start failed at all four), and loop_pm at the ss crossing, met after the fix of Leybal design failures, entry 49 (80.76 deg)
+     - run on the repaired circuit with the extracted array, testmode at all four: every row met but nodeset, and loop_pm at the ss crossing, met after the fix of Leybal design failures, entry 49 (80.76 deg); nodeset met at all four after the fix of design review D7 (the datasheet, section 10)
    * - C8
      - review runs R5 and R7 open
      - minor
      - ``make testmode-margins`` (R5 margins and the settle after each cell enable), ``make loop-drive`` (R7)
      - recorded runs, in the datasheet, section 10
-     - run on the repaired circuit with the extracted array: least healthy margin 27.5 mV, doubled-R_E cell at least 22.4 mV under the low edge (5 samples at tt); settle after an enable at most 0.20 us against 1.2 us; phase margin moved by under 0.05 degree with the 6 dBm base current
+     - run on the repaired circuit with the extracted array: settle after an enable at most 0.25 us against 1.2 us (40 samples at three corners); phase margin moved by under 0.05 degree with the 6 dBm base current; the margins, first over 5 samples at tt, now over 40 samples at three corners (design review D10)
    * - C9
      - loop bench's phase-margin arithmetic untested
      - minor

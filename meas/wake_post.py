@@ -1,7 +1,9 @@
 #==============================================================================
 # wake_post.py    Figures of the wake bench
 #==============================================================================
-"""Figures of the wake bench (benches/wake.sp), from the wrdata files in $SIGNOFF_DIR.
+"""Figures of the wake benches (benches/wake.sp, and with --late benches/wake_order.sp, which
+runs b and c alone and gets late_settle_us and late_err_pct), from the wrdata files in
+$SIGNOFF_DIR.
 
 wake_main.txt: supplies ramped together from 0 V, then en. wake_a.txt: vddio and dvdd first, en
 high, then a fast vcc step. wake_b.txt: dvdd and vcc first, en high, then vddio. wake_c.txt: en
@@ -11,7 +13,7 @@ currents.
 Prints, as `name = number`:
   settle_us    from en rising (50% of its final level) until iarr stays within 2% of its final value
   iq_ma        final array current (mean of the last 2% of the main record)
-  iq_err_pct   |iq - 25.6 mA| / 25.6 mA x 100
+  iq_err_pct   |iq - 26.9 mA| / 26.9 mA x 100
   pq_mw        power from vcc, vddio and dvdd (pin voltage x source current), mean of the last
                0.5 us of the main record (settled: at least 2 us after en)
   ipd_ma       the pre-driver's collector current (its CE transistor), end of the main record
@@ -102,30 +104,40 @@ def figures(folder):
     out["pq_mw"] = tail_mean(t, power, PQ_WINDOW) * 1e3
     out["ipd_ma"] = tail_mean(t, ipd, PQ_WINDOW) * 1e3
     out["rfout_dc_ua"] = abs(tail_mean(t, vrfout, PQ_WINDOW)) / R_LOAD * 1e6
-    peaks, late, error, off = {}, {}, {}, {"main": off_peak(t, iarr, t_en)}
+    peaks, off = {}, {"main": off_peak(t, iarr, t_en)}
     for run in ("a", "b", "c"):
-        path = folder / f"wake_{run}.txt"
-        data = read(path)
-        names = ("time", "iarr", "ven", "vvcc", "vvio") + (("vdvdd",) if run != "a" else ())
-        t_r, i_r, ven_r, vcc_r, vio_r, *rest = need(data, *names, path=path)
+        t_r, i_r, ven_r, vcc_r, vio_r, *rest = run_record(folder, run)
         # over the main run's settled current; the run must itself have settled to it by its end
         peaks[f"peak_{run}"] = settled_peak_ratio(t_r, i_r, t_r[0], iq)
         if run == "b":
             off[run] = off_peak(t_r, i_r, first_crossing(t_r, vio_r, IO_DOWN, "vddio"))
         else:
             off[run] = off_peak(t_r, i_r, rising_edge(t_r, ven_r))
-        if run != "a":
-            good = max(first_crossing(t_r, v, SUPPLY_GOOD, name)
-                       for v, name in ((vcc_r, "vcc"), (vio_r, "vddio"), (rest[0], "dvdd")))
-            late[run] = settle_time(t_r, i_r, good) * 1e6
-            end = final_value(t_r, i_r)
-            error[run] = abs(end - I_TARGET) / I_TARGET * 100
     out.update(peaks)
     out["peak_ratio"] = worst(peaks)[1]
-    out["late_settle_us"] = worst(late)[1]
-    out["late_err_pct"] = worst(error)[1]
+    out.update(late_figures(folder))
     out["off_pct"] = worst(off)[1] / I_TARGET * 100
     return out
+
+
+def run_record(folder, run):
+    """time, iarr, ven, vvcc, vvio (and vdvdd but in run a) of wake_RUN.txt."""
+    path = Path(folder) / f"wake_{run}.txt"
+    names = ("time", "iarr", "ven", "vvcc", "vvio") + (("vdvdd",) if run != "a" else ())
+    return need(read(path), *names, path=path)
+
+
+def late_figures(folder):
+    """late_settle_us and late_err_pct, the worse of runs b and c."""
+    late, error = {}, {}
+    for run in ("b", "c"):
+        t_r, i_r, _, vcc_r, vio_r, vdv_r = run_record(folder, run)
+        good = max(first_crossing(t_r, v, SUPPLY_GOOD, name)
+                   for v, name in ((vcc_r, "vcc"), (vio_r, "vddio"), (vdv_r, "dvdd")))
+        late[run] = settle_time(t_r, i_r, good) * 1e6
+        end = final_value(t_r, i_r)
+        error[run] = abs(end - I_TARGET) / I_TARGET * 100
+    return {"late_settle_us": worst(late)[1], "late_err_pct": worst(error)[1]}
 
 
 def main():
@@ -133,8 +145,12 @@ def main():
     if not folder:
         print("wake_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
+    late_only = sys.argv[1:] == ["--late"]
+    if sys.argv[1:] and not late_only:
+        print(f"wake_post: unknown arguments {' '.join(sys.argv[1:])}", file=sys.stderr)
+        return 2
     try:
-        result = figures(folder)
+        result = late_figures(folder) if late_only else figures(folder)
     except MeasureError as error:
         print(f"wake_post: {error}", file=sys.stderr)
         return 1

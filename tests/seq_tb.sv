@@ -46,7 +46,10 @@ module seq_tb;
       .done  (done)
   );
 
-  leybal_model u_model (
+  // 5 ns steps: a tenth of the clock's half period and a fifth of the sensed rail's 24.6 ns time
+  // constant; the bench's words and both window edges came out as with 1 ns steps, in a quarter
+  // of the time (Leybal design failures, entry 63)
+  leybal_model #(.STEP_NS(5.0)) u_model (
       .en      (en),
       .tm      (tm),
       .strobe  (strobe),

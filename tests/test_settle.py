@@ -239,6 +239,45 @@ def test_wake_post_missing_run_or_vector_raises(tmp_path):
         wake_post.figures(tmp_path)
 
 
+def test_wake_post_late_figures_from_runs_b_and_c_alone(tmp_path):
+    (tmp_path / "all").mkdir()
+    (tmp_path / "bc").mkdir()
+    wake_folder(tmp_path / "all", late_c=1.2e-6, iq=2 * 26.9e-3)
+    wake_folder(tmp_path / "bc", late_c=1.2e-6, iq=2 * 26.9e-3)
+    for run in ("main", "a"):
+        (tmp_path / "bc" / f"wake_{run}.txt").unlink()
+    every = wake_post.figures(tmp_path / "all")
+    late = wake_post.late_figures(tmp_path / "bc")
+    assert set(late) == {"late_settle_us", "late_err_pct"}
+    assert late["late_settle_us"] == pytest.approx(every["late_settle_us"], rel=1e-12)
+    assert late["late_settle_us"] == pytest.approx(2.6 + 1.2 - 2.595, abs=0.01)
+    assert late["late_err_pct"] == pytest.approx(100.0, rel=1e-3)
+    # the full figures need the main run
+    with pytest.raises(MeasureError):
+        wake_post.figures(tmp_path / "bc")
+
+
+def test_wake_post_late_worst_in_both_orders(tmp_path):
+    (tmp_path / "c_late").mkdir()
+    (tmp_path / "b_late").mkdir()
+    wake_folder(tmp_path / "c_late", late_c=1.2e-6)
+    wake_folder(tmp_path / "b_late", late_c=0.0)
+    # b: the current steps to iq 1.2 us after its supplies are good, c at once
+    text = (tmp_path / "c_late" / "wake_c.txt").read_text()
+    (tmp_path / "b_late" / "wake_b.txt").write_text(text)
+    c_late = wake_post.late_figures(tmp_path / "c_late")["late_settle_us"]
+    b_late = wake_post.late_figures(tmp_path / "b_late")["late_settle_us"]
+    assert c_late == pytest.approx(b_late, rel=1e-12)
+    assert c_late == pytest.approx(2.6 + 1.2 - 2.595, abs=0.01)
+
+
+def test_wake_post_late_missing_run_raises(tmp_path):
+    wake_folder(tmp_path)
+    (tmp_path / "wake_c.txt").unlink()
+    with pytest.raises(MeasureError):
+        wake_post.late_figures(tmp_path)
+
+
 def test_settled_peak_ratio_against_another_records_final():
     t = np.linspace(0, 10e-6, 10001)
     y = 26e-3 * (1 - np.exp(-t / 0.5e-6)) + 13e-3 * np.exp(-((t - 1e-6) / 0.1e-6) ** 2)

@@ -224,6 +224,13 @@ last three 20-period windows of each plateau used must agree within 0.003 dB of 
 each cell's mean current, or the bench fails. The array current settles with a time constant of
 110 to 170 periods after a drive step (the bias loop).
 
+The wake bench starts the driver from discharged supplies in four transients: the supplies
+together and then en; the IO rail first and a fast vcc step; en high before the IO rail; en tied to
+dvdd with dvdd last. The wake_order bench runs the last two alone (both include benches/wake.inc),
+for the rows over mismatch samples, which read nothing else. The RF, wake and testmode
+transients run at a relative tolerance of 1e-3, the simulator's default; the other benches keep
+the configuration's 1e-4.
+
 The nodeset bench solves the driver twice. The cold start has no nodeset. It sweeps the ramp source
 from 0 to 1 in 0.25 % steps, each point from the last. The hot start sets every cell's base high,
 its emitter at 0.3 V and its junctions 60 K warm, on the typical point.

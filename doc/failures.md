@@ -375,3 +375,26 @@ with the older bench rerun beside the new one where a figure is compared.
     needed 2 ns. The CI decks keep their one step of 20 ns and passed at every corner.
 62. **A comparator read mid-rail** 1.0 us after a trip test's step (tt, sample 6). Fix: a read
     between the thresholds counts as not switched, which shortens the margin.
+
+## 17. The sign-off's CPU time
+
+63. **CI took 142 CPU-minutes** in a fresh clone on five cores (`.ci/run` under `/usr/bin/time -v`),
+    after the cuts of sections 15 and 16, against the 120 allowed. The transients ran at the
+    configuration's reltol of 1e-4, at about three Newton iterations a time point, with 1.7 ms of
+    device evaluation each (ngspice's rusage on rf_6dbm: 78.6 of 93.7 s in the load, PSP103 the
+    largest part); the wake bench ran all four of its transients for each mismatch sample, whose
+    rows read two of them; and the sequencer's Icarus bench stepped the model every 1 ns over
+    852 us. Fix, each measured beside the old bench at the same time on the development machine
+    (`signoff sim`, one thread a run): reltol 1e-3 in rf_p1db and rf_6dbm (P1dB 0.009 to 0.01 dB
+    higher at tt, both temperature ends, and the compression within 0.003 dB at slow_cold, 1.26 V;
+    15 and 11 % less CPU), and in the wake decks (settle times within 0.01 us, currents within
+    0.01 %; 29 % less); runs b and c alone for wake's mismatch samples (the wake_order bench, the
+    same figures to the last digit); the bench's model in 5 ns steps (the same words and window
+    edges; 132 s to 31 s). The final figures are in the README and design review D9.
+64. **Cuts tried and dropped.** KLU in the wake decks (8 % less) and in the testmode decks (2 %);
+    a 10 ns largest step in wake (no gain: the truncation error, not the limit, held the step);
+    24 steps a period in rf_6dbm (8 % less for a coarser fundamental). Left as they are: the model
+    bench's transistor P1dB repeats rf_p1db at the same corner and temperature, since the locked
+    row model_p1db compares the two inside one bench; and at fast_hot, whose collector rail is
+    1.26 V, signoff runs compression_6dbm and base_current (at vdd = 1.26) as two conditions of
+    the same deck.
