@@ -1,31 +1,8 @@
 #==============================================================================
 # make_start.py    Start point of the mission benches, generated
 #==============================================================================
-"""Write benches/start.inc and benches/start_loop.inc: the mission operating point at typical,
-as .nodeset cards.
-
-start.inc holds the typical corner's point at 27 C, -20 C and 85 C, chosen by the parameter
-start_temp, which each bench that includes mission.inc sets from its own temperature before its
-first analysis. From the 27 C point alone the operating points at -20 C needed source stepping,
-which missed with KLU in the RF decks (Leybal design failures, entry 58).
-
-The whole driver's operating point, from ngspice's all-zero start, failed at some corners (the
-self-heating HBTs' first Newton steps gave NaN; Leybal design failures, entry 11). A nodeset only
-sets where Newton starts: every bench that includes mission.inc starts from this typical solution,
-and still solves its own corner. Run `make start` after a change that moves the mission operating
-point; the file says that it is generated.
-
-start_loop.inc holds the same point for the loop bench, which composes the blocks itself under
-the top's instance names (xtb, xarr, xpd; the replica xrb has none) and nets (vb, vbr on the break, ipd, iwin, vcc_pa,
-col, drv, b0..b7).
-
-It runs ngspice at the typical corner (the kit's typical model sections, 1.2 V and 3.3 V), first
-at 27 C and then at -20 C and 85 C from the new 27 C point, on benches/mission.inc without its
-start cards, and keeps every node of the driver. From an all-zero start that operating point fails too (NaN in the self-heating HBTs), and the cells carry no
-seeds of their own, so Newton starts from the point that the committed start.inc holds, with the
-bias core's nodes set anew from SEEDS (rounded from a typical run): a change of the core then
-still converges.
-"""
+"""Write benches/start.inc and benches/start_loop.inc: the typical mission operating point at 27,
+-20 and 85 C as .nodeset cards, generated (the architecture, section 6)."""
 
 import os
 import re

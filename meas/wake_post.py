@@ -1,33 +1,9 @@
 #==============================================================================
 # wake_post.py    Figures of the wake bench
 #==============================================================================
-"""Figures of the wake benches (benches/wake.sp, and with --late benches/wake_order.sp, which
-runs b and c alone and gets late_settle_us and late_err_pct), from the wrdata files in
-$SIGNOFF_DIR.
-
-wake_main.txt: supplies ramped together from 0 V, then en. wake_a.txt: vddio and dvdd first, en
-high, then a fast vcc step. wake_b.txt: dvdd and vcc first, en high, then vddio. wake_c.txt: en
-tied to dvdd, vcc alone first, then vddio, then dvdd. iarr is the sum of the eight cells' collector
-currents.
-
-Prints, as `name = number`:
-  settle_us    from en rising (50% of its final level) until iarr stays within 2% of its final value
-  iq_ma        final array current (mean of the last 2% of the main record)
-  iq_err_pct   |iq - 26.9 mA| / 26.9 mA x 100
-  pq_mw        power from vcc, vddio and dvdd (pin voltage x source current), mean of the last
-               0.5 us of the main record (settled: at least 2 us after en)
-  ipd_ma       the pre-driver's collector current (its CE transistor), end of the main record
-  rfout_dc_ua  |DC current into the 50 ohm load|, end of the main record (design review R2)
-  peak_a, peak_b, peak_c, peak_ratio   peak array current of runs a, b and c over the main run's
-               settled current (each run must end within 2 % of it), and the largest
-  late_settle_us   runs b and c, the later: from the last supply good (the last of vcc, vddio and
-               dvdd to reach 95 % of its final value) until iarr stays within 2 % of its own final
-  late_err_pct     runs b and c, the larger |final iarr - 26.9 mA| / 26.9 mA x 100
-  off_pct      largest iarr while the bias is meant to be off, over 26.9 mA x 100: before en
-               rises (main, a, c) and while vddio is under a third of its final value (b)
-A file or vector that is missing or garbled, or a waveform that does not settle, raises
-MeasureError: the script exits non-zero and prints no figure for it.
-"""
+"""Figures of the wake benches (benches/wake.sp; with --late, benches/wake_order.sp) from their
+wrdata files in $SIGNOFF_DIR, as the architecture, section 6, defines them. A missing or garbled
+file or vector, or a record that does not settle, raises MeasureError and prints no figure."""
 
 import os
 import sys

@@ -469,8 +469,12 @@ array and the other blocks as schematics.
 
 The crossings of the operating ranges (`make crossings`, 106 minutes on three cores) ran each
 block's shortest bench at the four crossings below. The mixed crossings keep the MOS at tt. Every
-row was met at each crossing except nodeset, whose cold start failed at all four as at the corners
-(section 9). At the ss crossing the loop bench's operating point failed on its first start point
+row was met at each crossing except nodeset, whose cold start failed at all four as it then did at
+the corners. After the fix of design review D7 (the cold ramp raises the IO rail last), nodeset
+alone at the four crossings (`make crossings CROSSING_BENCHES=nodeset JOBS=1`, 2026-12-23) was met
+at every one: 2.3e-5, 2.2e-5, 1.4e-5 and 1.6e-4 % in the order of the table, against 1 %. The
+P1dB column is from the rf_p1db bench of that day, whose 14 plateaus read 0.06 to 0.13 dB low
+(Leybal design failures, entry 53). At the ss crossing the loop bench's operating point failed on its first start point
 (Leybal design failures, entry 49); the figure given is from its run after the fix
 (`signoff sim benches/review.toml loop --corner cross_ss_cold_high`). The words are those of the
 healthy, shorted-R_E and doubled-R_E cases.
