@@ -52,7 +52,7 @@ Each finding of the first review is given below with what shows it and its statu
    * - R8
      - IO rail first winds up the loop
      - wake runs (a) vddio first then a fast vcc step and (b) en before vddio; project row wake_peak (peak over final at most 1.5)
-     - built: enable is en AND vcc-good, vb held low and the Miller node clamped until then, vb clamp from about 1.1 V (design review D12); wake_peak met (at most 1.03 in the CI run of 2026-12-23; the ratio is taken over the main run's settled current, Leybal design failures, entry 29); the slow wake in order b and the unheld bases are repaired (review of the first cut, C1 and C2)
+     - built: enable is en AND vcc-good, vb held low and the Miller node clamped until then, vb clamp from about 1.1 V (design review D12); wake_peak met (at most 1.04 in the CI run that the datasheet's section 5 names; the ratio is taken over the main run's settled current, Leybal design failures, entry 29); the slow wake in order b and the unheld bases are repaired (review of the first cut, C1 and C2)
    * - R9
      - comparators sampled asynchronously
      - comparators latched on strobe with hysteresis; two samples must agree; project row edge_repeat (tests/cases/testmode_edge.toml: a cell at the low window edge, the word twice, no unknown bit)
@@ -64,7 +64,7 @@ Each finding of the first review is given below with what shows it and its statu
    * - R11
      - efficiency stretch out of class-A reach
      - rf_p1db prints eff_pct at every corner
-     - built: rf_p1db prints eff_pct at every corner; at P1dB (7.9 to 9.3 dBm, higher than the plan's 6.7) the array's average current rises, and the row printed met (21.16 to 21.85 %) in the run that the datasheet's section 5 names
+     - built: rf_p1db prints eff_pct at every corner; at P1dB (8.0 to 9.3 dBm, higher than the plan's 6.7) the array's average current rises, and the row printed met (21.67 to 22.09 %) in the run that the datasheet's section 5 names; at slow_cold, 85 C it is 17.60 %, under 18 % (design review D11)
 
 2. Second review of the plan (cases by reading, nothing simulated by the reviewer)
 ----------------------------------------------------------------------------------
@@ -222,19 +222,19 @@ the array is redrawn. Figures are from the runs named in each line.
      - blocks the specification
      - vcc, dvdd and the logic inputs ramped over the first half of the sweep and the IO rail over the second, in 0.25 % steps (Leybal design failures, entry 50)
      - nodeset row at the three corners; ``make crossings`` at the four crossings
-     - D7_STATUS
+     - met: nodeset 1.3e-4, 2.4e-5 and 2.2e-5 % at tt, slow_cold and fast_hot in the CI run that the datasheet's section 5 names (ci5), and 1.4e-5 to 1.6e-4 % at the four crossings (the datasheet, section 10); the row left signoff/pending
    * - D8
      - operating points reached only by ngspice's transient fallback
      - major
      - the fallback taken away in both configurations, so that a missed operating point fails its run; rails on sources scaled by one ramp source, so that source stepping raises them in the latch's order; the loop's start point keeps the reference, latch and OTA (entry 51)
      - no fallback can occur in a CI run; every condition of CI converged by Newton, gmin or source stepping
-     - D8_STATUS
+     - done for CI: no fallback can occur, and every condition of the CI run converged by Newton, gmin or source stepping (ci5, SIGNOFF PASS); outside CI the mismatch bench's operating point still fails at fast_hot, sample 2 (Leybal design failures, entry 65), where the mismatch rows do not run
    * - D9
      - CI took 234 CPU-minutes, about two hours on 2 cores
      - major
-     - D9_FIX
+     - p1db_temps split by corner; rf_p1db in two passes (21-period plateaus, then a settled pair 0.4 dB either side of P1dB) and rf_6dbm's pair placed by an AC analysis, both with a settling check; the production test's clock digital and its step 20 ns; reltol 1e-3 in the RF and wake transients; wake's mismatch samples run its two late-supply runs alone; the sequencer bench's model in 5 ns steps (Leybal design failures, entries 53 to 64)
      - CI at most 120 CPU-minutes, no single simulation over 6 minutes, recorded in the README
-     - D9_STATUS
+     - met: a fresh clone with an empty HOME ran ``.ci/run`` green on two cores in 97.1 CPU-minutes and 49 min 50 s (ci5, recorded in the README); the longest simulation took 3.5 minutes (rf_p1db at slow_cold, 85 C); every row, condition, corner, sample and fault kept
    * - D10
      - the production test's margins under mismatch rest on five samples, and the comparators' offset was never simulated
      - major
@@ -246,7 +246,7 @@ the array is redrawn. Figures are from the runs named in each line.
      - minor
      - efficiency at both temperature ends of every corner, from the rf_p1db runs of the main and p1db_temps rows
      - the datasheet, section 5.4 (generated table)
-     - D11_STATUS
+     - done: efficiency at P1dB at both temperature ends of every corner (ci5), 17.60 % at slow_cold, 85 C, under the 18 % stretch figure, and 19.66 to 25.49 % elsewhere
    * - D12
      - comments that the circuit does not bear out
      - minor

@@ -390,7 +390,11 @@ with the older bench rerun beside the new one where a figure is compared.
     15 and 11 % less CPU), and in the wake decks (settle times within 0.01 us, currents within
     0.01 %; 29 % less); runs b and c alone for wake's mismatch samples (the wake_order bench, the
     same figures to the last digit); the bench's model in 5 ns steps (the same words and window
-    edges; 132 s to 31 s). The final figures are in the README and design review D9.
+    edges; 132 s to 31 s). A fresh clone then ran `.ci/run` green on two cores in 97.1
+    CPU-minutes (5777 s user, 49 s system) and 49 min 50 s, its longest simulation 3.5 minutes
+    (rf_p1db at slow_cold, 85 C). Its P1dB at tt, 27 C, slow_cold, 85 C, fast_hot, -20 C and
+    fast_hot, 85 C (8.657, 7.112, 9.902 and 9.340 dBm) came within 0.002, 0.031, 0.009 and 0.003 dB
+    of the settled reference of entry 53.
 64. **Cuts tried and dropped.** KLU in the wake decks (8 % less) and in the testmode decks (2 %);
     a 10 ns largest step in wake (no gain: the truncation error, not the limit, held the step);
     24 steps a period in rf_6dbm (8 % less for a coarser fundamental). Left as they are: the model
@@ -398,3 +402,9 @@ with the older bench rerun beside the new one where a figure is compared.
     row model_p1db compares the two inside one bench; and at fast_hot, whose collector rail is
     1.26 V, signoff runs compression_6dbm and base_current (at vdd = 1.26) as two conditions of
     the same deck.
+65. **The mismatch bench's operating point fails at fast_hot, sample 2** (`signoff sim
+    signoff/leybal.toml mismatch --corner fast_hot --samples 2`, outside CI, where the mismatch
+    rows run at tt): "the temperature limiting function received NaN" in the first Newton step
+    from the 85 C start point, then dynamic and true gmin stepping and source stepping failed with
+    every node at NaN. Not mended: the start points hold the typical corner alone. A start point
+    per corner, or a cold ramp as in the nodeset bench, would be the next attempts.
