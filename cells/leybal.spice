@@ -50,10 +50,11 @@ XARR  col drv b0 b1 b2 b3 b4 b5 b6 b7 gnd gnd gnd gnd gnd gnd gnd gnd gnd pa_arr
 * L_C choke, 0.5 ohm DC: 13 mV at 26.9 mA
 XLC   vcc_pa col coil l=5n
 * Output match. L_C, L_S and C_SH present about 32 ohm at col; a 7 nH choke gave
-* mu 0.91 near 1 GHz. C_OUT 8 pF blocks DC from the load.
+* mu 0.91 near 1 GHz. C_OUT 8 pF blocks DC from the load, at the cap_cmim PCell's
+* largest (7.98 pF; at 73 um it was 8.005 pF, over the PCell's 8 pF).
 XLS   col mo coil l=1.2n
 XCSH  mo gnd cap_cmim w=20u l=20u
-XCOUT mo rfout cap_cmim w=73u l=73u
+XCOUT mo rfout cap_cmim w=72.9u l=72.9u
 * R_BL takes |S22| under 1 where the match is reactive (10 MHz, 20 GHz)
 XRBL  rfout gnd gnd rppd w=1u l=3.6u
 

@@ -41,9 +41,9 @@ XRE1   e1   gnd  gnd       rsil     w=4u  l=2.6u
 * shunt feedback R_F 95 ohm through C_FB 1.95 pF
 XRF    out  fb   gnd       rppd     w=2u  l=0.5u
 XCFB   fb   in             cap_cmim w=36u l=36u
-* R_PD 35 ohm across the load coil: de-Qs the interstage, mu fell to 0.98
-* near 1 GHz with 51 ohm
-XRPD   out  vcc  gnd       rppd     w=4u  l=0.3u
+* R_PD 37 ohm across the load coil: de-Qs the interstage, mu fell to 0.95
+* near 0.9 GHz at fast_hot, -20 C with 50 ohm (the PCell's least length at w=4u)
+XRPD   out  vcc  gnd       rppd     w=5.4u  l=0.5u
 
 *------------------------------------------------------------------------------
 * Enable

@@ -169,8 +169,8 @@ Figures are from the runs that the datasheet's section 5 names unless a run is n
 -----------------------------------------------------------------
 
 The review of the circuit with the drawn array found the cases below, given in the same form.
-D1 to D6 concern the drawing of the output array and the pre-driver's R_PD, and stay open until
-the array is redrawn. Figures are from the runs named in each line.
+D1 to D5 concern the drawing of the output array and stay open until it is redrawn. Figures are
+from the runs named in each line.
 
 .. list-table::
    :header-rows: 1
@@ -215,8 +215,8 @@ the array is redrawn. Figures are from the runs named in each line.
      - the pre-driver's R_PD is drawn at a length the kit cannot make, which hides an instability at fast_hot, -20 C
      - major
      - rppd w=5.4u l=0.5u (37.0 ohm)
-     - a project row holding rf_sp.mu_min at 1 or more at both temperature ends of every corner
-     - open: the resistor and the row come with the redrawn array
+     - project row mu_temps (rf_sp.mu_min at least 1 at -20 and 85 C at every corner, on the runs of the gain row); tools/kit_sizes.py in the tests, every rsil, rppd, rhigh and cap_cmim of cells/ against its PCell's limits
+     - done: R_PD is rppd w=5.4u l=0.5u; mu_min at least MU_MIN in the run that the datasheet's section 5 names (MU_FF_COLD at fast_hot, -20 C); the size check found no other resistor under its PCell's least size, and C_OUT over the cap_cmim PCell's 8 pF (8.005 pF at 73 um, now 72.9 um and 7.98 pF; Leybal design failures, entry 66)
    * - D7
      - the cold start's DC ramp folds at the enable latch
      - blocks the specification

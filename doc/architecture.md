@@ -59,8 +59,10 @@ en = 8'hFF.
 The pre-driver is a broadband feedback stage of modest gain, because the array after it has gain
 to spare and the whole driver must keep mu above 1 from 10 MHz to 20 GHz. Its 6.8 ohm emitter
 resistor is left unbypassed, R_F (95 ohm rppd through a 1.95 pF DC block) sets the input near
-50 ohm, and R_PD (35 ohm) across the load coil takes the interstage Q down. The load coil L_PD
-(2 nH, in the top) resonates the array's input at 2.45 GHz.
+50 ohm, and R_PD (37 ohm, an rppd of 5.4 by 0.5 um) across the load coil takes the interstage Q
+down. The load coil L_PD (2 nH, in the top) resonates the array's input at 2.45 GHz. Every
+resistor and MIM capacitor of the cells is inside its PCell's limits (tools/kit_sizes.py, run by
+the tests).
 
 Q1 runs at 8 mA. Its mirror diode QD is a 1:8 copy (Nx 1 against Nx 8, and emitter and base
 resistors of eight of Q1's units in series), fed 1.0 mA from ipd, so both base currents drop the

@@ -467,7 +467,7 @@ SIGNOFF PASS with the results below.
 
 The run of section 5 ended in SIGNOFF PASS: every row of the specification and every project row
 was met, and every planted fault was caught. signoff/pending holds no row of the specification. It
-holds the project's own items of the review of the drawn array (design review D1 to D6), which stay
+holds the project's own items of the review of the drawn array (design review D1 to D5), which stay
 open until the array is redrawn, as given below. Outside CI, the mismatch bench's operating point
 fails at fast_hot, sample 2 (NaN in the self-heating HBTs' first Newton step from the 85 C start
 point; Leybal design failures, entry 65); the mismatch rows run at tt alone.

@@ -408,3 +408,14 @@ with the older bench rerun beside the new one where a figure is compared.
     from the 85 C start point, then dynamic and true gmin stepping and source stepping failed with
     every node at NaN. Not mended: the start points hold the typical corner alone. A start point
     per corner, or a cold ramp as in the nodeset bench, would be the next attempts.
+
+## 18. Sizes the kit's PCells cannot draw
+
+66. **R_PD at a length the PCell cannot draw** (design review D6): rppd w=4u l=0.3u, under the
+    PCell's least length of 0.5 um, where the model gives 49.9 ohm and mu fell to 0.949 near
+    0.9 GHz at fast_hot, -20 C. Fix: w=5.4u l=0.5u (37.0 ohm); mu_min 1.066 at 0.66 GHz there
+    (`signoff sim signoff/leybal.toml rf_sp --corner fast_hot --at temp=-20,85`), and a project
+    row, mu_temps, at both temperature ends of every corner. tools/kit_sizes.py, run by the tests,
+    now reads the PCells' limits from the kit's technology file and checks every rsil, rppd, rhigh
+    and cap_cmim of cells/: it found no other resistor out of range, and C_OUT at 73 um square,
+    8.005 pF against the cap_cmim PCell's largest of 8 pF. Fix: 72.9 um, 7.98 pF.
