@@ -5,8 +5,7 @@ model_wake: wake-up after en and the sensed rail after a cell enable, for the mo
 * meas.model_run adds the corner's header, the netlist and the kit's standard cells.
 .include ../cells/replica_bias.spice
 .include ../cells/leybal.spice
-* reltol 1e-3 as in the wake bench (benches/wake.inc)
-.option rshunt=1e12 method=gear reltol=1e-3
+.option rshunt=1e12 method=gear
 
 *------------------------------------------------------------------------------
 * Supplies from zero, then en

@@ -13,10 +13,10 @@
 .include ../cells/leybal.spice
 
 * 1 pS from every node to ground: without it the whole driver's operating point failed at some
-* corners (NaN in the HBTs' self-heating in the first Newton steps). reltol 1e-3, the simulator's
-* default, against the configuration's 1e-4: settle times within 0.01 us and currents within
-* 0.01 % in about 30 % less time (Leybal design failures, entry 63).
-.option rshunt=1e12 method=gear reltol=1e-3
+* corners (NaN in the HBTs' self-heating in the first Newton steps). reltol stays at the
+* configuration's 1e-4: with 1e-3, run c stopped with 'timestep too small' at fast_hot, -20 C
+* (Leybal design failures, entry 67).
+.option rshunt=1e12 method=gear
 
 * scenario times (main run); the .control block changes them for runs a, b and c
 .param tio=0.2u rio=1u tcc=0.2u rcc=1u tdv=0.2u rdv=1u ten=2u tie=0

@@ -245,9 +245,10 @@ and its distance from 26.9 mA), pq_mw (the power from the three rails over the m
 settled current, each run ending within 2 % of it), late_settle_us (runs b and c, from the last
 supply at 95 % until iarr stays within 2 % of its own final value), late_err_pct (their final
 current's distance from 26.9 mA) and off_pct (the highest iarr while en is low, or in run b while
-the IO rail is under a third, over 26.9 mA). The RF, wake and testmode
-transients run at a relative tolerance of 1e-3, the simulator's default; the other benches keep
-the configuration's 1e-4.
+the IO rail is under a third, over 26.9 mA).
+
+The RF and testmode transients run at a relative tolerance of 1e-3, the simulator's default; the
+other benches keep the configuration's 1e-4.
 
 The nodeset bench solves the driver twice. The cold start has no nodeset. It sweeps the ramp source
 from 0 to 1 in 0.25 % steps, each point from the last. The hot start sets every cell's base high,

@@ -387,11 +387,12 @@ with the older bench rerun beside the new one where a figure is compared.
     852 us. Fix, each measured beside the old bench at the same time on the development machine
     (`signoff sim`, one thread a run): reltol 1e-3 in rf_p1db and rf_6dbm (P1dB 0.009 to 0.01 dB
     higher at tt, both temperature ends, and the compression within 0.003 dB at slow_cold, 1.26 V;
-    15 and 11 % less CPU), and in the wake decks (settle times within 0.01 us, currents within
-    0.01 %; 29 % less); runs b and c alone for wake's mismatch samples (the wake_order bench, the
+    15 and 11 % less CPU), and for a while in the wake decks too (settle times within 0.01 us,
+    29 % less; taken back in entry 67); runs b and c alone for wake's mismatch samples (the wake_order bench, the
     same figures to the last digit); the bench's model in 5 ns steps (the same words and window
     edges; 132 s to 31 s). A fresh clone then ran `.ci/run` green on two cores in 97.1
-    CPU-minutes (5777 s user, 49 s system) and 49 min 50 s, its longest simulation 3.5 minutes
+    CPU-minutes (5777 s user, 49 s system) and 49 min 50 s (ci5, with reltol 1e-3 in the wake
+    decks too), its longest simulation 3.5 minutes
     (rf_p1db at slow_cold, 85 C). Its P1dB at tt, 27 C, slow_cold, 85 C, fast_hot, -20 C and
     fast_hot, 85 C (8.657, 7.112, 9.902 and 9.340 dBm) came within 0.002, 0.031, 0.009 and 0.003 dB
     of the settled reference of entry 53.
@@ -419,3 +420,9 @@ with the older bench rerun beside the new one where a figure is compared.
     now reads the PCells' limits from the kit's technology file and checks every rsil, rppd, rhigh
     and cap_cmim of cells/: it found no other resistor out of range, and C_OUT at 73 um square,
     8.005 pF against the cap_cmim PCell's largest of 8 pF. Fix: 72.9 um, 7.98 pF.
+67. **Wake's run c stopped with 'timestep too small'** at fast_hot, -20 C, 3.4 us into the run
+    (dvdd rising last), in the replica's npn13G2 QR0, in the CI run after the change of entry 66,
+    with reltol 1e-3 in the wake decks; the ota_inputs_swapped fault could then catch nothing. The
+    same deck at the configuration's 1e-4 ran (`signoff sim signoff/leybal.toml wake --corner
+    fast_hot --at temp=-20`, the two side by side). Fix: the wake decks and the model bench's wake
+    deck keep reltol 1e-4; the RF decks keep 1e-3, which ran at every CI condition in both runs.
