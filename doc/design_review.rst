@@ -64,7 +64,7 @@ Each finding of the first review is given below with what shows it and its statu
    * - R11
      - efficiency stretch out of class-A reach
      - rf_p1db prints eff_pct at every corner
-     - built: rf_p1db prints eff_pct at every corner; at P1dB (8.0 to 9.3 dBm, higher than the plan's 6.7) the array's average current rises, and the row printed met (21.67 to 22.09 %) in the run that the datasheet's section 5 names; at slow_cold, 85 C it is 17.60 %, under 18 % (design review D11)
+     - built: rf_p1db prints eff_pct at every corner; at P1dB (8.0 to 9.3 dBm, higher than the plan's 6.7) the array's average current rises, and the row printed met (21.67 to 22.11 %) in the run that the datasheet's section 5 names; at slow_cold, 85 C it is 17.67 %, under 18 % (design review D11)
 
 2. Second review of the plan (cases by reading, nothing simulated by the reviewer)
 ----------------------------------------------------------------------------------
@@ -216,25 +216,25 @@ from the runs named in each line.
      - major
      - rppd w=5.4u l=0.5u (37.0 ohm)
      - project row mu_temps (rf_sp.mu_min at least 1 at -20 and 85 C at every corner, on the runs of the gain row); tools/kit_sizes.py in the tests, every rsil, rppd, rhigh and cap_cmim of cells/ against its PCell's limits
-     - done: R_PD is rppd w=5.4u l=0.5u; mu_min at least MU_MIN in the run that the datasheet's section 5 names (MU_FF_COLD at fast_hot, -20 C); the size check found no other resistor under its PCell's least size, and C_OUT over the cap_cmim PCell's 8 pF (8.005 pF at 73 um, now 72.9 um and 7.98 pF; Leybal design failures, entry 66)
+     - done: R_PD is rppd w=5.4u l=0.5u; mu_min 1.048 to 1.072 over both temperature ends of every corner in the run that the datasheet's section 5 names (1.066 at fast_hot, -20 C); the size check found no other resistor under its PCell's least size, and C_OUT over the cap_cmim PCell's 8 pF (8.005 pF at 73 um, now 72.9 um and 7.98 pF; Leybal design failures, entry 66)
    * - D7
      - the cold start's DC ramp folds at the enable latch
      - blocks the specification
      - vcc, dvdd and the logic inputs ramped over the first half of the sweep and the IO rail over the second, in 0.25 % steps (Leybal design failures, entry 50)
      - nodeset row at the three corners; ``make crossings`` at the four crossings
-     - met: nodeset 1.3e-4, 2.4e-5 and 2.2e-5 % at tt, slow_cold and fast_hot in the CI run that the datasheet's section 5 names (ci5), and 1.4e-5 to 1.6e-4 % at the four crossings (the datasheet, section 10); the row left signoff/pending
+     - met: nodeset 1.3e-4, 3.3e-5 and 2.2e-5 % at tt, slow_cold and fast_hot in the CI run that the datasheet's section 5 names (ci7), and 1.4e-5 to 1.6e-4 % at the four crossings (the datasheet, section 10); the row left signoff/pending
    * - D8
      - operating points reached only by ngspice's transient fallback
      - major
      - the fallback taken away in both configurations, so that a missed operating point fails its run; rails on sources scaled by one ramp source, so that source stepping raises them in the latch's order; the loop's start point keeps the reference, latch and OTA (entry 51)
      - no fallback can occur in a CI run; every condition of CI converged by Newton, gmin or source stepping
-     - done for CI: no fallback can occur, and every condition of the CI run converged by Newton, gmin or source stepping (ci5, SIGNOFF PASS); outside CI the mismatch bench's operating point still fails at fast_hot, sample 2 (Leybal design failures, entry 65), where the mismatch rows do not run
+     - done for CI: no fallback can occur, and every condition of the CI run converged by Newton, gmin or source stepping (ci7, SIGNOFF PASS); outside CI the mismatch bench's operating point still fails at fast_hot, sample 2 (Leybal design failures, entry 65), where the mismatch rows do not run
    * - D9
      - CI took 234 CPU-minutes, about two hours on 2 cores
      - major
-     - p1db_temps split by corner; rf_p1db in two passes (21-period plateaus, then a settled pair 0.4 dB either side of P1dB) and rf_6dbm's pair placed by an AC analysis, both with a settling check; the production test's clock digital and its step 20 ns; reltol 1e-3 in the RF and wake transients; wake's mismatch samples run its two late-supply runs alone; the sequencer bench's model in 5 ns steps (Leybal design failures, entries 53 to 64)
+     - p1db_temps split by corner; rf_p1db in two passes (21-period plateaus, then a settled pair 0.4 dB either side of P1dB) and rf_6dbm's pair placed by an AC analysis, both with a settling check; the production test's clock digital and its step 20 ns; reltol 1e-3 in the RF transients; wake's mismatch samples run its two late-supply runs alone; the sequencer bench's model in 5 ns steps (Leybal design failures, entries 53 to 64 and 67)
      - CI at most 120 CPU-minutes, no single simulation over 6 minutes, recorded in the README
-     - met: a fresh clone with an empty HOME ran ``.ci/run`` green on two cores in 97.1 CPU-minutes and 49 min 50 s (ci5, recorded in the README); the longest simulation took 3.5 minutes (rf_p1db at slow_cold, 85 C); every row, condition, corner, sample and fault kept
+     - met: a fresh clone with an empty HOME ran ``.ci/run`` green on two cores in 96.5 CPU-minutes and 50 min 16 s (ci7, recorded in the README); the longest simulation took 2.9 minutes (rf_6dbm at tt, 85 C, 1.26 V); every row, condition, corner, sample and fault kept
    * - D10
      - the production test's margins under mismatch rest on five samples, and the comparators' offset was never simulated
      - major
@@ -246,7 +246,7 @@ from the runs named in each line.
      - minor
      - efficiency at both temperature ends of every corner, from the rf_p1db runs of the main and p1db_temps rows
      - the datasheet, section 5.4 (generated table)
-     - done: efficiency at P1dB at both temperature ends of every corner (ci5), 17.60 % at slow_cold, 85 C, under the 18 % stretch figure, and 19.66 to 25.49 % elsewhere
+     - done: efficiency at P1dB at both temperature ends of every corner (ci7), 17.67 % at slow_cold, 85 C, under the 18 % stretch figure, and 19.69 to 25.45 % elsewhere
    * - D12
      - comments that the circuit does not bear out
      - minor

@@ -20,9 +20,9 @@ their tests in "Leybal design review: the project's table", all under doc/.
 
 CI runs .ci/run, which installs what the project uses and runs `make test`. The same commands work
 by hand from the project's root. A fresh clone with an empty HOME ran `.ci/run` green on two cores
-(`taskset -c 0,1`, under `/usr/bin/time -v`) on 2026-12-23: 97.1 CPU-minutes (5777 s user and 49 s
-system) and 49 min 50 s of wall time, SIGNOFF PASS for both configurations, its longest simulation
-3.5 minutes (rf_p1db at slow_cold, 85 C). This is the run named ci5 in the datasheet.
+(`taskset -c 0,1`, under `/usr/bin/time -v`) on 2026-12-24: 96.5 CPU-minutes (5746 s user and 46 s
+system) and 50 min 16 s of wall time, SIGNOFF PASS for both configurations, its longest simulation
+2.9 minutes (rf_6dbm at tt, 85 C, 1.26 V). This is the run named ci7 in the datasheet.
 
     make          the sequencer for ngspice's d_cosim, and the output array's layout
                   (build/pa_array.gds) with its extraction

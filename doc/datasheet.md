@@ -18,7 +18,7 @@ production test mode checks every cell's current against a window and returns an
 The circuit is hand-written SPICE in four blocks. The output array is drawn, and every figure of
 sections 4 and 5 comes from its extracted netlist, with the other blocks simulated as schematics
 with junction areas and estimated wire loads. Those figures are from the fresh-clone CI run of
-2026-12-23 on two cores, named ci5 in this datasheet, unless another run is named.
+2026-12-24 on two cores, named ci7 in this datasheet, unless another run is named.
 
 ## 2. Block diagram and pins
 
@@ -111,19 +111,19 @@ over the plateau's last half, beside the least average base current at the drive
 <!-- generated: tools/datasheet_tables.py stress -->
 | corner    | temperature | vcc    | P1dB (dBm) | peak vce at P1dB (V) | least base current at 6 dBm, 1.26 V (uA) |
 |-----------|-------------|--------|------------|----------------------|------------------------------------------|
-| tt        | -20 C       | 1.2 V  | 8.95       | 1.850                | 2.79                                     |
+| tt        | -20 C       | 1.2 V  | 8.94       | 1.849                | 2.79                                     |
 | tt        | 27 C        | 1.2 V  | 8.66       | 1.806                | -                                        |
-| tt        | 85 C        | 1.2 V  | 8.24       | 1.748                | 6.39                                     |
-| slow_cold | -20 C       | 1.14 V | 8.00       | 1.699                | 4.76                                     |
-| slow_cold | 85 C        | 1.14 V | 7.11       | 1.592                | 10.8                                     |
-| fast_hot  | -20 C       | 1.26 V | 9.90       | 2.009                | 1.45                                     |
-| fast_hot  | 85 C        | 1.26 V | 9.34       | 1.912                | 3.41                                     |
+| tt        | 85 C        | 1.2 V  | 8.25       | 1.749                | 6.39                                     |
+| slow_cold | -20 C       | 1.14 V | 8.01       | 1.699                | 4.76                                     |
+| slow_cold | 85 C        | 1.14 V | 7.13       | 1.593                | 10.8                                     |
+| fast_hot  | -20 C       | 1.26 V | 9.90       | 2.008                | 1.45                                     |
+| fast_hot  | 85 C        | 1.26 V | 9.34       | 1.911                | 3.41                                     |
 
-From the extracted array in ci5, with P1dB and the peak from rf_p1db and the base current from the
+From the extracted array in ci7, with P1dB and the peak from rf_p1db and the base current from the
 base_current row.
 <!-- end generated -->
 
-In ci5 the peak exceeded BVceo's 1.6 V target everywhere but at slow_cold, 85 C, and stayed far
+In ci7 the peak exceeded BVceo's 1.6 V target everywhere but at slow_cold, 85 C, and stayed far
 below BVcbo. Every base current was positive, into the base, with the least margin at fast_hot,
 -20 C (1.45 uA). There the peak at P1dB (2.01 V) reaches the upper end of the model's fit, so
 figures beyond P1dB at that corner rest on an extrapolated model. The base current is judged at
@@ -135,10 +135,10 @@ Each npn13G2 unit carries 0.42 mA at quiescence, an eighth of a cell's 3.36 mA, 
 ## 5. Electrical characteristics
 
 <!-- generated: tools/datasheet_tables.py run -->
-The figures are from the fresh-clone CI run of 2026-12-23 (ci5), a `signoff run signoff/leybal.toml`
+The figures are from the fresh-clone CI run of 2026-12-24 (ci7), a `signoff run signoff/leybal.toml`
 whose verdict was SIGNOFF PASS.
 <!-- end generated -->
-That run is tagged ci5 in the tables. Every bench in it simulated the extracted array
+That run is tagged ci7 in the tables. Every bench in it simulated the extracted array
 (capacitance only) with the other blocks as schematics, and every operating point came from DC
 means (ngspice's transient fallback is taken away). Figures are printed as signoff measured them,
 each status is signoff's own verdict, and section 9 gives what stays open.
@@ -148,23 +148,23 @@ each status is signoff's own verdict, and section 9 gives what stays open.
 The main figures are summarized below over every corner and condition that each row ran.
 
 <!-- generated: tools/datasheet_tables.py summary -->
-| parameter                           | condition                                | limit             | min    | typ    | max   | unit |
-|-------------------------------------|------------------------------------------|-------------------|--------|--------|-------|------|
-| output power at 1 dB compression    | every corner                             | >= 6 dBm          | 8.003  | 8.657  | 9.34  | dBm  |
-| small-signal power gain at 2.45 GHz | every corner at -20 and 85 C             | >= 14 dB          | 20.06  | 23.02  | 25.67 | dB   |
-| gain compression at 6 dBm output    | every corner at -20 and 85 C             | >= -1 and <= 1 dB | 0.3241 | -      | 0.719 | dB   |
-| least mu factor, 10 MHz to 20 GHz   | every corner                             | >= 1              | 1.048  | 1.058  | 1.072 |      |
-| collector efficiency at P1dB        | every corner                             | >= 18 %           | 21.67  | 21.94  | 22.09 | %    |
-| output third-order intercept        | tt                                       | >= 16 dBm         | 19.29  | 19.29  | 19.29 | dBm  |
-| quiescent power, both rails         | tt                                       | <= 72 mW          | 49.4   | 49.4   | 49.4  | mW   |
-| current shift of a cell 10 K hotter | every corner at -20 and 85 C             | <= 20 %           | 3.976  | -      | 6.248 | %    |
-| cell-current sigma over mean        | tt, 30 mismatch samples                  | <= 5 %            | 0.9555 | -      | 2.559 | %    |
-| least base current at 6 dBm output  | every corner at -20 and 85 C, vcc 1.26 V | >= 0 uA           | 1.448  | -      | 10.78 | uA   |
-| bias-loop phase margin              | every corner at -20 and 85 C             | >= 50 deg         | 78.68  | -      | 81.88 | deg  |
-| quiescent-current settling after en | every corner at -20 and 85 C             | <= 2 us           | 0.5913 | 0.7875 | 1.065 | us   |
+| parameter                           | condition                                | limit             | min    | typ    | max    | unit |
+|-------------------------------------|------------------------------------------|-------------------|--------|--------|--------|------|
+| output power at 1 dB compression    | every corner                             | >= 6 dBm          | 8.007  | 8.657  | 9.339  | dBm  |
+| small-signal power gain at 2.45 GHz | every corner at -20 and 85 C             | >= 14 dB          | 20.11  | 23.02  | 25.63  | dB   |
+| gain compression at 6 dBm output    | every corner at -20 and 85 C             | >= -1 and <= 1 dB | 0.325  | -      | 0.7152 | dB   |
+| least mu factor, 10 MHz to 20 GHz   | every corner                             | >= 1              | 1.048  | 1.058  | 1.072  |      |
+| collector efficiency at P1dB        | every corner                             | >= 18 %           | 21.67  | 21.94  | 22.11  | %    |
+| output third-order intercept        | tt                                       | >= 16 dBm         | 19.11  | 19.11  | 19.11  | dBm  |
+| quiescent power, both rails         | tt                                       | <= 72 mW          | 49.4   | 49.4   | 49.4   | mW   |
+| current shift of a cell 10 K hotter | every corner at -20 and 85 C             | <= 20 %           | 3.976  | -      | 6.248  | %    |
+| cell-current sigma over mean        | tt, 30 mismatch samples                  | <= 5 %            | 0.9555 | -      | 2.559  | %    |
+| least base current at 6 dBm output  | every corner at -20 and 85 C, vcc 1.26 V | >= 0 uA           | 1.448  | -      | 10.78  | uA   |
+| bias-loop phase margin              | every corner at -20 and 85 C             | >= 50 deg         | 78.68  | -      | 81.88  | deg  |
+| quiescent-current settling after en | every corner at -20 and 85 C             | <= 2 us           | 0.5874 | 0.7817 | 1.057  | us   |
 
 min and max are over every corner, temperature and sample that the row ran, and typ is tt at 27 C
-where the run has it. From the extracted array, ci5.
+where the run has it. From the extracted array, ci7.
 <!-- end generated -->
 
 ### 5.2 Rows of the specification at the three corners
@@ -175,29 +175,29 @@ temperatures, both are given, and a mismatch row gives the range of its samples.
 <!-- generated: tools/datasheet_tables.py locked -->
 | row                | parameter                                                                                                         | limit             | tt                                           | slow_cold                                    | fast_hot                                     | from                               | status       |
 |--------------------|-------------------------------------------------------------------------------------------------------------------|-------------------|----------------------------------------------|----------------------------------------------|----------------------------------------------|------------------------------------|--------------|
-| gain               | small-signal transducer power gain at 2.45 GHz, 50 ohm in and out                                                 | >= 14 dB          | 24.37 (-20 C) / 21.39 (85 C)                 | 23.06 (-20 C) / 20.06 (85 C)                 | 25.67 (-20 C) / 22.67 (85 C)                 | extracted array, ci5               | met          |
-| compression_6dbm   | small-signal gain less the gain at the drive giving 6 dBm output                                                  | >= -1 and <= 1 dB | 0.4171 (-20 C) / 0.5201 (85 C)               | 0.5417 (-20 C) / 0.719 (85 C)                | 0.3241 (-20 C) / 0.3873 (85 C)               | extracted array, ci5               | met          |
-| hot_cell           | one cell 10 K hotter (instance offset, with self-heating): its collector current from the median of the others    | <= 20 %           | 5.71 (-20 C) / 4.47 (85 C)                   | 5.107 (-20 C) / 3.976 (85 C)                 | 6.248 (-20 C) / 4.888 (85 C)                 | extracted array, ci5               | met          |
-| base_current       | least average base current of the eight cells, positive into the base, at the drive giving 6 dBm on a 1.26 V rail | >= 0 uA           | 2.792 (-20 C, 1.26 V) / 6.388 (85 C, 1.26 V) | 4.758 (-20 C, 1.26 V) / 10.78 (85 C, 1.26 V) | 1.448 (-20 C, 1.26 V) / 3.409 (85 C, 1.26 V) | extracted array, ci5               | met          |
-| mismatch           | standard deviation of the eight cell currents over their mean, each fixed-seed sample, no trim                    | <= 5 %            | 0.956 to 2.56 (30 samples)                   | -                                            | -                                            | extracted array, ci5               | met          |
-| loop_pm            | replica-bias loop phase margin, with the array's base current as load                                             | >= 50 deg         | 79.63 (-20 C) / 80.49 (85 C)                 | 80.71 (-20 C) / 81.88 (85 C)                 | 78.68 (-20 C) / 79.21 (85 C)                 | extracted array, ci5               | met          |
-| wake               | from enable until the quiescent current stays within 2% of its final value                                        | <= 2 us           | 0.8482 (-20 C) / 0.7567 (85 C)               | 1.065 (-20 C) / 0.9721 (85 C)                | 0.6749 (-20 C) / 0.5913 (85 C)               | extracted array, ci5               | met          |
-| test_healthy       | 8-bit pass word (bit k is cell k) with every cell healthy, sequencer co-simulated                                 | >= 255 and <= 255 | 255                                          | 255                                          | 255                                          | extracted array, ci5               | met          |
-| test_short         | pass word with the emitter resistor of cell 2 shorted: bit 2 alone clear                                          | >= 251 and <= 251 | 251                                          | 251                                          | 251                                          | extracted array, ci5               | met          |
-| test_double        | pass word with the emitter resistor of cell 5 doubled: bit 5 alone clear                                          | >= 223 and <= 223 | 223                                          | 223                                          | 223                                          | extracted array, ci5               | met          |
-| quiescent_power    | quiescent power from both rails, taken from a transient after settling                                            | <= 72 mW          | 49.4                                         | -                                            | -                                            | extracted array, ci5               | met          |
-| oip3               | figure twotone.oip3_dbm                                                                                           | >= 16 dBm         | 19.29                                        | -                                            | -                                            | extracted array, ci5               | stretch, met |
-| efficiency         | collector efficiency of the array at P1dB                                                                         | >= 18 %           | 21.94                                        | 22.09                                        | 21.67                                        | extracted array, ci5               | stretch, met |
-| main_tt            | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.657                                        | -                                            | -                                            | extracted array, ci5               | met          |
-| main               | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.657                                        | 8.003                                        | 9.34                                         | extracted array, ci5               | met          |
-| rf_stability       | least Edwards-Sinsky mu factor from 10 MHz to 20 GHz                                                              | >= 1              | 1.058                                        | 1.048                                        | 1.072                                        | extracted array, ci5               | met          |
-| nodeset            | largest difference of any cell's current between operating points from cold and hot nodesets                      | <= 1 %            | 0.0001318                                    | 2.431e-05                                    | 2.248e-05                                    | extracted array, ci5               | met          |
-| model_p1db         | \|model P1dB - transistor P1dB\|, model parameters from block runs at the same corner                             | <= 0.5 dB         | 0.01965                                      | 0.05896                                      | 0.02281                                      | model against the transistors, ci5 | met          |
-| seq_bench_failures | self-checking Icarus bench around the model, with a reset test failing on any unknown output                      | <= 0              | 0                                            | -                                            | -                                            | model (Icarus), ci5                | met          |
-| seq_bench_checks   | checks that the bench made                                                                                        | >= 8              | 78                                           | -                                            | -                                            | model (Icarus), ci5                | met          |
-| seq_setup          | worst setup slack at the slow and fast corners with a 5% derate, stock OpenROAD flow                              | >= 0 ns           | 77.55                                        | -                                            | -                                            | routed logic, ci5                  | met          |
-| seq_hold           | worst hold slack at the slow and fast corners with a 5% derate                                                    | >= 0 ns           | 0.09071                                      | -                                            | -                                            | routed logic, ci5                  | met          |
-| seq_route          | violations left after detailed routing                                                                            | <= 0              | 0                                            | -                                            | -                                            | routed logic, ci5                  | met          |
+| gain               | small-signal transducer power gain at 2.45 GHz, 50 ohm in and out                                                 | >= 14 dB          | 24.36 (-20 C) / 21.42 (85 C)                 | 23.07 (-20 C) / 20.11 (85 C)                 | 25.63 (-20 C) / 22.66 (85 C)                 | extracted array, ci7               | met          |
+| compression_6dbm   | small-signal gain less the gain at the drive giving 6 dBm output                                                  | >= -1 and <= 1 dB | 0.4175 (-20 C) / 0.5191 (85 C)               | 0.541 (-20 C) / 0.7152 (85 C)                | 0.325 (-20 C) / 0.3875 (85 C)                | extracted array, ci7               | met          |
+| hot_cell           | one cell 10 K hotter (instance offset, with self-heating): its collector current from the median of the others    | <= 20 %           | 5.71 (-20 C) / 4.47 (85 C)                   | 5.107 (-20 C) / 3.976 (85 C)                 | 6.248 (-20 C) / 4.888 (85 C)                 | extracted array, ci7               | met          |
+| base_current       | least average base current of the eight cells, positive into the base, at the drive giving 6 dBm on a 1.26 V rail | >= 0 uA           | 2.792 (-20 C, 1.26 V) / 6.388 (85 C, 1.26 V) | 4.759 (-20 C, 1.26 V) / 10.78 (85 C, 1.26 V) | 1.448 (-20 C, 1.26 V) / 3.409 (85 C, 1.26 V) | extracted array, ci7               | met          |
+| mismatch           | standard deviation of the eight cell currents over their mean, each fixed-seed sample, no trim                    | <= 5 %            | 0.956 to 2.56 (30 samples)                   | -                                            | -                                            | extracted array, ci7               | met          |
+| loop_pm            | replica-bias loop phase margin, with the array's base current as load                                             | >= 50 deg         | 79.63 (-20 C) / 80.49 (85 C)                 | 80.71 (-20 C) / 81.88 (85 C)                 | 78.68 (-20 C) / 79.21 (85 C)                 | extracted array, ci7               | met          |
+| wake               | from enable until the quiescent current stays within 2% of its final value                                        | <= 2 us           | 0.8402 (-20 C) / 0.7524 (85 C)               | 1.057 (-20 C) / 0.9675 (85 C)                | 0.6664 (-20 C) / 0.5874 (85 C)               | extracted array, ci7               | met          |
+| test_healthy       | 8-bit pass word (bit k is cell k) with every cell healthy, sequencer co-simulated                                 | >= 255 and <= 255 | 255                                          | 255                                          | 255                                          | extracted array, ci7               | met          |
+| test_short         | pass word with the emitter resistor of cell 2 shorted: bit 2 alone clear                                          | >= 251 and <= 251 | 251                                          | 251                                          | 251                                          | extracted array, ci7               | met          |
+| test_double        | pass word with the emitter resistor of cell 5 doubled: bit 5 alone clear                                          | >= 223 and <= 223 | 223                                          | 223                                          | 223                                          | extracted array, ci7               | met          |
+| quiescent_power    | quiescent power from both rails, taken from a transient after settling                                            | <= 72 mW          | 49.4                                         | -                                            | -                                            | extracted array, ci7               | met          |
+| oip3               | figure twotone.oip3_dbm                                                                                           | >= 16 dBm         | 19.11                                        | -                                            | -                                            | extracted array, ci7               | stretch, met |
+| efficiency         | collector efficiency of the array at P1dB                                                                         | >= 18 %           | 21.94                                        | 22.11                                        | 21.67                                        | extracted array, ci7               | stretch, met |
+| main_tt            | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.657                                        | -                                            | -                                            | extracted array, ci7               | met          |
+| main               | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.657                                        | 8.007                                        | 9.339                                        | extracted array, ci7               | met          |
+| rf_stability       | least Edwards-Sinsky mu factor from 10 MHz to 20 GHz                                                              | >= 1              | 1.058                                        | 1.048                                        | 1.072                                        | extracted array, ci7               | met          |
+| nodeset            | largest difference of any cell's current between operating points from cold and hot nodesets                      | <= 1 %            | 0.0001318                                    | 3.348e-05                                    | 2.249e-05                                    | extracted array, ci7               | met          |
+| model_p1db         | \|model P1dB - transistor P1dB\|, model parameters from block runs at the same corner                             | <= 0.5 dB         | 0.01963                                      | 0.05844                                      | 0.02216                                      | model against the transistors, ci7 | met          |
+| seq_bench_failures | self-checking Icarus bench around the model, with a reset test failing on any unknown output                      | <= 0              | 0                                            | -                                            | -                                            | model (Icarus), ci7                | met          |
+| seq_bench_checks   | checks that the bench made                                                                                        | >= 8              | 78                                           | -                                            | -                                            | model (Icarus), ci7                | met          |
+| seq_setup          | worst setup slack at the slow and fast corners with a 5% derate, stock OpenROAD flow                              | >= 0 ns           | 77.55                                        | -                                            | -                                            | routed logic, ci7                  | met          |
+| seq_hold           | worst hold slack at the slow and fast corners with a 5% derate                                                    | >= 0 ns           | 0.09071                                      | -                                            | -                                            | routed logic, ci7                  | met          |
+| seq_route          | violations left after detailed routing                                                                            | <= 0              | 0                                            | -                                            | -                                            | routed logic, ci7                  | met          |
 <!-- end generated -->
 
 ### 5.3 The project's own rows
@@ -206,43 +206,44 @@ The rows below are the project's own, added for the design reviews' cases. They 
 same run.
 
 <!-- generated: tools/datasheet_tables.py project -->
-| row                        | parameter                                                                                                                   | limit         | tt                                 | slow_cold                          | fast_hot                         | from                 | status |
-|----------------------------|-----------------------------------------------------------------------------------------------------------------------------|---------------|------------------------------------|------------------------------------|----------------------------------|----------------------|--------|
-| wake_peak                  | peak array current over its final value, IO rail first then a fast vcc step, and en before the IO rail                      | <= 1.5        | 1.014 (-20 C) / 1.004 (85 C)       | 1.002 (-20 C) / 1 (85 C)           | 1.037 (-20 C) / 1.016 (85 C)     | extracted array, ci5 | met    |
-| wake_final                 | array current after wake-up from discharged supplies, distance from 26.9 mA                                                 | <= 20 %       | 1.785 (-20 C) / 1.831 (85 C)       | 10.2 (-20 C) / 7.035 (85 C)        | 8.082 (-20 C) / 12.27 (85 C)     | extracted array, ci5 | met    |
-| mission_after_test         | least cell current after reset and after done, sequencer co-simulated                                                       | >= 2.4 mA     | 3.358                              | 3.02                               | 3.775                            | extracted array, ci5 | met    |
-| edge_repeat                | 1 when a cell set at a window edge gives the same word twice with no unknown bit                                            | >= 1 and <= 1 | 1                                  | -                                  | -                                | extracted array, ci5 | met    |
-| wake_order_settle          | from the last supply good until the array current stays within 2 % of its final value, en high before vddio or tied to dvdd | <= 2 us       | 0.5339 (-20 C) / 0.4786 (85 C)     | 0.788 (-20 C) / 0.703 (85 C)       | 0.3322 (-20 C) / 0.3051 (85 C)   | extracted array, ci5 | met    |
-| wake_order_final           | array current at the end of the late-supply runs, distance from 26.9 mA                                                     | <= 20 %       | 1.785 (-20 C) / 1.831 (85 C)       | 10.2 (-20 C) / 7.035 (85 C)        | 8.082 (-20 C) / 12.27 (85 C)     | extracted array, ci5 | met    |
-| wake_order_settle_mismatch | as wake_order_settle, every sample of a fixed-seed mismatch run                                                             | <= 2 us       | -                                  | 0.741 to 0.823 (10 samples)        | -                                | extracted array, ci5 | met    |
-| wake_order_final_mismatch  | as wake_order_final, every sample of a fixed-seed mismatch run                                                              | <= 20 %       | -                                  | 7.75 to 14.1 (10 samples)          | -                                | extracted array, ci5 | met    |
-| bias_off                   | largest array current while the bias is meant to be off (en low or vddio under a third), over 26.9 mA, four supply orders   | <= 1 %        | 0.004045 (-20 C) / 0.002076 (85 C) | 0.004445 (-20 C) / 0.002534 (85 C) | 0.002847 (-20 C) / 0.0185 (85 C) | extracted array, ci5 | met    |
-| bias_mismatch              | sigma over mean of the mean cell current, fixed-seed mismatch samples (a ratio)                                             | <= 0.04       | 0.02204 (sigma/mean of 30 samples) | -                                  | -                                | extracted array, ci5 | met    |
-| p1db_temps_tt              | output power at 1 dB compression into 50 ohm, whole circuit, tt at -20 C and 85 C                                           | >= 6 dBm      | 8.945 (-20 C) / 8.245 (85 C)       | -                                  | -                                | extracted array, ci5 | met    |
-| p1db_temps_slow            | output power at 1 dB compression into 50 ohm, whole circuit, slow_cold at 85 C                                              | >= 6 dBm      | -                                  | 7.112 (85 C)                       | -                                | extracted array, ci5 | met    |
-| p1db_temps_fast            | output power at 1 dB compression into 50 ohm, whole circuit, fast_hot at -20 C                                              | >= 6 dBm      | -                                  | -                                  | 9.902 (-20 C)                    | extracted array, ci5 | met    |
+| row                        | parameter                                                                                                                   | limit         | tt                                 | slow_cold                          | fast_hot                          | from                 | status |
+|----------------------------|-----------------------------------------------------------------------------------------------------------------------------|---------------|------------------------------------|------------------------------------|-----------------------------------|----------------------|--------|
+| wake_peak                  | peak array current over its final value, IO rail first then a fast vcc step, and en before the IO rail                      | <= 1.5        | 1.015 (-20 C) / 1.005 (85 C)       | 1.002 (-20 C) / 1 (85 C)           | 1.038 (-20 C) / 1.018 (85 C)      | extracted array, ci7 | met    |
+| wake_final                 | array current after wake-up from discharged supplies, distance from 26.9 mA                                                 | <= 20 %       | 1.785 (-20 C) / 1.831 (85 C)       | 10.2 (-20 C) / 7.035 (85 C)        | 8.082 (-20 C) / 12.27 (85 C)      | extracted array, ci7 | met    |
+| mission_after_test         | least cell current after reset and after done, sequencer co-simulated                                                       | >= 2.4 mA     | 3.358                              | 3.02                               | 3.775                             | extracted array, ci7 | met    |
+| edge_repeat                | 1 when a cell set at a window edge gives the same word twice with no unknown bit                                            | >= 1 and <= 1 | 1                                  | -                                  | -                                 | extracted array, ci7 | met    |
+| wake_order_settle          | from the last supply good until the array current stays within 2 % of its final value, en high before vddio or tied to dvdd | <= 2 us       | 0.5237 (-20 C) / 0.472 (85 C)      | 0.7787 (-20 C) / 0.7007 (85 C)     | 0.3237 (-20 C) / 0.2989 (85 C)    | extracted array, ci7 | met    |
+| wake_order_final           | array current at the end of the late-supply runs, distance from 26.9 mA                                                     | <= 20 %       | 1.785 (-20 C) / 1.831 (85 C)       | 10.2 (-20 C) / 7.035 (85 C)        | 8.082 (-20 C) / 12.27 (85 C)      | extracted array, ci7 | met    |
+| wake_order_settle_mismatch | as wake_order_settle, every sample of a fixed-seed mismatch run                                                             | <= 2 us       | -                                  | 0.733 to 0.818 (10 samples)        | -                                 | extracted array, ci7 | met    |
+| wake_order_final_mismatch  | as wake_order_final, every sample of a fixed-seed mismatch run                                                              | <= 20 %       | -                                  | 7.75 to 14.1 (10 samples)          | -                                 | extracted array, ci7 | met    |
+| bias_off                   | largest array current while the bias is meant to be off (en low or vddio under a third), over 26.9 mA, four supply orders   | <= 1 %        | 0.004689 (-20 C) / 0.00241 (85 C)  | 0.004842 (-20 C) / 0.002775 (85 C) | 0.004136 (-20 C) / 0.01892 (85 C) | extracted array, ci7 | met    |
+| bias_mismatch              | sigma over mean of the mean cell current, fixed-seed mismatch samples (a ratio)                                             | <= 0.04       | 0.02204 (sigma/mean of 30 samples) | -                                  | -                                 | extracted array, ci7 | met    |
+| mu_temps                   | least Edwards-Sinsky mu factor from 10 MHz to 20 GHz, each corner at -20 C and 85 C                                         | >= 1          | 1.058 (-20 C) / 1.058 (85 C)       | 1.048 (-20 C) / 1.048 (85 C)       | 1.066 (-20 C) / 1.072 (85 C)      | extracted array, ci7 | met    |
+| p1db_temps_tt              | output power at 1 dB compression into 50 ohm, whole circuit, tt at -20 C and 85 C                                           | >= 6 dBm      | 8.943 (-20 C) / 8.251 (85 C)       | -                                  | -                                 | extracted array, ci7 | met    |
+| p1db_temps_slow            | output power at 1 dB compression into 50 ohm, whole circuit, slow_cold at 85 C                                              | >= 6 dBm      | -                                  | 7.129 (85 C)                       | -                                 | extracted array, ci7 | met    |
+| p1db_temps_fast            | output power at 1 dB compression into 50 ohm, whole circuit, fast_hot at -20 C                                              | >= 6 dBm      | -                                  | -                                  | 9.896 (-20 C)                     | extracted array, ci7 | met    |
 <!-- end generated -->
 
 ### 5.4 Efficiency at both temperature ends
 
 Collector efficiency of the array at P1dB is a stretch figure (18 %). It is given below at both
 temperature ends of every corner, from each rf_p1db run of the main and p1db_temps rows, and the
-last column says where it falls under 18 %. It falls under at slow_cold, 85 C alone (17.60 %),
+last column says where it falls under 18 %. It falls under at slow_cold, 85 C alone (17.67 %),
 where the rail is lowest and the junctions hottest; the independent measurement of the design
 review gave 17.6 % there too.
 
 <!-- generated: tools/datasheet_tables.py efficiency -->
 | corner    | temperature | vcc    | P1dB (dBm) | collector efficiency (%) | against 18 % |
 |-----------|-------------|--------|------------|--------------------------|--------------|
-| tt        | -20 C       | 1.2 V  | 8.95       | 23.73                    | at or above  |
+| tt        | -20 C       | 1.2 V  | 8.94       | 23.72                    | at or above  |
 | tt        | 27 C        | 1.2 V  | 8.66       | 21.94                    | at or above  |
-| tt        | 85 C        | 1.2 V  | 8.24       | 19.66                    | at or above  |
-| slow_cold | -20 C       | 1.14 V | 8.00       | 22.09                    | at or above  |
-| slow_cold | 85 C        | 1.14 V | 7.11       | 17.60                    | UNDER        |
-| fast_hot  | -20 C       | 1.26 V | 9.90       | 25.49                    | at or above  |
+| tt        | 85 C        | 1.2 V  | 8.25       | 19.69                    | at or above  |
+| slow_cold | -20 C       | 1.14 V | 8.01       | 22.11                    | at or above  |
+| slow_cold | 85 C        | 1.14 V | 7.13       | 17.67                    | UNDER        |
+| fast_hot  | -20 C       | 1.26 V | 9.90       | 25.45                    | at or above  |
 | fast_hot  | 85 C        | 1.26 V | 9.34       | 21.67                    | at or above  |
 
-From rf_p1db on the extracted array in ci5, every corner and temperature that the main and
+From rf_p1db on the extracted array in ci7, every corner and temperature that the main and
 p1db_temps rows ran.
 <!-- end generated -->
 
@@ -252,12 +253,12 @@ The curves are drawn by tools/plots.py (section 11). Each title names its bench,
 and run.
 
 Transducer gain, input and output match and the mu factor from 10 MHz to 20 GHz at tt, 27 C, from
-rf_sp in ci5.
+rf_sp in ci7.
 
 ![S-parameters and mu at tt](plots/gain_tt.png)
 
 Output power and gain against available input power at tt, 27 C, from rf_p1db's two passes (the
-first pass's 21-period levels and the settled pair around P1dB) in ci5, with the model's own sweep from the model bench of the same run (section 7) on the same axes.
+first pass's 21-period levels and the settled pair around P1dB) in ci7, with the model's own sweep from the model bench of the same run (section 7) on the same axes.
 The red line is 1 dB under the small-signal gain.
 
 ![output power and gain against input power at tt](plots/compression_tt.png)
@@ -265,14 +266,14 @@ The red line is 1 dB under the small-signal gain.
 Collector current of every cell against temperature at tt, with cell 3 10 K hotter than the
 others, from the hotcell bench run at -20, 0, 27, 55 and 85 C on the extracted array
 (`signoff sim signoff/leybal.toml hotcell --corner tt --at temp=-20,0,27,55,85 -j 2`, run of
-2026-12-24 on the same circuit as ci5). The hot cell carries 5.7 % more than the median of the
+2026-12-24 on the same circuit as ci7). The hot cell carries 5.7 % more than the median of the
 others at -20 C, 5.1 % at 27 C and 4.5 % at 85 C. The seven others share one current, since the
 bench draws no mismatch.
 
 ![cell currents against temperature, one cell hot](plots/hotcell_tt.png)
 
-Start-up from discharged supplies at tt, 27 C, from the wake bench's main run in ci5. The supplies
-ramp over 1 us and en rises at 2 us. The array current settles within 2 % by 0.79 us after en.
+Start-up from discharged supplies at tt, 27 C, from the wake bench's main run in ci7. The supplies
+ramp over 1 us and en rises at 2 us. The array current settles within 2 % by 0.78 us after en.
 
 ![wake-up at tt](plots/wake_tt.png)
 
@@ -417,14 +418,14 @@ section 5.
 <!-- generated: tools/datasheet_tables.py model -->
 | figure                         | tt       | slow_cold | fast_hot |
 |--------------------------------|----------|-----------|----------|
-| model.cell_ic_err_pct          | 0.007848 | -0.1626   | 0.3649   |
+| model.cell_ic_err_pct          | 0.007871 | -0.1626   | 0.3649   |
 | model.hot_cell_err_pct         | 0.3883   | 0.4586    | 0.3428   |
-| model.p1db_delta_db            | 0.01965  | 0.05896   | 0.02281  |
-| model.p1db_model_dbm           | 8.677    | 8.062     | 9.318    |
-| model.p1db_transistor_dbm      | 8.657    | 8.003     | 9.34     |
-| rf_p1db.p1db_dbm (transistors) | 8.657    | 8.003     | 9.34     |
+| model.p1db_delta_db            | 0.01963  | 0.05844   | 0.02216  |
+| model.p1db_model_dbm           | 8.677    | 8.065     | 9.317    |
+| model.p1db_transistor_dbm      | 8.657    | 8.007     | 9.339    |
+| rf_p1db.p1db_dbm (transistors) | 8.657    | 8.007     | 9.339    |
 
-The model's figures as its bench printed them, and the extracted array's P1dB, ci5.
+The model's figures as its bench printed them, and the extracted array's P1dB, ci7.
 <!-- end generated -->
 
 Two records are too long for the transistors and come from the model with model/params_tt.txt
@@ -452,7 +453,7 @@ The picture below is generated by `make layout-plot` from the drawn GDS.
 
 ![the drawn array](plots/pa_array.png)
 
-In ci5 the array's own configuration (`signoff run signoff/pa_array.toml`, kind analog) ended in
+In ci7 the array's own configuration (`signoff run signoff/pa_array.toml`, kind analog) ended in
 SIGNOFF PASS with the results below.
 
 | check        | result                                                                        |
@@ -478,7 +479,6 @@ point; Leybal design failures, entry 65); the mismatch rows run at tt alone.
 | drawn_array_paths  | design review D1, D2 and D4: the array's RF and DC paths of a fraction of an ohm within the kit's current limits, a drawn ground bus, the path table and a recorded rc-extraction run are not built yet |
 | drawn_array_ties   | design review D3: the live HBTs' substrate tie rings are not contacted or strapped to a grounded ring yet                                                                                               |
 | drawn_array_halves | design review D5: cells as two self-contained halves mirrored about the array's centre, with the one-device hot run and the half-cell test cases, are not built yet                                     |
-| predriver_rpd_row  | design review D6: R_PD at a drawable size and the project row holding rf_sp.mu_min at 1 or more at both temperature ends of every corner are not built yet                                              |
 <!-- end generated -->
 
 ## 10. Runs outside CI

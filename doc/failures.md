@@ -383,19 +383,20 @@ with the older bench rerun beside the new one where a figure is compared.
     configuration's reltol of 1e-4, at about three Newton iterations a time point, with 1.7 ms of
     device evaluation each (ngspice's rusage on rf_6dbm: 78.6 of 93.7 s in the load, PSP103 the
     largest part); the wake bench ran all four of its transients for each mismatch sample, whose
-    rows read two of them; and the sequencer's Icarus bench stepped the model every 1 ns over
-    852 us. Fix, each measured beside the old bench at the same time on the development machine
+    rows read two of them; and the sequencer's Icarus bench stepped the model every 1 ns over 852
+    us. Fix, each measured beside the old bench at the same time on the development machine
     (`signoff sim`, one thread a run): reltol 1e-3 in rf_p1db and rf_6dbm (P1dB 0.009 to 0.01 dB
     higher at tt, both temperature ends, and the compression within 0.003 dB at slow_cold, 1.26 V;
-    15 and 11 % less CPU), and for a while in the wake decks too (settle times within 0.01 us,
-    29 % less; taken back in entry 67); runs b and c alone for wake's mismatch samples (the wake_order bench, the
-    same figures to the last digit); the bench's model in 5 ns steps (the same words and window
-    edges; 132 s to 31 s). A fresh clone then ran `.ci/run` green on two cores in 97.1
-    CPU-minutes (5777 s user, 49 s system) and 49 min 50 s (ci5, with reltol 1e-3 in the wake
-    decks too), its longest simulation 3.5 minutes
-    (rf_p1db at slow_cold, 85 C). Its P1dB at tt, 27 C, slow_cold, 85 C, fast_hot, -20 C and
-    fast_hot, 85 C (8.657, 7.112, 9.902 and 9.340 dBm) came within 0.002, 0.031, 0.009 and 0.003 dB
-    of the settled reference of entry 53.
+    15 and 11 % less CPU), and for a while in the wake decks too (settle times within 0.01 us, 29 %
+    less; taken back in entry 67); runs b and c alone for wake's mismatch samples (the wake_order
+    bench, the same figures to the last digit); the bench's model in 5 ns steps (the same words and
+    window edges; 132 s to 31 s). A fresh clone then ran `.ci/run` green on two cores in 97.1
+    CPU-minutes (5777 s user, 49 s system) and 49 min 50 s (ci5, with reltol 1e-3 in the wake decks
+    too), its longest simulation 3.5 minutes (rf_p1db at slow_cold, 85 C). Its P1dB at tt, 27 C,
+    slow_cold, 85 C, fast_hot, -20 C and fast_hot, 85 C (8.657, 7.112, 9.902 and 9.340 dBm) came
+    within 0.002, 0.031, 0.009 and 0.003 dB of the settled reference of entry 53. After entries 66
+    and 67 (R_PD, C_OUT, wake back at 1e-4) the fresh-clone run on two cores took 96.5 CPU-minutes
+    (5746 s user, 46 s system) and 50 min 16 s (ci7), its longest simulation 2.9 minutes.
 64. **Cuts tried and dropped.** KLU in the wake decks (8 % less) and in the testmode decks (2 %);
     a 10 ns largest step in wake (no gain: the truncation error, not the limit, held the step);
     24 steps a period in rf_6dbm (8 % less for a coarser fundamental). Left as they are: the model
