@@ -80,9 +80,10 @@ def figures(folder):
     out["pq_mw"] = tail_mean(t, power, PQ_WINDOW) * 1e3
     out["ipd_ma"] = tail_mean(t, ipd, PQ_WINDOW) * 1e3
     out["rfout_dc_ua"] = abs(tail_mean(t, vrfout, PQ_WINDOW)) / R_LOAD * 1e6
+    records = {run: run_record(folder, run) for run in ("a", "b", "c")}
     peaks, off = {}, {"main": off_peak(t, iarr, t_en)}
-    for run in ("a", "b", "c"):
-        t_r, i_r, ven_r, vcc_r, vio_r, *rest = run_record(folder, run)
+    for run, record in records.items():
+        t_r, i_r, ven_r, vcc_r, vio_r, *rest = record
         # over the main run's settled current; the run must itself have settled to it by its end
         peaks[f"peak_{run}"] = settled_peak_ratio(t_r, i_r, t_r[0], iq)
         if run == "b":
@@ -91,7 +92,7 @@ def figures(folder):
             off[run] = off_peak(t_r, i_r, rising_edge(t_r, ven_r))
     out.update(peaks)
     out["peak_ratio"] = worst(peaks)[1]
-    out.update(late_figures(folder))
+    out.update(late_figures(folder, records))
     out["off_pct"] = worst(off)[1] / I_TARGET * 100
     return out
 
@@ -103,11 +104,11 @@ def run_record(folder, run):
     return need(read(path), *names, path=path)
 
 
-def late_figures(folder):
-    """late_settle_us and late_err_pct, the worse of runs b and c."""
+def late_figures(folder, records=None):
+    """late_settle_us and late_err_pct, the worse of runs b and c (records: those already read)."""
     late, error = {}, {}
     for run in ("b", "c"):
-        t_r, i_r, _, vcc_r, vio_r, vdv_r = run_record(folder, run)
+        t_r, i_r, _, vcc_r, vio_r, vdv_r = records[run] if records else run_record(folder, run)
         good = max(first_crossing(t_r, v, SUPPLY_GOOD, name)
                    for v, name in ((vcc_r, "vcc"), (vio_r, "vddio"), (vdv_r, "dvdd")))
         late[run] = settle_time(t_r, i_r, good) * 1e6
