@@ -22,7 +22,10 @@ CI runs .ci/run, which installs what the project uses and runs `make test`. The 
 by hand from the project's root. A fresh clone with an empty HOME ran `.ci/run` green on two cores
 (`taskset -c 0,1`, under `/usr/bin/time -v`) on 2026-12-24: 96.5 CPU-minutes (5746 s user and 46 s
 system) and 50 min 16 s of wall time, SIGNOFF PASS for both configurations, its longest simulation
-2.9 minutes (rf_6dbm at tt, 85 C, 1.26 V). This is the run named ci7 in the datasheet.
+2.9 minutes (rf_6dbm at tt, 85 C, 1.26 V). This is the run named ci7 in the datasheet. A second fresh
+clone, after a change to meas/wake_post.py that left its output the same, ran green the same way
+in 84.5 CPU-minutes (5029 s user and 40 s system) and 44 min 1 s, on a machine with fewer other
+jobs running.
 
     make          the sequencer for ngspice's d_cosim, and the output array's layout
                   (build/pa_array.gds) with its extraction
