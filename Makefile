@@ -3,7 +3,8 @@
 #==============================================================================
 #   make        builds what the benches need from source (the sequencer for ngspice's d_cosim
 #               and the output array's layout and extraction, build/pa_array.*)
-#   make layout the output array's layout alone; make layout-plot its picture in doc/plots
+#   make layout the output array's layout alone; make layout-plot its picture in doc/plots;
+#               make paths its path and current table, build/pa_array.paths.md
 #   make sim    the main job: the whole driver at typical, 27 C; prints a table of every row its
 #               benches feed (figure, corner, temperature, value, limit)
 #   make test   the measurements' tests, signoff run on every configuration in signoff/, and the
@@ -19,7 +20,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit signoff pending start layout layout-plot clean crossings review testmode-margins loop-drive p1db-settle model-params model-records hotcell-sweep plots datasheet
+.PHONY: all sim test unit paths signoff pending start layout layout-plot clean crossings review testmode-margins testmode-halves hotcell-half loop-drive p1db-settle model-params model-records hotcell-sweep plots datasheet
 all: build/seq_cosim.vvp build/pa_array.gds build/pa_array.named.spice
 
 # The test sequencer, compiled for Icarus inside ngspice (d_cosim, simulation="ivlng").
@@ -31,6 +32,11 @@ build/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
 build/pa_array.gds: layout/pa_array.py
 	mkdir -p build
 	$(PYTHON_EXE) layout/pa_array.py $@
+
+# The paths of one half (the script writes their via counts and widths beside the GDS), against
+# their limits and the kit's current limits: tools/path_table.py, table in build/pa_array.paths.md.
+paths: build/pa_array.gds tools/path_table.py
+	$(PYTHON) tools/path_table.py build/pa_array.paths.json build/pa_array.paths.md
 
 # Its extraction by signoff, each cell's two npn13G2 named as in the schematic for the benches' probes.
 build/pa_array.named.spice: build/pa_array.gds layout/name_devices.py
@@ -62,7 +68,7 @@ pending:
 	@echo "==== signoff/pending: what is open, with its reason"
 	@cat signoff/pending
 
-test: unit pending signoff
+test: unit paths pending signoff
 
 # The benches' start point (benches/start.inc), generated from the typical mission solution.
 start: all
@@ -89,6 +95,17 @@ testmode-margins: all
 	failed=0; signoff sim benches/review.toml testmode_margins testmode_check -j $(JOBS) --out build/review/r5 | tee build/review/r5.log || failed=1; \
 	$(PYTHON) tools/sim_table.py benches/review.toml build/review/r5 | tee build/review/r5.md; \
 	$(PYTHON) tools/margins_table.py build/review/r5 | tee build/review/r5_cells.md; exit $$failed
+
+# Design review D5: one half of a cell with its R_E shorted or doubled, and one device 10 K hotter.
+testmode-halves: all
+	mkdir -p build/review
+	failed=0; signoff sim benches/review.toml testmode_halves --corner tt -j $(JOBS) --out build/review/halves | tee build/review/halves.log || failed=1; \
+	$(PYTHON) tools/sim_table.py benches/review.toml build/review/halves | tee build/review/halves.md; exit $$failed
+
+hotcell-half: all
+	mkdir -p build/review
+	failed=0; signoff sim benches/review.toml hotcell_half --corner tt --at temp=85 -j $(JOBS) --out build/review/hotcell_half | tee build/review/hotcell_half.log || failed=1; \
+	$(PYTHON) tools/sim_table.py benches/review.toml build/review/hotcell_half | tee build/review/hotcell_half.md; exit $$failed
 
 LOOP_DRIVE_PLACES := fast_hot:-20:1.26 slow_cold:-20:1.14 tt:27:1.2
 loop-drive:

@@ -14,38 +14,42 @@ RB   vbs   vbl  100
 RDRV drv   0    50
 
 *------------------------------------------------------------------------------
-* Array, each emitter return through its own ammeter
+* Array, each cell's base feed through its own ammeter
 *------------------------------------------------------------------------------
-xarr col drv vbl vbl vbl vbl vbl vbl vbl vbl g0 g1 g2 g3 g4 g5 g6 g7 0 pa_array
-VG0  g0  0  0
-VG1  g1  0  0
-VG2  g2  0  0
-VG3  g3  0  0
-VG4  g4  0  0
-VG5  g5  0  0
-VG6  g6  0  0
-VG7  g7  0  0
+* The emitter returns are drawn onto the array's one gnd port, so each cell is read at its
+* base: with equal devices a cell's base current follows its collector current.
+xarr col drv b0 b1 b2 b3 b4 b5 b6 b7 0 pa_array
+VB0  vbl  b0  0
+VB1  vbl  b1  0
+VB2  vbl  b2  0
+VB3  vbl  b3  0
+VB4  vbl  b4  0
+VB5  vbl  b5  0
+VB6  vbl  b6  0
+VB7  vbl  b7  0
 
 .control
 set num_threads=1
 op
-let ie = vector(8)
-let ie[0] = i(vg0)
-let ie[1] = i(vg1)
-let ie[2] = i(vg2)
-let ie[3] = i(vg3)
-let ie[4] = i(vg4)
-let ie[5] = i(vg5)
-let ie[6] = i(vg6)
-let ie[7] = i(vg7)
-let mean = mean(ie)
-if mean < 0.1m
-  echo "array_spread: the cells are off, mean emitter current $&mean A"
+let ib = vector(8)
+let ib[0] = i(vb0)
+let ib[1] = i(vb1)
+let ib[2] = i(vb2)
+let ib[3] = i(vb3)
+let ib[4] = i(vb4)
+let ib[5] = i(vb5)
+let ib[6] = i(vb6)
+let ib[7] = i(vb7)
+let mean = mean(ib)
+let iarr_ma = 1000 * i(vcc) * -1
+if mean < 1u
+  echo "array_spread: the cells are off, mean base current $&mean A"
   quit 1
 end
-let ie_spread_pct = 100 * (vecmax(ie) - vecmin(ie)) / mean
-let ie_mean_ma = 1000 * mean
-print ie_spread_pct
-print ie_mean_ma
+let ib_spread_pct = 100 * (vecmax(ib) - vecmin(ib)) / mean
+let ib_mean_ua = 1e6 * mean
+print ib_spread_pct
+print ib_mean_ua
+print iarr_ma
 .endc
 .end

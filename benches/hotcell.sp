@@ -27,7 +27,7 @@ let ic4=@q.xdut.xarr.xq4a.qnpn13g2[ic] + @q.xdut.xarr.xq4b.qnpn13g2[ic]
 let ic5=@q.xdut.xarr.xq5a.qnpn13g2[ic] + @q.xdut.xarr.xq5b.qnpn13g2[ic]
 let ic6=@q.xdut.xarr.xq6a.qnpn13g2[ic] + @q.xdut.xarr.xq6b.qnpn13g2[ic]
 let ic7=@q.xdut.xarr.xq7a.qnpn13g2[ic] + @q.xdut.xarr.xq7b.qnpn13g2[ic]
-let vbe3=v(xdut.xarr.bb3)-v(xdut.xarr.e3)
+let vbe3=v(xdut.xarr.bb3a)-v(xdut.xarr.e3a)
 wrdata cold.txt ic0 ic1 ic2 ic3 ic4 ic5 ic6 ic7 vbe3
 alter @q.xdut.xarr.xq3a.qnpn13g2[dtemp]=10
 alter @q.xdut.xarr.xq3b.qnpn13g2[dtemp]=10
@@ -40,7 +40,7 @@ let ic4=@q.xdut.xarr.xq4a.qnpn13g2[ic] + @q.xdut.xarr.xq4b.qnpn13g2[ic]
 let ic5=@q.xdut.xarr.xq5a.qnpn13g2[ic] + @q.xdut.xarr.xq5b.qnpn13g2[ic]
 let ic6=@q.xdut.xarr.xq6a.qnpn13g2[ic] + @q.xdut.xarr.xq6b.qnpn13g2[ic]
 let ic7=@q.xdut.xarr.xq7a.qnpn13g2[ic] + @q.xdut.xarr.xq7b.qnpn13g2[ic]
-let vbe3=v(xdut.xarr.bb3)-v(xdut.xarr.e3)
+let vbe3=v(xdut.xarr.bb3a)-v(xdut.xarr.e3a)
 wrdata hot.txt ic0 ic1 ic2 ic3 ic4 ic5 ic6 ic7 vbe3
 .endc
 .end

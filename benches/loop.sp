@@ -43,7 +43,7 @@ Iinj   0   vbr dc 0 ac 0
 xrb  vb vbr ipd iwin vcc vddio dvdd en 0 replica_bias
 xtb  vcc vcc_pa vb b0 b1 b2 b3 b4 b5 b6 b7 cen cen cen cen cen cen cen cen tm iwin strobe
 +    vddio dvdd win_hi win_lo 0 test_block
-xarr col drv b0 b1 b2 b3 b4 b5 b6 b7 0 0 0 0 0 0 0 0 0 pa_array
+xarr col drv b0 b1 b2 b3 b4 b5 b6 b7 0 pa_array
 * choke from the sensed rail to the collectors, output through a DC block into 50 ohm
 xlc  vcc_pa col coil l=5n
 xco  col rfout cap_cmim w=65.8u l=65.8u

@@ -52,22 +52,22 @@ let ib4=@q.xdut.xarr.xq4a.qnpn13g2[ib] + @q.xdut.xarr.xq4b.qnpn13g2[ib]
 let ib5=@q.xdut.xarr.xq5a.qnpn13g2[ib] + @q.xdut.xarr.xq5b.qnpn13g2[ib]
 let ib6=@q.xdut.xarr.xq6a.qnpn13g2[ib] + @q.xdut.xarr.xq6b.qnpn13g2[ib]
 let ib7=@q.xdut.xarr.xq7a.qnpn13g2[ib] + @q.xdut.xarr.xq7b.qnpn13g2[ib]
-let ve0=v(xdut.xarr.e0)
-let ve1=v(xdut.xarr.e1)
-let ve2=v(xdut.xarr.e2)
-let ve3=v(xdut.xarr.e3)
-let ve4=v(xdut.xarr.e4)
-let ve5=v(xdut.xarr.e5)
-let ve6=v(xdut.xarr.e6)
-let ve7=v(xdut.xarr.e7)
-let vbb0=v(xdut.xarr.bb0)
-let vbb1=v(xdut.xarr.bb1)
-let vbb2=v(xdut.xarr.bb2)
-let vbb3=v(xdut.xarr.bb3)
-let vbb4=v(xdut.xarr.bb4)
-let vbb5=v(xdut.xarr.bb5)
-let vbb6=v(xdut.xarr.bb6)
-let vbb7=v(xdut.xarr.bb7)
+let ve0=v(xdut.xarr.e0a)
+let ve1=v(xdut.xarr.e1a)
+let ve2=v(xdut.xarr.e2a)
+let ve3=v(xdut.xarr.e3a)
+let ve4=v(xdut.xarr.e4a)
+let ve5=v(xdut.xarr.e5a)
+let ve6=v(xdut.xarr.e6a)
+let ve7=v(xdut.xarr.e7a)
+let vbb0=v(xdut.xarr.bb0a)
+let vbb1=v(xdut.xarr.bb1a)
+let vbb2=v(xdut.xarr.bb2a)
+let vbb3=v(xdut.xarr.bb3a)
+let vbb4=v(xdut.xarr.bb4a)
+let vbb5=v(xdut.xarr.bb5a)
+let vbb6=v(xdut.xarr.bb6a)
+let vbb7=v(xdut.xarr.bb7a)
 let vb=v(xdut.vb)
 let vcol=v(xdut.col)
 let vvcc=v(vcc)

@@ -29,12 +29,11 @@ RLD  rfout 0 50
 + @q.xdut.xarr.xq5a.qnpn13g2[ib] @q.xdut.xarr.xq5b.qnpn13g2[ib] @q.xdut.xarr.xq6a.qnpn13g2[ib] @q.xdut.xarr.xq6b.qnpn13g2[ib] @q.xdut.xarr.xq7a.qnpn13g2[ib] @q.xdut.xarr.xq7b.qnpn13g2[ib]
 .tran {tstep} {(ss+top+hold_lo+hold_hi+3)*per}
 
-* KLU gave the same figures as the default solver on these transients (to 1e-4 dB) in about a
-* third less time; it is not used for .noise, which it breaks. reltol 1e-3, the simulator's
-* default, against the configuration's 1e-4: P1dB 0.01 dB higher and the compression at 6 dBm
-* within 0.003 dB, in 11 to 15 % less time; from the start points of benches/start.inc the
-* operating point converges with it at every condition of CI (Leybal design failures, entry 63).
-.option klu reltol=1e-3
+* reltol 1e-3, the simulator's default, against the configuration's 1e-4: P1dB 0.01 dB higher
+* and the compression at 6 dBm within 0.003 dB, in 11 to 15 % less time (Leybal design failures,
+* entry 63). The default solver, not KLU: on the redrawn array KLU's operating point failed at
+* every 85 C condition of CI but one, and the default solver's converged at all of them (entry 74).
+.option reltol=1e-3
 
 .control
 set wr_singlescale

@@ -30,16 +30,16 @@ RLD  rfout 0 50
 + @q.xdut.xarr.xq5a.qnpn13g2[ic] @q.xdut.xarr.xq5b.qnpn13g2[ic] @q.xdut.xarr.xq6a.qnpn13g2[ic] @q.xdut.xarr.xq6b.qnpn13g2[ic] @q.xdut.xarr.xq7a.qnpn13g2[ic] @q.xdut.xarr.xq7b.qnpn13g2[ic]
 .tran {tstep} {stop*per}
 
-* collector and emitters for the peak collector-emitter voltage
-.save v(xdut.col) v(xdut.xarr.e0) v(xdut.xarr.e1) v(xdut.xarr.e2) v(xdut.xarr.e3) v(xdut.xarr.e4)
-+ v(xdut.xarr.e5) v(xdut.xarr.e6) v(xdut.xarr.e7)
+* collector and emitters for the peak collector-emitter voltage (half a of each cell; the two
+* halves of a cell carry equal currents through equal R_E)
+.save v(xdut.col) v(xdut.xarr.e0a) v(xdut.xarr.e1a) v(xdut.xarr.e2a) v(xdut.xarr.e3a) v(xdut.xarr.e4a)
++ v(xdut.xarr.e5a) v(xdut.xarr.e6a) v(xdut.xarr.e7a)
 
-* KLU gave the same figures as the default solver on these transients (to 1e-4 dB) in about a
-* third less time; it is not used for .noise, which it breaks. reltol 1e-3, the simulator's
-* default, against the configuration's 1e-4: P1dB 0.01 dB higher and the compression at 6 dBm
-* within 0.003 dB, in 11 to 15 % less time; from the start points of benches/start.inc the
-* operating point converges with it at every condition of CI (Leybal design failures, entry 63).
-.option klu reltol=1e-3
+* reltol 1e-3, the simulator's default, against the configuration's 1e-4: P1dB 0.01 dB higher
+* and the compression at 6 dBm within 0.003 dB, in 11 to 15 % less time (Leybal design failures,
+* entry 63). The default solver, not KLU: on the redrawn array KLU's operating point failed at
+* every 85 C condition of CI but one, and the default solver's converged at all of them (entry 74).
+.option reltol=1e-3
 
 .control
 set wr_singlescale
@@ -60,14 +60,14 @@ while $pass < 3
   let ic5=@q.xdut.xarr.xq5a.qnpn13g2[ic] + @q.xdut.xarr.xq5b.qnpn13g2[ic]
   let ic6=@q.xdut.xarr.xq6a.qnpn13g2[ic] + @q.xdut.xarr.xq6b.qnpn13g2[ic]
   let ic7=@q.xdut.xarr.xq7a.qnpn13g2[ic] + @q.xdut.xarr.xq7b.qnpn13g2[ic]
-  let vce0=v(xdut.col)-v(xdut.xarr.e0)
-  let vce1=v(xdut.col)-v(xdut.xarr.e1)
-  let vce2=v(xdut.col)-v(xdut.xarr.e2)
-  let vce3=v(xdut.col)-v(xdut.xarr.e3)
-  let vce4=v(xdut.col)-v(xdut.xarr.e4)
-  let vce5=v(xdut.col)-v(xdut.xarr.e5)
-  let vce6=v(xdut.col)-v(xdut.xarr.e6)
-  let vce7=v(xdut.col)-v(xdut.xarr.e7)
+  let vce0=v(xdut.col)-v(xdut.xarr.e0a)
+  let vce1=v(xdut.col)-v(xdut.xarr.e1a)
+  let vce2=v(xdut.col)-v(xdut.xarr.e2a)
+  let vce3=v(xdut.col)-v(xdut.xarr.e3a)
+  let vce4=v(xdut.col)-v(xdut.xarr.e4a)
+  let vce5=v(xdut.col)-v(xdut.xarr.e5a)
+  let vce6=v(xdut.col)-v(xdut.xarr.e6a)
+  let vce7=v(xdut.col)-v(xdut.xarr.e7a)
   if $pass = 1
     wrdata coarse.txt v(amp) v(src) v(rfout) v(vcc) ic0 ic1 ic2 ic3 ic4 ic5 ic6 ic7 vce0 vce1 vce2 vce3 vce4 vce5 vce6 vce7
 

@@ -46,7 +46,7 @@ XCIN  rfin pin cap_cmim w=50u l=50u
 XPD   pin drv ipd vcc en_i gnd predriver
 * L_PD resonates the array input
 XLPD  drv vcc coil l=2n
-XARR  col drv b0 b1 b2 b3 b4 b5 b6 b7 gnd gnd gnd gnd gnd gnd gnd gnd gnd pa_array
+XARR  col drv b0 b1 b2 b3 b4 b5 b6 b7 gnd pa_array
 * L_C choke, 0.5 ohm DC: 13 mV at 26.9 mA
 XLC   vcc_pa col coil l=5n
 * Output match. L_C, L_S and C_SH present about 32 ohm at col; a 7 nH choke gave

@@ -4,8 +4,8 @@ Leybal design review: the project's table
 
 For each finding of "Leybal design review of the architecture" (R1 to R11), each case of the
 second review of the plan (cases 1 and 2), of the review of the first cut (C1 to C10) and of the
-review of the drawn array and the repaired circuit (D1 to D13), the bench, test or recorded run that
-shows it, and its status now. The run that made each figure is named in "Leybal 2.45 GHz power-amplifier driver,
+review of the drawn array and the repaired circuit (D1 to D13) and of the review of the sign-off's
+repair (E1 to E5), the bench, test or recorded run that shows it, and its status now. The run that made each figure is named in "Leybal 2.45 GHz power-amplifier driver,
 datasheet", section 5, a ``signoff run signoff/leybal.toml`` on the extracted array unless said
 otherwise. The review runs named below are in that datasheet's section 10.
 
@@ -35,7 +35,7 @@ Each finding of the first review is given below with what shows it and its statu
      - built; the pre-driver's first mirror spread 2.9 to 7.8 mA (Leybal design failures, entry 10), now a 1:8 copy fed 1.0 mA (8.1 to 8.4 mA over the corners, design review D12), see entry 26
    * - R4
      - cell currents not measurable after extraction
-     - pa_array ports g0..g7; benches read each cell's npn13G2 currents (@q...[ic], [ib]), which keep their names in an extracted array; the current arithmetic is tested in tests/test_cells.py and tests/test_rf.py
+     - benches read each half's npn13G2 currents (@q...[ic], [ib]), which keep their names in an extracted array (the ports g0..g7 of the first drawing are gone with the drawn ground); the current arithmetic is tested in tests/test_cells.py and tests/test_rf.py
      - built: every bench reads each cell's two devices on the extracted array (layout/name_devices.py names them)
    * - R5
      - mismatch budget
@@ -64,7 +64,7 @@ Each finding of the first review is given below with what shows it and its statu
    * - R11
      - efficiency stretch out of class-A reach
      - rf_p1db prints eff_pct at every corner
-     - built: rf_p1db prints eff_pct at every corner; at P1dB (8.0 to 9.3 dBm, higher than the plan's 6.7) the array's average current rises, and the row printed met (21.67 to 22.11 %) in the run that the datasheet's section 5 names; at slow_cold, 85 C it is 17.67 %, under 18 % (design review D11)
+     - built: rf_p1db prints eff_pct at every corner; at P1dB (8.0 to 9.3 dBm, higher than the plan's 6.7) the array's average current rises, and the row printed met (21.67 to 22.11 %) in the run that the datasheet's section 5 names; at slow_cold, 85 C it was 17.67 %, under 18 %, on the first drawing (ci7; design review D11), and 18.18 % on the redrawn array (ci9)
 
 2. Second review of the plan (cases by reading, nothing simulated by the reviewer)
 ----------------------------------------------------------------------------------
@@ -169,8 +169,8 @@ Figures are from the runs that the datasheet's section 5 names unless a run is n
 -----------------------------------------------------------------
 
 The review of the circuit with the drawn array found the cases below, given in the same form.
-D1 to D5 concern the drawing of the output array and stay open until it is redrawn. Figures are
-from the runs named in each line.
+D1 to D5 concern the drawing of the output array, which was redrawn for them. Figures are from the
+runs named in each line; "the sign-off run" is the one that the datasheet's section 5 names.
 
 .. list-table::
    :header-rows: 1
@@ -186,31 +186,31 @@ from the runs named in each line.
      - blocks the specification
      - via arrays as wide as the plates on C_E, C_F and the R_E ends, the C_E tap at the strap's centre, gk on thick metal; a table of every path's series resistance from the drawn via counts
      - the path table in the datasheet's layout section; a recorded run with signoff's rc extraction of the redrawn array
-     - open: the array is not redrawn yet
+     - done: the path table of the datasheet's section 8, generated from the drawn via counts and widths (`make paths`, in CI): each half's C_E branch 0.666 ohm, emitter DC path 0.964 ohm, RF feed 1.714 ohm, against 1, 1 and 2 ohm; the ground plane shared to the gnd port adds 0.576 ohm for the farthest half, with every half's current counted. signoff's rc extraction of the redrawn array (a copy of signoff/pa_array.toml with parasitics = "rc"): rf_sp gain 22.476 dB at tt, 27 C and 19.602 dB at slow_cold, 85 C, 0.177 and 0.136 dB under the capacitance-only figures of the sign-off run, and P1dB 7.174 dBm at slow_cold, 85 C, 0.052 dB under; its network read by tools/rc_network.py (the datasheet, section 8)
    * - D2
      - metal and vias over the kit's current limits
      - major
      - wider straps, at least 9 vias at each R_E end, collector risers the bar's full width
      - the same table, every wire and via against the kit's DC limits
-     - open: the array is not redrawn yet
+     - done: every wire and via within the kit's DC limits at a half's 2.0 mA (the largest average under drive, fast_hot, 85 C), R_E widened to 2.2 um for it (0.93 mA/um in its contacts; Leybal design failures, entry 77); at the RF peak the R_E contacts and R_G's Metal1 link are over the DC figures, which the kit gives for average current only
    * - D3
      - the live HBTs have no contacted substrate tie
      - major
      - every HBT's ring contacted and strapped to a grounded ring around the array
      - LVS with the ring on gnd; the drawing
-     - open: the array is not redrawn yet
+     - done: each live npn13G2's tie ring has 18 contacts on each side, strapped in Metal1 to its row's substrate rail, which joins the grounded ring of Metal1 and ptap1 around the array and the ground plane; LVS matches with every ring on gnd (100 devices and 11 ports)
    * - D4
      - the emitter return is not drawn
      - major
      - a ground bus on thick metal joining every C_E bottom plate and R_E end to one gnd port
      - LVS; the path table
-     - open: the array is not redrawn yet
+     - done: every C_E bottom plate reaches a TopMetal1 ground rail through 308 TopVia1 along its width and the TopMetal2 ground plane through 96 TopVia2; every R_E ground end goes up to the plane by its own stack; the plane and the two ground verticals join at one gnd port; LVS, and the path table's ground-bus row
    * - D5
      - the array is not common-centroid, and a cell's two devices share one emitter node (one device 10 K hotter takes 23 % more than its partner)
      - major
      - each device with its own R_E and C_E, the halves of every cell mirrored about the array's centre
      - mismatch and hot_cell on the redrawn array; a recorded run with one device 10 K hotter; half-cell defects in test mode, listed
-     - open: the array is not redrawn yet
+     - done: each cell two halves with their own R_E, C_E, R_B and RF feed, the halves at points mirrored through the array's centre, dummies at both ends of both rows, col and drv fed from the centre, the feedback halves in the rows. hot_cell 3.98 to 6.25 % and mismatch 0.62 to 2.66 % (30 samples, tt) in the sign-off run; one device of cell 3 10 K hotter (`make hotcell-half`, tt, 85 C) took 1.796 mA against its partner's 1.718 mA, 4.49 % apart (23 % before); one half's R_E shorted gives the word 251 (caught) and one half's R_E doubled 255 (missed, its cell 7.9 mV inside the window; `make testmode-halves`, tt, 27 C), listed in the datasheet and signoff/pending
    * - D6
      - the pre-driver's R_PD is drawn at a length the kit cannot make, which hides an instability at fast_hot, -20 C
      - major
@@ -222,31 +222,31 @@ from the runs named in each line.
      - blocks the specification
      - vcc, dvdd and the logic inputs ramped over the first half of the sweep and the IO rail over the second, in 0.25 % steps (Leybal design failures, entry 50)
      - nodeset row at the three corners; ``make crossings`` at the four crossings
-     - met: nodeset 1.3e-4, 3.3e-5 and 2.2e-5 % at tt, slow_cold and fast_hot in the CI run that the datasheet's section 5 names (ci7), and 1.4e-5 to 1.6e-4 % at the four crossings (the datasheet, section 10); the row left signoff/pending
+     - met: nodeset 1.3e-4, 3.3e-5 and 2.2e-5 % at tt, slow_cold and fast_hot in ci7 (3.7e-5, 2.3e-5 and 2.4e-5 % in ci9, on the redrawn array), and 1.4e-5 to 1.6e-4 % at the four crossings (the datasheet, section 10); the row left signoff/pending
    * - D8
      - operating points reached only by ngspice's transient fallback
      - major
      - the fallback taken away in both configurations, so that a missed operating point fails its run; rails on sources scaled by one ramp source, so that source stepping raises them in the latch's order; the loop's start point keeps the reference, latch and OTA (entry 51)
      - no fallback can occur in a CI run; every condition of CI converged by Newton, gmin or source stepping
-     - done for CI: no fallback can occur, and every condition of the CI run converged by Newton, gmin or source stepping (ci7, SIGNOFF PASS); outside CI the mismatch bench's operating point still fails at fast_hot, sample 2 (Leybal design failures, entry 65), where the mismatch rows do not run
+     - done for CI: no fallback can occur, and every condition of the CI run converged by Newton, gmin or source stepping (ci7 and ci9, SIGNOFF PASS); outside CI the mismatch bench's operating point still fails at fast_hot, sample 2 (Leybal design failures, entry 65), where the mismatch rows do not run
    * - D9
      - CI took 234 CPU-minutes, about two hours on 2 cores
      - major
      - p1db_temps split by corner; rf_p1db in two passes (21-period plateaus, then a settled pair 0.4 dB either side of P1dB) and rf_6dbm's pair placed by an AC analysis, both with a settling check; the production test's clock digital and its step 20 ns; reltol 1e-3 in the RF transients; wake's mismatch samples run its two late-supply runs alone; the sequencer bench's model in 5 ns steps (Leybal design failures, entries 53 to 64 and 67)
      - CI at most 120 CPU-minutes, no single simulation over 6 minutes, recorded in the README
-     - met: a fresh clone with an empty HOME ran ``.ci/run`` green on two cores in 96.5 CPU-minutes and 50 min 16 s (ci7, recorded in the README); the longest simulation took 2.9 minutes (rf_6dbm at tt, 85 C, 1.26 V); every row, condition, corner, sample and fault kept
+     - met: a fresh clone with an empty HOME ran ``.ci/run`` green on two cores in 96.5 CPU-minutes and 50 min 16 s (ci7, recorded in the README); the longest simulation took 2.9 minutes (rf_6dbm at tt, 85 C, 1.26 V); on the redrawn array ci9 ran in 89.2 CPU-minutes and 46 min 32 s, its longest simulation 4.0 minutes (rf_p1db at slow_cold, 85 C); every row, condition, corner, sample and fault kept
    * - D10
      - the production test's margins under mismatch rest on five samples, and the comparators' offset was never simulated
      - major
      - none needed in the circuit: the run found no healthy part failed and no faulty part passed, so the window copy QW stays one unit; the run itself as the review asked, with the comparators' trip points found on the same draws
      - ``make testmode-margins``: 20 samples at tt and 10 each at slow_cold and fast_hot, healthy, every R_E shorted and every R_E doubled on the same draws, comparators included
-     - run on the extracted array (the datasheet, section 6.5): least healthy margin 17.57, 16.56 and 25.27 mV, least doubled-R_E margin 10.35, 8.44 and 15.98 mV, least shorted-R_E margin 453.0, 321.3 and 627.2 mV at tt, slow_cold and fast_hot; no fail or escape in 40 samples; one defective cell against all eight agree within 0.06 uV
+     - run again on the redrawn array (the datasheet, section 6.5): least healthy margin 18.72, 22.40 and 30.10 mV, least doubled-R_E margin 14.95, 12.16 and 18.22 mV, least shorted-R_E margin 449.0, 342.9 and 631.0 mV at tt, slow_cold and fast_hot; no fail or escape in 40 samples; one defective cell against all eight agree within 0.05 uV (signoff leaves that check unmeasured as its two samples print the same; signoff/pending, review_r5_check)
    * - D11
      - the efficiency stretch figure was quoted at the corners' own temperatures only
      - minor
      - efficiency at both temperature ends of every corner, from the rf_p1db runs of the main and p1db_temps rows
      - the datasheet, section 5.4 (generated table)
-     - done: efficiency at P1dB at both temperature ends of every corner (ci7), 17.67 % at slow_cold, 85 C, under the 18 % stretch figure, and 19.69 to 25.45 % elsewhere
+     - done: efficiency at P1dB at both temperature ends of every corner (ci7), 17.67 % at slow_cold, 85 C, under the 18 % stretch figure, and 19.69 to 25.45 % elsewhere; on the redrawn array (ci9) 18.18 % there and 20.42 to 26.62 % elsewhere
    * - D12
      - comments that the circuit does not bear out
      - minor
@@ -259,3 +259,49 @@ from the runs named in each line.
      - plain section titles in signoff/leybal.toml and the design failures; the documents under doc/, this table in doc/design_review.rst
      - reading
      - done
+
+5. Review of the sign-off's repair (E1 to E5)
+--------------------------------------------
+
+The review of the repaired sign-off found the cases below. They are the next work after the
+redrawn array, and each stays in signoff/pending until it is built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - finding, in short
+     - severity
+     - fix
+     - row or run
+     - status
+   * - E1
+     - model_p1db compares the transistors' P1dB with a curve fitted to the same sweep, so it cannot fail
+     - blocks the specification
+     - the model's parameters from block runs of the pre-driver and of the array at each corner, cascaded; a block change (every R_E 30 % longer) that the model follows
+     - model_p1db against the whole driver's rf_p1db; a recorded block-change run
+     - open: not built yet
+   * - E2
+     - the datasheet's summary quotes efficiency as met at every corner, where section 5.4 has 17.67 % at slow_cold, 85 C
+     - major
+     - the summary row takes every run that printed the figure; tools/sim_table.py lists a row only where it runs
+     - the datasheet from the CI run
+     - open: not built yet
+   * - E3
+     - the README no longer opens as the IP's front page
+     - minor
+     - a paragraph on the IP, its block diagram and a generated table of the main results, then `make sim` and `make test`
+     - the README from the CI run
+     - open: not built yet
+   * - E4
+     - stability rests on the benches' supply resistance: with stiff rails mu is 0.977 at 0.74 GHz at fast_hot, -20 C
+     - major
+     - damping in the circuit of what resonates near 0.7 GHz; rf_sp with stiff rails and a project row at both temperature ends of every corner; a supply sweep
+     - the stiff-rail row; a recorded supply sweep
+     - open: not built yet
+   * - E5
+     - the operating point is found only with the benches' start points and ramp order; mismatch runs at tt alone
+     - major
+     - an operating point that a plain deck reaches by DC means, by the circuit or by an integration view; plain_op at both temperature ends of every corner; the mismatch rows at slow_cold and fast_hot
+     - plain_op and the mismatch rows at every corner
+     - open: not built yet

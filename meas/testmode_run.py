@@ -37,6 +37,8 @@ TIMEOUT_S = 900       # one deck; about a minute of CPU on the development machi
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SEQ_SOURCES = ("rtl/seq.sv", "rtl/seq_cosim.sv")
 VVP = "build/seq_cosim.vvp"
+CELLS = window.CELLS
+HALVES = "ab"         # each cell two self-contained halves, each its own npn13G2 and R_E
 
 
 class BenchError(Exception):
@@ -93,45 +95,64 @@ def instance_nodes(line, model):
     return words[0], words[1:m], words[m + 1:]
 
 
-def edit_emitter(text, cell, kind, extra_l=None):
-    """A copy of the netlist text with cell's emitter rsil in pa_array edited.
+def check_halves(cell, halves):
+    """The halves of cell named in halves ("a", "b" or "ab"), as a string, or BenchError."""
+    if not isinstance(cell, int) or not 0 <= cell < CELLS:
+        raise BenchError(f"cell {cell} is not one of 0..{CELLS - 1}")
+    halves = str(halves).lower()
+    if not halves or any(h not in HALVES for h in halves) or len(set(halves)) != len(halves):
+        raise BenchError(f"halves {halves!r}: a, b or ab expected")
+    return halves
+
+
+def emitter_rsil(body, cell, half):
+    """(index, name, nodes, params, end) of the one rsil in pa_array's body that touches the
+    emitter net e{cell}{half}; end is the index in nodes of its emitter end."""
+    net = f"e{cell}{half}"
+    hits = [i for i, line in enumerate(body)
+            if (parsed := instance_nodes(line, "rsil")) and net in (n.lower() for n in parsed[1])]
+    if len(hits) != 1:
+        raise BenchError(f"{len(hits)} rsil devices in pa_array touch {net}; 1 expected")
+    name, nodes, params = instance_nodes(body[hits[0]], "rsil")
+    ends = [n.lower() for n in nodes[:2]]
+    if len(ends) != 2 or ends.count(net) != 1:
+        raise BenchError(f"{name} ({' '.join(nodes)}) has {net} at neither of its two ends, "
+                         "or at both")
+    return hits[0], name, nodes, params, ends.index(net)
+
+
+def edit_emitter(text, cell, kind, extra_l=None, halves=HALVES):
+    """(text, names): a copy of the netlist text with the emitter rsil in pa_array of each half
+    of cell named in halves edited, and the names of the rsil edited.
 
     kind: "short" (the rsil becomes a 1 mohm link), "double" (two identical copies in series),
     "series" (an rsil of the same width and length extra_l, in series).
     """
-    before, ports, body, after = split_subckt(text, "pa_array")
-    port = f"g{cell}"
-    if port not in ports:
-        raise BenchError(f"pa_array has no port {port} (ports: {' '.join(ports)})")
-    hits = []
-    for i, line in enumerate(body):
-        parsed = instance_nodes(line, "rsil")
-        if parsed and len(parsed[1]) >= 2 and port in (n.lower() for n in parsed[1][:2]):
-            hits.append(i)
-    if len(hits) != 1:
-        raise BenchError(f"{len(hits)} rsil devices in pa_array touch {port}; 1 expected")
-    i = hits[0]
-    name, nodes, params = instance_nodes(body[i], "rsil")
-    a, b = nodes[0], nodes[1]
-    sub = nodes[2] if len(nodes) > 2 else "0"
-    mid = f"defect_mid_{cell}"
-    if kind == "short":
-        new = [f"Rdefect_short_{cell} {a} {b} 1e-3"]
-    elif kind == "double":
-        new = [f"{name}_d1 {a} {mid} {sub} rsil {' '.join(params)}",
-               f"{name}_d2 {mid} {b} {sub} rsil {' '.join(params)}"]
-    elif kind == "series":
-        if not extra_l or extra_l <= 0:
-            raise BenchError("a series edit needs a positive extra_l")
-        kept = [p for p in params if not p.lower().startswith("l=")]
-        if len(kept) == len(params):
-            raise BenchError(f"{name} has no l= to copy")
-        new = [f"{name} {a} {mid} {sub} rsil {' '.join(params)}",
-               f"{name}_x {mid} {b} {sub} rsil {' '.join(kept)} l={extra_l}u"]
-    else:
+    halves = check_halves(cell, halves)
+    if kind not in ("short", "double", "series"):
         raise BenchError(f"unknown edit {kind}")
-    body = body[:i] + new + body[i + 1:]
-    return "\n".join(before + body + after) + "\n", name
+    if kind == "series" and not (extra_l and extra_l > 0):
+        raise BenchError("a series edit needs a positive extra_l")
+    before, ports, body, after = split_subckt(text, "pa_array")
+    found = [emitter_rsil(body, cell, half) for half in halves]
+    replaced = {}
+    for half, (i, name, nodes, params, _) in zip(halves, found):
+        a, b = nodes[0], nodes[1]
+        sub = nodes[2] if len(nodes) > 2 else "0"
+        mid = f"defect_mid_{cell}{half}"
+        if kind == "short":
+            replaced[i] = [f"Rdefect_short_{cell}{half} {a} {b} 1e-3"]
+        elif kind == "double":
+            replaced[i] = [f"{name}_d1 {a} {mid} {sub} rsil {' '.join(params)}",
+                           f"{name}_d2 {mid} {b} {sub} rsil {' '.join(params)}"]
+        else:
+            kept = [p for p in params if not p.lower().startswith("l=")]
+            if len(kept) == len(params):
+                raise BenchError(f"{name} has no l= to copy")
+            replaced[i] = [f"{name} {a} {mid} {sub} rsil {' '.join(params)}",
+                           f"{name}_x {mid} {b} {sub} rsil {' '.join(kept)} l={extra_l}u"]
+    body = [new for i, line in enumerate(body) for new in replaced.get(i, [line])]
+    return "\n".join(before + body + after) + "\n", [name for _, name, *_ in found]
 
 
 # ---- set-up ------------------------------------------------------------------------------------
@@ -385,7 +406,7 @@ def cell_currents(cols, t):
     names = [f"@q.xdut.xarr.xq{k}{d}.qnpn13g2[ic]" for k in range(8) for d in "ab"]
     ic = wrdata.need(cols, *names, path="the transient")
     devices = np.array([np.interp(t, cols["time"], i) for i in ic])
-    return devices[0::2] + devices[1::2]  # two npn13G2 a cell
+    return devices[0::2] + devices[1::2]  # two halves a cell
 
 
 def words_of(setup, cols, frames):
@@ -416,8 +437,9 @@ def main_default(setup):
         try:
             text = setup.netlist_text
             if edit:
-                text, device = edit_emitter(text, edit[0], edit[1])
-                print(f"note: {name}: edited {device} at g{edit[0]} ({edit[1]})", file=sys.stderr)
+                text, devices = edit_emitter(text, edit[0], edit[1])
+                print(f"note: {name}: edited {' '.join(devices)} of cell {edit[0]} ({edit[1]})",
+                      file=sys.stderr)
             cols = run_deck(setup, name, text, [T_START], t_stop)
             check_done(setup, cols, t_done)
             word = words_of(setup, cols, 1)[0]
@@ -442,9 +464,10 @@ def main_case(setup, case_path):
     name = case["name"]
     cell, kind = int(case["cell"]), case["edit"]
     runs = int(case.get("runs", 2))
-    text, device = edit_emitter(setup.netlist_text, cell, kind, case.get("extra_l_um"))
-    print(f"note: {name}: edited {device} at g{cell} ({kind} {case.get('extra_l_um', '')})",
-          file=sys.stderr)
+    text, devices = edit_emitter(setup.netlist_text, cell, kind, case.get("extra_l_um"),
+                                 case.get("halves", HALVES))
+    print(f"note: {name}: edited {' '.join(devices)} of cell {cell} ({kind} "
+          f"{case.get('extra_l_um', '')})", file=sys.stderr)
     starts = [T_START + i * (T_SEQ + 2e-6) for i in range(runs)]
     t_stop = starts[-1] + T_SEQ + 1e-6
     cols = run_deck(setup, name, text, starts, t_stop)
@@ -468,8 +491,8 @@ def main_case(setup, case_path):
 # left all sixteen array currents unchanged; one more rsil there moved them by up to 15 %). The
 # defects are elements at the end of the deck, on global nodes at each emitter rsil's two ends.
 
-CELLS = window.CELLS
 FAULT_BYPASS = 1e-3            # ohm: bypass of the extra rsil, and the short across R_E
+ARRAY_GROUND = "gnd"           # pa_array's port that every R_E returns to, 0 at the top
 MARGIN_NODES = "v(xdut.vcc_pa) v(xdut.xtb.tap_lo) v(xdut.iwin) v(strobe) " + " ".join(f"v(en{k})" for k in range(8))
 
 # comparator trip points: each test sets the comparator to the far state for T_RESET, steps its
@@ -493,51 +516,63 @@ TRIP_ROUNDS = 4                # 5 levels, then 3 a round: 0.125 mV brackets
 DRAW_TOLERANCE = 1e-4          # mission cell currents of two decks of one sample, relative
 
 
+def half_names(cells=range(CELLS)):
+    """The halves of cells, as fault_netlist names them ("2a", "2b")."""
+    return [f"{k}{h}" for k in cells for h in HALVES]
+
+
 def fault_netlist(text):
-    """(text, params): a copy of the netlist in which cell k's emitter rsil in pa_array joins the
-    global nodes fault_ek (the emitter) and fault_rk (its other end, port gk before); params[k]
-    are that rsil's parameters. Nothing is added or removed."""
+    """(text, params): a copy of the netlist in which each half's emitter rsil in pa_array joins
+    the global nodes fault_e<half> (its emitter net, on every device of pa_array) and
+    fault_r<half> (its gnd end, on that rsil alone); params["2a"] are that rsil's parameters.
+    Nothing is added or removed."""
     before, ports, body, after = split_subckt(text, "pa_array")
+    if ARRAY_GROUND not in ports:
+        raise BenchError(f"pa_array has no port {ARRAY_GROUND} (ports: {' '.join(ports)})")
     params = {}
-    for cell in range(CELLS):
-        port = f"g{cell}"
-        hits = [i for i, line in enumerate(body)
-                if (parsed := instance_nodes(line, "rsil")) and port in (n.lower() for n in parsed[1][:2])]
-        if len(hits) != 1:
-            raise BenchError(f"{len(hits)} rsil devices in pa_array touch {port}; 1 expected")
-        name, nodes, rest = instance_nodes(body[hits[0]], "rsil")
-        ends = [n.lower() for n in nodes[:2]]
-        emitter = nodes[1 - ends.index(port)]
+    for half in half_names():
+        i, name, nodes, rest, end = emitter_rsil(body, int(half[:-1]), half[-1])
+        emitter, other = nodes[end], nodes[1 - end]
         if emitter.lower() in ports:
             raise BenchError(f"{name}'s emitter end {emitter} is a port of pa_array")
-        nodes = [f"fault_r{cell}" if n.lower() == port else n for n in nodes]
-        body[hits[0]] = " ".join([name] + nodes + ["rsil"] + rest)
+        if other.lower() != ARRAY_GROUND:
+            raise BenchError(f"{name} returns to {other}, not to pa_array's {ARRAY_GROUND}")
+        nodes = list(nodes)
+        nodes[1 - end] = f"fault_r{half}"
+        body[i] = " ".join([name] + nodes + ["rsil"] + rest)
         renamed = []
         for line in body:
             words = line.split()
-            renamed.append(" ".join(words[:1] + [f"fault_e{cell}" if w.lower() == emitter.lower() else w
+            renamed.append(" ".join(words[:1] + [f"fault_e{half}" if w.lower() == emitter.lower() else w
                                                   for w in words[1:]]))
         body = renamed
-        params[cell] = rest
+        params[half] = rest
     return "\n".join(before + body + after) + "\n", params
 
 
 def fault_head():
-    return ".global " + " ".join(f"fault_e{k} fault_r{k}" for k in range(CELLS)) + "\n"
+    return ".global " + " ".join(f"fault_e{h} fault_r{h}" for h in half_names()) + "\n"
 
 
-def fault_tail(params, kind="healthy", cells=range(CELLS)):
-    """Deck lines after the DUT: every cell's extra rsil, bypassed unless the cell is doubled;
-    a short across the emitter rsil of each shorted cell."""
+def fault_tail(params, kind="healthy", defective=None):
+    """Deck lines after the DUT: every half's extra rsil, bypassed unless the half is doubled;
+    a short across the emitter rsil of each shorted half. defective: the halves with the defect
+    ("2a"), every half unless given."""
     if kind not in ("healthy", "short", "double"):
         raise BenchError(f"unknown case {kind}")
-    lines = [f"* defects: {kind}" + (f" on cells {' '.join(str(k) for k in cells)}" if kind != "healthy" else "")]
-    for k in range(CELLS):
-        lines.append(f"Xfault_extra{k} fault_r{k} 0 0 rsil {' '.join(params[k])}")
-        if not (kind == "double" and k in cells):
-            lines.append(f"Rfault_bypass{k} fault_r{k} 0 {FAULT_BYPASS:g}")
-        if kind == "short" and k in cells:
-            lines.append(f"Rfault_short{k} fault_e{k} fault_r{k} {FAULT_BYPASS:g}")
+    every = half_names()
+    defective = every if defective is None else list(defective)
+    stray = [h for h in defective if h not in every] + [h for h in every if h not in params]
+    if stray or not defective:
+        raise BenchError(f"halves {' '.join(map(str, stray)) or 'none'}: not halves of pa_array "
+                         "with parameters")
+    lines = [f"* defects: {kind}" + (f" on halves {' '.join(defective)}" if kind != "healthy" else "")]
+    for h in every:
+        lines.append(f"Xfault_extra{h} fault_r{h} 0 0 rsil {' '.join(params[h])}")
+        if not (kind == "double" and h in defective):
+            lines.append(f"Rfault_bypass{h} fault_r{h} 0 {FAULT_BYPASS:g}")
+        if kind == "short" and h in defective:
+            lines.append(f"Rfault_short{h} fault_e{h} fault_r{h} {FAULT_BYPASS:g}")
     return "\n".join(lines) + "\n"
 
 
@@ -761,7 +796,8 @@ def main_check(setup, cell):
         got = {}
         for cells, label in ((range(CELLS), "all"), ([cell], "one")):
             name = f"check_{kind}_{label}"
-            cols, word = run_sequence(setup, name, netlist_text, head, fault_tail(params, kind, cells))
+            cols, word = run_sequence(setup, name, netlist_text, head,
+                                      fault_tail(params, kind, half_names(cells)))
             print(f"note: {name}: word {word}", file=sys.stderr)
             got[label] = sequence_inputs(setup, sequence_record(cols), name)
         low = np.abs(got["all"][0][cell] - got["one"][0][cell])
@@ -775,9 +811,56 @@ def main_check(setup, cell):
     return 0
 
 
+# ---- design review D5: one half of a cell defective --------------------------------------------
+
+HALF_CASES = (("half_short", 2, "short", "a"), ("half_double", 5, "double", "a"))
+
+
+def half_figures(name, cell, kind, word, low, high):
+    """Figures of one half-cell case from its word and strobe_inputs: escape is 1 where the cell's
+    bit passes it; the input margin (mV) is positive where the defective cell's input lies beyond
+    the edge that its defect should cross, with the comparators' offsets not counted."""
+    if not 0 <= cell < CELLS:
+        raise MeasureError(f"cell {cell} is not one of 0..{CELLS - 1}")
+    if kind not in ("short", "double"):
+        raise MeasureError(f"unknown half-cell defect {kind}")
+    if int(word) != word or not 0 <= word < 1 << CELLS:
+        raise MeasureError(f"word {word} is not {CELLS} bits")
+    margins = window.cell_margins(kind, low, high, dict.fromkeys(window.TRIPS, 0.0))
+    bits = [(int(word) >> k) & 1 for k in range(CELLS)]
+    return {f"{name}_word": int(word),
+            f"{name}_escape": bits[cell],
+            f"{name}_others_failing": sum(1 - bit for k, bit in enumerate(bits) if k != cell),
+            f"{name}_input_margin_mv": float(margins[cell]) * 1e3}
+
+
+def main_halves(setup):
+    """One half's R_E shorted (cell 2) or doubled (cell 5), the other half as drawn. A case that
+    the test lets pass is recorded as an escape, not as a failed run."""
+    failed = False
+    for name, cell, kind, half in HALF_CASES:
+        try:
+            text, devices = edit_emitter(setup.netlist_text, cell, kind, halves=half)
+            print(f"note: {name}: edited {' '.join(devices)} of cell {cell} ({kind})", file=sys.stderr)
+            cols, word = run_sequence(setup, name, text, "", "")
+            low, high = sequence_inputs(setup, sequence_record(cols), name)
+            print(f"note: {name}: cell {cell} at its strobes, tap_lo - vcc_pa (mV) "
+                  + " ".join(f"{v * 1e3:.3f}" for v in low[cell]) + ", iwin - vcc_pa (mV) "
+                  + " ".join(f"{v * 1e3:.3f}" for v in high[cell]), file=sys.stderr)
+            for key, value in half_figures(name, cell, kind, word, low, high).items():
+                print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+        except (BenchError, MeasureError) as error:
+            print(f"testmode {name}: {error}", file=sys.stderr)
+            failed = True
+        sys.stdout.flush()
+    return 1 if failed else 0
+
+
 def main(argv):
     try:
         setup = Setup()
+        if len(argv) > 1 and argv[1] == "--halves":
+            return main_halves(setup)
         if len(argv) > 1 and argv[1] == "--margins":
             return main_margins(setup)
         if len(argv) > 2 and argv[1] == "--check":

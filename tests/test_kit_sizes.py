@@ -33,7 +33,7 @@ def test_every_cell_is_drawable():
     for path in sorted((ROOT / "cells").glob("*.spice")):
         items += kit_sizes.instances(path.read_text(), path)
     names = {where.rsplit(" ", 1)[-1] for where, *_ in items}
-    assert {"XRPD", "XCOUT", "XRE0", "XCE0a"} <= names
+    assert {"XRPD", "XCOUT", "XRE0a", "XCE0a"} <= names
     assert kit_sizes.problems(items, kit()) == []
 
 

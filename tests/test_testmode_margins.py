@@ -11,9 +11,9 @@ import pytest
 
 from meas import MeasureError, window
 from meas.testmode_run import (BenchError, FAULT_BYPASS, RESET_V, T_DECIDE, T_RESET, T_TEST,
-                               check_word, fault_netlist, fault_tail, instance_nodes,
-                               logical_lines, probe_netlist, probe_schedule, same_draws,
-                               split_subckt)
+                               HALF_CASES, check_word, fault_head, fault_netlist, fault_tail,
+                               half_figures, half_names, instance_nodes, probe_netlist,
+                               probe_schedule, same_draws, split_subckt)
 
 CASES = Path(__file__).resolve().parent / "cases"
 SCHEMATIC = (CASES / "testmode_edit_schematic.spice").read_text()
@@ -26,72 +26,130 @@ MV = 1e-3
 
 # ---- netlist edits -------------------------------------------------------------------------
 
+HALF_NAMES = [f"{k}{h}" for k in range(8) for h in "ab"]
+
+
 def devices(text, name="pa_array"):
     return [line.split()[0] for line in split_subckt(text, name)[2]]
 
 
-@pytest.mark.parametrize("text, emitter", [(SCHEMATIC, "e{}"), (EXTRACTED, "net2{}")])
-def test_fault_netlist_renames_nodes_only(text, emitter):
+def re_length(half):
+    """The test cases' R_E length of a half ("2a"), as written there."""
+    return f"l=18.{(70 if half[-1] == 'a' else 80) + int(half[:-1])}u"
+
+
+@pytest.mark.parametrize("text", [SCHEMATIC, EXTRACTED], ids=["schematic", "extracted"])
+def test_fault_netlist_renames_nodes_only(text):
     out, params = fault_netlist(text)
     # the same devices in the same order: every device keeps its draw
     assert devices(out) == devices(text)
     before, after = split_subckt(text, "pa_array")[2], split_subckt(out, "pa_array")[2]
-    for k in range(8):
-        old = emitter.format(k)
+    assert sorted(params) == sorted(HALF_NAMES)
+    for half in HALF_NAMES:
+        old = f"e{half}"
         assert not any(old in line.split() for line in after)
         touched = [b for a, b in zip(before, after) if old in a.split()]
-        assert touched and all(f"fault_e{k}" in line.split() for line in touched)
-        (re_line,) = [line for line in after if instance_nodes(line, "rsil")
-                      and f"fault_r{k}" in line.split()]
+        assert len(touched) >= 3 and all(f"fault_e{half}" in line.split() for line in touched)
+        (re_line,) = [line for line in after if f"fault_r{half}" in line.split()]
         name, nodes, rest = instance_nodes(re_line, "rsil")
-        assert set(nodes[:2]) == {f"fault_e{k}", f"fault_r{k}"}
-        assert sorted(params[k]) == ["l=8.7%du" % k, "w=2u"]
+        assert set(nodes[:2]) == {f"fault_e{half}", f"fault_r{half}"} and nodes[2] == "gnd"
+        assert sorted(params[half]) == sorted(rest) == [re_length(half), "w=2u"]
+    # only the sixteen R_E lose their gnd end; every other gnd stays
+    count = lambda lines: sum(line.split()[1:].count("gnd") for line in lines)
+    assert count(before) - count(after) == 16
     # the ports keep their names, and every line outside pa_array is untouched
     old_parts, new_parts = split_subckt(text, "pa_array"), split_subckt(out, "pa_array")
     assert new_parts[1] == old_parts[1]
     assert new_parts[0] == old_parts[0] and new_parts[3] == old_parts[3]
 
 
-def test_fault_netlist_refuses():
-    re2 = "XRE2 e2 g2 gnd rsil w=2u l=8.72u"
-    with pytest.raises(ERRORS):
-        fault_netlist(SCHEMATIC.replace(re2, re2 + "\nXRE2p e2 g2 gnd rsil w=2u l=8.72u"))
-    with pytest.raises(ERRORS):
-        fault_netlist(SCHEMATIC.replace(re2, "XRE2 b2 g2 gnd rsil w=2u l=8.72u"))
-    with pytest.raises(ERRORS):
-        fault_netlist(SCHEMATIC.replace(".subckt pa_array", ".subckt pa_old"))
+def test_fault_netlist_keeps_the_input_order_of_ends():
+    out, _ = fault_netlist(EXTRACTED)
+    body = split_subckt(out, "pa_array")[2]
+    assert "X21 fault_r2b fault_e2b gnd rsil l=18.82u w=2u" in body
+    assert "X20 fault_e2a fault_r2a gnd rsil l=18.72u w=2u" in body
 
 
-PARAMS = {k: [f"w=2u", f"l=8.7{k}u"] for k in range(8)}
+RE2A = "XRE2a e2a gnd gnd rsil w=2u l=18.72u"
+FAULT_REFUSED = {
+    "two_rsil": SCHEMATIC.replace(RE2A, RE2A + "\nXRE2p e2a gnd gnd rsil w=2u l=18.72u"),
+    "emitter_not_on_rsil": SCHEMATIC.replace(RE2A, "XRE2a b2a gnd gnd rsil w=2u l=18.72u"),
+    "not_to_gnd": SCHEMATIC.replace(RE2A, "XRE2a e2a g2 gnd rsil w=2u l=18.72u"),
+    "emitter_a_port": SCHEMATIC.replace("b7 gnd", "b7 e2a gnd", 1),
+    "no_gnd_port": SCHEMATIC.replace("b7 gnd", "b7 vee", 1),
+    "no_pa_array": SCHEMATIC.replace(".subckt pa_array", ".subckt pa_old"),
+    "old_cell_form": """.subckt pa_array col drv b0 b1 b2 b3 b4 b5 b6 b7 g0 g1 g2 g3 g4 g5 g6 g7 gnd
+XQ2a col bb2 e2 gnd npn13G2 Nx=4
+XRE2 e2 g2 gnd rsil w=2u l=8.71u
+.ends pa_array
+""",
+}
+
+
+@pytest.mark.parametrize("case", list(FAULT_REFUSED))
+def test_fault_netlist_refuses(case):
+    assert FAULT_REFUSED[case] != SCHEMATIC
+    with pytest.raises(ERRORS):
+        fault_netlist(FAULT_REFUSED[case])
+
+
+PARAMS = {half: ["w=2u", re_length(half)] for half in HALF_NAMES}
 
 
 def tail_lines(*args):
     return [line.split() for line in fault_tail(PARAMS, *args).splitlines() if not line.startswith("*")]
 
 
-@pytest.mark.parametrize("kind, cells, shorts, open_", [
-    ("healthy", range(8), [], []),
-    ("short", range(8), list(range(8)), []),
-    ("short", [2], [2], []),
-    ("double", range(8), [], list(range(8))),
-    ("double", [5], [], [5]),
+def halves_of(lines, prefix):
+    return {w[0][len(prefix):] for w in lines if w[0].startswith(prefix)}
+
+
+@pytest.mark.parametrize("kind, defective, shorts, open_", [
+    ("healthy", None, [], []),
+    ("short", None, HALF_NAMES, []),
+    ("short", half_names([2]), ["2a", "2b"], []),
+    ("short", ["2a"], ["2a"], []),
+    ("short", ["5b"], ["5b"], []),
+    ("double", None, [], HALF_NAMES),
+    ("double", half_names([5]), [], ["5a", "5b"]),
+    ("double", ["5a"], [], ["5a"]),
+    ("double", ["2b"], [], ["2b"]),
 ])
-def test_fault_tail(kind, cells, shorts, open_):
-    lines = tail_lines(kind, cells)
+def test_fault_tail(kind, defective, shorts, open_):
+    lines = tail_lines(kind, defective)
     extras = [w for w in lines if w[0].startswith("Xfault_extra")]
-    assert [w[1:5] for w in extras] == [[f"fault_r{k}", "0", "0", "rsil"] for k in range(8)]
-    assert [w[5:] for w in extras] == [PARAMS[k] for k in range(8)]
-    bypass = {int(w[0][-1]) for w in lines if w[0].startswith("Rfault_bypass")}
-    assert bypass == set(range(8)) - set(open_)
-    short = {int(w[0][-1]) for w in lines if w[0].startswith("Rfault_short")}
-    assert short == set(shorts)
+    assert [w[1:5] for w in extras] == [[f"fault_r{h}", "0", "0", "rsil"] for h in HALF_NAMES]
+    assert [w[5:] for w in extras] == [PARAMS[h] for h in HALF_NAMES]
+    assert halves_of(lines, "Rfault_bypass") == set(HALF_NAMES) - set(open_)
+    assert halves_of(lines, "Rfault_short") == set(shorts)
     for w in lines:
         if w[0].startswith("R"):
             assert float(w[3]) == FAULT_BYPASS <= 1e-3
         if w[0].startswith("Rfault_short"):
-            assert w[1:3] == [f"fault_e{w[0][-1]}", f"fault_r{w[0][-1]}"]
+            half = w[0][len("Rfault_short"):]
+            assert w[1:3] == [f"fault_e{half}", f"fault_r{half}"]
+        if w[0].startswith("Rfault_bypass"):
+            assert w[1:3] == [f"fault_r{w[0][len('Rfault_bypass'):]}", "0"]
+
+
+def test_fault_head_names_every_half():
+    words = fault_head().split()
+    assert words[0] == ".global"
+    assert sorted(words[1:]) == sorted([f"fault_e{h}" for h in HALF_NAMES] + [f"fault_r{h}" for h in HALF_NAMES])
+
+
+@pytest.mark.parametrize("args", [
+    ("open",), ("short", ["2"]), ("short", ["8a"]), ("short", ["2c"]), ("double", []),
+    ("short", [2])])
+def test_fault_tail_refuses(args):
     with pytest.raises(ERRORS):
-        fault_tail(PARAMS, "open")
+        fault_tail(PARAMS, *args)
+
+
+def test_fault_tail_refuses_missing_params():
+    params = {h: p for h, p in PARAMS.items() if h != "6b"}
+    with pytest.raises(ERRORS):
+        fault_tail(params)
 
 
 def test_probe_netlist():
@@ -202,6 +260,52 @@ def test_levels_read():
         window.levels_read(t, d, [11e-6], VDD)
     with pytest.raises(MeasureError):
         window.levels_read(t[::-1], d, [1e-6], VDD)
+
+
+# ---- half-cell cases ------------------------------------------------------------------------
+
+def test_half_figures_short_known():
+    low, high = inputs(np.full(8, 40 * MV), np.full(8, -40 * MV))
+    high[2] = [15 * MV, 12 * MV]             # cell 2 above the high edge, the lesser strobe counts
+    high[6] = [3 * MV, 3 * MV]               # another cell's input never counts
+    got = half_figures("half_short", 2, "short", 0b11111011, low, high)
+    assert got == {"half_short_word": 251, "half_short_escape": 0, "half_short_others_failing": 0,
+                   "half_short_input_margin_mv": pytest.approx(12)}
+    got = half_figures("half_short", 2, "short", 255, low, high)
+    assert got["half_short_escape"] == 1 and got["half_short_others_failing"] == 0
+    # the same word read for cell 6: its own bit and input
+    got = half_figures("x", 6, "short", 0b11111011, low, high)
+    assert got["x_escape"] == 1 and got["x_others_failing"] == 1
+    assert got["x_input_margin_mv"] == pytest.approx(3)
+
+
+@pytest.mark.parametrize("cell, other", [(5, 1), (1, 5)])
+def test_half_figures_double_known(cell, other):
+    low, high = inputs(np.full(8, 40 * MV), np.full(8, -40 * MV))
+    low[cell] = [-3 * MV, -2 * MV]           # under the low edge, the nearer strobe counts
+    low[other] = [1.5 * MV, 1.5 * MV]        # a healthy cell close to the edge
+    word = 0xFF & ~(1 << cell) & ~(1 << other)
+    got = half_figures("half_double", cell, "double", word, low, high)
+    assert got["half_double_escape"] == 0 and got["half_double_others_failing"] == 1
+    assert got["half_double_input_margin_mv"] == pytest.approx(2)
+    # a doubled half that leaves the cell above the edge: a negative margin, and it escapes
+    low[cell] = [4 * MV, 5 * MV]
+    got = half_figures("half_double", cell, "double", 255, low, high)
+    assert got["half_double_escape"] == 1 and got["half_double_input_margin_mv"] == pytest.approx(-5)
+
+
+@pytest.mark.parametrize("cell, kind, word, shape", [
+    (8, "short", 255, 8), (-1, "short", 255, 8), (2, "healthy", 255, 8), (2, "open", 255, 8),
+    (2, "short", 256, 8), (2, "short", -1, 8), (2, "short", 2.5, 8), (2, "short", 255, 7)])
+def test_half_figures_refuse(cell, kind, word, shape):
+    low, high = inputs(np.zeros(shape), np.zeros(shape))
+    with pytest.raises(ERRORS):
+        half_figures("half", cell, kind, word, low, high)
+
+
+def test_half_cases():
+    # one half of cell 2 shorted and one half of cell 5 doubled, as design review D5 lists them
+    assert HALF_CASES == (("half_short", 2, "short", "a"), ("half_double", 5, "double", "a"))
 
 
 # ---- trip search -----------------------------------------------------------------------------

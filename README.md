@@ -1,7 +1,7 @@
 # Leybal
 
 Leybal is the 2.45 GHz power-amplifier driver of a radio SoC on IHP SG13G2. A pre-driver feeds
-eight npn13G2 cells, each with its own split ballast, biased by a replica loop on the 3.3 V IO rail,
+eight npn13G2 cells, each two halves with their own split ballast, biased by a replica loop on the 3.3 V IO rail,
 and it delivers at least 6 dBm at 1 dB compression into 50 ohm from a 1.2 V collector rail.
 
 ## Datasheet and results
@@ -20,19 +20,21 @@ their tests in "Leybal design review: the project's table", all under doc/.
 
 CI runs .ci/run, which installs what the project uses and runs `make test`. The same commands work
 by hand from the project's root. A fresh clone with an empty HOME ran `.ci/run` green on two cores
-(`taskset -c 0,1`, under `/usr/bin/time -v`) on 2026-12-24: 96.5 CPU-minutes (5746 s user and 46 s
-system) and 50 min 16 s of wall time, SIGNOFF PASS for both configurations, its longest simulation
-2.9 minutes (rf_6dbm at tt, 85 C, 1.26 V). This is the run named ci7 in the datasheet. A second fresh
-clone, after a change to meas/wake_post.py that left its output the same, ran green the same way
-in 84.5 CPU-minutes (5029 s user and 40 s system) and 44 min 1 s, on a machine with fewer other
-jobs running.
+(`taskset -c 0,1`, under `/usr/bin/time -v`) on 2026-12-24, on the redrawn output array: 89.2
+CPU-minutes (5308 s user and 44 s system) and 46 min 32 s of wall time, SIGNOFF PASS for both
+configurations, pytest 405 passed, its longest simulation 4.0 minutes (rf_p1db at slow_cold,
+85 C). This is the run named ci9 in the datasheet. The earlier runs on the first drawing (ci7,
+96.5 CPU-minutes and 50 min 16 s) are superseded by it.
 
     make          the sequencer for ngspice's d_cosim, and the output array's layout
                   (build/pa_array.gds) with its extraction
-    make test     the measurements' tests (pytest), the open items (signoff/pending), and
-                  `signoff run` on every configuration in signoff/
+    make test     the measurements' tests (pytest), the array's path and current table
+                  (make paths), the open items (signoff/pending), and `signoff run` on every
+                  configuration in signoff/
     make sim      the whole driver at typical, 27 C, with a table of every row its benches feed
     make layout   the output array's layout alone, and `make layout-plot` its picture
+    make paths    each half-cell's path resistances and current densities from the drawn via
+                  counts and widths, against their limits (build/pa_array.paths.md)
     make crossings, make review    runs outside CI (benches/review.toml), tables in build/review
     make model-params, make model-records    the model's parameters at tt and its long
                   records (a burst, a hot cell's step)

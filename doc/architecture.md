@@ -26,7 +26,7 @@ Each block is one file under cells/, and the table below gives its ports in orde
 | block        | ports (order)                                                                 | content |
 |--------------|-------------------------------------------------------------------------------|---------|
 | coil         | a b (param l)                                                                 | L, R_dc 0.1 ohm/nH in series, R_p = 10 x omega x L in parallel, for Q 10 at 2.45 GHz; outside the drawn core |
-| pa_array     | col drv b0..b7 g0..g7 gnd                                                     | the drawn core: eight split-ballast cells of two npn13G2 Nx 4, array feedback (section 4.2) |
+| pa_array     | col drv b0..b7 gnd                                                            | the drawn core: eight cells of two self-contained split-ballast halves, array feedback (section 4.2) |
 | predriver    | in out ipd vcc en gnd                                                         | CE npn13G2 Nx 8 with series and shunt feedback, bias mirrored 8:1 from ipd (section 4.1) |
 | bias_ota     | inp inn out pbias vddio dvdd ena gnd                                          | two-stage Miller OTA on sg13_hv devices, PMOS input pair, 300 uA output source (section 4.3) |
 | replica_bias | vb vbr ipd iwin vcc vddio dvdd en gnd                                         | reference with start-up, replica of four Nx 1 units, bias_ota, C_VB, enable and clamps; ipd 1.0 mA, iwin 0.42 mA (section 4.3) |
@@ -73,42 +73,59 @@ stage compressed 0.3 dB at 6 dBm out at slow_cold, 85 C (Leybal design failures,
 ### 4.2 Output array
 
 pa_array is the output core: eight cells in parallel between the collector bus col and the drive
-line drv. Each cell carries 3.32 mA at quiescence (tt, 27 C, hotcell bench) in two npn13G2 of Nx 4
-that share one emitter ballast. R_E is an rsil (w 2 um, l 8.71 um, 35 ohm, about 116 mV at the
-cell's current), and C_E shorts it at RF: two cap_cmim of 65.8 um square, 13 pF, 5 ohm at 2.45 GHz.
-The base takes DC through R_B (rppd w 1 um, l 3.6 um, 1 kohm) from the cell's own bias line bk.
-R_B is kept low so that BVcer holds at the collector peak and the base current keeps its sign. RF
-comes from drv through the cell's own C_F (cap_cmim 36 um square, 1.95 pF, 33 ohm at 2.45 GHz) and
-R_G (rppd w 2.7 um, l 0.5 um, 74 ohm, the PCell's least length). R_G makes the input resistance
-positive near 2.45 GHz, where the emitters' capacitance and the cells' C_bc would make it negative,
-at a cost of about 2 dB of excess gain. Shunt feedback from col to drv, R_FB (rppd, about 500 ohm)
-with C_FB (4.3 pF), brings the in-band gain to the plan's and keeps mu above 1 from 10 MHz to
-20 GHz. gk is cell k's own emitter return, joined to gnd in the top; gnd is also the substrate.
+line drv, each cell two self-contained halves a and b. A half is one npn13G2 of Nx 4 with its own
+split ballast: R_E, an rsil (w 2.2 um, l 20.71 um, 69.4 ohm), shorted at RF by its own C_E, one
+cap_cmim of 65.8 um square (6.5 pF, 10 ohm at 2.45 GHz). No RF emitter current crosses the array,
+and a device that runs hotter than its partner meets its own ballast rather than sharing one.
+R_E is 2.2 um wide so that its contacts stay under the kit's 1 mA/um at a half's 2.0 mA under
+drive (Leybal design failures, entry 77). A cell carries 3.36 mA at quiescence (tt, 27 C, the testmode bench's mission point). The base takes
+DC through the half's R_B (rppd w 1 um, l 7.47 um, 2 kohm, so 1 kohm a cell) from the cell's own
+bias line bk; R_B is kept low so that BVcer holds at the collector peak and the base current keeps
+its sign. RF comes from drv through the half's C_F (cap_cmim 25.5 um square, 0.97 pF) and R_G
+(rppd w 1.35 um, l 0.5 um, 147 ohm, the PCell's least length): the cell's two halves make the
+1.94 pF and 74 ohm of the plan. R_G makes the input resistance positive near 2.45 GHz, where the
+emitters' capacitance and the cells' C_bc would make it negative, at a cost of about 2 dB of
+excess gain. Shunt feedback from col to drv, R_FB with C_FB (500 ohm and 4.3 pF, drawn as two
+halves of 1 kohm and 2.15 pF, one in each row), brings the in-band gain to the plan's and keeps mu
+above 1 from 10 MHz to 20 GHz. gnd is every half's emitter return and the substrate.
 
 Each cell holds two devices because the kit draws an npn13G2's area mismatch once an instance,
-10 % whatever its Nx, and a cell's current moves 2.37 % for 10 % of area (the draw scales r_e too).
-One Nx 8 device a cell gave 5.08 % worst in the mismatch row's 30 samples. Two Nx 4 devices average
-two draws under the same R_E, at the same emitter area, current density and headroom.
+10 % whatever its Nx, and a cell's current moves 2.37 % for 10 % of area (the draw scales r_e
+too). One Nx 8 device a cell gave 5.08 % worst in the mismatch row's 30 samples. Two Nx 4 devices,
+each under its own R_E, average two draws at the same emitter area, current density and headroom.
 
 The array is drawn by layout/pa_array.py, which places the kit's PCells one at a time with
-KLayout's Python module. There is one column a cell at a 72 um pitch, cells 0 to 7 from left to
-right as translated copies, centred on the array's middle between cells 3 and 4, and a dummy column at each end holds two
-npn13G2 of Nx 4 tied to a substrate tap. Each column holds, from the bottom, the drive line
-(TopMetal1, along the array), C_F, R_G and R_B with the base node, the two npn13G2 16 um apart,
-the collector bus (TopMetal2, along the array, reached from each collector by a via stack), the
-emitter strap (Metal2) to R_E, and above R_E the two capacitors of C_E with their top plates on
-the emitter and bottom plates on gk. R_FB and C_FB sit below the drive line at the centre, where
-col and drv are labelled, so both lines are fed from the centre. Every port is labelled on metal
-in the top cell. Only the transistors have dummies, and the common centroid is the array's, not
-that of each cell's own pair. The drawing is 676 um by 317 um.
+KLayout's Python module. The sixteen halves stand in two rows of eight half-columns at a 70 um
+pitch on either side of the collector bus. Row A holds half a of cells 0 to 7 from left to right;
+row B is row A turned by 180 degrees about the array's centre and holds the b halves, so the two
+halves of every cell sit at points mirrored through the centre, and every cell's centroid is the
+array's. The feedback halves stand in a 44 um column at the middle of each row, and each row ends
+in a dummy npn13G2 of Nx 4 at both ends, every terminal on its own tie ring. From the collector
+bus outward, a half-column holds the collector riser (a via stack from the collector bar, its full
+7.4 um, up to the bus on TopMetal2); the npn13G2, mirrored so that its collector bar faces the
+bus; beside it C_F, R_G and R_B on the one side and R_E on the other; then C_E, whose top plate
+takes the emitter through a stack over the device, and whose bottom plate reaches the ground rail
+on TopMetal1 through TopVia1 along its whole width. R_E's ground end goes up to the ground plane
+by its own stack. Each npn13G2's tie ring is contacted on both sides (18 contacts each) and strapped
+in Metal1 to its row's substrate rail beside the collector bus, which joins the grounded ring of
+Metal1 and ptap1 around the array. The ground plane (TopMetal2, in four bands over each row's
+C_Es, as the kit allows no slit over MIM) and two ground verticals at the ends join the rows'
+ground to one gnd port, at the middle of row A's edge. A grounded TopMetal2 shield runs between the
+collector bus and each row's drive bus, and the two drive buses are joined by a trunk of
+TopMetal1 under the collector bus. col and drv are labelled at the centre of their buses, and b0
+to b7 on their tracks, which run on Metal3 under the collector bus and join each cell's two R_B.
+Every port is labelled on metal in the top cell. The drawing is 740 um by 252 um (0.186 mm2,
+aspect ratio 2.94), as the script prints it.
 
-The benches simulate the extracted array (capacitance only, signoff's extraction). The extraction
-numbers a cell's two parallel npn13G2, which connectivity cannot tell apart, so
-layout/name_devices.py gives them the schematic names XQka and XQkb from their emitter net and
-leaves out the shorted dummies, which LVS drops too. leybal signs off on that copy (`extracted`),
-which signoff still matches against the schematic.
+The benches simulate the extracted array (capacitance only, signoff's extraction). The layout
+script labels each half's emitter, base and feed nets and the feedback nodes with the schematic's
+names, in text only, so that the extraction keeps them; layout/name_devices.py then names each
+npn13G2 XQka or XQkb from its base and emitter nets and leaves out the shorted dummies, which LVS
+drops too. leybal signs off on that copy (`extracted`), which signoff still matches against the
+schematic.
 
-The picture below is generated by `make layout-plot` (layout/plot_pa_array.py) from the drawn GDS.
+The picture below is generated by `make layout-plot` (layout/plot_pa_array.py) from the drawn GDS:
+row A above the collector bus, row B below it, the feedback columns in the middle.
 
 ![the drawn array](plots/pa_array.png)
 

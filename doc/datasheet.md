@@ -8,28 +8,30 @@ small-signal gain, in class A. A common-emitter pre-driver with resistive feedba
 output array of eight npn13G2 cells in parallel, and a low-pass match takes the collectors' swing
 into the load.
 
-Each cell has its own split ballast. The DC ballast is the cell's rsil emitter resistor R_E
-(35 ohm), which its own MIM capacitor C_E (13 pF) shorts at 2.45 GHz, and the base takes its bias
-through a small rppd resistor R_B (1 kohm) while RF arrives through its own MIM. The cells
-therefore share current evenly without the RF degeneration of R_E or the bias shift of a large base
+Each cell is two self-contained halves, and each half has its own split ballast. The DC ballast
+is the half's rsil emitter resistor R_E (69.4 ohm; 34.7 ohm a cell), which its own MIM capacitor
+C_E (6.5 pF) shorts at 2.45 GHz, and the base takes its bias through a small rppd resistor R_B
+(2 kohm; 1 kohm a cell) while RF arrives through its own MIM. The cells and the halves therefore
+share current evenly without the RF degeneration of R_E or the bias shift of a large base
 ballast. A replica-bias loop on the 3.3 V IO rail holds each cell near 3.36 mA as beta moves, and a
 production test mode checks every cell's current against a window and returns an 8-bit pass word.
 
 The circuit is hand-written SPICE in four blocks. The output array is drawn, and every figure of
 sections 4 and 5 comes from its extracted netlist, with the other blocks simulated as schematics
 with junction areas and estimated wire loads. Those figures are from the fresh-clone CI run of
-2026-12-24 on two cores, named ci7 in this datasheet, unless another run is named.
+2026-12-24 on two cores, named ci9 in this datasheet, unless another run is named.
 
 ## 2. Block diagram and pins
 
 ### 2.1 Block diagram
 
-The diagram below shows the blocks as built, one cell of the array drawn out.
+The diagram below shows the blocks as built, one half of one cell of the array drawn out.
 
 ```
- rfin -|C_IN|-> [predriver] --drv--+--|C_F0|--R_G0--+-- Q0a, Q0b (npn13G2, Nx 4) -- R_E0 || C_E0 -- g0
-        L_PD to vcc  ^ ipd         |                +-- R_B0 -- b0 <-[sw0]- vb
-                     |             ... cells 1 to 7 alike             R_FB, C_FB from col to drv
+ rfin -|C_IN|-> [predriver] --drv--+--|C_F0a|--R_G0a--+-- Q0a (npn13G2, Nx 4) -- R_E0a || C_E0a -- gnd
+        L_PD to vcc  ^ ipd         |                 +-- R_B0a -- b0 <-[sw0]- vb
+                     |             +-- half b of cell 0 alike, on b0 too
+                     |             ... cells 1 to 7 alike            R_FB, C_FB from col to drv
  vcc -[R_S || bypass]- vcc_pa -- L_C -- col (all collectors) -- L_S --+-- C_OUT -- rfout (50 ohm)
                                                                       C_SH
  [replica_bias]  PTAT core with start-up, CTAT copy, V_REF, replica of four Nx 1 units,
@@ -57,7 +59,7 @@ The pins of the top cell, leybal, are given below in the order of its subcircuit
 | en0 to en7   | input     | dvdd                   | cell k on vb while enk is high in test mode, ignored while tm is low       |
 | win_hi       | output    | dvdd                   | 1 when the sensed current is above the window's high edge                  |
 | win_lo       | output    | dvdd                   | 1 when the sensed current is above the window's low edge                   |
-| gnd          | ground    |                        | ground, substrate and every cell's emitter return                          |
+| gnd          | ground    |                        | ground, substrate and every half-cell's emitter return                     |
 
 ## 3. Operating conditions
 
@@ -97,7 +99,7 @@ its ngspice HBT model library (VBIC, npn13G2) gives the model's range.
 
 BVceo is extrapolated from the output characteristic at 0.3 to 0.75 mA/um2 with the base open, and
 BVcbo is taken at a collector-base current of 0.1 uA with the emitter open. The process
-specification's typical figure is its target. A cell's base sees a low DC impedance (R_B 1 kohm,
+specification's typical figure is its target. A half's base sees a low DC impedance (its R_B of 2 kohm,
 its on switch of 50 to 80 ohm and the bias loop's output on vb), so its sustaining voltage lies
 between the two. The sign of the base current shows where it stands. Avalanche current flows out
 of the base, and the kit's VBIC model carries weak avalanche (its avc1 and avc2 parameters), so a
@@ -111,21 +113,21 @@ over the plateau's last half, beside the least average base current at the drive
 <!-- generated: tools/datasheet_tables.py stress -->
 | corner    | temperature | vcc    | P1dB (dBm) | peak vce at P1dB (V) | least base current at 6 dBm, 1.26 V (uA) |
 |-----------|-------------|--------|------------|----------------------|------------------------------------------|
-| tt        | -20 C       | 1.2 V  | 8.94       | 1.849                | 2.79                                     |
-| tt        | 27 C        | 1.2 V  | 8.66       | 1.806                | -                                        |
-| tt        | 85 C        | 1.2 V  | 8.25       | 1.749                | 6.39                                     |
-| slow_cold | -20 C       | 1.14 V | 8.01       | 1.699                | 4.76                                     |
-| slow_cold | 85 C        | 1.14 V | 7.13       | 1.593                | 10.8                                     |
-| fast_hot  | -20 C       | 1.26 V | 9.90       | 2.008                | 1.45                                     |
-| fast_hot  | 85 C        | 1.26 V | 9.34       | 1.911                | 3.41                                     |
+| tt        | -20 C       | 1.2 V  | 9.15       | 1.859                | 2.79                                     |
+| tt        | 27 C        | 1.2 V  | 8.84       | 1.815                | -                                        |
+| tt        | 85 C        | 1.2 V  | 8.41       | 1.758                | 6.38                                     |
+| slow_cold | -20 C       | 1.14 V | 8.15       | 1.704                | 4.72                                     |
+| slow_cold | 85 C        | 1.14 V | 7.23       | 1.596                | 10.7                                     |
+| fast_hot  | -20 C       | 1.26 V | 10.13      | 2.026                | 1.46                                     |
+| fast_hot  | 85 C        | 1.26 V | 9.53       | 1.926                | 3.43                                     |
 
-From the extracted array in ci7, with P1dB and the peak from rf_p1db and the base current from the
+From the extracted array in ci9, with P1dB and the peak from rf_p1db and the base current from the
 base_current row.
 <!-- end generated -->
 
-In ci7 the peak exceeded BVceo's 1.6 V target everywhere but at slow_cold, 85 C, and stayed far
-below BVcbo. Every base current was positive, into the base, with the least margin at fast_hot,
--20 C (1.45 uA). There the peak at P1dB (2.01 V) reaches the upper end of the model's fit, so
+In ci9 the peak exceeded BVceo's 1.6 V target everywhere but at slow_cold, 85 C (1.596 V), and
+stayed far below BVcbo. Every base current was positive, into the base, with the least margin at
+fast_hot, -20 C (1.46 uA). There the peak at P1dB (2.026 V) reaches the upper end of the model's fit, so
 figures beyond P1dB at that corner rest on an extrapolated model. The base current is judged at
 6 dBm only, not at P1dB, and the rf_p1db runs use each corner's own rail (1.14 V at slow_cold).
 
@@ -135,10 +137,10 @@ Each npn13G2 unit carries 0.42 mA at quiescence, an eighth of a cell's 3.36 mA, 
 ## 5. Electrical characteristics
 
 <!-- generated: tools/datasheet_tables.py run -->
-The figures are from the fresh-clone CI run of 2026-12-24 (ci7), a `signoff run signoff/leybal.toml`
+The figures are from the fresh-clone CI run of 2026-12-24 (ci9), a `signoff run signoff/leybal.toml`
 whose verdict was SIGNOFF PASS.
 <!-- end generated -->
-That run is tagged ci7 in the tables. Every bench in it simulated the extracted array
+That run is tagged ci9 in the tables. Every bench in it simulated the extracted array
 (capacitance only) with the other blocks as schematics, and every operating point came from DC
 means (ngspice's transient fallback is taken away). Figures are printed as signoff measured them,
 each status is signoff's own verdict, and section 9 gives what stays open.
@@ -150,21 +152,21 @@ The main figures are summarized below over every corner and condition that each 
 <!-- generated: tools/datasheet_tables.py summary -->
 | parameter                           | condition                                | limit             | min    | typ    | max    | unit |
 |-------------------------------------|------------------------------------------|-------------------|--------|--------|--------|------|
-| output power at 1 dB compression    | every corner                             | >= 6 dBm          | 8.007  | 8.657  | 9.339  | dBm  |
-| small-signal power gain at 2.45 GHz | every corner at -20 and 85 C             | >= 14 dB          | 20.11  | 23.02  | 25.63  | dB   |
-| gain compression at 6 dBm output    | every corner at -20 and 85 C             | >= -1 and <= 1 dB | 0.325  | -      | 0.7152 | dB   |
-| least mu factor, 10 MHz to 20 GHz   | every corner                             | >= 1              | 1.048  | 1.058  | 1.072  |      |
-| collector efficiency at P1dB        | every corner                             | >= 18 %           | 21.67  | 21.94  | 22.11  | %    |
-| output third-order intercept        | tt                                       | >= 16 dBm         | 19.11  | 19.11  | 19.11  | dBm  |
+| output power at 1 dB compression    | every corner                             | >= 6 dBm          | 8.149  | 8.842  | 9.533  | dBm  |
+| small-signal power gain at 2.45 GHz | every corner at -20 and 85 C             | >= 14 dB          | 19.74  | 22.65  | 25.27  | dB   |
+| gain compression at 6 dBm output    | every corner at -20 and 85 C             | >= -1 and <= 1 dB | 0.2994 | -      | 0.6946 | dB   |
+| least mu factor, 10 MHz to 20 GHz   | every corner                             | >= 1              | 1.048  | 1.059  | 1.073  |      |
+| collector efficiency at P1dB        | every corner                             | >= 18 %           | 22.47  | 22.88  | 22.97  | %    |
+| output third-order intercept        | tt                                       | >= 16 dBm         | 19.16  | 19.16  | 19.16  | dBm  |
 | quiescent power, both rails         | tt                                       | <= 72 mW          | 49.4   | 49.4   | 49.4   | mW   |
-| current shift of a cell 10 K hotter | every corner at -20 and 85 C             | <= 20 %           | 3.976  | -      | 6.248  | %    |
-| cell-current sigma over mean        | tt, 30 mismatch samples                  | <= 5 %            | 0.9555 | -      | 2.559  | %    |
-| least base current at 6 dBm output  | every corner at -20 and 85 C, vcc 1.26 V | >= 0 uA           | 1.448  | -      | 10.78  | uA   |
-| bias-loop phase margin              | every corner at -20 and 85 C             | >= 50 deg         | 78.68  | -      | 81.88  | deg  |
-| quiescent-current settling after en | every corner at -20 and 85 C             | <= 2 us           | 0.5874 | 0.7817 | 1.057  | us   |
+| current shift of a cell 10 K hotter | every corner at -20 and 85 C             | <= 20 %           | 3.976  | -      | 6.251  | %    |
+| cell-current sigma over mean        | tt, 30 mismatch samples                  | <= 5 %            | 0.6202 | -      | 2.658  | %    |
+| least base current at 6 dBm output  | every corner at -20 and 85 C, vcc 1.26 V | >= 0 uA           | 1.457  | -      | 10.69  | uA   |
+| bias-loop phase margin              | every corner at -20 and 85 C             | >= 50 deg         | 78.61  | -      | 81.81  | deg  |
+| quiescent-current settling after en | every corner at -20 and 85 C             | <= 2 us           | 0.5872 | 0.7813 | 1.056  | us   |
 
 min and max are over every corner, temperature and sample that the row ran, and typ is tt at 27 C
-where the run has it. From the extracted array, ci7.
+where the run has it. From the extracted array, ci9.
 <!-- end generated -->
 
 ### 5.2 Rows of the specification at the three corners
@@ -175,29 +177,29 @@ temperatures, both are given, and a mismatch row gives the range of its samples.
 <!-- generated: tools/datasheet_tables.py locked -->
 | row                | parameter                                                                                                         | limit             | tt                                           | slow_cold                                    | fast_hot                                     | from                               | status       |
 |--------------------|-------------------------------------------------------------------------------------------------------------------|-------------------|----------------------------------------------|----------------------------------------------|----------------------------------------------|------------------------------------|--------------|
-| gain               | small-signal transducer power gain at 2.45 GHz, 50 ohm in and out                                                 | >= 14 dB          | 24.36 (-20 C) / 21.42 (85 C)                 | 23.07 (-20 C) / 20.11 (85 C)                 | 25.63 (-20 C) / 22.66 (85 C)                 | extracted array, ci7               | met          |
-| compression_6dbm   | small-signal gain less the gain at the drive giving 6 dBm output                                                  | >= -1 and <= 1 dB | 0.4175 (-20 C) / 0.5191 (85 C)               | 0.541 (-20 C) / 0.7152 (85 C)                | 0.325 (-20 C) / 0.3875 (85 C)                | extracted array, ci7               | met          |
-| hot_cell           | one cell 10 K hotter (instance offset, with self-heating): its collector current from the median of the others    | <= 20 %           | 5.71 (-20 C) / 4.47 (85 C)                   | 5.107 (-20 C) / 3.976 (85 C)                 | 6.248 (-20 C) / 4.888 (85 C)                 | extracted array, ci7               | met          |
-| base_current       | least average base current of the eight cells, positive into the base, at the drive giving 6 dBm on a 1.26 V rail | >= 0 uA           | 2.792 (-20 C, 1.26 V) / 6.388 (85 C, 1.26 V) | 4.759 (-20 C, 1.26 V) / 10.78 (85 C, 1.26 V) | 1.448 (-20 C, 1.26 V) / 3.409 (85 C, 1.26 V) | extracted array, ci7               | met          |
-| mismatch           | standard deviation of the eight cell currents over their mean, each fixed-seed sample, no trim                    | <= 5 %            | 0.956 to 2.56 (30 samples)                   | -                                            | -                                            | extracted array, ci7               | met          |
-| loop_pm            | replica-bias loop phase margin, with the array's base current as load                                             | >= 50 deg         | 79.63 (-20 C) / 80.49 (85 C)                 | 80.71 (-20 C) / 81.88 (85 C)                 | 78.68 (-20 C) / 79.21 (85 C)                 | extracted array, ci7               | met          |
-| wake               | from enable until the quiescent current stays within 2% of its final value                                        | <= 2 us           | 0.8402 (-20 C) / 0.7524 (85 C)               | 1.057 (-20 C) / 0.9675 (85 C)                | 0.6664 (-20 C) / 0.5874 (85 C)               | extracted array, ci7               | met          |
-| test_healthy       | 8-bit pass word (bit k is cell k) with every cell healthy, sequencer co-simulated                                 | >= 255 and <= 255 | 255                                          | 255                                          | 255                                          | extracted array, ci7               | met          |
-| test_short         | pass word with the emitter resistor of cell 2 shorted: bit 2 alone clear                                          | >= 251 and <= 251 | 251                                          | 251                                          | 251                                          | extracted array, ci7               | met          |
-| test_double        | pass word with the emitter resistor of cell 5 doubled: bit 5 alone clear                                          | >= 223 and <= 223 | 223                                          | 223                                          | 223                                          | extracted array, ci7               | met          |
-| quiescent_power    | quiescent power from both rails, taken from a transient after settling                                            | <= 72 mW          | 49.4                                         | -                                            | -                                            | extracted array, ci7               | met          |
-| oip3               | figure twotone.oip3_dbm                                                                                           | >= 16 dBm         | 19.11                                        | -                                            | -                                            | extracted array, ci7               | stretch, met |
-| efficiency         | collector efficiency of the array at P1dB                                                                         | >= 18 %           | 21.94                                        | 22.11                                        | 21.67                                        | extracted array, ci7               | stretch, met |
-| main_tt            | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.657                                        | -                                            | -                                            | extracted array, ci7               | met          |
-| main               | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.657                                        | 8.007                                        | 9.339                                        | extracted array, ci7               | met          |
-| rf_stability       | least Edwards-Sinsky mu factor from 10 MHz to 20 GHz                                                              | >= 1              | 1.058                                        | 1.048                                        | 1.072                                        | extracted array, ci7               | met          |
-| nodeset            | largest difference of any cell's current between operating points from cold and hot nodesets                      | <= 1 %            | 0.0001318                                    | 3.348e-05                                    | 2.249e-05                                    | extracted array, ci7               | met          |
-| model_p1db         | \|model P1dB - transistor P1dB\|, model parameters from block runs at the same corner                             | <= 0.5 dB         | 0.01963                                      | 0.05844                                      | 0.02216                                      | model against the transistors, ci7 | met          |
-| seq_bench_failures | self-checking Icarus bench around the model, with a reset test failing on any unknown output                      | <= 0              | 0                                            | -                                            | -                                            | model (Icarus), ci7                | met          |
-| seq_bench_checks   | checks that the bench made                                                                                        | >= 8              | 78                                           | -                                            | -                                            | model (Icarus), ci7                | met          |
-| seq_setup          | worst setup slack at the slow and fast corners with a 5% derate, stock OpenROAD flow                              | >= 0 ns           | 77.55                                        | -                                            | -                                            | routed logic, ci7                  | met          |
-| seq_hold           | worst hold slack at the slow and fast corners with a 5% derate                                                    | >= 0 ns           | 0.09071                                      | -                                            | -                                            | routed logic, ci7                  | met          |
-| seq_route          | violations left after detailed routing                                                                            | <= 0              | 0                                            | -                                            | -                                            | routed logic, ci7                  | met          |
+| gain               | small-signal transducer power gain at 2.45 GHz, 50 ohm in and out                                                 | >= 14 dB          | 23.98 (-20 C) / 21.06 (85 C)                 | 22.67 (-20 C) / 19.74 (85 C)                 | 25.27 (-20 C) / 22.33 (85 C)                 | extracted array, ci9               | met          |
+| compression_6dbm   | small-signal gain less the gain at the drive giving 6 dBm output                                                  | >= -1 and <= 1 dB | 0.3917 (-20 C) / 0.4936 (85 C)               | 0.5181 (-20 C) / 0.6946 (85 C)               | 0.2994 (-20 C) / 0.3607 (85 C)               | extracted array, ci9               | met          |
+| hot_cell           | one cell 10 K hotter (instance offset, with self-heating): its collector current from the median of the others    | <= 20 %           | 5.71 (-20 C) / 4.47 (85 C)                   | 5.109 (-20 C) / 3.976 (85 C)                 | 6.251 (-20 C) / 4.889 (85 C)                 | extracted array, ci9               | met          |
+| base_current       | least average base current of the eight cells, positive into the base, at the drive giving 6 dBm on a 1.26 V rail | >= 0 uA           | 2.787 (-20 C, 1.26 V) / 6.378 (85 C, 1.26 V) | 4.722 (-20 C, 1.26 V) / 10.69 (85 C, 1.26 V) | 1.457 (-20 C, 1.26 V) / 3.433 (85 C, 1.26 V) | extracted array, ci9               | met          |
+| mismatch           | standard deviation of the eight cell currents over their mean, each fixed-seed sample, no trim                    | <= 5 %            | 0.62 to 2.66 (30 samples)                    | -                                            | -                                            | extracted array, ci9               | met          |
+| loop_pm            | replica-bias loop phase margin, with the array's base current as load                                             | >= 50 deg         | 79.56 (-20 C) / 80.43 (85 C)                 | 80.65 (-20 C) / 81.81 (85 C)                 | 78.61 (-20 C) / 79.15 (85 C)                 | extracted array, ci9               | met          |
+| wake               | from enable until the quiescent current stays within 2% of its final value                                        | <= 2 us           | 0.8397 (-20 C) / 0.752 (85 C)                | 1.056 (-20 C) / 0.9662 (85 C)                | 0.6661 (-20 C) / 0.5872 (85 C)               | extracted array, ci9               | met          |
+| test_healthy       | 8-bit pass word (bit k is cell k) with every cell healthy, sequencer co-simulated                                 | >= 255 and <= 255 | 255                                          | 255                                          | 255                                          | extracted array, ci9               | met          |
+| test_short         | pass word with the emitter resistor of cell 2 shorted: bit 2 alone clear                                          | >= 251 and <= 251 | 251                                          | 251                                          | 251                                          | extracted array, ci9               | met          |
+| test_double        | pass word with the emitter resistor of cell 5 doubled: bit 5 alone clear                                          | >= 223 and <= 223 | 223                                          | 223                                          | 223                                          | extracted array, ci9               | met          |
+| quiescent_power    | quiescent power from both rails, taken from a transient after settling                                            | <= 72 mW          | 49.4                                         | -                                            | -                                            | extracted array, ci9               | met          |
+| oip3               | figure twotone.oip3_dbm                                                                                           | >= 16 dBm         | 19.16                                        | -                                            | -                                            | extracted array, ci9               | stretch, met |
+| efficiency         | collector efficiency of the array at P1dB                                                                         | >= 18 %           | 22.88                                        | 22.97                                        | 22.47                                        | extracted array, ci9               | stretch, met |
+| main_tt            | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.842                                        | -                                            | -                                            | extracted array, ci9               | met          |
+| main               | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.842                                        | 8.149                                        | 9.533                                        | extracted array, ci9               | met          |
+| rf_stability       | least Edwards-Sinsky mu factor from 10 MHz to 20 GHz                                                              | >= 1              | 1.059                                        | 1.048                                        | 1.073                                        | extracted array, ci9               | met          |
+| nodeset            | largest difference of any cell's current between operating points from cold and hot nodesets                      | <= 1 %            | 3.711e-05                                    | 2.298e-05                                    | 2.397e-05                                    | extracted array, ci9               | met          |
+| model_p1db         | \|model P1dB - transistor P1dB\|, model parameters from block runs at the same corner                             | <= 0.5 dB         | 0.003064                                     | 0.03391                                      | 0.02762                                      | model against the transistors, ci9 | met          |
+| seq_bench_failures | self-checking Icarus bench around the model, with a reset test failing on any unknown output                      | <= 0              | 0                                            | -                                            | -                                            | model (Icarus), ci9                | met          |
+| seq_bench_checks   | checks that the bench made                                                                                        | >= 8              | 78                                           | -                                            | -                                            | model (Icarus), ci9                | met          |
+| seq_setup          | worst setup slack at the slow and fast corners with a 5% derate, stock OpenROAD flow                              | >= 0 ns           | 77.55                                        | -                                            | -                                            | routed logic, ci9                  | met          |
+| seq_hold           | worst hold slack at the slow and fast corners with a 5% derate                                                    | >= 0 ns           | 0.09071                                      | -                                            | -                                            | routed logic, ci9                  | met          |
+| seq_route          | violations left after detailed routing                                                                            | <= 0              | 0                                            | -                                            | -                                            | routed logic, ci9                  | met          |
 <!-- end generated -->
 
 ### 5.3 The project's own rows
@@ -208,42 +210,44 @@ same run.
 <!-- generated: tools/datasheet_tables.py project -->
 | row                        | parameter                                                                                                                   | limit         | tt                                 | slow_cold                          | fast_hot                          | from                 | status |
 |----------------------------|-----------------------------------------------------------------------------------------------------------------------------|---------------|------------------------------------|------------------------------------|-----------------------------------|----------------------|--------|
-| wake_peak                  | peak array current over its final value, IO rail first then a fast vcc step, and en before the IO rail                      | <= 1.5        | 1.015 (-20 C) / 1.005 (85 C)       | 1.002 (-20 C) / 1 (85 C)           | 1.038 (-20 C) / 1.018 (85 C)      | extracted array, ci7 | met    |
-| wake_final                 | array current after wake-up from discharged supplies, distance from 26.9 mA                                                 | <= 20 %       | 1.785 (-20 C) / 1.831 (85 C)       | 10.2 (-20 C) / 7.035 (85 C)        | 8.082 (-20 C) / 12.27 (85 C)      | extracted array, ci7 | met    |
-| mission_after_test         | least cell current after reset and after done, sequencer co-simulated                                                       | >= 2.4 mA     | 3.358                              | 3.02                               | 3.775                             | extracted array, ci7 | met    |
-| edge_repeat                | 1 when a cell set at a window edge gives the same word twice with no unknown bit                                            | >= 1 and <= 1 | 1                                  | -                                  | -                                 | extracted array, ci7 | met    |
-| wake_order_settle          | from the last supply good until the array current stays within 2 % of its final value, en high before vddio or tied to dvdd | <= 2 us       | 0.5237 (-20 C) / 0.472 (85 C)      | 0.7787 (-20 C) / 0.7007 (85 C)     | 0.3237 (-20 C) / 0.2989 (85 C)    | extracted array, ci7 | met    |
-| wake_order_final           | array current at the end of the late-supply runs, distance from 26.9 mA                                                     | <= 20 %       | 1.785 (-20 C) / 1.831 (85 C)       | 10.2 (-20 C) / 7.035 (85 C)        | 8.082 (-20 C) / 12.27 (85 C)      | extracted array, ci7 | met    |
-| wake_order_settle_mismatch | as wake_order_settle, every sample of a fixed-seed mismatch run                                                             | <= 2 us       | -                                  | 0.733 to 0.818 (10 samples)        | -                                 | extracted array, ci7 | met    |
-| wake_order_final_mismatch  | as wake_order_final, every sample of a fixed-seed mismatch run                                                              | <= 20 %       | -                                  | 7.75 to 14.1 (10 samples)          | -                                 | extracted array, ci7 | met    |
-| bias_off                   | largest array current while the bias is meant to be off (en low or vddio under a third), over 26.9 mA, four supply orders   | <= 1 %        | 0.004689 (-20 C) / 0.00241 (85 C)  | 0.004842 (-20 C) / 0.002775 (85 C) | 0.004136 (-20 C) / 0.01892 (85 C) | extracted array, ci7 | met    |
-| bias_mismatch              | sigma over mean of the mean cell current, fixed-seed mismatch samples (a ratio)                                             | <= 0.04       | 0.02204 (sigma/mean of 30 samples) | -                                  | -                                 | extracted array, ci7 | met    |
-| mu_temps                   | least Edwards-Sinsky mu factor from 10 MHz to 20 GHz, each corner at -20 C and 85 C                                         | >= 1          | 1.058 (-20 C) / 1.058 (85 C)       | 1.048 (-20 C) / 1.048 (85 C)       | 1.066 (-20 C) / 1.072 (85 C)      | extracted array, ci7 | met    |
-| p1db_temps_tt              | output power at 1 dB compression into 50 ohm, whole circuit, tt at -20 C and 85 C                                           | >= 6 dBm      | 8.943 (-20 C) / 8.251 (85 C)       | -                                  | -                                 | extracted array, ci7 | met    |
-| p1db_temps_slow            | output power at 1 dB compression into 50 ohm, whole circuit, slow_cold at 85 C                                              | >= 6 dBm      | -                                  | 7.129 (85 C)                       | -                                 | extracted array, ci7 | met    |
-| p1db_temps_fast            | output power at 1 dB compression into 50 ohm, whole circuit, fast_hot at -20 C                                              | >= 6 dBm      | -                                  | -                                  | 9.896 (-20 C)                     | extracted array, ci7 | met    |
+| wake_peak                  | peak array current over its final value, IO rail first then a fast vcc step, and en before the IO rail                      | <= 1.5        | 1.015 (-20 C) / 1.005 (85 C)       | 1.002 (-20 C) / 1 (85 C)           | 1.038 (-20 C) / 1.018 (85 C)      | extracted array, ci9 | met    |
+| wake_final                 | array current after wake-up from discharged supplies, distance from 26.9 mA                                                 | <= 20 %       | 1.808 (-20 C) / 1.796 (85 C)       | 10.78 (-20 C) / 7.661 (85 C)       | 8.977 (-20 C) / 13.2 (85 C)       | extracted array, ci9 | met    |
+| mission_after_test         | least cell current after reset and after done, sequencer co-simulated                                                       | >= 2.4 mA     | 3.357                              | 3                                  | 3.806                             | extracted array, ci9 | met    |
+| edge_repeat                | 1 when a cell set at a window edge gives the same word twice with no unknown bit                                            | >= 1 and <= 1 | 1                                  | -                                  | -                                 | extracted array, ci9 | met    |
+| wake_order_settle          | from the last supply good until the array current stays within 2 % of its final value, en high before vddio or tied to dvdd | <= 2 us       | 0.524 (-20 C) / 0.4757 (85 C)      | 0.7782 (-20 C) / 0.7014 (85 C)     | 0.3231 (-20 C) / 0.2989 (85 C)    | extracted array, ci9 | met    |
+| wake_order_final           | array current at the end of the late-supply runs, distance from 26.9 mA                                                     | <= 20 %       | 1.808 (-20 C) / 1.796 (85 C)       | 10.78 (-20 C) / 7.661 (85 C)       | 8.977 (-20 C) / 13.2 (85 C)       | extracted array, ci9 | met    |
+| wake_order_settle_mismatch | as wake_order_settle, every sample of a fixed-seed mismatch run                                                             | <= 2 us       | -                                  | 0.736 to 0.811 (10 samples)        | -                                 | extracted array, ci9 | met    |
+| wake_order_final_mismatch  | as wake_order_final, every sample of a fixed-seed mismatch run                                                              | <= 20 %       | -                                  | 7.58 to 11.7 (10 samples)          | -                                 | extracted array, ci9 | met    |
+| bias_off                   | largest array current while the bias is meant to be off (en low or vddio under a third), over 26.9 mA, four supply orders   | <= 1 %        | 0.004717 (-20 C) / 0.0024 (85 C)   | 0.004857 (-20 C) / 0.002787 (85 C) | 0.004154 (-20 C) / 0.01903 (85 C) | extracted array, ci9 | met    |
+| bias_mismatch              | sigma over mean of the mean cell current, fixed-seed mismatch samples (a ratio)                                             | <= 0.04       | 0.02504 (sigma/mean of 30 samples) | -                                  | -                                 | extracted array, ci9 | met    |
+| mu_temps                   | least Edwards-Sinsky mu factor from 10 MHz to 20 GHz, each corner at -20 C and 85 C                                         | >= 1          | 1.058 (-20 C) / 1.059 (85 C)       | 1.048 (-20 C) / 1.049 (85 C)       | 1.066 (-20 C) / 1.073 (85 C)      | extracted array, ci9 | met    |
+| p1db_temps_tt              | output power at 1 dB compression into 50 ohm, whole circuit, tt at -20 C and 85 C                                           | >= 6 dBm      | 9.147 (-20 C) / 8.409 (85 C)       | -                                  | -                                 | extracted array, ci9 | met    |
+| p1db_temps_slow            | output power at 1 dB compression into 50 ohm, whole circuit, slow_cold at 85 C                                              | >= 6 dBm      | -                                  | 7.226 (85 C)                       | -                                 | extracted array, ci9 | met    |
+| p1db_temps_fast            | output power at 1 dB compression into 50 ohm, whole circuit, fast_hot at -20 C                                              | >= 6 dBm      | -                                  | -                                  | 10.13 (-20 C)                     | extracted array, ci9 | met    |
 <!-- end generated -->
 
 ### 5.4 Efficiency at both temperature ends
 
 Collector efficiency of the array at P1dB is a stretch figure (18 %). It is given below at both
 temperature ends of every corner, from each rf_p1db run of the main and p1db_temps rows, and the
-last column says where it falls under 18 %. It falls under at slow_cold, 85 C alone (17.67 %),
-where the rail is lowest and the junctions hottest; the independent measurement of the design
-review gave 17.6 % there too.
+last column says where it falls under 18 %. In ci9 it stays at or above 18 % everywhere, least
+at slow_cold, 85 C (18.18 %), where the rail is lowest and the junctions hottest. On the first
+drawing (ci7) it fell under there, at 17.67 %, and the independent measurement of the design
+review gave 17.6 % on that drawing. Which of the redrawn array's changes gave the 0.51 points
+back was not run apart.
 
 <!-- generated: tools/datasheet_tables.py efficiency -->
 | corner    | temperature | vcc    | P1dB (dBm) | collector efficiency (%) | against 18 % |
 |-----------|-------------|--------|------------|--------------------------|--------------|
-| tt        | -20 C       | 1.2 V  | 8.94       | 23.72                    | at or above  |
-| tt        | 27 C        | 1.2 V  | 8.66       | 21.94                    | at or above  |
-| tt        | 85 C        | 1.2 V  | 8.25       | 19.69                    | at or above  |
-| slow_cold | -20 C       | 1.14 V | 8.01       | 22.11                    | at or above  |
-| slow_cold | 85 C        | 1.14 V | 7.13       | 17.67                    | UNDER        |
-| fast_hot  | -20 C       | 1.26 V | 9.90       | 25.45                    | at or above  |
-| fast_hot  | 85 C        | 1.26 V | 9.34       | 21.67                    | at or above  |
+| tt        | -20 C       | 1.2 V  | 9.15       | 24.84                    | at or above  |
+| tt        | 27 C        | 1.2 V  | 8.84       | 22.88                    | at or above  |
+| tt        | 85 C        | 1.2 V  | 8.41       | 20.42                    | at or above  |
+| slow_cold | -20 C       | 1.14 V | 8.15       | 22.97                    | at or above  |
+| slow_cold | 85 C        | 1.14 V | 7.23       | 18.18                    | at or above  |
+| fast_hot  | -20 C       | 1.26 V | 10.13      | 26.62                    | at or above  |
+| fast_hot  | 85 C        | 1.26 V | 9.53       | 22.47                    | at or above  |
 
-From rf_p1db on the extracted array in ci7, every corner and temperature that the main and
+From rf_p1db on the extracted array in ci9, every corner and temperature that the main and
 p1db_temps rows ran.
 <!-- end generated -->
 
@@ -253,12 +257,12 @@ The curves are drawn by tools/plots.py (section 11). Each title names its bench,
 and run.
 
 Transducer gain, input and output match and the mu factor from 10 MHz to 20 GHz at tt, 27 C, from
-rf_sp in ci7.
+rf_sp in ci9.
 
 ![S-parameters and mu at tt](plots/gain_tt.png)
 
 Output power and gain against available input power at tt, 27 C, from rf_p1db's two passes (the
-first pass's 21-period levels and the settled pair around P1dB) in ci7, with the model's own sweep from the model bench of the same run (section 7) on the same axes.
+first pass's 21-period levels and the settled pair around P1dB) in ci9, with the model's own sweep from the model bench of the same run (section 7) on the same axes.
 The red line is 1 dB under the small-signal gain.
 
 ![output power and gain against input power at tt](plots/compression_tt.png)
@@ -266,13 +270,13 @@ The red line is 1 dB under the small-signal gain.
 Collector current of every cell against temperature at tt, with cell 3 10 K hotter than the
 others, from the hotcell bench run at -20, 0, 27, 55 and 85 C on the extracted array
 (`signoff sim signoff/leybal.toml hotcell --corner tt --at temp=-20,0,27,55,85 -j 2`, run of
-2026-12-24 on the same circuit as ci7). The hot cell carries 5.7 % more than the median of the
+2026-12-24 on the redrawn array, the circuit of ci9). The hot cell carries 5.7 % more than the median of the
 others at -20 C, 5.1 % at 27 C and 4.5 % at 85 C. The seven others share one current, since the
 bench draws no mismatch.
 
 ![cell currents against temperature, one cell hot](plots/hotcell_tt.png)
 
-Start-up from discharged supplies at tt, 27 C, from the wake bench's main run in ci7. The supplies
+Start-up from discharged supplies at tt, 27 C, from the wake bench's main run in ci9. The supplies
 ramp over 1 us and en rises at 2 us. The array current settles within 2 % by 0.78 us after en.
 
 ![wake-up at tt](plots/wake_tt.png)
@@ -329,14 +333,15 @@ done rises with the stop bit and holds until the next start or reset.
 The testmode bench runs the sequencer in ngspice through d_cosim and decodes sdo. It checks the
 three words below, with the defective cells made on an edited copy of the netlist.
 
-| case                   | word | hex  | figure                |
-|------------------------|------|------|-----------------------|
-| every cell healthy     | 255  | 0xFF | testmode.healthy_word |
-| R_E of cell 2 shorted  | 251  | 0xFB | testmode.short_word   |
-| R_E of cell 5 doubled  | 223  | 0xDF | testmode.double_word  |
+| case                                | word | hex  | figure                |
+|-------------------------------------|------|------|-----------------------|
+| every cell healthy                  | 255  | 0xFF | testmode.healthy_word |
+| R_E of cell 2 shorted (both halves) | 251  | 0xFB | testmode.short_word   |
+| R_E of cell 5 doubled (both halves) | 223  | 0xDF | testmode.double_word  |
 
 A shorted R_E lifts the cell's current above the high edge and a doubled R_E takes it under the
-low edge. The words of each run are in section 5.2, and the margins over mismatch in section 6.5.
+low edge. One half's R_E shorted or doubled is listed in section 8.5: the shorted half is caught,
+the doubled half is not. The words of each run are in section 5.2, and the margins over mismatch in section 6.5.
 
 ### 6.4 Sequencer bench and flow
 
@@ -358,31 +363,34 @@ are the rows seq_setup, seq_hold and seq_route of section 5.2.
 ### 6.5 Margins over mismatch
 
 The window decision was simulated over fixed-seed mismatch samples of the whole driver with the
-extracted array: 20 at tt, 27 C, and 10 each at slow_cold and fast_hot (`make testmode-margins`,
-benches/review.toml, run of 2026-12-23, 280 decks, 205 CPU-minutes). Each sample ran the sequence
-healthy, with every cell's R_E shorted, and with every cell's R_E doubled, on the same draws. The
-test enables one cell at a time, and a single defective cell gave the same comparator inputs as all
-eight within 0.06 uV (cell 5, tt, samples 1 and 2). The comparators' rising and falling trip points
-were found on the same draws, to within 0.0625 mV: each comparator is set to its far state, its
-input is stepped, and its latch's input is read 1.0 us later, as the sequencer strobes 1.3 us after
-an enable. Each margin is taken against the trip point that would switch the decision, so offset
-and hysteresis both count against it. The least margins are given below.
+redrawn array extracted: 20 at tt, 27 C, and 10 each at slow_cold and fast_hot (`make
+testmode-margins`, benches/review.toml, run of 2026-12-24, about 47 minutes on five jobs). Each
+sample ran the sequence healthy, with every cell's R_E shorted (both halves), and with every
+cell's R_E doubled, on the same draws. The comparators' rising and falling trip points were found
+on the same draws, to within 0.0625 mV: each comparator is set to its far state, its input is
+stepped, and its latch's input is read 1.0 us later, as the sequencer strobes 1.3 us after an
+enable. Each margin is taken against the trip point that would switch the decision, so offset and
+hysteresis both count against it. The least margins are given below.
 
 | corner    | samples | least healthy margin (mV) | least shorted-R_E margin (mV) | least doubled-R_E margin (mV) | healthy parts failed | faulty parts passed |
 |-----------|---------|---------------------------|-------------------------------|-------------------------------|----------------------|---------------------|
-| tt        | 20      | 17.57                     | 453.0                         | 10.35                         | 0                    | 0                   |
-| slow_cold | 10      | 16.56                     | 321.3                         | 8.44                          | 0                    | 0                   |
-| fast_hot  | 10      | 25.27                     | 627.2                         | 15.98                         | 0                    | 0                   |
+| tt        | 20      | 18.72                     | 449.0                         | 14.95                         | 0                    | 0                   |
+| slow_cold | 10      | 22.40                     | 342.9                         | 12.16                         | 0                    | 0                   |
+| fast_hot  | 10      | 30.10                     | 631.0                         | 18.22                         | 0                    | 0                   |
 
-The sequencer's own words agreed in every sample: 255 healthy, 0 with every R_E shorted or
-doubled. At the comparators' inputs alone the least margins were 22.51, 19.62 and 28.33 mV healthy
-and 15.79, 12.63 and 20.54 mV doubled. The comparators' offsets had standard deviations of 1.5 to
-2.3 mV, and read 1.0 us after a step their half-hysteresis was 2.0 to 6.0 mV (about 0.7 mV less
-after 3.0 us); the 2.4 mV of section 6.1 is the DC figure. The doubled-R_E margin is the tightest:
-at slow_cold it averaged 16.7 mV with a standard deviation of 3.8 mV a cell, so a normal tail puts
-an escape at about 4e-5 a part over eight cells (an estimate, not a simulated count). The sensed
-rail settled within 0.25 us of each cell's enable over the 40 samples, against the 1.2 us that the
-sequencer allows.
+The least margins moved from those of the first drawing (17.57, 16.56 and 25.27 mV healthy,
+10.35, 8.44 and 15.98 mV doubled), all of them up. The sequencer's own words agreed in every
+sample: 255 healthy, 0 with every R_E shorted or doubled. At the comparators' inputs alone the
+least margins were 22.40, 26.62 and 33.70 mV healthy and 16.01, 16.60 and 23.39 mV doubled, at
+tt, slow_cold and fast_hot. The comparators' offsets had standard deviations of 1.1 to 1.9 mV, and
+the hysteresis that the bench prints, read 1.0 us after a step, was 1.6 to 5.0 mV. The
+doubled-R_E margin is the tightest: at slow_cold it averaged 18.6 mV with a standard deviation of
+3.9 mV a cell, so a normal tail puts an escape at about 6e-6 a part over eight cells (an estimate,
+not a simulated count). The sensed rail settled within 0.27 us of each cell's enable over the 40
+samples, against the 1.2 us that the sequencer allows. The same run's check of the method
+(testmode_check, cell 5 defective alone against all eight, tt, samples 1 and 2) printed 0.05 uV
+shorted and 0 uV doubled, both samples alike, which signoff then leaves unmeasured (signoff/pending,
+review_r5_check).
 
 ## 7. Model and its agreement
 
@@ -407,10 +415,12 @@ runs of the model bench at the same corner (meas/model_run.py): the operating po
 devices give the cells' terms, the wake-up transient and the sensed rail give the loop's and the
 window's, and the rf_p1db drive sweep, with the array's input written, gives the gain, the
 saturation level and the knee. R_th and C_th are the kit's npn13G2 values, and the coupling is
-that of a point source on silicon at the array's 72 um pitch, since the kit models none. P1dB is
+that of a point source on silicon at the array's 70 um half-column pitch, since the kit models none. P1dB is
 never a parameter. The bench finds it on the model's own sweep in Icarus and prints its distance
 from the transistors' P1dB at that corner (row model_p1db). model/params_tt.txt is the tt set,
-generated by `make model-params`.
+generated by `make model-params`; the committed set is still that of the first drawing (g0 23.01 dB
+against 22.64 dB on the redrawn array, `make model-params` of 2026-12-24, not committed), which
+the logic bench and the records below use. Design review E1 replaces these fits by block runs.
 
 The table below gives every figure that the model bench printed at each corner in the run of
 section 5.
@@ -418,14 +428,14 @@ section 5.
 <!-- generated: tools/datasheet_tables.py model -->
 | figure                         | tt       | slow_cold | fast_hot |
 |--------------------------------|----------|-----------|----------|
-| model.cell_ic_err_pct          | 0.007871 | -0.1626   | 0.3649   |
-| model.hot_cell_err_pct         | 0.3883   | 0.4586    | 0.3428   |
-| model.p1db_delta_db            | 0.01963  | 0.05844   | 0.02216  |
-| model.p1db_model_dbm           | 8.677    | 8.065     | 9.317    |
-| model.p1db_transistor_dbm      | 8.657    | 8.007     | 9.339    |
-| rf_p1db.p1db_dbm (transistors) | 8.657    | 8.007     | 9.339    |
+| model.cell_ic_err_pct          | 0.008527 | -0.1681   | 0.397    |
+| model.hot_cell_err_pct         | 0.3875   | 0.4468    | 0.3515   |
+| model.p1db_delta_db            | 0.003064 | 0.03391   | 0.02762  |
+| model.p1db_model_dbm           | 8.839    | 8.183     | 9.505    |
+| model.p1db_transistor_dbm      | 8.842    | 8.149     | 9.533    |
+| rf_p1db.p1db_dbm (transistors) | 8.842    | 8.149     | 9.533    |
 
-The model's figures as its bench printed them, and the extracted array's P1dB, ci7.
+The model's figures as its bench printed them, and the extracted array's P1dB, ci9.
 <!-- end generated -->
 
 Two records are too long for the transistors and come from the model with model/params_tt.txt
@@ -442,50 +452,216 @@ heating settles, while the transistors' hotcell bench gives 5.07 % at tt, 27 C.
 
 ## 8. Layout
 
-The output array is drawn by layout/pa_array.py from the kit's PCells with KLayout's Python
-module. It holds one column a cell at a 72 um pitch, cells 0 to 7 from left to right as
-translated copies centred between cells 3 and 4, with a dummy column of two npn13G2 Nx 4 at each end. Each
-column holds, from the bottom, the drive line, C_F, R_G and R_B, the cell's two transistors 16 um
-apart, the collector bus on TopMetal2, R_E and above it the two capacitors of C_E. R_FB and C_FB
-sit at the centre, where col and drv are fed. The drawing is 676 um by 317 um.
+### 8.1 Floor plan
 
-The picture below is generated by `make layout-plot` from the drawn GDS.
+The output array is drawn by layout/pa_array.py from the kit's PCells with KLayout's Python
+module; the architecture, section 4.2, gives its floor plan. The sixteen halves stand in two rows
+of eight half-columns at a 70 um pitch about the collector bus, row B being row A turned by 180
+degrees about the centre, so that the two halves of every cell sit at points mirrored through the
+centre and every cell's centroid is the array's. The feedback halves stand at the middle of each
+row, a dummy npn13G2 at each end of each row, and col, drv, the b tracks and gnd are labelled at
+the middle.
+
+| figure                  | value                                  |
+|-------------------------|----------------------------------------|
+| size                    | 740.0 by 252.0 um                      |
+| area                    | 0.186 mm2 (0.214 mm2 before, 676 by 317 um) |
+| aspect ratio            | 2.94                                   |
+| devices                 | 16 npn13G2 Nx 4, 16 rsil, 34 rppd, 34 cap_cmim; 4 dummy npn13G2 |
+| tie contacts            | 36 on each live npn13G2's ring, strapped to the rows' substrate rails |
+
+The size is the one the script prints. The picture below is generated by `make layout-plot` from
+the drawn GDS: row A above the collector bus, row B below it.
 
 ![the drawn array](plots/pa_array.png)
 
-In ci7 the array's own configuration (`signoff run signoff/pa_array.toml`, kind analog) ended in
+### 8.2 Sign-off of the array
+
+In ci9 the array's own configuration (`signoff run signoff/pa_array.toml`, kind analog) ended in
 SIGNOFF PASS with the results below.
 
 | check        | result                                                                        |
 |--------------|-------------------------------------------------------------------------------|
 | DRC          | no violation (KLayout, the kit's deck, no density or antenna rules)           |
-| LVS          | 66 devices and 19 ports match                                                 |
-| extraction   | 1350 fF of wiring capacitance, no resistors (capacitance only)                |
-| array_spread | under 1e-10 % at every corner against 1 %, eight cells on one bias line       |
-| layout fault | R_E drawn at half its length in every cell, caught by LVS                     |
+| LVS          | 100 devices and 11 ports match, every tie ring and dummy on gnd               |
+| extraction   | 2788 fF of wiring capacitance, no resistors (capacitance only)             |
+| array_spread | 1.5e-9 % at most over the three corners against 1 %, eight cells on one bias line |
+| layout fault | R_E drawn at half its length in every half-cell, caught by LVS                |
+
+### 8.3 Paths and current densities
+
+The tables below come from `make paths` (tools/path_table.py), which reads the via counts and wire
+widths that layout/pa_array.py wrote beside the GDS; they were copied here from that run and are
+regenerated with it. The figures are the kit's typical sheet and via resistances and its maximum DC
+currents, SG13G2 Process Specification Rev. 1.2, sections 2.13 to 2.15. The currents are a half's:
+2.0 mA at DC, the largest average of a half over rf_p1db's drive sweep in the sign-off run
+(1.99 mA at fast_hot, 85 C; 1.91 mA quiescent there), and 4.4 mA at the RF peak (4.33 mA at
+fast_hot, -20 C); C_E and C_F carry no DC, C_F's RF current is bounded by 1.2 V across R_G alone
+(8.2 mA), and R_E's RF share (2.4 mA at its peak) is a hand estimate from C_E's 10 ohm. The ground
+plane's row is that of the half of row B next to the centre, whose current goes round an end to
+the gnd port, with every half's current on the segments it shares.
+
+Each half's C_E branch (0.666 ohm), emitter DC path (0.964 ohm) and RF feed (1.714 ohm) is within
+its limit (1, 1 and 2 ohm), and every wire and via is within the kit's DC limits. The shared
+ground plane adds 0.576 ohm for that farthest half, counted as every half's current flowing
+through it; with it, that half's C_E branch to the gnd port is 1.242 ohm. The PCell's own 32 Via1
+from the emitter fingers to its strap are the largest share of both emitter paths. At the RF
+peak R_E's contacts (1.11 mA/um) and R_G's Metal1 link (6.2 mA/um) are over the DC figures,
+which the kit gives for average current only.
+
+<!-- generated: tools/path_table.py build/pa_array.paths.json (make paths) -->
+The tables below were generated by tools/path_table.py from the via counts and wire widths that layout/pa_array.py drew, with the typical figures of the SG13G2 Process Specification Rev. 1.2, sections 2.13 and 2.14 (resistance) and 2.15 (maximum current for 11 years at 105 C). The paths are those of one half, whose segments are in series. A segment that n halves share drops n times their current, so it counts n times its resistance.
+
+| path | resistance ohm | limit ohm | result | worst segment (share) |
+|---|---|---|---|---|
+| C_E branch | 0.666 | 1 | met | emitter fingers to strap, in the PCell (42 %) |
+| emitter DC path | 0.964 | 1 | met | emitter fingers to strap, in the PCell (29 %) |
+| RF feed | 1.714 | 2 | met | drive trunk to row B (22 %) |
+| collector riser | 0.746 | none | no limit | collector stack, TopVia2 (25 %) |
+| ground bus, the farthest half to the gnd port | 0.576 | none | no limit | ground vertical, row B to row A (29 %) |
+
+Every segment carries the current of the halves it serves, 2 mA each at DC and 4.4 mA at the RF peak. Because the kit's limits are electromigration figures, which the average current sets, only DC is a failure and an RF peak over the limit is marked.
+The C_E branch carries its own currents, 0 mA at DC and 4.4 mA at the RF peak.
+The emitter DC path carries its own currents, 2 mA at DC and 2.4 mA at the RF peak.
+The RF feed carries its own currents, 0 mA at DC and 8.16327 mA at the RF peak.
+
+| path | part | layer | halves | count or width | resistance ohm | per half ohm | DC | RF peak | kit limit | worst ratio | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| C_E branch | emitter fingers to strap, in the PCell | Via1 | 1 | 32 vias | 0.281 | 0.281 | 0.000 mA/via | 0.138 mA/via | 0.4 mA/via | 0.34 (RF peak) | met |
+| C_E branch | emitter strap to its stack | Metal2 | 1 | 7.4 um (4 um long) | 0.048 | 0.048 | 0.000 mA/um | 0.595 mA/um | 2 mA/um | 0.30 (RF peak) | met |
+| C_E branch | emitter stack, Via2 | Via2 | 1 | 196 vias | 0.046 | 0.046 | 0.000 mA/via | 0.022 mA/via | 0.4 mA/via | 0.06 (RF peak) | met |
+| C_E branch | emitter stack, Via3 | Via3 | 1 | 196 vias | 0.046 | 0.046 | 0.000 mA/via | 0.022 mA/via | 0.4 mA/via | 0.06 (RF peak) | met |
+| C_E branch | emitter stack, Via4 | Via4 | 1 | 196 vias | 0.046 | 0.046 | 0.000 mA/via | 0.022 mA/via | 0.4 mA/via | 0.06 (RF peak) | met |
+| C_E branch | emitter stack, TopVia1 | TopVia1 | 1 | 49 vias | 0.045 | 0.045 | 0.000 mA/via | 0.090 mA/via | 1.4 mA/via | 0.06 (RF peak) | met |
+| C_E branch | emitter strap up to C_E | TopMetal1 | 1 | 9 um (23.5 um long) | 0.047 | 0.047 | 0.000 mA/um | 0.489 mA/um | 15 mA/um | 0.03 (RF peak) | met |
+| C_E branch | C_E bottom plate | Metal5 | 1 | 65.8 um (65.8 um long) | 0.088 | 0.088 | 0.000 mA/um | 0.067 mA/um | 2 mA/um | 0.03 (RF peak) | met |
+| C_E branch | bottom plate to the ground rail | TopVia1 | 1 | 308 vias | 0.007 | 0.007 | 0.000 mA/via | 0.014 mA/via | 1.4 mA/via | 0.01 (RF peak) | met |
+| C_E branch | ground rail | TopMetal1 | 1 | 64.26 um (4.8 um long) | 0.001 | 0.001 | 0.000 mA/um | 0.068 mA/um | 15 mA/um | 0.00 (RF peak) | met |
+| C_E branch | ground rail to the ground plane | TopVia2 | 1 | 96 vias | 0.011 | 0.011 | 0.000 mA/via | 0.046 mA/via | 10 mA/via | 0.00 (RF peak) | met |
+| emitter DC path | emitter fingers to strap, in the PCell | Via1 | 1 | 32 vias | 0.281 | 0.281 | 0.062 mA/via | 0.075 mA/via | 0.4 mA/via | 0.19 (RF peak) | met |
+| emitter DC path | emitter strap to R_E | Metal2 | 1 | 6 um (6.83 um long) | 0.100 | 0.100 | 0.333 mA/um | 0.400 mA/um | 2 mA/um | 0.20 (RF peak) | met |
+| emitter DC path | R_E emitter end | Via1 | 1 | 99 vias | 0.091 | 0.091 | 0.020 mA/via | 0.024 mA/via | 0.4 mA/via | 0.06 (RF peak) | met |
+| emitter DC path | R_E emitter-end contact, in the PCell | Metal1 | 1 | 2.16 um (0.26 um long) | 0.013 | 0.013 | 0.926 mA/um | 1.111 mA/um | 1 mA/um | 1.11 (RF peak) | met, RF peak over |
+| emitter DC path | R_E ground-end contact, in the PCell | Metal1 | 1 | 2.16 um (0.26 um long) | 0.013 | 0.013 | 0.926 mA/um | 1.111 mA/um | 1 mA/um | 1.11 (RF peak) | met, RF peak over |
+| emitter DC path | R_E ground-end pad to its stack | Metal1 | 1 | 4.22 um (2.9 um long) | 0.076 | 0.076 | 0.474 mA/um | 0.569 mA/um | 1 mA/um | 0.57 (RF peak) | met |
+| emitter DC path | R_E ground end, Via1 | Via1 | 1 | 161 vias | 0.056 | 0.056 | 0.012 mA/via | 0.015 mA/via | 0.4 mA/via | 0.04 (RF peak) | met |
+| emitter DC path | R_E ground end, Via2 | Via2 | 1 | 161 vias | 0.056 | 0.056 | 0.012 mA/via | 0.015 mA/via | 0.4 mA/via | 0.04 (RF peak) | met |
+| emitter DC path | R_E ground end, Via3 | Via3 | 1 | 161 vias | 0.056 | 0.056 | 0.012 mA/via | 0.015 mA/via | 0.4 mA/via | 0.04 (RF peak) | met |
+| emitter DC path | R_E ground end, Via4 | Via4 | 1 | 161 vias | 0.056 | 0.056 | 0.012 mA/via | 0.015 mA/via | 0.4 mA/via | 0.04 (RF peak) | met |
+| emitter DC path | R_E ground end, TopVia1 | TopVia1 | 1 | 39 vias | 0.056 | 0.056 | 0.051 mA/via | 0.062 mA/via | 1.4 mA/via | 0.04 (RF peak) | met |
+| emitter DC path | R_E ground end, TopVia2 | TopVia2 | 1 | 10 vias | 0.110 | 0.110 | 0.200 mA/via | 0.240 mA/via | 10 mA/via | 0.02 (RF peak) | met |
+| RF feed | drive bus to row A's island | TopVia2 | 8 | 66 vias | 0.017 | 0.133 | 0.000 mA/via | 0.989 mA/via | 10 mA/via | 0.10 (RF peak) | met |
+| RF feed | drive trunk to row B | TopMetal1 | 8 | 16.6 um (43 um long) | 0.047 | 0.373 | 0.000 mA/um | 3.934 mA/um | 15 mA/um | 0.26 (RF peak) | met |
+| RF feed | row B's island to its drive bus | TopVia2 | 8 | 66 vias | 0.017 | 0.133 | 0.000 mA/via | 0.989 mA/via | 10 mA/via | 0.10 (RF peak) | met |
+| RF feed | drive bus to the first half | TopMetal2 | 4 | 13 um (35.55 um long) | 0.030 | 0.120 | 0.000 mA/um | 2.512 mA/um | 16 mA/um | 0.16 (RF peak) | met |
+| RF feed | drive bus, half 2 from the centre | TopMetal2 | 3 | 13 um (70 um long) | 0.059 | 0.178 | 0.000 mA/um | 1.884 mA/um | 16 mA/um | 0.12 (RF peak) | met |
+| RF feed | drive bus, half 3 from the centre | TopMetal2 | 2 | 13 um (70 um long) | 0.059 | 0.118 | 0.000 mA/um | 1.256 mA/um | 16 mA/um | 0.08 (RF peak) | met |
+| RF feed | drive bus, half 4 from the centre | TopMetal2 | 1 | 13 um (70 um long) | 0.059 | 0.059 | 0.000 mA/um | 0.628 mA/um | 16 mA/um | 0.04 (RF peak) | met |
+| RF feed | drive bus to C_F's top plate | TopVia2 | 1 | 66 vias | 0.017 | 0.017 | 0.000 mA/via | 0.124 mA/via | 10 mA/via | 0.01 (RF peak) | met |
+| RF feed | C_F bottom plate | Metal5 | 1 | 25.5 um (12.75 um long) | 0.044 | 0.044 | 0.000 mA/um | 0.320 mA/um | 2 mA/um | 0.16 (RF peak) | met |
+| RF feed | C_F bottom plate to its stack | Metal5 | 1 | 4.8 um (5.1 um long) | 0.093 | 0.093 | 0.000 mA/um | 1.701 mA/um | 2 mA/um | 0.85 (RF peak) | met |
+| RF feed | C_F stack, Via4 | Via4 | 1 | 100 vias | 0.090 | 0.090 | 0.000 mA/via | 0.082 mA/via | 0.4 mA/via | 0.20 (RF peak) | met |
+| RF feed | C_F stack, Via3 | Via3 | 1 | 100 vias | 0.090 | 0.090 | 0.000 mA/via | 0.082 mA/via | 0.4 mA/via | 0.20 (RF peak) | met |
+| RF feed | C_F stack, Via2 | Via2 | 1 | 100 vias | 0.090 | 0.090 | 0.000 mA/via | 0.082 mA/via | 0.4 mA/via | 0.20 (RF peak) | met |
+| RF feed | C_F stack, Via1 | Via1 | 1 | 100 vias | 0.090 | 0.090 | 0.000 mA/via | 0.082 mA/via | 0.4 mA/via | 0.20 (RF peak) | met |
+| RF feed | stack to R_G | Metal1 | 1 | 1.31 um (1 um long) | 0.084 | 0.084 | 0.000 mA/um | 6.232 mA/um | 1 mA/um | 6.23 (RF peak) | met, RF peak over |
+| collector riser | collector bar to its stack | Metal1 | 1 | 7.4 um (4.78 um long) | 0.071 | 0.071 | 0.270 mA/um | 0.595 mA/um | 1 mA/um | 0.59 (RF peak) | met |
+| collector riser | collector stack, Via1 | Via1 | 1 | 90 vias | 0.100 | 0.100 | 0.022 mA/via | 0.049 mA/via | 0.4 mA/via | 0.12 (RF peak) | met |
+| collector riser | collector stack, Via2 | Via2 | 1 | 90 vias | 0.100 | 0.100 | 0.022 mA/via | 0.049 mA/via | 0.4 mA/via | 0.12 (RF peak) | met |
+| collector riser | collector stack, Via3 | Via3 | 1 | 90 vias | 0.100 | 0.100 | 0.022 mA/via | 0.049 mA/via | 0.4 mA/via | 0.12 (RF peak) | met |
+| collector riser | collector stack, Via4 | Via4 | 1 | 90 vias | 0.100 | 0.100 | 0.022 mA/via | 0.049 mA/via | 0.4 mA/via | 0.12 (RF peak) | met |
+| collector riser | collector stack, TopVia1 | TopVia1 | 1 | 24 vias | 0.092 | 0.092 | 0.083 mA/via | 0.183 mA/via | 1.4 mA/via | 0.13 (RF peak) | met |
+| collector riser | collector stack, TopVia2 | TopVia2 | 1 | 6 vias | 0.183 | 0.183 | 0.333 mA/via | 0.733 mA/via | 10 mA/via | 0.07 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | row B's ground plane, half 1 to 2 from the centre | TopMetal2 | 1 | 79 um (70 um long) | 0.010 | 0.010 | 0.025 mA/um | 0.056 mA/um | 16 mA/um | 0.00 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | row B's ground plane, half 2 to 3 from the centre | TopMetal2 | 2 | 79 um (70 um long) | 0.010 | 0.019 | 0.051 mA/um | 0.111 mA/um | 16 mA/um | 0.01 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | row B's ground plane, half 3 to 4 from the centre | TopMetal2 | 3 | 79 um (70 um long) | 0.010 | 0.029 | 0.076 mA/um | 0.167 mA/um | 16 mA/um | 0.01 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | row B's ground plane to the end | TopMetal2 | 4 | 79 um (79.5 um long) | 0.011 | 0.044 | 0.101 mA/um | 0.223 mA/um | 16 mA/um | 0.01 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | ground vertical, row B to row A | TopMetal2 | 4 | 41 um (155 um long) | 0.042 | 0.166 | 0.195 mA/um | 0.429 mA/um | 16 mA/um | 0.03 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | row A's ground plane, the end to its last half | TopMetal2 | 4 | 79 um (79.5 um long) | 0.011 | 0.044 | 0.101 mA/um | 0.223 mA/um | 16 mA/um | 0.01 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | row A's ground plane, half 4 to 3 from the centre | TopMetal2 | 5 | 79 um (70 um long) | 0.010 | 0.049 | 0.127 mA/um | 0.278 mA/um | 16 mA/um | 0.02 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | row A's ground plane, half 3 to 2 from the centre | TopMetal2 | 6 | 79 um (70 um long) | 0.010 | 0.058 | 0.152 mA/um | 0.334 mA/um | 16 mA/um | 0.02 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | row A's ground plane, half 2 to 1 from the centre | TopMetal2 | 7 | 79 um (70 um long) | 0.010 | 0.068 | 0.177 mA/um | 0.390 mA/um | 16 mA/um | 0.02 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | row A's ground plane to the feedback column | TopMetal2 | 8 | 79 um (35 um long) | 0.005 | 0.039 | 0.203 mA/um | 0.446 mA/um | 16 mA/um | 0.03 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | ground plane over the feedback column to the port | TopMetal2 | 8 | 40.5 um (22 um long) | 0.006 | 0.048 | 0.395 mA/um | 0.869 mA/um | 16 mA/um | 0.05 (RF peak) | met |
+<!-- end of tools/path_table.py -->
+
+### 8.4 The rc extraction, read
+
+signoff's rc extraction of the drawing (a copy of signoff/pa_array.toml with parasitics = "rc",
+then `make` and the benches below, outside CI) gave the figures below beside those of the
+capacitance-only extraction in ci9.
+
+| figure                         | capacitance only | rc       | difference |
+|--------------------------------|------------------|----------|------------|
+| rf_sp gain, tt, 27 C            | 22.653 dB        | 22.476 dB | -0.177 dB  |
+| rf_sp gain, slow_cold, 85 C     | 19.738 dB        | 19.602 dB | -0.136 dB  |
+| P1dB, slow_cold, 85 C           | 7.226 dBm        | 7.174 dBm | -0.052 dB  |
+| least mu, tt, 27 C              | 1.0586           | 1.0586    | 0          |
+| least mu, slow_cold, 85 C       | 1.0488           | 1.0488    | 0          |
+
+Its network was read with tools/rc_network.py, which gives each net's resistance from its root
+node to every device pin, other pins open. signoff ties each npn13G2's pins to its nets' roots
+(its wires get no resistance, as `signoff help drawn` says), so the figures run from the device.
+Each half's emitter reaches its C_E's top plate through 0.33 ohm, and C_E's bottom plate reaches
+the gnd port through 0.07 to 0.12 ohm: about 0.45 ohm a branch, against the path table's 0.67
+ohm, which adds the PCell's 32 Via1 (0.28 ohm) that the extraction does not see. drv reaches the
+C_F top plates through 0.05 to 0.39 ohm, the far ones being row B's, through the trunk. The ends
+of every rsil and rppd carry their poly contacts: 2.6 to 2.9 ohm at the R_E ends, 3.8 to 10.3 ohm
+at the rppd ends, which the kit's models leave out when the extraction gives them (postsim = 1).
+The b tracks add 34 to 74 ohm from their labels to each R_B, against R_B's 2 kohm. The resistors'
+substrate pins reach gnd through 13 to 119 ohm of substrate (749 ohm under one half of R_FB), and
+carry no current. No resistance like the 387 ohm that the first drawing's rc network put inside col
+appears: col's only resistors are R_FB's contacts, since the npn13G2's collectors sit on col's
+root, so the rc network does not check the collector bus, which the path table gives instead.
+CI stays on the capacitance-only extraction.
+
+### 8.5 One device hotter, and half-cell defects
+
+`make hotcell-half` (tt, 85 C, outside CI) gave one device of cell 3, XQ3a, a 10 K instance offset
+on top of its self-heating: it took 1.796 mA against its partner's 1.718 mA, 4.49 % apart,
+where the first drawing's shared emitter gave 23 %; the other fourteen devices took 1.719 mA on
+average. `make testmode-halves` (tt, 27 C, outside CI) ran the production test with one half's
+R_E edited in a copy of the netlist. The specification's cases are a cell's whole R_E shorted and
+doubled, both halves, which the test catches (section 5.2). The half-cell cases are listed below
+with the words they gave; the doubled half is a listed miss, in signoff/pending.
+
+| case                   | word  | the cell's comparator input from the window's edge | result                        |
+|------------------------|-------|----------------------------------------------------|-------------------------------|
+| R_E of half 2a shorted | 251   | 268.2 mV outside the window                        | caught, no other cell failing |
+| R_E of half 5a doubled | 255   | 7.9   mV inside the window                         | missed, no other cell failing |
 
 ## 9. What is unmet
 
 The run of section 5 ended in SIGNOFF PASS: every row of the specification and every project row
 was met, and every planted fault was caught. signoff/pending holds no row of the specification. It
-holds the project's own items of the review of the drawn array (design review D1 to D5), which stay
-open until the array is redrawn, as given below. Outside CI, the mismatch bench's operating point
-fails at fast_hot, sample 2 (NaN in the self-heating HBTs' first Newton step from the 85 C start
-point; Leybal design failures, entry 65); the mismatch rows run at tt alone.
+holds the project's own items, given below: one half's R_E doubled, which the production test lets
+pass (section 8.5, a listed miss; the specification's cases are the whole cell's), and the review
+of the sign-off's repair (design review E1 to E5), not built yet. Outside CI, the mismatch bench's
+operating point fails at fast_hot, sample 2 (Leybal design failures, entry 65; design review E5);
+the mismatch rows run at tt alone. The farthest half's C_E branch to the gnd port, with the shared
+ground plane counted at every half's current, is 1.242 ohm (section 8.3); the path table's limit of
+1 ohm is the half's own branch, 0.666 ohm.
 
 <!-- generated: tools/datasheet_tables.py pending -->
-| open item          | reason                                                                                                                                                                                                  |
-|--------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| drawn_array_paths  | design review D1, D2 and D4: the array's RF and DC paths of a fraction of an ohm within the kit's current limits, a drawn ground bus, the path table and a recorded rc-extraction run are not built yet |
-| drawn_array_ties   | design review D3: the live HBTs' substrate tie rings are not contacted or strapped to a grounded ring yet                                                                                               |
-| drawn_array_halves | design review D5: cells as two self-contained halves mirrored about the array's centre, with the one-device hot run and the half-cell test cases, are not built yet                                     |
+| open item              | reason                                                                                                                                                                                                                                                                                                                                                       |
+|------------------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| review_d5_half_double  | design review D5: one half's R_E doubled passes the production test (word 255, its cell 7.9 mV inside the window at tt, 27 C, make testmode-halves); the test's cases are the whole cell's R_E shorted and doubled, which it catches; one half's R_E shorted is caught (word 251)                                                                            |
+| review_r5_check        | tool: `signoff sim benches/review.toml testmode_check` (in make testmode-margins, on the redrawn array) left r5_check_short and r5_check_double unmeasured because both samples printed the same figure, 0.05 uV shorted and 0 uV doubled, though the bench lists them as_printed; meas.testmode_run's printed figures stand in, both under the rows' 100 uV |
+| review_e1_model_blocks | design review E1: the model's parameters are still fitted to the whole driver's rf_p1db sweep, not taken from block runs of the pre-driver and the array at each corner, and the block-change run (every R_E 30 % longer) is not made yet                                                                                                                    |
+| review_e2_summary      | design review E2: the datasheet's summary row for efficiency and tools/sim_table.py's rows by condition are not reworked yet                                                                                                                                                                                                                                 |
+| review_e3_front_page   | design review E3: the README does not yet open with the IP's paragraph, block diagram and generated table of main results                                                                                                                                                                                                                                    |
+| review_e4_stiff_rails  | design review E4: mu with stiff rails at the pins (the review gives 0.977 at 0.74 GHz at fast_hot, -20 C, 1.26 V) is not damped in the circuit yet, and the supply sweep and its project row are not built                                                                                                                                                   |
+| review_e5_plain_op     | design review E5: the operating point is not yet found by an integrator's plain deck at every corner (plain_op not built), and the mismatch rows at slow_cold and fast_hot are not built                                                                                                                                                                     |
 <!-- end generated -->
 
 ## 10. Runs outside CI
 
 These runs are make targets (benches/review.toml, with `signoff sim`), too long for CI. The
-figures below are from their runs of 2026-12-23 on the circuit of section 5, with the extracted
-array and the other blocks as schematics.
+crossings below are from their runs of 2026-12-23, with the first drawing of the array extracted
+(each cell's two devices on one emitter node) and the other blocks as schematics; they were not
+repeated on the redrawn array. The runs made on the redrawn array are `make testmode-margins`
+(section 6.5), `make hotcell-sweep` (section 5.5), `make hotcell-half` and `make testmode-halves` (section 8.5) and the rc extraction
+(section 8.4).
 
 The crossings of the operating ranges (`make crossings`, 106 minutes on three cores) ran each
 block's shortest bench at the four crossings below. The mixed crossings keep the MOS at tt. Every
@@ -510,9 +686,10 @@ The hbt bcs crossing with slow passives at 85 C gives the least P1dB (7.40 dBm) 
 (18.81 %). At the hbt wcs crossing with fast passives, the collector reaches 2.01 V at P1dB, the
 upper end of the model's fitted range, with base current still flowing into every base.
 
-Design review R5 and D10 (`make testmode-margins`) are given in section 6.5. Design review R7 (`make loop-drive`) loaded each bias line as under the 6 dBm drive, and the loop's phase
-margin moved by under 0.05 degree at tt (27 C, 1.2 V), slow_cold (-20 C, 1.14 V) and fast_hot
-(-20 C, 1.26 V).
+Design review R5 and D10 (`make testmode-margins`) are given in section 6.5. Design review R7
+(`make loop-drive`, on the first drawing) loaded each bias line as under the 6 dBm drive, and the
+loop's phase margin moved by under 0.05 degree at tt (27 C, 1.2 V), slow_cold (-20 C, 1.14 V) and
+fast_hot (-20 C, 1.26 V).
 
 ## 11. Regenerating the tables and curves
 

@@ -427,3 +427,64 @@ with the older bench rerun beside the new one where a figure is compared.
     same deck at the configuration's 1e-4 ran (`signoff sim signoff/leybal.toml wake --corner
     fast_hot --at temp=-20`, the two side by side). Fix: the wake decks and the model bench's wake
     deck keep reltol 1e-4; the RF decks keep 1e-3, which ran at every CI condition in both runs.
+
+## 19. The array redrawn for silicon
+
+68. **Two halves of a cell sharing one emitter node** (design review D5): one npn13G2 of a cell
+    10 K hotter took 1.938 mA against its partner's 1.579 mA (tt, 85 C, hotcell deck with one
+    dtemp), 23 % apart. Fix: each npn13G2 its own R_E (rsil w 2 um, l 18.72 um, 69.4 ohm) and its
+    own C_E (one 6.5 pF cap_cmim), with its share of R_B and of the RF feed, so that a cell is two
+    self-contained halves; the halves placed at points mirrored through the array's centre.
+69. **The extraction named no inner net of the halves.** With a cell's two halves alike in
+    connectivity, the capacitance-only extraction gave nets such as well_198_485_14_44 and
+    emitter___, and layout/name_devices.py found no npn13G2 by its nets. Fix: the layout script
+    labels each half's emitter, base and feed nets (e0a, bb0a, f0a) and fbxa and fbxb with text
+    only, as the schematic names them; the labels are no ports.
+70. **A gap of 0.15 um between C_F's stack and R_G's contact** (M1.b at all sixteen halves; LVS
+    found R_G open): the script took the via arrays' pitch as 0.48 um both ways, where the kit's
+    via_stack PCell puts them at 0.48 um across and 0.41 um up. Fix: the Metal1 link overlaps the
+    stack; the script's note gives both pitches.
+71. **TopMetal wider than 30 um with no slit** (Slt.c.TM1, Slt.c.TM2): the ground plane over each
+    row's C_E and the ground verticals. Slits in TopMetal2 failed Slt.e1 (no slit over MIM) and
+    their positions were off the 5 nm grid. Fix: the plane in four bands of 19 to 21.5 um along
+    each row, bridged between C_Es (where there is no MIM), at the row ends and over the feedback
+    column; each vertical as two strips of 14.5 and 26.5 um bridged every 22 um; TopMetal1's
+    verticals 28 um wide.
+72. **The emitter's DC path over its 1 ohm** (1.131 ohm in the path table): R_E's ground end
+    reached the ground rail only through C_E's bottom plate, 66 um of Metal5 from R_E's end to
+    the plate's far edge. Fix: a stack from R_E's ground end straight up to the ground plane
+    (161 vias a level, 39 TopVia1, 10 TopVia2); 0.960 ohm in the path table, with the plate's
+    path left in parallel and not counted.
+73. **mu 0.866 to 0.997 on the first drawing** (capacitance-only extraction, every corner at both
+    temperature ends in `signoff run signoff/leybal.toml`; 0.866 at tt, -20 C, at 1.1 to
+    1.3 GHz): 71.5 fF from col to drv, mostly the two TopMetal2 buses running 3 um apart along
+    each row. With those capacitors taken out of a copy of the extraction, mu at tt, -20 C was
+    1.058. Fix: a grounded TopMetal2 shield between the two buses, the drive bus moved 12 um from
+    the collector bus, C_F moved 3.5 um away from it: 7.4 fF from col to drv, mu 1.058 at tt,
+    -20 C and 1.048 at slow_cold, -20 C (`signoff sim signoff/leybal.toml rf_sp` in a copy with
+    the new extraction). Wider b tracks (1 um) were tried and dropped: they doubled the b lines'
+    capacitance to col, 15 to 28 fF, for a series resistance (34 to 74 ohm against R_B's 2 kohm)
+    that the bias does not notice.
+74. **The RF transients' operating point failed at 85 C** (rf_p1db and rf_6dbm at tt, slow_cold
+    and fast_hot, 85 C, in the same run; "singular matrix" at the pre-driver's mirror device,
+    then gmin and source stepping failed, with no transient fallback in CI). An op-only copy of
+    each of the 19 decks of CI: with KLU, 85 C failed at every condition but slow_cold at
+    1.26 V, with or without the array's start points and with the mission benches' 1 nS of
+    rshunt taken away; with the default solver every one converged. Fix: the RF transients use
+    the default solver (reltol 1e-3 kept); KLU stays out of every deck.
+75. **The model bench read the array's pitch from the layout script** (`PITCH`), which the redraw
+    first named P: the model bench stopped. Fix: the script keeps PITCH, now the half-column
+    pitch (70 um), the distance between neighbouring devices that the model's thermal coupling
+    takes.
+76. **The model bench's wake deck stopped 70 ns after cell 0's enable** ('timestep too small' at
+    the pre-driver's mirror device at tt, at the replica's QW at slow_cold; 5.08 us, in
+    `signoff run signoff/leybal.toml` on the redrawn array), with the test-mode inputs stepped in
+    1 ns through 300 ohm. The same decks run by hand: a largest step of 2 ns and reltol 1e-4 did
+    not help; 10 ns edges on tm and the cell enables ran at all three corners. Fix: 10 ns edges
+    there (benches/model_wake.sp); en keeps its edge.
+77. **R_E's contacts over the kit's 1 mA/um under drive** (the path table with the half's current
+    taken from the sign-off run's rf_p1db: 1.99 mA on average over the drive sweep at fast_hot,
+    85 C, 1.91 mA quiescent): with R_E 2 um wide its Metal1 ends are 1.96 um, 1.02 mA/um. Fix:
+    R_E 2.2 um wide and 20.71 um long, the same 69.4 ohm by the kit's model (its contacts 2.16 um,
+    0.93 mA/um), its emitter end 2 um lower in the half-column; the test-mode edge case's extra
+    rsil recalibrated to the same resistance at the new width (9.15 um, 33.1 ohm).
