@@ -10,6 +10,7 @@
 #   make test   the measurements' tests, signoff run on every configuration in signoff/, and the
 #               list of what is still open (signoff/pending)
 #   make crossings, make review    runs outside CI (benches/review.toml), tables in build/review
+#   make supply-sweep   mu and gain against the supply at the pins (benches/review.toml)
 #   make model-params   the model bench at tt, its parameters copied to model/params_tt.txt
 #   make model-records  the model's long burst and hot-cell step, tables and plots in doc/plots
 #   make hotcell-sweep, make plots, make datasheet    the datasheet's curves and tables
@@ -20,7 +21,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit paths signoff pending start layout layout-plot clean crossings review testmode-margins testmode-halves hotcell-half loop-drive p1db-settle model-params model-records hotcell-sweep plots datasheet
+.PHONY: all sim test unit paths signoff pending start layout layout-plot clean crossings review testmode-margins testmode-halves hotcell-half loop-drive p1db-settle model-params model-records hotcell-sweep supply-sweep plots datasheet
 all: build/seq_cosim.vvp build/pa_array.gds build/pa_array.named.spice
 
 # The test sequencer, compiled for Icarus inside ngspice (d_cosim, simulation="ivlng").
@@ -138,6 +139,12 @@ MODEL_SWEEP ?= $(wildcard $(RUNDIR)/model/tt/model_sweep.txt)
 hotcell-sweep: all
 	mkdir -p build
 	signoff sim signoff/leybal.toml hotcell --corner tt --at temp=$(HOTCELL_TEMPS) -j $(JOBS) --out build/hotcell_sweep | tee build/hotcell_sweep.log
+
+# Design review E4: mu and gain with the rails stiff, through 0.1 ohm and through 1 nH with 0.2 ohm
+supply-sweep: all
+	mkdir -p build/review
+	failed=0; signoff sim benches/review.toml rf_sp_supply --corner tt,slow_cold,fast_hot --at temp=-20,85 --at supply=0,1,2 -j $(JOBS) --out build/review/supply | tee build/review/supply.log || failed=1; \
+	$(PYTHON) tools/sim_table.py benches/review.toml build/review/supply | tee build/review/supply.md; exit $$failed
 
 plots:
 	$(PYTHON) tools/plots.py $(RUNDIR) --tag "$(RUN_TAG)" --hotcell build/hotcell_sweep/spec \

@@ -18,8 +18,8 @@ loop: phase margin of the replica-bias loop, with the array's base current as it
 * supplies through a small source resistance, each at its value with vramp at 1
 * Where Newton and gmin stepping miss the operating point, ngspice's source stepping raises
 * vramp: vcc, dvdd and the enables over its first half and the IO rail over its second, so the
-* enable latch forms in its on state (as in mission.inc). With every rail stepped together it
-* failed at tt and fast_hot, -20 C.
+* bias's enable is on as the IO rail rises (as in mission.inc). With every rail stepped together
+* it failed at tt and fast_hot, -20 C, with the enable latch that the bias then had.
 Vramp  ramp    0 1
 Bvcc   vcc_s   0 v={vdd}*min(2*v(ramp),1)
 Rvcc   vcc_s   vcc 0.1

@@ -133,7 +133,7 @@ def main():
     # The replica's units (its four HBTs and the window's, their base and emitter resistors) are
     # left to Newton in the loop bench: at ss, -20 C, 1.26 V and 3.63 V their typical values gave
     # NaN in its first step (the crossings, Leybal design failures, entry 49). The rest of
-    # replica_bias keeps its start: with the reference, latch and OTA left at zero too, the
+    # replica_bias keeps its start: with the reference, enable and OTA left at zero too, the
     # operating point at tt and fast_hot, -20 C, needed more than gmin stepping.
     unit = re.compile(r"xrb\.(bb\d|bbw|er\d\w*|ew\w*|xrb\d\.dt|xrbw\.dt|xre\d\d\.dt|xrew\d\.dt)$")
     loop = {node[5:]: volts for node, volts in values

@@ -7,7 +7,7 @@
 XDUT rfin rfout vcc vddio dvdd en tm strobe en0 en1 en2 en3 en4 en5 en6 en7 win_hi win_lo 0 leybal
 * Supplies, each at its value with vramp at 1. Where Newton and gmin stepping miss the operating
 * point, ngspice's source stepping raises vramp: vcc, dvdd and the logic high over its first half
-* and the IO rail over its second, so the enable latch in replica_bias forms in its on state.
+* and the IO rail over its second, so the bias's enable in replica_bias is on as the IO rail rises.
 * With every rail stepped together, source stepping failed at ss, -20 C, 1.26 V, where gmin
 * stepping had failed too. The nodeset bench's cold start sweeps vramp itself.
 VRAMP ramp 0 1

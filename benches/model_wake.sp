@@ -22,13 +22,13 @@ Ren   ens  en   300
 *------------------------------------------------------------------------------
 * Test mode from 4.5 us: no cell, cell 0 at 5 us, cell 1 in its place at 6 us
 *------------------------------------------------------------------------------
-* 10 ns edges on the test-mode inputs: with 1 ns ones the step after cell 0's enable failed
-* ('timestep too small') at tt and slow_cold on the redrawn array (Leybal design failures, entry 76)
-Vtm   tms  0    pwl(0 0 4.5u 0 4.51u {vdd})
+* 50 ns edges on the test-mode inputs: with 1 ns and then 10 ns ones the step after cell 0's
+* enable failed ('timestep too small') at tt and slow_cold (Leybal design failures, entries 76, 83)
+Vtm   tms  0    pwl(0 0 4.5u 0 4.55u {vdd})
 Rtm   tms  tm   300
-Vall  alls 0    pwl(0 0 0.2u 0 1.2u {vdd} 4.5u {vdd} 4.51u 0)
-Ve0   e0s  0    pwl(0 0 0.2u 0 1.2u {vdd} 4.5u {vdd} 4.51u 0 5u 0 5.01u {vdd} 6u {vdd} 6.01u 0)
-Ve1   e1s  0    pwl(0 0 0.2u 0 1.2u {vdd} 4.5u {vdd} 4.51u 0 6u 0 6.01u {vdd})
+Vall  alls 0    pwl(0 0 0.2u 0 1.2u {vdd} 4.5u {vdd} 4.55u 0)
+Ve0   e0s  0    pwl(0 0 0.2u 0 1.2u {vdd} 4.5u {vdd} 4.55u 0 5u 0 5.05u {vdd} 6u {vdd} 6.05u 0)
+Ve1   e1s  0    pwl(0 0 0.2u 0 1.2u {vdd} 4.5u {vdd} 4.55u 0 6u 0 6.05u {vdd})
 Re0   e0s  en0  300
 Re1   e1s  en1  300
 Re2   alls en2  300

@@ -29,9 +29,9 @@ def cell_start(base=None, emitter=None, rise=0.0):
 # 1.14 V, 70 % up the ramp). ngspice's own source stepping from zero, with every rail stepped
 # together, failed at every corner (NaN in the HBTs' self-heating).
 # vramp raises vcc, dvdd and the logic inputs over its first half and the IO rail over its second,
-# so the enable latch in replica_bias forms in its on state. With the IO rail rising beside dvdd
-# the latch held off to dvdd 0.57 to 0.81 V and then let the whole bias chain on in one step,
-# which Newton could not take at fast_hot. With 1 % steps the new order still stopped at
+# so the bias's enable in replica_bias is on as the IO rail rises. With the IO rail rising beside
+# dvdd, the enable latch that the bias then had held off to dvdd 0.57 to 0.81 V and then let the
+# whole bias chain on in one step, which Newton could not take at fast_hot. With 1 % steps the new order still stopped at
 # fast_hot, 68 % up, as vb turned the cells on.
 # The cell currents are then read from the last point, in a plot of their own.
 STARTS = {"cold": None, "hot": cell_start(1.05, 0.3, 60.0)}

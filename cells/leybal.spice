@@ -45,7 +45,10 @@ XOwin_lob win_lo win_lo_n dvdd gnd sg13g2_inv_2
 XCIN  rfin pin cap_cmim w=50u l=50u
 XPD   pin drv ipd vcc en_i gnd predriver
 * L_PD resonates the array input
-XLPD  drv vcc coil l=2n
+XLPD  drv vpd coil l=2n
+* R_PF, 1 ohm in L_PD's feed, lowers the interstage's Q below the band. With vcc stiff at
+* the pin, mu fell to 0.97 at 0.74 GHz at fast_hot, -20 C. 14 um wide: 0.6 mA/um at 8 mA.
+XRPF  vpd vcc gnd rsil w=14u l=2u
 XARR  col drv b0 b1 b2 b3 b4 b5 b6 b7 gnd pa_array
 * L_C choke, 0.5 ohm DC: 13 mV at 26.9 mA
 XLC   vcc_pa col coil l=5n

@@ -8,8 +8,8 @@
 *------------------------------------------------------------------------------
 * QD is a 1:8 copy of Q1 (Nx 1 against Nx 8, R_ED and R_BD eight units in
 * series): Q1 carries 8.1 to 8.4 x ipd over the corners and temperatures
-XQD    ipd  bd   ed   gnd  npn13G2  Nx=1
-XRBD1  ipd  bd1  gnd       rppd     w=1u  l=8.2u
+XQD    ipm  bd   ed   gnd  npn13G2  Nx=1
+XRBD1  ipm  bd1  gnd       rppd     w=1u  l=8.2u
 XRBD2  bd1  bd2  gnd       rppd     w=1u  l=8.2u
 XRBD3  bd2  bd3  gnd       rppd     w=1u  l=8.2u
 XRBD4  bd3  bd4  gnd       rppd     w=1u  l=8.2u
@@ -26,10 +26,15 @@ XRED6  ed5  ed6  gnd       rsil     w=4u  l=2.6u
 XRED7  ed6  ed7  gnd       rsil     w=4u  l=2.6u
 XRED8  ed7  gnd  gnd       rsil     w=4u  l=2.6u
 
+* R_IN 1.5 kohm bounds what the feed's PMOS mirror can push into QD to (vddio - Vbe) / R_IN.
+* Without it a plain deck's operating point at fast_hot, -20 C failed gmin and source stepping
+* with NaN in the self-heating; with 1 kohm one of 90 plain decks still failed.
+XRIN   ipd  ipm  gnd       rppd     w=2u  l=11.6u
+
 * R_BB 2.2 kohm keeps the base's RF out of the mirror decoupling
-XRBB   ipd  in   gnd       rppd     w=1u  l=8.2u
+XRBB   ipm  in   gnd       rppd     w=1u  l=8.2u
 * mirror decoupling, 2 pF
-XCD    ipd  gnd            cap_cmim w=36u l=36u
+XCD    ipm  gnd            cap_cmim w=36u l=36u
 
 *------------------------------------------------------------------------------
 * Gain stage
@@ -49,6 +54,6 @@ XRPD   out  vcc  gnd       rppd     w=5.4u  l=0.5u
 * Enable
 *------------------------------------------------------------------------------
 * en low grounds the mirror node
-XMEN   ipd  en   gnd  ipd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMEN   ipm  en   gnd  ipm  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .ends predriver

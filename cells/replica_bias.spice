@@ -8,16 +8,14 @@
 *------------------------------------------------------------------------------
 XL1    nen  en    vcc   dvdd  gnd  sg13g2_nand2_1
 XL2    enl  nen   dvdd  gnd   sg13g2_inv_1
+* A ratioed shift, not a latch: x1 follows enl alone, so an operating point has no fold here
+* and the bias is held off while dvdd is down. MP1 draws 1.0 to 2.6 uA from vddio while on.
 XMN1   x1   enl   gnd   gnd   sg13_hv_nmos  w=4u    l=0.5u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN2   x2   nen   gnd   gnd   sg13_hv_nmos  w=4u    l=0.5u  ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP1   x1   x2    vddio vddio sg13_hv_pmos  w=0.5u  l=2u    ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP2   x2   x1    vddio vddio sg13_hv_pmos  w=0.5u  l=2u    ng=1  as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* holds the latch off while dvdd is down
-XMNK   x2   vddio gnd   gnd   sg13_hv_nmos  w=0.35u l=20u   ng=1  as=0.119p ad=0.119p ps=1.38u pd=1.38u
+XMP1   x1   gnd   vddio vddio sg13_hv_pmos  w=0.35u l=20u   ng=1  as=0.119p ad=0.119p ps=1.38u pd=1.38u
 XMPI1  ena  x1    vddio vddio sg13_hv_pmos  w=2u    l=0.5u  ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNI1  ena  x1    gnd   gnd   sg13_hv_nmos  w=1u    l=0.5u  ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPI2  dis  x2    vddio vddio sg13_hv_pmos  w=2u    l=0.5u  ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNI2  dis  x2    gnd   gnd   sg13_hv_nmos  w=1u    l=0.5u  ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPI2  dis  ena   vddio vddio sg13_hv_pmos  w=2u    l=0.5u  ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNI2  dis  ena   gnd   gnd   sg13_hv_nmos  w=1u    l=0.5u  ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 *------------------------------------------------------------------------------
 * PTAT core
@@ -95,8 +93,10 @@ XMRP   vref pb    vddio vddio sg13_hv_pmos  w=40u   l=2u    ng=4  as=10.6p ad=7.
 XMRC   vref pc    vddio vddio sg13_hv_pmos  w=80u   l=2u    ng=8  as=18.2p ad=15.2p ps=103.6u pd=83.04u
 * length sets the array's 26.9 mA at tt
 XRREF  vref gnd   gnd         rsil          w=1u    l=134.3u
-XMIPDP ipd  pb    vddio vddio sg13_hv_pmos  w=320u  l=2u    ng=32  as=63.8p ad=60.8p ps=352.8u pd=332.2u
-XMIPDC ipd  pc    vddio vddio sg13_hv_pmos  w=640u  l=2u    ng=64  as=124.6p ad=121.6p ps=684.9u pd=664.3u
+* 1.2 % wide: the pre-driver's R_IN leaves them 1.5 V less drain voltage, 0.44 V at
+* slow_cold, 85 C against 0.32 V of saturation
+XMIPDP ipd  pb    vddio vddio sg13_hv_pmos  w=323.84u l=2u  ng=32  as=64.57p ad=61.53p ps=356.8u pd=336u
+XMIPDC ipd  pc    vddio vddio sg13_hv_pmos  w=647.68u l=2u  ng=64  as=126.1p ad=123.1p ps=692.8u pd=672u
 
 *------------------------------------------------------------------------------
 * OTA, C_VB, hold-off and clamp on vb

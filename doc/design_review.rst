@@ -263,8 +263,8 @@ runs named in each line; "the sign-off run" is the one that the datasheet's sect
 5. Review of the sign-off's repair (E1 to E5)
 --------------------------------------------
 
-The review of the repaired sign-off found the cases below. They are the next work after the
-redrawn array, and each stays in signoff/pending until it is built.
+The review of the repaired sign-off found the cases below. Each stays in signoff/pending until it
+is built, and E4's bond wire stays there as unmet.
 
 .. list-table::
    :header-rows: 1
@@ -298,10 +298,10 @@ redrawn array, and each stays in signoff/pending until it is built.
      - major
      - damping in the circuit of what resonates near 0.7 GHz; rf_sp with stiff rails and a project row at both temperature ends of every corner; a supply sweep
      - the stiff-rail row; a recorded supply sweep
-     - open: not built yet
+     - stiff rails done, bond wire unmet: R_PF (1 ohm) in L_PD's feed; rf_sp holds the rails stiff, and mu_temps and rf_stability held 1.048 or more at both temperature ends of every corner in ci11; ``make supply-sweep`` gave 1.048 or more stiff and through 0.1 ohm, and -0.237 at 1.47 GHz with a 1 nH bond wire and 0.2 ohm, in signoff/pending (review_e4_bond_wire) with three attempts (Leybal design failures, entries 78 and 79); the datasheet, section 3.1, states that vcc must be stiff at the pin
    * - E5
      - the operating point is found only with the benches' start points and ramp order; mismatch runs at tt alone
      - major
      - an operating point that a plain deck reaches by DC means, by the circuit or by an integration view; plain_op at both temperature ends of every corner; the mismatch rows at slow_cold and fast_hot
      - plain_op and the mismatch rows at every corner
-     - open: not built yet
+     - done: the enable latch of replica_bias became a ratioed shift with no fold, and R_IN (1.5 kohm rppd) bounds the feed into the pre-driver's mirror (Leybal design failures, entries 80 to 82); the plain_op bench (an integrator's plain deck, no start point, no transient fallback) and the rows plain_op, mismatch_corners and bias_mismatch_corners were met at every corner in ci11; no integration view is needed

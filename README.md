@@ -19,12 +19,15 @@ their tests in "Leybal design review: the project's table", all under doc/.
 ## Build and test
 
 CI runs .ci/run, which installs what the project uses and runs `make test`. The same commands work
-by hand from the project's root. A fresh clone with an empty HOME ran `.ci/run` green on two cores
-(`taskset -c 0,1`, under `/usr/bin/time -v`) on 2026-12-24, on the redrawn output array: 89.2
-CPU-minutes (5308 s user and 44 s system) and 46 min 32 s of wall time, SIGNOFF PASS for both
-configurations, pytest 405 passed, its longest simulation 4.0 minutes (rf_p1db at slow_cold,
-85 C). This is the run named ci9 in the datasheet. The earlier runs on the first drawing (ci7,
-96.5 CPU-minutes and 50 min 16 s) are superseded by it.
+by hand from the project's root. A fresh clone with an empty HOME ran `.ci/run` green on
+2026-12-24 on six cores (`JOBS=6 taskset -c 0-5`, under `/usr/bin/time -v`): 137.2 CPU-minutes
+(8169 s user and 64 s system) and 27 min 39 s of wall time, SIGNOFF PASS for both configurations,
+pytest 417 passed. This is the run named ci11 in the datasheet. Its CPU time is not the two-core
+figure of CI's budget: the tree before its last change, on two cores (ci10, `taskset -c 0,1`), took 96.5 CPU-minutes
+(5745 s user and 45 s system) and 50 min 13 s, and failed at the model bench's wake deck at
+slow_cold, which its next change mended (Leybal design failures, entry 83). A two-core run of the
+mended tree is not yet recorded. The run before the stability and operating-point changes (ci9,
+two cores) took 89.2 CPU-minutes and 46 min 32 s.
 
     make          the sequencer for ngspice's d_cosim, and the output array's layout
                   (build/pa_array.gds) with its extraction
@@ -36,6 +39,8 @@ configurations, pytest 405 passed, its longest simulation 4.0 minutes (rf_p1db a
     make paths    each half-cell's path resistances and current densities from the drawn via
                   counts and widths, against their limits (build/pa_array.paths.md)
     make crossings, make review    runs outside CI (benches/review.toml), tables in build/review
+    make supply-sweep   mu and gain with the rails stiff, through 0.1 ohm and through a 1 nH
+                  bond wire, outside CI (build/review/supply.md)
     make model-params, make model-records    the model's parameters at tt and its long
                   records (a burst, a hot cell's step)
     make hotcell-sweep, make plots, make datasheet    the datasheet's curves and tables from a

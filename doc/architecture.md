@@ -60,14 +60,19 @@ The pre-driver is a broadband feedback stage of modest gain, because the array a
 to spare and the whole driver must keep mu above 1 from 10 MHz to 20 GHz. Its 6.8 ohm emitter
 resistor is left unbypassed, R_F (95 ohm rppd through a 1.95 pF DC block) sets the input near
 50 ohm, and R_PD (37 ohm, an rppd of 5.4 by 0.5 um) across the load coil takes the interstage Q
-down. The load coil L_PD (2 nH, in the top) resonates the array's input at 2.45 GHz. Every
+down. The load coil L_PD (2 nH, in the top) resonates the array's input at 2.45 GHz. It is fed
+from vcc through R_PF (1 ohm rsil, in the top), which lowers the interstage's Q below the band:
+with vcc held stiff at its pin and L_PD's cold end on vcc, mu fell to 0.97 at 0.74 GHz at
+fast_hot, -20 C (design review E4). Every
 resistor and MIM capacitor of the cells is inside its PCell's limits (tools/kit_sizes.py, run by
 the tests).
 
 Q1 runs at 8 mA. Its mirror diode QD is a 1:8 copy (Nx 1 against Nx 8, and emitter and base
 resistors of eight of Q1's units in series), fed 1.0 mA from ipd, so both base currents drop the
 same voltage in their feeds and Q1 carries 8.1 to 8.4 times ipd over the corners and
-temperatures. With 5 mA the
+temperatures. The feed reaches the mirror through R_IN (rppd, 1.5 kohm), which bounds what the
+reference's PMOS mirror can push into QD while an operating point is being sought, so ipd sits near
+2.5 V. With 5 mA the
 stage compressed 0.3 dB at 6 dBm out at slow_cold, 85 C (Leybal design failures, entry 26).
 
 ### 4.2 Output array
@@ -167,8 +172,10 @@ and the vb clamp take their currents from pb, so every current of the OTA is off
 to vddio.
 
 Enable is en AND vcc on dvdd (the NAND reads vcc as a logic input), shifted to vddio as ena (high
-for on) and dis (high for off). While the block is off, pb and pc are pulled to vddio and na to
-ground, the OTA's Miller node is clamped to dvdd so that M5 holds vb low, and MNVB grounds vb. A
+for on) and dis (high for off). The shift is ratioed, not a latch: MN1 pulls x1 down against a
+weak, long PMOS (1.0 to 2.6 uA while on), so x1 follows the enable alone and holds the bias off
+while dvdd is down, and an operating point meets no fold there. While the block is off, pb and pc
+are pulled to vddio and na to ground, the OTA's Miller node is clamped to dvdd so that M5 holds vb low, and MNVB grounds vb. A
 PMOS clamp, which starts to conduct at about 1.1 V, holds vb against wind-up. While the IO rail is down, the test block's
 base switches are all off and every base line would float, so the test block holds each bk low with
 an lv NMOS whose gate follows vcc through a 300 kohm rhigh. An hv NMOS gated by vddio releases the
@@ -201,6 +208,12 @@ R_BL (1 kohm at rfout) keeps |S22| under 1 where the match is purely reactive (1
 cost of 0.2 dB. The choke's DC resistance (0.5 ohm) drops 13 mV at 26.9 mA. vcc_pa is decoupled
 by four 7.35 pF MIMs (2.2 ohm at 2.45 GHz).
 
+The driver is stable with its rails held stiff at the pins or fed through a resistance of up to
+0.1 ohm. It is not stable with an inductance in series with vcc (a 1 nH bond wire, or 0.1 nH),
+because the array's return current through the vcc pin then moves the cold ends of L_PD and R_PD,
+closing a loop near 1.4 GHz where the driver's gain peaks. The integrator must hold vcc stiff at
+the pin; the datasheet, section 3, gives the supply sweep.
+
 ## 5. Changes from the plan, with their reasons
 
 - **replica_bias has a port vbr**, the replica units' base feed, which the top joins to vb. The
@@ -227,7 +240,7 @@ Every bench drives the whole driver, with the output array as extracted, through
 impedance into its next stage's load. The mission benches include benches/mission.inc. Their rails
 come from sources scaled by one ramp source held at 1 V, which raises vcc, dvdd and the logic inputs
 over its first half and the IO rail over its second. Where Newton and gmin stepping miss an
-operating point, ngspice's source stepping then brings the enable latch up in its on state.
+operating point, ngspice's source stepping then raises the bias with its enable already on.
 Newton starts from benches/start.inc, the typical point at 27, -20 or 85 C, which each bench picks
 by its own temperature before its first analysis; a nodeset only sets where Newton starts, and each
 bench still solves its own corner. benches/make_start.py (`make start`) generates it: ngspice at
@@ -266,6 +279,13 @@ the IO rail is under a third, over 26.9 mA).
 
 The RF and testmode transients run at a relative tolerance of 1e-3, the simulator's default; the
 other benches keep the configuration's 1e-4.
+
+The plain_op bench (meas/plain_op.py) checks that the driver needs none of this. It solves the
+top subcircuit in an integrator's plain deck, with ideal rails at their values, the logic pins
+pulled to their levels through 1 kohm, 50 ohm at both RF ports and no start point, and then the
+mission benches' operating point at the same condition in a second ngspice run. It prints the
+array current of each and the plain deck's distance from the mission figure, iq_dist_pct, and
+fails where either operating point fails.
 
 The nodeset bench solves the driver twice. The cold start has no nodeset. It sweeps the ramp source
 from 0 to 1 in 0.25 % steps, each point from the last. The hot start sets every cell's base high,

@@ -19,7 +19,7 @@ production test mode checks every cell's current against a window and returns an
 The circuit is hand-written SPICE in four blocks. The output array is drawn, and every figure of
 sections 4 and 5 comes from its extracted netlist, with the other blocks simulated as schematics
 with junction areas and estimated wire loads. Those figures are from the fresh-clone CI run of
-2026-12-24 on two cores, named ci9 in this datasheet, unless another run is named.
+2026-12-24 on six cores, named ci11 in this datasheet, unless another run is named.
 
 ## 2. Block diagram and pins
 
@@ -29,7 +29,7 @@ The diagram below shows the blocks as built, one half of one cell of the array d
 
 ```
  rfin -|C_IN|-> [predriver] --drv--+--|C_F0a|--R_G0a--+-- Q0a (npn13G2, Nx 4) -- R_E0a || C_E0a -- gnd
-        L_PD to vcc  ^ ipd         |                 +-- R_B0a -- b0 <-[sw0]- vb
+   L_PD, R_PF to vcc ^ ipd         |                 +-- R_B0a -- b0 <-[sw0]- vb
                      |             +-- half b of cell 0 alike, on b0 too
                      |             ... cells 1 to 7 alike            R_FB, C_FB from col to drv
  vcc -[R_S || bypass]- vcc_pa -- L_C -- col (all collectors) -- L_S --+-- C_OUT -- rfout (50 ohm)
@@ -77,9 +77,53 @@ the kit's resistor, MIM and HBT corners.
 <!-- end generated -->
 
 Rows that may be worst at the other end of the temperature range run each corner at -20 C and at
-85 C as well. Mismatch is judged at tt over 30 fixed-seed samples. One cell 10 K hotter than the
-others is modelled by an instance temperature offset on its two transistors, on top of the kit's
-self-heating (Rth 3260 K/W and Cth 1.6 pJ/K for each npn13G2 of Nx 4).
+85 C as well. Mismatch is judged over 30 fixed-seed samples at each corner, at tt by the
+specification's rows and at slow_cold and fast_hot by the project's own. One cell 10 K hotter than
+the others is modelled by an instance temperature offset on its two transistors, on top of the
+kit's self-heating (Rth 3260 K/W and Cth 1.6 pJ/K for each npn13G2 of Nx 4).
+
+### 3.1 Supply at the pins
+
+The driver carries its own decoupling, and every figure of this datasheet assumes rails that are
+stiff at its pins. rf_sp holds vcc, vddio and dvdd on ideal sources at the pins, and the other
+benches feed them through 0.1, 0.5 and 1 ohm. The driver stays stable with a resistance of up to
+0.1 ohm in each rail but not with an inductance in series with vcc. With 0.2 ohm and 0.05 nH on
+vcc alone mu is 1.072 at fast_hot, -20 C, and with 0.1 nH it is 0.944 at 2.82 GHz. The array's
+return current through the vcc pin then moves the cold ends of the pre-driver's load (L_PD through
+R_PF, and R_PD), which closes a loop near 1.4 GHz, where the driver's gain peaks. An inductance on
+vddio or dvdd alone (1 nH with 0.2 ohm) leaves mu at 1.072. The integrator must therefore hold vcc
+stiff at the pin, within 0.05 nH of series inductance.
+
+The table below gives mu and the gain over the supply sweep of design review E4, each rail fed the
+same way (`make supply-sweep`, 2026-12-24, extracted array, other blocks as schematics). mu's least
+value is 1.048 with the rails stiff or through 0.1 ohm, and -0.237 at 1.47 GHz with the bond wire,
+which is unmet (section 9).
+
+| corner    | temperature | mu, stiff | mu, 0.1 ohm | mu, 1 nH and 0.2 ohm | gain, stiff (dB) | gain, 0.1 ohm (dB) | gain, 1 nH and 0.2 ohm (dB) |
+|-----------|-------------|-----------|-------------|----------------------|------------------|--------------------|-----------------------------|
+| tt        | -20 C       | 1.058     | 1.058       | -0.195 at 1.42 GHz   | 23.80            | 23.86              | 24.62                       |
+| tt        | 85 C        | 1.059     | 1.059       | -0.069 at 1.42 GHz   | 20.82            | 20.87              | 21.56                       |
+| slow_cold | -20 C       | 1.048     | 1.048       | -0.152 at 1.37 GHz   | 22.47            | 22.53              | 23.02                       |
+| slow_cold | 85 C        | 1.049     | 1.049       | -0.024 at 1.36 GHz   | 19.46            | 19.52              | 19.95                       |
+| fast_hot  | -20 C       | 1.072     | 1.072       | -0.237 at 1.47 GHz   | 25.11            | 25.17              | 26.27                       |
+| fast_hot  | 85 C        | 1.073     | 1.073       | -0.108 at 1.47 GHz   | 22.12            | 22.17              | 23.18                       |
+
+With vcc stiff, L_PD's cold end was an AC ground and mu fell to 0.972 at 0.74 GHz at fast_hot,
+-20 C, where the benches' 0.1 ohm had given 1.066 in ci9. R_PF (1 ohm in L_PD's feed) brings it to 1.072
+there, its least value under 5 GHz now 1.078 at 0.49 GHz. It costs 0.10 to 0.22 dB of gain at
+the six conditions (rf_sp with stiff rails with and without R_PF, 2026-12-24). It costs 0.04 to
+0.06 dB of P1dB at tt (8.796 dBm at 27 C against ci9's 8.842) and 0.085 dB at slow_cold, 85 C
+(7.141 against 7.226 dBm), from `signoff sim signoff/leybal.toml rf_p1db` at those conditions.
+
+### 3.2 Operating point in an integrator's deck
+
+The driver needs no start point. The top subcircuit reaches its operating point by Newton, gmin
+stepping or source stepping in a plain deck with ideal rails at their values, en and en0 to en7
+pulled to dvdd and tm and strobe to ground through 1 kohm, 50 ohm at both RF ports, no nodeset
+and ngspice's transient fallback taken away. The plain_op bench solves that deck at both
+temperature ends of every corner and compares the array's current with the mission benches' at
+the same condition (section 5.3, row plain_op). The benches' own start points (benches/start.inc)
+only save Newton iterations.
 
 ## 4. Stresses
 
@@ -113,21 +157,21 @@ over the plateau's last half, beside the least average base current at the drive
 <!-- generated: tools/datasheet_tables.py stress -->
 | corner    | temperature | vcc    | P1dB (dBm) | peak vce at P1dB (V) | least base current at 6 dBm, 1.26 V (uA) |
 |-----------|-------------|--------|------------|----------------------|------------------------------------------|
-| tt        | -20 C       | 1.2 V  | 9.15       | 1.859                | 2.79                                     |
-| tt        | 27 C        | 1.2 V  | 8.84       | 1.815                | -                                        |
-| tt        | 85 C        | 1.2 V  | 8.41       | 1.758                | 6.38                                     |
-| slow_cold | -20 C       | 1.14 V | 8.15       | 1.704                | 4.72                                     |
-| slow_cold | 85 C        | 1.14 V | 7.23       | 1.596                | 10.7                                     |
-| fast_hot  | -20 C       | 1.26 V | 10.13      | 2.026                | 1.46                                     |
-| fast_hot  | 85 C        | 1.26 V | 9.53       | 1.926                | 3.43                                     |
+| tt        | -20 C       | 1.2 V  | 9.12       | 1.857                | 2.79                                     |
+| tt        | 27 C        | 1.2 V  | 8.80       | 1.813                | -                                        |
+| tt        | 85 C        | 1.2 V  | 8.36       | 1.755                | 6.38                                     |
+| slow_cold | -20 C       | 1.14 V | 8.11       | 1.702                | 4.72                                     |
+| slow_cold | 85 C        | 1.14 V | 7.14       | 1.591                | 10.7                                     |
+| fast_hot  | -20 C       | 1.26 V | 10.11      | 2.025                | 1.46                                     |
+| fast_hot  | 85 C        | 1.26 V | 9.51       | 1.924                | 3.43                                     |
 
-From the extracted array in ci9, with P1dB and the peak from rf_p1db and the base current from the
+From the extracted array in ci11, with P1dB and the peak from rf_p1db and the base current from the
 base_current row.
 <!-- end generated -->
 
-In ci9 the peak exceeded BVceo's 1.6 V target everywhere but at slow_cold, 85 C (1.596 V), and
+In ci11 the peak exceeded BVceo's 1.6 V target everywhere but at slow_cold, 85 C (1.591 V), and
 stayed far below BVcbo. Every base current was positive, into the base, with the least margin at
-fast_hot, -20 C (1.46 uA). There the peak at P1dB (2.026 V) reaches the upper end of the model's fit, so
+fast_hot, -20 C (1.46 uA). There the peak at P1dB (2.025 V) reaches the upper end of the model's fit, so
 figures beyond P1dB at that corner rest on an extrapolated model. The base current is judged at
 6 dBm only, not at P1dB, and the rf_p1db runs use each corner's own rail (1.14 V at slow_cold).
 
@@ -137,10 +181,10 @@ Each npn13G2 unit carries 0.42 mA at quiescence, an eighth of a cell's 3.36 mA, 
 ## 5. Electrical characteristics
 
 <!-- generated: tools/datasheet_tables.py run -->
-The figures are from the fresh-clone CI run of 2026-12-24 (ci9), a `signoff run signoff/leybal.toml`
-whose verdict was SIGNOFF PASS.
+The figures are from the fresh-clone CI run of 2026-12-24 (ci11), a `signoff run
+signoff/leybal.toml` whose verdict was SIGNOFF PASS.
 <!-- end generated -->
-That run is tagged ci9 in the tables. Every bench in it simulated the extracted array
+That run is tagged ci11 in the tables. Every bench in it simulated the extracted array
 (capacitance only) with the other blocks as schematics, and every operating point came from DC
 means (ngspice's transient fallback is taken away). Figures are printed as signoff measured them,
 each status is signoff's own verdict, and section 9 gives what stays open.
@@ -152,21 +196,21 @@ The main figures are summarized below over every corner and condition that each 
 <!-- generated: tools/datasheet_tables.py summary -->
 | parameter                           | condition                                | limit             | min    | typ    | max    | unit |
 |-------------------------------------|------------------------------------------|-------------------|--------|--------|--------|------|
-| output power at 1 dB compression    | every corner                             | >= 6 dBm          | 8.149  | 8.842  | 9.533  | dBm  |
-| small-signal power gain at 2.45 GHz | every corner at -20 and 85 C             | >= 14 dB          | 19.74  | 22.65  | 25.27  | dB   |
-| gain compression at 6 dBm output    | every corner at -20 and 85 C             | >= -1 and <= 1 dB | 0.2994 | -      | 0.6946 | dB   |
+| output power at 1 dB compression    | every corner                             | >= 6 dBm          | 8.106  | 8.805  | 9.506  | dBm  |
+| small-signal power gain at 2.45 GHz | every corner at -20 and 85 C             | >= 14 dB          | 19.46  | 22.45  | 25.12  | dB   |
+| gain compression at 6 dBm output    | every corner at -20 and 85 C             | >= -1 and <= 1 dB | 0.3014 | -      | 0.7123 | dB   |
 | least mu factor, 10 MHz to 20 GHz   | every corner                             | >= 1              | 1.048  | 1.059  | 1.073  |      |
-| collector efficiency at P1dB        | every corner                             | >= 18 %           | 22.47  | 22.88  | 22.97  | %    |
-| output third-order intercept        | tt                                       | >= 16 dBm         | 19.16  | 19.16  | 19.16  | dBm  |
-| quiescent power, both rails         | tt                                       | <= 72 mW          | 49.4   | 49.4   | 49.4   | mW   |
+| collector efficiency at P1dB        | every corner                             | >= 18 %           | 22.34  | 22.69  | 22.75  | %    |
+| output third-order intercept        | tt                                       | >= 16 dBm         | 19.41  | 19.41  | 19.41  | dBm  |
+| quiescent power, both rails         | tt                                       | <= 72 mW          | 49.44  | 49.44  | 49.44  | mW   |
 | current shift of a cell 10 K hotter | every corner at -20 and 85 C             | <= 20 %           | 3.976  | -      | 6.251  | %    |
-| cell-current sigma over mean        | tt, 30 mismatch samples                  | <= 5 %            | 0.6202 | -      | 2.658  | %    |
+| cell-current sigma over mean        | tt, 30 mismatch samples                  | <= 5 %            | 0.821  | -      | 2.666  | %    |
 | least base current at 6 dBm output  | every corner at -20 and 85 C, vcc 1.26 V | >= 0 uA           | 1.457  | -      | 10.69  | uA   |
 | bias-loop phase margin              | every corner at -20 and 85 C             | >= 50 deg         | 78.61  | -      | 81.81  | deg  |
-| quiescent-current settling after en | every corner at -20 and 85 C             | <= 2 us           | 0.5872 | 0.7813 | 1.056  | us   |
+| quiescent-current settling after en | every corner at -20 and 85 C             | <= 2 us           | 0.5944 | 0.7881 | 1.064  | us   |
 
 min and max are over every corner, temperature and sample that the row ran, and typ is tt at 27 C
-where the run has it. From the extracted array, ci9.
+where the run has it. From the extracted array, ci11.
 <!-- end generated -->
 
 ### 5.2 Rows of the specification at the three corners
@@ -175,31 +219,31 @@ Every locked row is listed below with its figure at each corner. Where a row run
 temperatures, both are given, and a mismatch row gives the range of its samples.
 
 <!-- generated: tools/datasheet_tables.py locked -->
-| row                | parameter                                                                                                         | limit             | tt                                           | slow_cold                                    | fast_hot                                     | from                               | status       |
-|--------------------|-------------------------------------------------------------------------------------------------------------------|-------------------|----------------------------------------------|----------------------------------------------|----------------------------------------------|------------------------------------|--------------|
-| gain               | small-signal transducer power gain at 2.45 GHz, 50 ohm in and out                                                 | >= 14 dB          | 23.98 (-20 C) / 21.06 (85 C)                 | 22.67 (-20 C) / 19.74 (85 C)                 | 25.27 (-20 C) / 22.33 (85 C)                 | extracted array, ci9               | met          |
-| compression_6dbm   | small-signal gain less the gain at the drive giving 6 dBm output                                                  | >= -1 and <= 1 dB | 0.3917 (-20 C) / 0.4936 (85 C)               | 0.5181 (-20 C) / 0.6946 (85 C)               | 0.2994 (-20 C) / 0.3607 (85 C)               | extracted array, ci9               | met          |
-| hot_cell           | one cell 10 K hotter (instance offset, with self-heating): its collector current from the median of the others    | <= 20 %           | 5.71 (-20 C) / 4.47 (85 C)                   | 5.109 (-20 C) / 3.976 (85 C)                 | 6.251 (-20 C) / 4.889 (85 C)                 | extracted array, ci9               | met          |
-| base_current       | least average base current of the eight cells, positive into the base, at the drive giving 6 dBm on a 1.26 V rail | >= 0 uA           | 2.787 (-20 C, 1.26 V) / 6.378 (85 C, 1.26 V) | 4.722 (-20 C, 1.26 V) / 10.69 (85 C, 1.26 V) | 1.457 (-20 C, 1.26 V) / 3.433 (85 C, 1.26 V) | extracted array, ci9               | met          |
-| mismatch           | standard deviation of the eight cell currents over their mean, each fixed-seed sample, no trim                    | <= 5 %            | 0.62 to 2.66 (30 samples)                    | -                                            | -                                            | extracted array, ci9               | met          |
-| loop_pm            | replica-bias loop phase margin, with the array's base current as load                                             | >= 50 deg         | 79.56 (-20 C) / 80.43 (85 C)                 | 80.65 (-20 C) / 81.81 (85 C)                 | 78.61 (-20 C) / 79.15 (85 C)                 | extracted array, ci9               | met          |
-| wake               | from enable until the quiescent current stays within 2% of its final value                                        | <= 2 us           | 0.8397 (-20 C) / 0.752 (85 C)                | 1.056 (-20 C) / 0.9662 (85 C)                | 0.6661 (-20 C) / 0.5872 (85 C)               | extracted array, ci9               | met          |
-| test_healthy       | 8-bit pass word (bit k is cell k) with every cell healthy, sequencer co-simulated                                 | >= 255 and <= 255 | 255                                          | 255                                          | 255                                          | extracted array, ci9               | met          |
-| test_short         | pass word with the emitter resistor of cell 2 shorted: bit 2 alone clear                                          | >= 251 and <= 251 | 251                                          | 251                                          | 251                                          | extracted array, ci9               | met          |
-| test_double        | pass word with the emitter resistor of cell 5 doubled: bit 5 alone clear                                          | >= 223 and <= 223 | 223                                          | 223                                          | 223                                          | extracted array, ci9               | met          |
-| quiescent_power    | quiescent power from both rails, taken from a transient after settling                                            | <= 72 mW          | 49.4                                         | -                                            | -                                            | extracted array, ci9               | met          |
-| oip3               | figure twotone.oip3_dbm                                                                                           | >= 16 dBm         | 19.16                                        | -                                            | -                                            | extracted array, ci9               | stretch, met |
-| efficiency         | collector efficiency of the array at P1dB                                                                         | >= 18 %           | 22.88                                        | 22.97                                        | 22.47                                        | extracted array, ci9               | stretch, met |
-| main_tt            | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.842                                        | -                                            | -                                            | extracted array, ci9               | met          |
-| main               | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.842                                        | 8.149                                        | 9.533                                        | extracted array, ci9               | met          |
-| rf_stability       | least Edwards-Sinsky mu factor from 10 MHz to 20 GHz                                                              | >= 1              | 1.059                                        | 1.048                                        | 1.073                                        | extracted array, ci9               | met          |
-| nodeset            | largest difference of any cell's current between operating points from cold and hot nodesets                      | <= 1 %            | 3.711e-05                                    | 2.298e-05                                    | 2.397e-05                                    | extracted array, ci9               | met          |
-| model_p1db         | \|model P1dB - transistor P1dB\|, model parameters from block runs at the same corner                             | <= 0.5 dB         | 0.003064                                     | 0.03391                                      | 0.02762                                      | model against the transistors, ci9 | met          |
-| seq_bench_failures | self-checking Icarus bench around the model, with a reset test failing on any unknown output                      | <= 0              | 0                                            | -                                            | -                                            | model (Icarus), ci9                | met          |
-| seq_bench_checks   | checks that the bench made                                                                                        | >= 8              | 78                                           | -                                            | -                                            | model (Icarus), ci9                | met          |
-| seq_setup          | worst setup slack at the slow and fast corners with a 5% derate, stock OpenROAD flow                              | >= 0 ns           | 77.55                                        | -                                            | -                                            | routed logic, ci9                  | met          |
-| seq_hold           | worst hold slack at the slow and fast corners with a 5% derate                                                    | >= 0 ns           | 0.09071                                      | -                                            | -                                            | routed logic, ci9                  | met          |
-| seq_route          | violations left after detailed routing                                                                            | <= 0              | 0                                            | -                                            | -                                            | routed logic, ci9                  | met          |
+| row                | parameter                                                                                                         | limit             | tt                                           | slow_cold                                    | fast_hot                                     | from                                | status       |
+|--------------------|-------------------------------------------------------------------------------------------------------------------|-------------------|----------------------------------------------|----------------------------------------------|----------------------------------------------|-------------------------------------|--------------|
+| gain               | small-signal transducer power gain at 2.45 GHz, 50 ohm in and out                                                 | >= 14 dB          | 23.81 (-20 C) / 20.83 (85 C)                 | 22.47 (-20 C) / 19.46 (85 C)                 | 25.12 (-20 C) / 22.13 (85 C)                 | extracted array, ci11               | met          |
+| compression_6dbm   | small-signal gain less the gain at the drive giving 6 dBm output                                                  | >= -1 and <= 1 dB | 0.3958 (-20 C) / 0.5014 (85 C)               | 0.5252 (-20 C) / 0.7123 (85 C)               | 0.3014 (-20 C) / 0.3642 (85 C)               | extracted array, ci11               | met          |
+| hot_cell           | one cell 10 K hotter (instance offset, with self-heating): its collector current from the median of the others    | <= 20 %           | 5.71 (-20 C) / 4.47 (85 C)                   | 5.109 (-20 C) / 3.976 (85 C)                 | 6.251 (-20 C) / 4.889 (85 C)                 | extracted array, ci11               | met          |
+| base_current       | least average base current of the eight cells, positive into the base, at the drive giving 6 dBm on a 1.26 V rail | >= 0 uA           | 2.787 (-20 C, 1.26 V) / 6.378 (85 C, 1.26 V) | 4.722 (-20 C, 1.26 V) / 10.69 (85 C, 1.26 V) | 1.457 (-20 C, 1.26 V) / 3.433 (85 C, 1.26 V) | extracted array, ci11               | met          |
+| mismatch           | standard deviation of the eight cell currents over their mean, each fixed-seed sample, no trim                    | <= 5 %            | 0.821 to 2.67 (30 samples)                   | -                                            | -                                            | extracted array, ci11               | met          |
+| loop_pm            | replica-bias loop phase margin, with the array's base current as load                                             | >= 50 deg         | 79.56 (-20 C) / 80.43 (85 C)                 | 80.65 (-20 C) / 81.81 (85 C)                 | 78.61 (-20 C) / 79.15 (85 C)                 | extracted array, ci11               | met          |
+| wake               | from enable until the quiescent current stays within 2% of its final value                                        | <= 2 us           | 0.8458 (-20 C) / 0.7601 (85 C)               | 1.064 (-20 C) / 0.9761 (85 C)                | 0.6708 (-20 C) / 0.5944 (85 C)               | extracted array, ci11               | met          |
+| test_healthy       | 8-bit pass word (bit k is cell k) with every cell healthy, sequencer co-simulated                                 | >= 255 and <= 255 | 255                                          | 255                                          | 255                                          | extracted array, ci11               | met          |
+| test_short         | pass word with the emitter resistor of cell 2 shorted: bit 2 alone clear                                          | >= 251 and <= 251 | 251                                          | 251                                          | 251                                          | extracted array, ci11               | met          |
+| test_double        | pass word with the emitter resistor of cell 5 doubled: bit 5 alone clear                                          | >= 223 and <= 223 | 223                                          | 223                                          | 223                                          | extracted array, ci11               | met          |
+| quiescent_power    | quiescent power from both rails, taken from a transient after settling                                            | <= 72 mW          | 49.44                                        | -                                            | -                                            | extracted array, ci11               | met          |
+| oip3               | figure twotone.oip3_dbm                                                                                           | >= 16 dBm         | 19.41                                        | -                                            | -                                            | extracted array, ci11               | stretch, met |
+| efficiency         | collector efficiency of the array at P1dB                                                                         | >= 18 %           | 22.69                                        | 22.75                                        | 22.34                                        | extracted array, ci11               | stretch, met |
+| main_tt            | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.805                                        | -                                            | -                                            | extracted array, ci11               | met          |
+| main               | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.805                                        | 8.106                                        | 9.506                                        | extracted array, ci11               | met          |
+| rf_stability       | least Edwards-Sinsky mu factor from 10 MHz to 20 GHz                                                              | >= 1              | 1.059                                        | 1.048                                        | 1.073                                        | extracted array, ci11               | met          |
+| nodeset            | largest difference of any cell's current between operating points from cold and hot nodesets                      | <= 1 %            | 3.71e-05                                     | 2.301e-05                                    | 2.606e-05                                    | extracted array, ci11               | met          |
+| model_p1db         | \|model P1dB - transistor P1dB\|, model parameters from block runs at the same corner                             | <= 0.5 dB         | 9.025e-05                                    | 0.03542                                      | 0.001395                                     | model against the transistors, ci11 | met          |
+| seq_bench_failures | self-checking Icarus bench around the model, with a reset test failing on any unknown output                      | <= 0              | 0                                            | -                                            | -                                            | model (Icarus), ci11                | met          |
+| seq_bench_checks   | checks that the bench made                                                                                        | >= 8              | 78                                           | -                                            | -                                            | model (Icarus), ci11                | met          |
+| seq_setup          | worst setup slack at the slow and fast corners with a 5% derate, stock OpenROAD flow                              | >= 0 ns           | 77.55                                        | -                                            | -                                            | routed logic, ci11                  | met          |
+| seq_hold           | worst hold slack at the slow and fast corners with a 5% derate                                                    | >= 0 ns           | 0.09071                                      | -                                            | -                                            | routed logic, ci11                  | met          |
+| seq_route          | violations left after detailed routing                                                                            | <= 0              | 0                                            | -                                            | -                                            | routed logic, ci11                  | met          |
 <!-- end generated -->
 
 ### 5.3 The project's own rows
@@ -208,46 +252,49 @@ The rows below are the project's own, added for the design reviews' cases. They 
 same run.
 
 <!-- generated: tools/datasheet_tables.py project -->
-| row                        | parameter                                                                                                                   | limit         | tt                                 | slow_cold                          | fast_hot                          | from                 | status |
-|----------------------------|-----------------------------------------------------------------------------------------------------------------------------|---------------|------------------------------------|------------------------------------|-----------------------------------|----------------------|--------|
-| wake_peak                  | peak array current over its final value, IO rail first then a fast vcc step, and en before the IO rail                      | <= 1.5        | 1.015 (-20 C) / 1.005 (85 C)       | 1.002 (-20 C) / 1 (85 C)           | 1.038 (-20 C) / 1.018 (85 C)      | extracted array, ci9 | met    |
-| wake_final                 | array current after wake-up from discharged supplies, distance from 26.9 mA                                                 | <= 20 %       | 1.808 (-20 C) / 1.796 (85 C)       | 10.78 (-20 C) / 7.661 (85 C)       | 8.977 (-20 C) / 13.2 (85 C)       | extracted array, ci9 | met    |
-| mission_after_test         | least cell current after reset and after done, sequencer co-simulated                                                       | >= 2.4 mA     | 3.357                              | 3                                  | 3.806                             | extracted array, ci9 | met    |
-| edge_repeat                | 1 when a cell set at a window edge gives the same word twice with no unknown bit                                            | >= 1 and <= 1 | 1                                  | -                                  | -                                 | extracted array, ci9 | met    |
-| wake_order_settle          | from the last supply good until the array current stays within 2 % of its final value, en high before vddio or tied to dvdd | <= 2 us       | 0.524 (-20 C) / 0.4757 (85 C)      | 0.7782 (-20 C) / 0.7014 (85 C)     | 0.3231 (-20 C) / 0.2989 (85 C)    | extracted array, ci9 | met    |
-| wake_order_final           | array current at the end of the late-supply runs, distance from 26.9 mA                                                     | <= 20 %       | 1.808 (-20 C) / 1.796 (85 C)       | 10.78 (-20 C) / 7.661 (85 C)       | 8.977 (-20 C) / 13.2 (85 C)       | extracted array, ci9 | met    |
-| wake_order_settle_mismatch | as wake_order_settle, every sample of a fixed-seed mismatch run                                                             | <= 2 us       | -                                  | 0.736 to 0.811 (10 samples)        | -                                 | extracted array, ci9 | met    |
-| wake_order_final_mismatch  | as wake_order_final, every sample of a fixed-seed mismatch run                                                              | <= 20 %       | -                                  | 7.58 to 11.7 (10 samples)          | -                                 | extracted array, ci9 | met    |
-| bias_off                   | largest array current while the bias is meant to be off (en low or vddio under a third), over 26.9 mA, four supply orders   | <= 1 %        | 0.004717 (-20 C) / 0.0024 (85 C)   | 0.004857 (-20 C) / 0.002787 (85 C) | 0.004154 (-20 C) / 0.01903 (85 C) | extracted array, ci9 | met    |
-| bias_mismatch              | sigma over mean of the mean cell current, fixed-seed mismatch samples (a ratio)                                             | <= 0.04       | 0.02504 (sigma/mean of 30 samples) | -                                  | -                                 | extracted array, ci9 | met    |
-| mu_temps                   | least Edwards-Sinsky mu factor from 10 MHz to 20 GHz, each corner at -20 C and 85 C                                         | >= 1          | 1.058 (-20 C) / 1.059 (85 C)       | 1.048 (-20 C) / 1.049 (85 C)       | 1.066 (-20 C) / 1.073 (85 C)      | extracted array, ci9 | met    |
-| p1db_temps_tt              | output power at 1 dB compression into 50 ohm, whole circuit, tt at -20 C and 85 C                                           | >= 6 dBm      | 9.147 (-20 C) / 8.409 (85 C)       | -                                  | -                                 | extracted array, ci9 | met    |
-| p1db_temps_slow            | output power at 1 dB compression into 50 ohm, whole circuit, slow_cold at 85 C                                              | >= 6 dBm      | -                                  | 7.226 (85 C)                       | -                                 | extracted array, ci9 | met    |
-| p1db_temps_fast            | output power at 1 dB compression into 50 ohm, whole circuit, fast_hot at -20 C                                              | >= 6 dBm      | -                                  | -                                  | 10.13 (-20 C)                     | extracted array, ci9 | met    |
+| row                        | parameter                                                                                                                           | limit         | tt                                 | slow_cold                          | fast_hot                           | from                  | status |
+|----------------------------|-------------------------------------------------------------------------------------------------------------------------------------|---------------|------------------------------------|------------------------------------|------------------------------------|-----------------------|--------|
+| wake_peak                  | peak array current over its final value, IO rail first then a fast vcc step, and en before the IO rail                              | <= 1.5        | 1.017 (-20 C) / 1.004 (85 C)       | 1.003 (-20 C) / 1 (85 C)           | 1.04 (-20 C) / 1.017 (85 C)        | extracted array, ci11 | met    |
+| wake_final                 | array current after wake-up from discharged supplies, distance from 26.9 mA                                                         | <= 20 %       | 1.808 (-20 C) / 1.796 (85 C)       | 10.78 (-20 C) / 7.661 (85 C)       | 8.977 (-20 C) / 13.2 (85 C)        | extracted array, ci11 | met    |
+| mission_after_test         | least cell current after reset and after done, sequencer co-simulated                                                               | >= 2.4 mA     | 3.357                              | 3                                  | 3.806                              | extracted array, ci11 | met    |
+| edge_repeat                | 1 when a cell set at a window edge gives the same word twice with no unknown bit                                                    | >= 1 and <= 1 | 1                                  | -                                  | -                                  | extracted array, ci11 | met    |
+| wake_order_settle          | from the last supply good until the array current stays within 2 % of its final value, en high before vddio or tied to dvdd         | <= 2 us       | 0.5418 (-20 C) / 0.4975 (85 C)     | 0.7928 (-20 C) / 0.7231 (85 C)     | 0.3401 (-20 C) / 0.3222 (85 C)     | extracted array, ci11 | met    |
+| wake_order_final           | array current at the end of the late-supply runs, distance from 26.9 mA                                                             | <= 20 %       | 1.808 (-20 C) / 1.796 (85 C)       | 10.78 (-20 C) / 7.661 (85 C)       | 8.977 (-20 C) / 13.2 (85 C)        | extracted array, ci11 | met    |
+| wake_order_settle_mismatch | as wake_order_settle, every sample of a fixed-seed mismatch run                                                                     | <= 2 us       | -                                  | 0.776 to 0.856 (10 samples)        | -                                  | extracted array, ci11 | met    |
+| wake_order_final_mismatch  | as wake_order_final, every sample of a fixed-seed mismatch run                                                                      | <= 20 %       | -                                  | 8.63 to 13.1 (10 samples)          | -                                  | extracted array, ci11 | met    |
+| bias_off                   | largest array current while the bias is meant to be off (en low or vddio under a third), over 26.9 mA, four supply orders           | <= 1 %        | 0.004699 (-20 C) / 0.002392 (85 C) | 0.004855 (-20 C) / 0.002776 (85 C) | 0.004149 (-20 C) / 0.01899 (85 C)  | extracted array, ci11 | met    |
+| bias_mismatch              | sigma over mean of the mean cell current, fixed-seed mismatch samples (a ratio)                                                     | <= 0.04       | 0.02033 (sigma/mean of 30 samples) | -                                  | -                                  | extracted array, ci11 | met    |
+| plain_op                   | array quiescent current of a plain deck (ideal rails, 50 ohm ports, no nodeset), distance from the mission benches' operating point | <= 2 %        | 0.5032 (-20 C) / 0.4102 (85 C)     | 0.5312 (-20 C) / 0.4308 (85 C)     | 0.4714 (-20 C) / 0.3846 (85 C)     | extracted array, ci11 | met    |
+| mismatch_corners           | as mismatch, every fixed-seed sample at slow_cold and fast_hot                                                                      | <= 5 %        | -                                  | 0.872 to 2.86 (30 samples)         | 0.785 to 2.52 (30 samples)         | extracted array, ci11 | met    |
+| bias_mismatch_corners      | as bias_mismatch, fixed-seed samples at slow_cold and fast_hot (a ratio)                                                            | <= 0.04       | -                                  | 0.02087 (sigma/mean of 30 samples) | 0.02033 (sigma/mean of 30 samples) | extracted array, ci11 | met    |
+| mu_temps                   | least Edwards-Sinsky mu factor from 10 MHz to 20 GHz, rails stiff at the pins, each corner at -20 C and 85 C                        | >= 1          | 1.058 (-20 C) / 1.059 (85 C)       | 1.048 (-20 C) / 1.049 (85 C)       | 1.072 (-20 C) / 1.073 (85 C)       | extracted array, ci11 | met    |
+| p1db_temps_tt              | output power at 1 dB compression into 50 ohm, whole circuit, tt at -20 C and 85 C                                                   | >= 6 dBm      | 9.119 (-20 C) / 8.36 (85 C)        | -                                  | -                                  | extracted array, ci11 | met    |
+| p1db_temps_slow            | output power at 1 dB compression into 50 ohm, whole circuit, slow_cold at 85 C                                                      | >= 6 dBm      | -                                  | 7.141 (85 C)                       | -                                  | extracted array, ci11 | met    |
+| p1db_temps_fast            | output power at 1 dB compression into 50 ohm, whole circuit, fast_hot at -20 C                                                      | >= 6 dBm      | -                                  | -                                  | 10.11 (-20 C)                      | extracted array, ci11 | met    |
 <!-- end generated -->
 
 ### 5.4 Efficiency at both temperature ends
 
 Collector efficiency of the array at P1dB is a stretch figure (18 %). It is given below at both
 temperature ends of every corner, from each rf_p1db run of the main and p1db_temps rows, and the
-last column says where it falls under 18 %. In ci9 it stays at or above 18 % everywhere, least
-at slow_cold, 85 C (18.18 %), where the rail is lowest and the junctions hottest. On the first
-drawing (ci7) it fell under there, at 17.67 %, and the independent measurement of the design
-review gave 17.6 % on that drawing. Which of the redrawn array's changes gave the 0.51 points
-back was not run apart.
+last column says where it falls under 18 %. In ci11 it falls under at slow_cold, 85 C alone
+(17.84 %), where the rail is lowest and the junctions hottest. The redrawn array had given 18.18 %
+there in ci9, and R_PF's damping (section 3.1) took P1dB there down by 0.085 dB and the efficiency
+with it. On the first drawing (ci7) it was 17.67 %, and the independent measurement of the design
+review gave 17.6 % on that drawing.
 
 <!-- generated: tools/datasheet_tables.py efficiency -->
 | corner    | temperature | vcc    | P1dB (dBm) | collector efficiency (%) | against 18 % |
 |-----------|-------------|--------|------------|--------------------------|--------------|
-| tt        | -20 C       | 1.2 V  | 9.15       | 24.84                    | at or above  |
-| tt        | 27 C        | 1.2 V  | 8.84       | 22.88                    | at or above  |
-| tt        | 85 C        | 1.2 V  | 8.41       | 20.42                    | at or above  |
-| slow_cold | -20 C       | 1.14 V | 8.15       | 22.97                    | at or above  |
-| slow_cold | 85 C        | 1.14 V | 7.23       | 18.18                    | at or above  |
-| fast_hot  | -20 C       | 1.26 V | 10.13      | 26.62                    | at or above  |
-| fast_hot  | 85 C        | 1.26 V | 9.53       | 22.47                    | at or above  |
+| tt        | -20 C       | 1.2 V  | 9.12       | 24.68                    | at or above  |
+| tt        | 27 C        | 1.2 V  | 8.80       | 22.69                    | at or above  |
+| tt        | 85 C        | 1.2 V  | 8.36       | 20.19                    | at or above  |
+| slow_cold | -20 C       | 1.14 V | 8.11       | 22.75                    | at or above  |
+| slow_cold | 85 C        | 1.14 V | 7.14       | 17.84                    | UNDER        |
+| fast_hot  | -20 C       | 1.26 V | 10.11      | 26.52                    | at or above  |
+| fast_hot  | 85 C        | 1.26 V | 9.51       | 22.34                    | at or above  |
 
-From rf_p1db on the extracted array in ci9, every corner and temperature that the main and
+From rf_p1db on the extracted array in ci11, every corner and temperature that the main and
 p1db_temps rows ran.
 <!-- end generated -->
 
@@ -257,12 +304,12 @@ The curves are drawn by tools/plots.py (section 11). Each title names its bench,
 and run.
 
 Transducer gain, input and output match and the mu factor from 10 MHz to 20 GHz at tt, 27 C, from
-rf_sp in ci9.
+rf_sp in ci11, with the rails stiff.
 
 ![S-parameters and mu at tt](plots/gain_tt.png)
 
 Output power and gain against available input power at tt, 27 C, from rf_p1db's two passes (the
-first pass's 21-period levels and the settled pair around P1dB) in ci9, with the model's own sweep from the model bench of the same run (section 7) on the same axes.
+first pass's 21-period levels and the settled pair around P1dB) in ci11, with the model's own sweep from the model bench of the same run (section 7) on the same axes.
 The red line is 1 dB under the small-signal gain.
 
 ![output power and gain against input power at tt](plots/compression_tt.png)
@@ -270,14 +317,14 @@ The red line is 1 dB under the small-signal gain.
 Collector current of every cell against temperature at tt, with cell 3 10 K hotter than the
 others, from the hotcell bench run at -20, 0, 27, 55 and 85 C on the extracted array
 (`signoff sim signoff/leybal.toml hotcell --corner tt --at temp=-20,0,27,55,85 -j 2`, run of
-2026-12-24 on the redrawn array, the circuit of ci9). The hot cell carries 5.7 % more than the median of the
+2026-12-24 on the circuit of ci11). The hot cell carries 5.7 % more than the median of the
 others at -20 C, 5.1 % at 27 C and 4.5 % at 85 C. The seven others share one current, since the
 bench draws no mismatch.
 
 ![cell currents against temperature, one cell hot](plots/hotcell_tt.png)
 
-Start-up from discharged supplies at tt, 27 C, from the wake bench's main run in ci9. The supplies
-ramp over 1 us and en rises at 2 us. The array current settles within 2 % by 0.78 us after en.
+Start-up from discharged supplies at tt, 27 C, from the wake bench's main run in ci11. The supplies
+ramp over 1 us and en rises at 2 us. The array current settles within 2 % by 0.79 us after en.
 
 ![wake-up at tt](plots/wake_tt.png)
 
@@ -426,16 +473,16 @@ The table below gives every figure that the model bench printed at each corner i
 section 5.
 
 <!-- generated: tools/datasheet_tables.py model -->
-| figure                         | tt       | slow_cold | fast_hot |
-|--------------------------------|----------|-----------|----------|
-| model.cell_ic_err_pct          | 0.008527 | -0.1681   | 0.397    |
-| model.hot_cell_err_pct         | 0.3875   | 0.4468    | 0.3515   |
-| model.p1db_delta_db            | 0.003064 | 0.03391   | 0.02762  |
-| model.p1db_model_dbm           | 8.839    | 8.183     | 9.505    |
-| model.p1db_transistor_dbm      | 8.842    | 8.149     | 9.533    |
-| rf_p1db.p1db_dbm (transistors) | 8.842    | 8.149     | 9.533    |
+| figure                         | tt        | slow_cold | fast_hot |
+|--------------------------------|-----------|-----------|----------|
+| model.cell_ic_err_pct          | 0.008676  | -0.1679   | 0.3971   |
+| model.hot_cell_err_pct         | 0.3875    | 0.4469    | 0.3515   |
+| model.p1db_delta_db            | 9.025e-05 | 0.03542   | 0.001395 |
+| model.p1db_model_dbm           | 8.805     | 8.141     | 9.505    |
+| model.p1db_transistor_dbm      | 8.805     | 8.106     | 9.506    |
+| rf_p1db.p1db_dbm (transistors) | 8.805     | 8.106     | 9.506    |
 
-The model's figures as its bench printed them, and the extracted array's P1dB, ci9.
+The model's figures as its bench printed them, and the extracted array's P1dB, ci11.
 <!-- end generated -->
 
 Two records are too long for the transistors and come from the model with model/params_tt.txt
@@ -477,7 +524,7 @@ the drawn GDS: row A above the collector bus, row B below it.
 
 ### 8.2 Sign-off of the array
 
-In ci9 the array's own configuration (`signoff run signoff/pa_array.toml`, kind analog) ended in
+In ci9 and again in ci11 the array's own configuration (`signoff run signoff/pa_array.toml`, kind analog) ended in
 SIGNOFF PASS with the results below.
 
 | check        | result                                                                        |
@@ -635,23 +682,24 @@ with the words they gave; the doubled half is a listed miss, in signoff/pending.
 The run of section 5 ended in SIGNOFF PASS: every row of the specification and every project row
 was met, and every planted fault was caught. signoff/pending holds no row of the specification. It
 holds the project's own items, given below: one half's R_E doubled, which the production test lets
-pass (section 8.5, a listed miss; the specification's cases are the whole cell's), and the review
-of the sign-off's repair (design review E1 to E5), not built yet. Outside CI, the mismatch bench's
-operating point fails at fast_hot, sample 2 (Leybal design failures, entry 65; design review E5);
-the mismatch rows run at tt alone. The farthest half's C_E branch to the gnd port, with the shared
+pass (section 8.5, a listed miss; the specification's cases are the whole cell's), the supply
+sweep's bond wire, under which the driver is not stable (section 3.1, a recorded run outside CI),
+design review E1 to E3, not built yet, and the two-core CI run of this tree, not yet recorded.
+Collector efficiency at P1dB, a stretch figure, falls under its 18 % at slow_cold, 85 C (section
+5.4), a condition that its row does not run. The farthest half's C_E branch to the gnd port, with the shared
 ground plane counted at every half's current, is 1.242 ohm (section 8.3); the path table's limit of
 1 ohm is the half's own branch, 0.666 ohm.
 
 <!-- generated: tools/datasheet_tables.py pending -->
-| open item              | reason                                                                                                                                                                                                                                                                                                                                                       |
-|------------------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| review_d5_half_double  | design review D5: one half's R_E doubled passes the production test (word 255, its cell 7.9 mV inside the window at tt, 27 C, make testmode-halves); the test's cases are the whole cell's R_E shorted and doubled, which it catches; one half's R_E shorted is caught (word 251)                                                                            |
-| review_r5_check        | tool: `signoff sim benches/review.toml testmode_check` (in make testmode-margins, on the redrawn array) left r5_check_short and r5_check_double unmeasured because both samples printed the same figure, 0.05 uV shorted and 0 uV doubled, though the bench lists them as_printed; meas.testmode_run's printed figures stand in, both under the rows' 100 uV |
-| review_e1_model_blocks | design review E1: the model's parameters are still fitted to the whole driver's rf_p1db sweep, not taken from block runs of the pre-driver and the array at each corner, and the block-change run (every R_E 30 % longer) is not made yet                                                                                                                    |
-| review_e2_summary      | design review E2: the datasheet's summary row for efficiency and tools/sim_table.py's rows by condition are not reworked yet                                                                                                                                                                                                                                 |
-| review_e3_front_page   | design review E3: the README does not yet open with the IP's paragraph, block diagram and generated table of main results                                                                                                                                                                                                                                    |
-| review_e4_stiff_rails  | design review E4: mu with stiff rails at the pins (the review gives 0.977 at 0.74 GHz at fast_hot, -20 C, 1.26 V) is not damped in the circuit yet, and the supply sweep and its project row are not built                                                                                                                                                   |
-| review_e5_plain_op     | design review E5: the operating point is not yet found by an integrator's plain deck at every corner (plain_op not built), and the mismatch rows at slow_cold and fast_hot are not built                                                                                                                                                                     |
+| open item              | reason                                                                                                                                                                                                                                                                                                                                                                                                                                                                                               |
+|------------------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| review_d5_half_double  | design review D5: one half's R_E doubled passes the production test (word 255, its cell 7.9 mV inside the window at tt, 27 C, make testmode-halves); the test's cases are the whole cell's R_E shorted and doubled, which it catches; one half's R_E shorted is caught (word 251)                                                                                                                                                                                                                    |
+| review_r5_check        | tool: `signoff sim benches/review.toml testmode_check` (in make testmode-margins, on the redrawn array) left r5_check_short and r5_check_double unmeasured because both samples printed the same figure, 0.05 uV shorted and 0 uV doubled, though the bench lists them as_printed; meas.testmode_run's printed figures stand in, both under the rows' 100 uV                                                                                                                                         |
+| review_e1_model_blocks | design review E1: the model's parameters are still fitted to the whole driver's rf_p1db sweep, not taken from block runs of the pre-driver and the array at each corner, and the block-change run (every R_E 30 % longer) is not made yet                                                                                                                                                                                                                                                            |
+| review_e2_summary      | design review E2: the datasheet's summary row for efficiency and tools/sim_table.py's rows by condition are not reworked yet                                                                                                                                                                                                                                                                                                                                                                         |
+| review_e3_front_page   | design review E3: the README does not yet open with the IP's paragraph, block diagram and generated table of main results                                                                                                                                                                                                                                                                                                                                                                            |
+| review_e4_bond_wire    | design review E4, unmet: with a 1 nH bond wire and 0.2 ohm in each rail mu is -0.237 at 1.47 GHz at fast_hot, -20 C and under 1 at every corner (make supply-sweep, row e4_mu_supply; stiff and 0.1 ohm give 1.048 or more); vcc alone causes it (0.944 at 0.1 nH, 1.072 at 0.05 nH), through the pre-driver's load returned to vcc; three attempts recorded in Leybal design failures, entry 79, best 0.53 (a 2 ohm, 118 pF snubber on vcc); the datasheet states that vcc must be stiff at the pin |
+| ci_budget_two_cores    | the fresh-clone CI run of this tree ran green on six cores only (ci11: 137.2 CPU-minutes, 27 min 39 s); on two cores the tree before the model bench's wake-deck mend (ci10) took 96.5 CPU-minutes and 50 min 13 s and failed that deck at slow_cold; a two-core run of this tree against the 120 CPU-minute budget is not yet made                                                                                                                                                                  |
 <!-- end generated -->
 
 ## 10. Runs outside CI

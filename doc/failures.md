@@ -488,3 +488,81 @@ with the older bench rerun beside the new one where a figure is compared.
     R_E 2.2 um wide and 20.71 um long, the same 69.4 ohm by the kit's model (its contacts 2.16 um,
     0.93 mA/um), its emitter end 2 um lower in the half-column; the test-mode edge case's extra
     rsil recalibrated to the same resistance at the new width (9.15 um, 33.1 ohm).
+
+## 20. Stability with the rails stiff at the pins
+
+78. **mu under 1 with the rails held stiff at the pins** (design review E4; rf_sp with mission.inc's
+    supply resistances set to 1 uohm): 0.972 at 0.74 GHz at fast_hot, -20 C, where the benches'
+    0.1 ohm had kept it at 1.066. L_PD's cold end on a stiff vcc is an AC ground, and the
+    interstage's Q below the band was left to the coil alone. A local 14.7 pF on L_PD's cold end
+    without a resistor did nothing; 2 ohm in L_PD's feed gave 1.072 (its least under 5 GHz 1.085),
+    with or without the capacitor. Fix: R_PF, 1 ohm rsil (14 by 2 um) in L_PD's feed and no
+    capacitor, least mu under 5 GHz 1.078 at 0.49 GHz, gain 0.10 to 0.22 dB lower at the six
+    conditions, P1dB 0.085 dB lower at slow_cold, 85 C.
+79. **Unstable with a bond wire in vcc** (`make supply-sweep`): with 1 nH and 0.2 ohm in each rail
+    mu is -0.24 to -0.02 at 1.36 to 1.47 GHz at every corner and both temperature ends, |S22|
+    reaching 5.5. vcc alone causes it (0.944 at 0.1 nH, 1.072 at 0.05 nH); vddio and dvdd alone
+    leave 1.072. The array's return current through the vcc pin moves the cold ends of L_PD and
+    R_PD, which drive the array's input. Attempts, each at fast_hot, -20 C with 1 nH and 0.2 ohm on
+    vcc alone and R_PF at 2 ohm: (1) R_PD and L_PD's feed moved to a local node decoupled by 29 or
+    59 pF behind 2 or 4 ohm: -0.29 to -0.21, the loop moving down to 1.06 to 1.17 GHz; (2) a
+    series RC snubber from vcc to ground: 8 ohm with 29 pF 0.05, 5 ohm with 59 pF 0.24, 3 ohm with
+    88 pF 0.40, 2 ohm with 118 pF 0.53; (3) as a diagnosis, R_PD and L_PD's feed on an ideal source
+    of their own: 1.072 (R_PD alone there -0.13, L_PD's feed alone 0.89). Not mended: the
+    pre-driver's load needs a supply that the array's return does not share, such as a pin of its
+    own, which changes the IP's pins. The datasheet states that vcc must be stiff at the pin, and
+    the row stays unmet in signoff/pending.
+
+## 21. The operating point of a plain deck
+
+The runs below solve the top subcircuit in a plain deck, with the extracted array: ideal rails at
+the corner's values, en and en0..en7 pulled to dvdd and tm and strobe to ground through resistors,
+50 ohm at both RF ports, no nodeset, the corner's libraries and options as the sign-off writes
+them, and ngspice's transient fallback taken away (`optran 1 1 1 0 1u 0`). The first were scratch
+decks with 200 ohm pull-ups, the later ones copies of the plain_op bench's deck.
+
+80. **The plain deck's operating point stopped at the enable latch** (design review E5). With
+    200 ohm pull-ups it failed at tt at both ends, at slow_cold, 85 C and at fast_hot at both ends.
+    Only slow_cold, -20 C converged. At tt, -20 C source stepping stopped with vcc and dvdd at
+    0.66 V and the IO rail at 1.82 V, the latch still off (x1 at 1.66 V, x2 at zero), short of
+    where it flips as dvdd rises. With the self-heating of every HBT switched off (selft=0, for
+    the diagnosis only) tt, -20 C, slow_cold, 85 C and fast_hot, -20 C still failed. Fix: the
+    latch became a ratioed shift. A weak hv PMOS (0.35 by 20 um, 1.0 to 2.6 uA while on) pulls
+    x1 up against MN1, dis is taken from ena, and MN2, MP2 and MNK went. x1 now follows the
+    enable alone and stays high while dvdd is down. Five of the six cases then converged by
+    dynamic gmin stepping, and fast_hot, -20 C still failed.
+81. **NaN in the HBTs' self-heating under gmin stepping at fast_hot, -20 C.** With the shift in
+    place, dynamic and true gmin stepping and source stepping all failed there with every node at
+    NaN. Every plain deck's first Newton step gave NaN, even with one self-heating HBT and the
+    rest at selft=0, so the plain deck rests on gmin stepping. Switching off the self-heating of
+    the pre-driver alone, of the bias block alone or of the array alone each let the case
+    converge: it failed close to an edge. Fix: R_IN, an rppd between the feed (ipd) and the
+    pre-driver's mirror node, which bounds what the reference's PMOS mirror can push into QD. With
+    1 kohm the six cases converged, but the bench's own deck (1 kohm pull-ups) failed again at
+    slow_cold, 85 C. Over 90 copies of that deck (the six conditions with pull-ups of 200 ohm to
+    10 kohm, and with ten mismatch seeds at 1 kohm) the shift alone failed 5, four of them at
+    fast_hot, -20 C, the shift with a 1 kohm R_IN failed 1, and with 1.5 kohm none. R_IN is
+    1.5 kohm. It takes 1.5 V from the feed's drains, which cost 0.8 to 1.0 % of Q1's current at
+    slow_cold, so the feed's two PMOS are 1 % wider. Q1's current is then 0.13 % lower at
+    slow_cold, 85 C and up to 0.45 % higher elsewhere (op runs of the plain deck at slow_cold,
+    tt, -20 C and fast_hot, 85 C). The larger swing of ipd slows the wake-up a little: at tt,
+    27 C settle_us went from 0.7814 to 0.7881 us and late_settle_us from 0.4770 to 0.4981 us, and
+    a copy with the shift alone kept 0.7816 and 0.4767 us (`signoff sim signoff/leybal.toml wake
+    --corner tt`). The plain_op bench then met its row at both ends of every corner, 0.38 to
+    0.53 % from the mission benches' array current, each plain deck by dynamic gmin stepping
+    (`signoff sim signoff/leybal.toml plain_op -j 4`).
+82. **Mismatch samples at the corners reached their operating points** (entry 65). After
+    entries 80 and 81 and `make start`, every one of the 30 samples converged at each corner
+    (`signoff sim signoff/leybal.toml mismatch --samples 30 -j 4`, extracted array): at tt and
+    slow_cold by Newton from the start point, at fast_hot by dynamic gmin stepping. The largest
+    ic_sigma_pct was 2.553 % at tt, 2.703 % at slow_cold and 2.444 % at fast_hot, and the sigma
+    over mean of ic_mean_ma 0.0263, 0.0274 and 0.0256. The circuit and the new start points came
+    together, so which of them mended sample 2 was not separated. The rows mismatch_corners and
+    bias_mismatch_corners now hold both corners.
+83. **The model bench's wake deck stopped again at slow_cold** ('timestep too small' at the
+    replica's QW at 5.095 us, 95 ns after cell 0's enable, in the fresh-clone CI run ci10, after
+    R_IN and the enable shift of entries 80 and 81). The same deck run by hand: reltol 1e-3 failed
+    at 5.005 us; a largest step of 1 ns ran through at slow_cold and fast_hot but failed at tt
+    (5.083 us, at the array's XQ0b); 50 ns edges on the test-mode inputs ran through at all
+    three. Fix: 50 ns edges (benches/model_wake.sp). The rail's settling is timed from the edge's
+    start, so the model's rail_tau_ns grows by up to about 10 ns.
