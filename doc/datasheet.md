@@ -46,20 +46,20 @@ The diagram below shows the blocks as built, one half of one cell of the array d
 The pins of the top cell, leybal, are given below in the order of its subcircuit. Logic pins are
 1.2 V CMOS on dvdd, and each passes two kit inverters on its way in or out.
 
-| pin          | direction | domain                 | function                                                                   |
-|--------------|-----------|------------------------|----------------------------------------------------------------------------|
-| rfin         | input     | RF, 50 ohm             | drive input, DC-blocked by C_IN (3.75 pF)                                  |
-| rfout        | output    | RF, 50 ohm             | output of the low-pass match, DC-blocked by C_OUT (8 pF)                   |
-| vcc          | supply    | collector rail, 1.2 V  | array (through R_S or its bypass and the choke L_C), pre-driver, replica   |
-| vddio        | supply    | IO rail, 3.3 V         | reference, bias_ota, bypass and cell switches                              |
-| dvdd         | supply    | logic rail, 1.2 V      | logic buffers, enable gate, comparators' level shift and flip-flops        |
-| en           | input     | dvdd                   | driver enable, high for on, the bias starting once vcc is good too        |
-| tm           | input     | dvdd                   | test mode, high to open the R_S bypass and select cells by en0 to en7      |
-| strobe       | input     | dvdd                   | the window comparators are latched on its rising edge                      |
-| en0 to en7   | input     | dvdd                   | cell k on vb while enk is high in test mode, ignored while tm is low       |
-| win_hi       | output    | dvdd                   | 1 when the sensed current is above the window's high edge                  |
-| win_lo       | output    | dvdd                   | 1 when the sensed current is above the window's low edge                   |
-| gnd          | ground    |                        | ground, substrate and every half-cell's emitter return                     |
+| pin        | direction | domain                | function                                                                               |
+|------------|-----------|-----------------------|----------------------------------------------------------------------------------------|
+| rfin       | input     | RF, 50 ohm            | drive input, DC-blocked by C_IN (3.75 pF)                                              |
+| rfout      | output    | RF, 50 ohm            | output of the low-pass match, DC-blocked by C_OUT (8 pF)                               |
+| vcc        | supply    | collector rail, 1.2 V | array (through R_S or its bypass and the choke L_C), pre-driver, replica               |
+| vddio      | supply    | IO rail, 3.3 V        | reference, bias_ota, bypass and cell switches                                          |
+| dvdd       | supply    | logic rail, 1.2 V     | logic buffers, enable gate, comparators' level shift and flip-flops                    |
+| en         | input     | dvdd                  | driver enable, high for on, the bias starting once vcc is good too                     |
+| tm         | input     | dvdd                  | test mode, high to open the R_S bypass and select cells by en0 to en7                  |
+| strobe     | input     | dvdd                  | the window comparators are latched on its rising edge                                  |
+| en0 to en7 | input     | dvdd                  | cell k on vb while enk is high in test mode, ignored while tm is low                   |
+| win_hi     | output    | dvdd                  | 1 when the sensed current is above the window's high edge                              |
+| win_lo     | output    | dvdd                  | 1 when the sensed current is above the window's low edge                               |
+| gnd        | ground    |                       | ground, substrate and every half-cell's emitter return, stiff at the pin (section 3.1) |
 
 ## 3. Operating conditions
 
@@ -92,7 +92,9 @@ vcc alone mu is 1.072 at fast_hot, -20 C, and with 0.1 nH it is 0.944 at 2.82 GH
 return current through the vcc pin then moves the cold ends of the pre-driver's load (L_PD through
 R_PF, and R_PD), which closes a loop near 1.4 GHz, where the driver's gain peaks. An inductance on
 vddio or dvdd alone (1 nH with 0.2 ohm) leaves mu at 1.072. The integrator must therefore hold vcc
-stiff at the pin, within 0.05 nH of series inductance.
+stiff at the pin, within 0.05 nH of series inductance. gnd must be as stiff. Every figure assumes
+gnd, the rails' returns and both RF ports on one ground, and with an inductance in common in the
+ground return mu falls under 1 and the driver can oscillate.
 
 The table below gives mu and the gain over the supply sweep of design review E4, each rail fed the
 same way (`make supply-sweep`, 2026-12-24, extracted array, other blocks as schematics). mu's least
