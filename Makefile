@@ -7,8 +7,8 @@
 #               make paths its path and current table, build/pa_array.paths.md
 #   make sim    the main job: the whole driver at typical, 27 C; prints a table of every row its
 #               benches feed (figure, corner, temperature, value, limit)
-#   make test   the measurements' tests, signoff run on every configuration in signoff/, and the
-#               list of what is still open (signoff/pending)
+#   make test   the measurements' tests, the drawn array's wide-metal spaces, signoff run on every
+#               configuration in signoff/, and the list of what is still open (signoff/pending)
 #   make crossings, make review    runs outside CI (benches/review.toml), tables in build/review
 #   make supply-sweep   mu and gain against the supply at the pins (benches/review.toml)
 #   make model-params   the model bench at tt, its parameters copied to model/params_tt.txt
@@ -21,7 +21,7 @@ PYTHON_EXE ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test unit paths signoff pending start layout layout-plot clean crossings review testmode-margins testmode-halves hotcell-half loop-drive p1db-settle model-params model-records hotcell-sweep supply-sweep plots datasheet
+.PHONY: all sim test unit paths wide-space signoff pending start layout layout-plot clean crossings review testmode-margins testmode-halves hotcell-half loop-drive p1db-settle model-params model-records hotcell-sweep supply-sweep plots datasheet
 all: build/seq_cosim.vvp build/pa_array.gds build/pa_array.named.spice
 
 # The test sequencer, compiled for Icarus inside ngspice (d_cosim, simulation="ivlng").
@@ -38,6 +38,11 @@ build/pa_array.gds: layout/pa_array.py
 # their limits and the kit's current limits: tools/path_table.py, table in build/pa_array.paths.md.
 paths: build/pa_array.gds tools/path_table.py
 	$(PYTHON) tools/path_table.py build/pa_array.paths.json build/pa_array.paths.md
+
+# The kit's rules on the space beside wide metal, which its KLayout deck leaves unreported:
+# tools/wide_space.py on the drawn array.
+wide-space: build/pa_array.gds tools/wide_space.py
+	$(PYTHON) tools/wide_space.py build/pa_array.gds
 
 # Its extraction by signoff, each cell's two npn13G2 named as in the schematic for the benches' probes.
 build/pa_array.named.spice: build/pa_array.gds layout/name_devices.py
@@ -69,7 +74,7 @@ pending:
 	@echo "==== signoff/pending: what is open, with its reason"
 	@cat signoff/pending
 
-test: unit paths pending signoff
+test: unit paths wide-space pending signoff
 
 # The benches' start point (benches/start.inc), generated from the typical mission solution.
 start: all

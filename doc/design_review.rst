@@ -186,7 +186,7 @@ runs named in each line; "the sign-off run" is the one that the datasheet's sect
      - blocks the specification
      - via arrays as wide as the plates on C_E, C_F and the R_E ends, the C_E tap at the strap's centre, gk on thick metal; a table of every path's series resistance from the drawn via counts
      - the path table in the datasheet's layout section; a recorded run with signoff's rc extraction of the redrawn array
-     - done: the path table of the datasheet's section 8, generated from the drawn via counts and widths (`make paths`, in CI): each half's C_E branch 0.666 ohm, emitter DC path 0.964 ohm, RF feed 1.714 ohm, against 1, 1 and 2 ohm; the ground plane shared to the gnd port adds 0.576 ohm for the farthest half, with every half's current counted. signoff's rc extraction of the redrawn array (a copy of signoff/pa_array.toml with parasitics = "rc"): rf_sp gain 22.476 dB at tt, 27 C and 19.602 dB at slow_cold, 85 C, 0.177 and 0.136 dB under the capacitance-only figures of the sign-off run, and P1dB 7.174 dBm at slow_cold, 85 C, 0.052 dB under; its network read by tools/rc_network.py (the datasheet, section 8)
+     - done: the path table of the datasheet's section 8, generated from the drawn via counts and widths (`make paths`, in CI): each half's C_E branch 0.666 ohm, emitter DC path 0.964 ohm, RF feed 1.753 ohm, against 1, 1 and 2 ohm; the ground plane shared to the gnd port adds 0.601 ohm for the farthest half, with every half's current counted. signoff's rc extraction of the redrawn array as ci11 signed it off, before its TopMetal2 was respaced to 5 um (a copy of signoff/pa_array.toml with parasitics = "rc"): rf_sp gain 22.476 dB at tt, 27 C and 19.602 dB at slow_cold, 85 C, 0.177 and 0.136 dB under the capacitance-only figures of ci9, and P1dB 7.174 dBm at slow_cold, 85 C, 0.052 dB under; its network read by tools/rc_network.py (the datasheet, section 8)
    * - D2
      - metal and vias over the kit's current limits
      - major
@@ -210,7 +210,7 @@ runs named in each line; "the sign-off run" is the one that the datasheet's sect
      - major
      - each device with its own R_E and C_E, the halves of every cell mirrored about the array's centre
      - mismatch and hot_cell on the redrawn array; a recorded run with one device 10 K hotter; half-cell defects in test mode, listed
-     - done: each cell two halves with their own R_E, C_E, R_B and RF feed, the halves at points mirrored through the array's centre, dummies at both ends of both rows, col and drv fed from the centre, the feedback halves in the rows. hot_cell 3.98 to 6.25 % and mismatch 0.62 to 2.66 % (30 samples, tt) in the sign-off run; one device of cell 3 10 K hotter (`make hotcell-half`, tt, 85 C) took 1.796 mA against its partner's 1.718 mA, 4.49 % apart (23 % before); one half's R_E shorted gives the word 251 (caught) and one half's R_E doubled 255 (missed, its cell 7.9 mV inside the window; `make testmode-halves`, tt, 27 C), listed in the datasheet and signoff/pending
+     - done: each cell two halves with their own R_E, C_E, R_B and RF feed, the halves at points mirrored through the array's centre, dummies at both ends of both rows, col and drv fed from the centre, the feedback halves in the rows. hot_cell 3.98 to 6.25 % and mismatch 0.821 to 2.67 % (30 samples, tt) in the sign-off run; one device of cell 3 10 K hotter (`make hotcell-half`, tt, 85 C) took 1.796 mA against its partner's 1.718 mA, 4.49 % apart (23 % before); one half's R_E shorted gives the word 251 (caught) and one half's R_E doubled 255 (missed, its cell 7.9 mV inside the window; `make testmode-halves`, tt, 27 C), listed in the datasheet and signoff/pending
    * - D6
      - the pre-driver's R_PD is drawn at a length the kit cannot make, which hides an instability at fast_hot, -20 C
      - major
@@ -298,10 +298,10 @@ is built, and E4's bond wire stays there as unmet.
      - major
      - damping in the circuit of what resonates near 0.7 GHz; rf_sp with stiff rails and a project row at both temperature ends of every corner; a supply sweep
      - the stiff-rail row; a recorded supply sweep
-     - stiff rails done, bond wire unmet: R_PF (1 ohm) in L_PD's feed; rf_sp holds the rails stiff, and mu_temps and rf_stability held 1.048 or more at both temperature ends of every corner in ci11; ``make supply-sweep`` gave 1.048 or more stiff and through 0.1 ohm, and -0.237 at 1.47 GHz with a 1 nH bond wire and 0.2 ohm, in signoff/pending (review_e4_bond_wire) with three attempts (Leybal design failures, entries 78 and 79); the datasheet, section 3.1, states that vcc must be stiff at the pin
+     - stiff rails done, bond wire unmet: R_PF (1 ohm) in L_PD's feed; rf_sp holds the rails stiff, and mu_temps and rf_stability held 1.048 or more at both temperature ends of every corner in ci12; ``make supply-sweep`` gave 1.048 or more stiff and through 0.1 ohm, and -0.233 at 1.47 GHz with a 1 nH bond wire and 0.2 ohm, in signoff/pending (review_e4_bond_wire) with three attempts (Leybal design failures, entries 78 and 79); the datasheet, section 3.1, states that vcc must be stiff at the pin
    * - E5
      - the operating point is found only with the benches' start points and ramp order; mismatch runs at tt alone
      - major
      - an operating point that a plain deck reaches by DC means, by the circuit or by an integration view; plain_op at both temperature ends of every corner; the mismatch rows at slow_cold and fast_hot
      - plain_op and the mismatch rows at every corner
-     - done: the enable latch of replica_bias became a ratioed shift with no fold, and R_IN (1.5 kohm rppd) bounds the feed into the pre-driver's mirror (Leybal design failures, entries 80 to 82); the plain_op bench (an integrator's plain deck, no start point, no transient fallback) and the rows plain_op, mismatch_corners and bias_mismatch_corners were met at every corner in ci11; no integration view is needed
+     - done: the enable latch of replica_bias became a ratioed shift with no fold, and R_IN (1.5 kohm rppd) bounds the feed into the pre-driver's mirror (Leybal design failures, entries 80 to 82); the plain_op bench (an integrator's plain deck, no start point, no transient fallback) and the rows plain_op, mismatch_corners and bias_mismatch_corners were met at every corner in ci12; no integration view is needed

@@ -33,13 +33,15 @@ COL_Y = 9.0                   # collector bus, TopMetal2, from -COL_Y to COL_Y
 TRACK0, TRACK_PITCH = -3.15, 0.9  # b0 to b7 tracks, Metal3, under the collector bus
 TRACK_W = 0.5
 RAIL_Y = (3.9, 4.6)           # substrate-tie rail, Metal1, in each row
-SHIELD_Y = (11.0, 18.0)       # ground shield, TopMetal2, between the collector and drive buses
-DRV_Y = (21.0, 34.0)          # drive bus, TopMetal2, in each row
+# TopMetal2 keeps 5 um from the buses and the plane's bands, which are all wider than 5 um and run
+# for more than 50 um (SG13G2 Layout Rules, section 5.25, TM2.bR)
+SHIELD_Y = (14.0, 16.0)       # ground shield, TopMetal2, between the collector and drive buses
+DRV_Y = (21.0, 33.0)          # drive bus, TopMetal2, in each row
 TRUNK_X = 8.3                 # drive trunk, TopMetal1, from -TRUNK_X to TRUNK_X, joining the rows
 GND_Y = 38.0                  # ground plane, TopMetal2, from here to the edge of each row
 EDGE_Y = 126.0                # outer edge of each row
 # the ground plane in bands, none wider than the kit's 30 um without slits (it allows none on MIM)
-GND_BANDS = ((GND_Y, 57.5), (60.5, 79.5), (82.5, 101.5), (104.5, EDGE_Y))
+GND_BANDS = ((GND_Y, 55.5), (60.5, 77.5), (82.5, 99.5), (104.5, EDGE_Y))
 FB_PLANE_Y = 82.0             # where the plane begins over the feedback column, above C_FB
 
 XQ = 37.5                     # npn13G2 origin (first emitter) in a half-column
@@ -191,7 +193,7 @@ def half(frame, name):
 
     # C_F: top plate on the drive bus, bottom plate down to R_G
     pcell(frame, "cmim", X_CF, Y_CF, w=f"{W_CF}u", l=f"{W_CF}u")
-    stack(frame, "TopMetal1", "TopMetal2", X_CF + W_CF / 2, 27.5, vt2=T2_CF)
+    stack(frame, "TopMetal1", "TopMetal2", X_CF + W_CF / 2, sum(DRV_Y) / 2, vt2=T2_CF)
     box(frame, "Metal5", X_CF + W_CF, 12.4, 33.8, 17.2)
     stack(frame, "Metal1", "Metal5", 31.4, 14.8, vn=V_CF)
     box(frame, "Metal1", X_RG + 0.02, 16.5, X_RG + 1.33, Y_RG - 0.13)
@@ -215,7 +217,7 @@ def feedback(frame, h):
     box(frame, "Metal5", -W_CFB / 2 - 0.6, 19.0, -4.0, 41.0)         # bottom plate to the drive bus
     stack(frame, "Metal5", "TopMetal1", -11.5, 27.0, vt1=(14, 10))
     box(frame, "TopMetal1", -18.6, DRV_Y[0] + 0.5, TRUNK_X, DRV_Y[1] - 0.5)  # drive island, on the trunk
-    stack(frame, "TopMetal1", "TopMetal2", -5.35, 27.5, vt2=T2_DRV)
+    stack(frame, "TopMetal1", "TopMetal2", -5.35, sum(DRV_Y) / 2, vt2=T2_DRV)
 
 
 #------------------------------------------------------------------------------

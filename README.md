@@ -20,20 +20,19 @@ their tests in "Leybal design review: the project's table", all under doc/.
 
 CI runs .ci/run, which installs what the project uses and runs `make test`. The same commands work
 by hand from the project's root. A fresh clone with an empty HOME ran `.ci/run` green on
-2026-12-24 on six cores (`JOBS=6 taskset -c 0-5`, under `/usr/bin/time -v`): 137.2 CPU-minutes
-(8169 s user and 64 s system) and 27 min 39 s of wall time, SIGNOFF PASS for both configurations,
-pytest 417 passed. This is the run named ci11 in the datasheet. Its CPU time is not the two-core
-figure of CI's budget: the tree before its last change, on two cores (ci10, `taskset -c 0,1`), took 96.5 CPU-minutes
-(5745 s user and 45 s system) and 50 min 13 s, and failed at the model bench's wake deck at
-slow_cold, which its next change mended (Leybal design failures, entry 83). A two-core run of the
-mended tree is not yet recorded. The run before the stability and operating-point changes (ci9,
-two cores) took 89.2 CPU-minutes and 46 min 32 s.
+2026-12-25 on two cores (`taskset -c 0,1`, under `/usr/bin/time -v`): 125.7 CPU-minutes (7481 s
+user and 61 s system) and 65 min 39 s of wall time, SIGNOFF PASS for both configurations, pytest
+434 passed. This is the run named ci12 in the datasheet, made on this change before its last edits
+to the documents and to tools/wide_space.py. It is over CI's budget of 120 CPU-minutes, which
+stays open in signoff/pending (ci_budget_two_cores). The run named ci11, on six cores (`JOBS=6
+taskset -c 0-5`) and on the drawing before TopMetal2 was set 5 um apart, took 137.2 CPU-minutes
+and 27 min 39 s.
 
     make          the sequencer for ngspice's d_cosim, and the output array's layout
                   (build/pa_array.gds) with its extraction
     make test     the measurements' tests (pytest), the array's path and current table
-                  (make paths), the open items (signoff/pending), and `signoff run` on every
-                  configuration in signoff/
+                  (make paths), its space beside wide metal (make wide-space), the open items
+                  (signoff/pending), and `signoff run` on every configuration in signoff/
     make sim      the whole driver at typical, 27 C, with a table of every row its benches feed
     make layout   the output array's layout alone, and `make layout-plot` its picture
     make paths    each half-cell's path resistances and current densities from the drawn via
@@ -52,8 +51,9 @@ over mismatch samples, outside CI.
 
 The tools needed are make and a C tool chain, Python 3 with numpy and pytest (matplotlib for the
 plots), ngspice, Icarus Verilog (iverilog, vvp), KLayout's Python module, Yosys and OpenROAD with
-OpenROAD-flow-scripts under $FLOW_HOME, `signoff`, and the IHP SG13G2 kit under $PDK_ROOT. .ci/run installs make, gcc, numpy and pytest where they are missing, and
-fails where any of the others is.
+OpenROAD-flow-scripts under $FLOW_HOME, `signoff`, and the IHP SG13G2 kit under $PDK_ROOT. .ci/run
+installs make, gcc, numpy, pytest and KLayout's Python module for python3 where they are missing,
+and fails where any of the others is.
 
 ## Sign-off
 
@@ -63,7 +63,9 @@ off. SIGNOFF OPEN means that everything that failed is on the open list, signoff
 CI prints. The locked limits are copied unchanged to signoff/leybal.limits.toml, and the project's
 configuration, signoff/leybal.toml, adds the leaf blocks, the benches, the project's own rows and
 the planted faults. signoff/pa_array.toml signs off the drawn array alone (kind analog), with DRC,
-LVS, its extraction, one row on the array and its planted layout fault.
+LVS, its extraction, one row on the array and its planted layout fault. The kit's DRC deck reports
+none of its rules on the space beside wide metal (signoff/pending, drc_wide_space), so
+tools/wide_space.py checks those on the drawn array in `make test`.
 
 ## Layout of the project
 
@@ -78,7 +80,7 @@ The folders of the project are given below.
 | model/       | the timed real-number model, its drivers and its generated tt parameters         |
 | benches/     | plain ngspice decks and the command benches' scripts                             |
 | meas/        | the project's own measurements, with tests in tests/                             |
-| tools/       | tables and plots from a run, and the review runs' helpers                        |
+| tools/       | tables and plots from a run, the review runs' helpers, the wide-metal check      |
 | tests/       | the measurements' tests, and the sequencer's bench around the model (seq_tb.sv)  |
 | tests/cases/ | test inputs written here; tests/faults/ holds the deliberate test bugs (patches) |
 | doc/         | datasheet, architecture, design failures, design review, plots                   |

@@ -117,10 +117,13 @@ Metal1 and ptap1 around the array. The ground plane (TopMetal2, in four bands ov
 C_Es, as the kit allows no slit over MIM) and two ground verticals at the ends join the rows'
 ground to one gnd port, at the middle of row A's edge. A grounded TopMetal2 shield runs between the
 collector bus and each row's drive bus, and the two drive buses are joined by a trunk of
-TopMetal1 under the collector bus. col and drv are labelled at the centre of their buses, and b0
-to b7 on their tracks, which run on Metal3 under the collector bus and join each cell's two R_B.
-Every port is labelled on metal in the top cell. The drawing is 740 um by 252 um (0.186 mm2,
-aspect ratio 2.94), as the script prints it.
+TopMetal1 under the collector bus. Along each row, TopMetal2 keeps 5 um between the collector bus
+(18 um wide), the shield (2 um), the drive bus (12 um) and the ground plane's bands (17 to
+21.5 um), as the kit requires beside a line wider than 5 um over a run of more than 50 um
+(SG13G2 Layout Rules, section 5.25, TM2.bR). col and drv are labelled at the centre of their
+buses, and b0 to b7 on their tracks, which run on Metal3 under the collector bus and join each
+cell's two R_B. Every port is labelled on metal in the top cell. The drawing is 740 um by 252 um
+(0.186 mm2, aspect ratio 2.94), as the script prints it.
 
 The benches simulate the extracted array (capacitance only, signoff's extraction). The layout
 script labels each half's emitter, base and feed nets and the feedback nodes with the schematic's

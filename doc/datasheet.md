@@ -19,7 +19,7 @@ production test mode checks every cell's current against a window and returns an
 The circuit is hand-written SPICE in four blocks. The output array is drawn, and every figure of
 sections 4 and 5 comes from its extracted netlist, with the other blocks simulated as schematics
 with junction areas and estimated wire loads. Those figures are from the fresh-clone CI run of
-2026-12-24 on six cores, named ci11 in this datasheet, unless another run is named.
+2026-12-25 on two cores, named ci12 in this datasheet, unless another run is named.
 
 ## 2. Block diagram and pins
 
@@ -88,27 +88,28 @@ The driver carries its own decoupling, and every figure of this datasheet assume
 stiff at its pins. rf_sp holds vcc, vddio and dvdd on ideal sources at the pins, and the other
 benches feed them through 0.1, 0.5 and 1 ohm. The driver stays stable with a resistance of up to
 0.1 ohm in each rail but not with an inductance in series with vcc. With 0.2 ohm and 0.05 nH on
-vcc alone mu is 1.072 at fast_hot, -20 C, and with 0.1 nH it is 0.944 at 2.82 GHz. The array's
-return current through the vcc pin then moves the cold ends of the pre-driver's load (L_PD through
-R_PF, and R_PD), which closes a loop near 1.4 GHz, where the driver's gain peaks. An inductance on
-vddio or dvdd alone (1 nH with 0.2 ohm) leaves mu at 1.072. The integrator must therefore hold vcc
-stiff at the pin, within 0.05 nH of series inductance. gnd must be as stiff. Every figure assumes
-gnd, the rails' returns and both RF ports on one ground, and with an inductance in common in the
-ground return mu falls under 1 and the driver can oscillate.
+vcc alone mu was 1.072 at fast_hot, -20 C, and with 0.1 nH 0.944 at 2.82 GHz (runs of 2026-12-24
+on the drawing of ci11, whose TopMetal2 stood 2 to 4 um apart, not repeated). The array's return
+current through the vcc pin then moves the cold ends of the pre-driver's load (L_PD through R_PF,
+and R_PD), which closes a loop near 1.4 GHz, where the driver's gain peaks. An inductance on vddio
+or dvdd alone (1 nH with 0.2 ohm) left mu at 1.072 in those runs. The integrator must therefore
+hold vcc stiff at the pin, within 0.05 nH of series inductance. gnd must be as stiff. Every figure
+assumes gnd, the rails' returns and both RF ports on one ground, and with an inductance in common
+in the ground return mu falls under 1 and the driver can oscillate.
 
 The table below gives mu and the gain over the supply sweep of design review E4, each rail fed the
-same way (`make supply-sweep`, 2026-12-24, extracted array, other blocks as schematics). mu's least
-value is 1.048 with the rails stiff or through 0.1 ohm, and -0.237 at 1.47 GHz with the bond wire,
+same way (`make supply-sweep`, 2026-12-25, extracted array, other blocks as schematics). mu's least
+value is 1.048 with the rails stiff or through 0.1 ohm, and -0.233 at 1.47 GHz with the bond wire,
 which is unmet (section 9).
 
 | corner    | temperature | mu, stiff | mu, 0.1 ohm | mu, 1 nH and 0.2 ohm | gain, stiff (dB) | gain, 0.1 ohm (dB) | gain, 1 nH and 0.2 ohm (dB) |
 |-----------|-------------|-----------|-------------|----------------------|------------------|--------------------|-----------------------------|
-| tt        | -20 C       | 1.058     | 1.058       | -0.195 at 1.42 GHz   | 23.80            | 23.86              | 24.62                       |
-| tt        | 85 C        | 1.059     | 1.059       | -0.069 at 1.42 GHz   | 20.82            | 20.87              | 21.56                       |
-| slow_cold | -20 C       | 1.048     | 1.048       | -0.152 at 1.37 GHz   | 22.47            | 22.53              | 23.02                       |
-| slow_cold | 85 C        | 1.049     | 1.049       | -0.024 at 1.36 GHz   | 19.46            | 19.52              | 19.95                       |
-| fast_hot  | -20 C       | 1.072     | 1.072       | -0.237 at 1.47 GHz   | 25.11            | 25.17              | 26.27                       |
-| fast_hot  | 85 C        | 1.073     | 1.073       | -0.108 at 1.47 GHz   | 22.12            | 22.17              | 23.18                       |
+| tt        | -20 C       | 1.058     | 1.058       | -0.191 at 1.42 GHz   | 23.86            | 23.91              | 24.69                       |
+| tt        | 85 C        | 1.059     | 1.059       | -0.065 at 1.42 GHz   | 20.87            | 20.93              | 21.63                       |
+| slow_cold | -20 C       | 1.048     | 1.048       | -0.147 at 1.37 GHz   | 22.52            | 22.58              | 23.09                       |
+| slow_cold | 85 C        | 1.049     | 1.049       | -0.019 at 1.36 GHz   | 19.51            | 19.56              | 20.01                       |
+| fast_hot  | -20 C       | 1.072     | 1.072       | -0.233 at 1.47 GHz   | 25.18            | 25.23              | 26.35                       |
+| fast_hot  | 85 C        | 1.072     | 1.072       | -0.103 at 1.48 GHz   | 22.18            | 22.23              | 23.26                       |
 
 With vcc stiff, L_PD's cold end was an AC ground and mu fell to 0.972 at 0.74 GHz at fast_hot,
 -20 C, where the benches' 0.1 ohm had given 1.066 in ci9. R_PF (1 ohm in L_PD's feed) brings it to 1.072
@@ -159,21 +160,21 @@ over the plateau's last half, beside the least average base current at the drive
 <!-- generated: tools/datasheet_tables.py stress -->
 | corner    | temperature | vcc    | P1dB (dBm) | peak vce at P1dB (V) | least base current at 6 dBm, 1.26 V (uA) |
 |-----------|-------------|--------|------------|----------------------|------------------------------------------|
-| tt        | -20 C       | 1.2 V  | 9.12       | 1.857                | 2.79                                     |
-| tt        | 27 C        | 1.2 V  | 8.80       | 1.813                | -                                        |
-| tt        | 85 C        | 1.2 V  | 8.36       | 1.755                | 6.38                                     |
-| slow_cold | -20 C       | 1.14 V | 8.11       | 1.702                | 4.72                                     |
-| slow_cold | 85 C        | 1.14 V | 7.14       | 1.591                | 10.7                                     |
-| fast_hot  | -20 C       | 1.26 V | 10.11      | 2.025                | 1.46                                     |
-| fast_hot  | 85 C        | 1.26 V | 9.51       | 1.924                | 3.43                                     |
+| tt        | -20 C       | 1.2 V  | 9.08       | 1.855                | 2.79                                     |
+| tt        | 27 C        | 1.2 V  | 8.77       | 1.810                | -                                        |
+| tt        | 85 C        | 1.2 V  | 8.33       | 1.753                | 6.38                                     |
+| slow_cold | -20 C       | 1.14 V | 8.08       | 1.701                | 4.72                                     |
+| slow_cold | 85 C        | 1.14 V | 7.12       | 1.590                | 10.7                                     |
+| fast_hot  | -20 C       | 1.26 V | 10.08      | 2.023                | 1.46                                     |
+| fast_hot  | 85 C        | 1.26 V | 9.48       | 1.922                | 3.43                                     |
 
-From the extracted array in ci11, with P1dB and the peak from rf_p1db and the base current from the
+From the extracted array in ci12, with P1dB and the peak from rf_p1db and the base current from the
 base_current row.
 <!-- end generated -->
 
-In ci11 the peak exceeded BVceo's 1.6 V target everywhere but at slow_cold, 85 C (1.591 V), and
+In ci12 the peak exceeded BVceo's 1.6 V target everywhere but at slow_cold, 85 C (1.590 V), and
 stayed far below BVcbo. Every base current was positive, into the base, with the least margin at
-fast_hot, -20 C (1.46 uA). There the peak at P1dB (2.025 V) reaches the upper end of the model's fit, so
+fast_hot, -20 C (1.46 uA). There the peak at P1dB (2.023 V) reaches the upper end of the model's fit, so
 figures beyond P1dB at that corner rest on an extrapolated model. The base current is judged at
 6 dBm only, not at P1dB, and the rf_p1db runs use each corner's own rail (1.14 V at slow_cold).
 
@@ -183,10 +184,10 @@ Each npn13G2 unit carries 0.42 mA at quiescence, an eighth of a cell's 3.36 mA, 
 ## 5. Electrical characteristics
 
 <!-- generated: tools/datasheet_tables.py run -->
-The figures are from the fresh-clone CI run of 2026-12-24 (ci11), a `signoff run
+The figures are from the fresh-clone CI run of 2026-12-25 (ci12), a `signoff run
 signoff/leybal.toml` whose verdict was SIGNOFF PASS.
 <!-- end generated -->
-That run is tagged ci11 in the tables. Every bench in it simulated the extracted array
+That run is tagged ci12 in the tables. Every bench in it simulated the extracted array
 (capacitance only) with the other blocks as schematics, and every operating point came from DC
 means (ngspice's transient fallback is taken away). Figures are printed as signoff measured them,
 each status is signoff's own verdict, and section 9 gives what stays open.
@@ -198,21 +199,21 @@ The main figures are summarized below over every corner and condition that each 
 <!-- generated: tools/datasheet_tables.py summary -->
 | parameter                           | condition                                | limit             | min    | typ    | max    | unit |
 |-------------------------------------|------------------------------------------|-------------------|--------|--------|--------|------|
-| output power at 1 dB compression    | every corner                             | >= 6 dBm          | 8.106  | 8.805  | 9.506  | dBm  |
-| small-signal power gain at 2.45 GHz | every corner at -20 and 85 C             | >= 14 dB          | 19.46  | 22.45  | 25.12  | dB   |
-| gain compression at 6 dBm output    | every corner at -20 and 85 C             | >= -1 and <= 1 dB | 0.3014 | -      | 0.7123 | dB   |
-| least mu factor, 10 MHz to 20 GHz   | every corner                             | >= 1              | 1.048  | 1.059  | 1.073  |      |
-| collector efficiency at P1dB        | every corner                             | >= 18 %           | 22.34  | 22.69  | 22.75  | %    |
-| output third-order intercept        | tt                                       | >= 16 dBm         | 19.41  | 19.41  | 19.41  | dBm  |
+| output power at 1 dB compression    | every corner                             | >= 6 dBm          | 8.078  | 8.775  | 9.48   | dBm  |
+| small-signal power gain at 2.45 GHz | every corner at -20 and 85 C             | >= 14 dB          | 19.51  | 22.5   | 25.18  | dB   |
+| gain compression at 6 dBm output    | every corner at -20 and 85 C             | >= -1 and <= 1 dB | 0.3049 | -      | 0.7169 | dB   |
+| least mu factor, 10 MHz to 20 GHz   | every corner                             | >= 1              | 1.048  | 1.058  | 1.072  |      |
+| collector efficiency at P1dB        | every corner                             | >= 18 %           | 22.2   | 22.54  | 22.61  | %    |
+| output third-order intercept        | tt                                       | >= 16 dBm         | 18.98  | 18.98  | 18.98  | dBm  |
 | quiescent power, both rails         | tt                                       | <= 72 mW          | 49.44  | 49.44  | 49.44  | mW   |
 | current shift of a cell 10 K hotter | every corner at -20 and 85 C             | <= 20 %           | 3.976  | -      | 6.251  | %    |
 | cell-current sigma over mean        | tt, 30 mismatch samples                  | <= 5 %            | 0.821  | -      | 2.666  | %    |
-| least base current at 6 dBm output  | every corner at -20 and 85 C, vcc 1.26 V | >= 0 uA           | 1.457  | -      | 10.69  | uA   |
+| least base current at 6 dBm output  | every corner at -20 and 85 C, vcc 1.26 V | >= 0 uA           | 1.458  | -      | 10.7   | uA   |
 | bias-loop phase margin              | every corner at -20 and 85 C             | >= 50 deg         | 78.61  | -      | 81.81  | deg  |
 | quiescent-current settling after en | every corner at -20 and 85 C             | <= 2 us           | 0.5944 | 0.7881 | 1.064  | us   |
 
 min and max are over every corner, temperature and sample that the row ran, and typ is tt at 27 C
-where the run has it. From the extracted array, ci11.
+where the run has it. From the extracted array, ci12.
 <!-- end generated -->
 
 ### 5.2 Rows of the specification at the three corners
@@ -221,31 +222,31 @@ Every locked row is listed below with its figure at each corner. Where a row run
 temperatures, both are given, and a mismatch row gives the range of its samples.
 
 <!-- generated: tools/datasheet_tables.py locked -->
-| row                | parameter                                                                                                         | limit             | tt                                           | slow_cold                                    | fast_hot                                     | from                                | status       |
-|--------------------|-------------------------------------------------------------------------------------------------------------------|-------------------|----------------------------------------------|----------------------------------------------|----------------------------------------------|-------------------------------------|--------------|
-| gain               | small-signal transducer power gain at 2.45 GHz, 50 ohm in and out                                                 | >= 14 dB          | 23.81 (-20 C) / 20.83 (85 C)                 | 22.47 (-20 C) / 19.46 (85 C)                 | 25.12 (-20 C) / 22.13 (85 C)                 | extracted array, ci11               | met          |
-| compression_6dbm   | small-signal gain less the gain at the drive giving 6 dBm output                                                  | >= -1 and <= 1 dB | 0.3958 (-20 C) / 0.5014 (85 C)               | 0.5252 (-20 C) / 0.7123 (85 C)               | 0.3014 (-20 C) / 0.3642 (85 C)               | extracted array, ci11               | met          |
-| hot_cell           | one cell 10 K hotter (instance offset, with self-heating): its collector current from the median of the others    | <= 20 %           | 5.71 (-20 C) / 4.47 (85 C)                   | 5.109 (-20 C) / 3.976 (85 C)                 | 6.251 (-20 C) / 4.889 (85 C)                 | extracted array, ci11               | met          |
-| base_current       | least average base current of the eight cells, positive into the base, at the drive giving 6 dBm on a 1.26 V rail | >= 0 uA           | 2.787 (-20 C, 1.26 V) / 6.378 (85 C, 1.26 V) | 4.722 (-20 C, 1.26 V) / 10.69 (85 C, 1.26 V) | 1.457 (-20 C, 1.26 V) / 3.433 (85 C, 1.26 V) | extracted array, ci11               | met          |
-| mismatch           | standard deviation of the eight cell currents over their mean, each fixed-seed sample, no trim                    | <= 5 %            | 0.821 to 2.67 (30 samples)                   | -                                            | -                                            | extracted array, ci11               | met          |
-| loop_pm            | replica-bias loop phase margin, with the array's base current as load                                             | >= 50 deg         | 79.56 (-20 C) / 80.43 (85 C)                 | 80.65 (-20 C) / 81.81 (85 C)                 | 78.61 (-20 C) / 79.15 (85 C)                 | extracted array, ci11               | met          |
-| wake               | from enable until the quiescent current stays within 2% of its final value                                        | <= 2 us           | 0.8458 (-20 C) / 0.7601 (85 C)               | 1.064 (-20 C) / 0.9761 (85 C)                | 0.6708 (-20 C) / 0.5944 (85 C)               | extracted array, ci11               | met          |
-| test_healthy       | 8-bit pass word (bit k is cell k) with every cell healthy, sequencer co-simulated                                 | >= 255 and <= 255 | 255                                          | 255                                          | 255                                          | extracted array, ci11               | met          |
-| test_short         | pass word with the emitter resistor of cell 2 shorted: bit 2 alone clear                                          | >= 251 and <= 251 | 251                                          | 251                                          | 251                                          | extracted array, ci11               | met          |
-| test_double        | pass word with the emitter resistor of cell 5 doubled: bit 5 alone clear                                          | >= 223 and <= 223 | 223                                          | 223                                          | 223                                          | extracted array, ci11               | met          |
-| quiescent_power    | quiescent power from both rails, taken from a transient after settling                                            | <= 72 mW          | 49.44                                        | -                                            | -                                            | extracted array, ci11               | met          |
-| oip3               | figure twotone.oip3_dbm                                                                                           | >= 16 dBm         | 19.41                                        | -                                            | -                                            | extracted array, ci11               | stretch, met |
-| efficiency         | collector efficiency of the array at P1dB                                                                         | >= 18 %           | 22.69                                        | 22.75                                        | 22.34                                        | extracted array, ci11               | stretch, met |
-| main_tt            | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.805                                        | -                                            | -                                            | extracted array, ci11               | met          |
-| main               | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.805                                        | 8.106                                        | 9.506                                        | extracted array, ci11               | met          |
-| rf_stability       | least Edwards-Sinsky mu factor from 10 MHz to 20 GHz                                                              | >= 1              | 1.059                                        | 1.048                                        | 1.073                                        | extracted array, ci11               | met          |
-| nodeset            | largest difference of any cell's current between operating points from cold and hot nodesets                      | <= 1 %            | 3.71e-05                                     | 2.301e-05                                    | 2.606e-05                                    | extracted array, ci11               | met          |
-| model_p1db         | \|model P1dB - transistor P1dB\|, model parameters from block runs at the same corner                             | <= 0.5 dB         | 9.025e-05                                    | 0.03542                                      | 0.001395                                     | model against the transistors, ci11 | met          |
-| seq_bench_failures | self-checking Icarus bench around the model, with a reset test failing on any unknown output                      | <= 0              | 0                                            | -                                            | -                                            | model (Icarus), ci11                | met          |
-| seq_bench_checks   | checks that the bench made                                                                                        | >= 8              | 78                                           | -                                            | -                                            | model (Icarus), ci11                | met          |
-| seq_setup          | worst setup slack at the slow and fast corners with a 5% derate, stock OpenROAD flow                              | >= 0 ns           | 77.55                                        | -                                            | -                                            | routed logic, ci11                  | met          |
-| seq_hold           | worst hold slack at the slow and fast corners with a 5% derate                                                    | >= 0 ns           | 0.09071                                      | -                                            | -                                            | routed logic, ci11                  | met          |
-| seq_route          | violations left after detailed routing                                                                            | <= 0              | 0                                            | -                                            | -                                            | routed logic, ci11                  | met          |
+| row                | parameter                                                                                                         | limit             | tt                                           | slow_cold                                   | fast_hot                                     | from                                | status       |
+|--------------------|-------------------------------------------------------------------------------------------------------------------|-------------------|----------------------------------------------|---------------------------------------------|----------------------------------------------|-------------------------------------|--------------|
+| gain               | small-signal transducer power gain at 2.45 GHz, 50 ohm in and out                                                 | >= 14 dB          | 23.86 (-20 C) / 20.87 (85 C)                 | 22.52 (-20 C) / 19.51 (85 C)                | 25.18 (-20 C) / 22.18 (85 C)                 | extracted array, ci12               | met          |
+| compression_6dbm   | small-signal gain less the gain at the drive giving 6 dBm output                                                  | >= -1 and <= 1 dB | 0.4002 (-20 C) / 0.5054 (85 C)               | 0.5295 (-20 C) / 0.7169 (85 C)              | 0.3049 (-20 C) / 0.3678 (85 C)               | extracted array, ci12               | met          |
+| hot_cell           | one cell 10 K hotter (instance offset, with self-heating): its collector current from the median of the others    | <= 20 %           | 5.71 (-20 C) / 4.47 (85 C)                   | 5.109 (-20 C) / 3.976 (85 C)                | 6.251 (-20 C) / 4.889 (85 C)                 | extracted array, ci12               | met          |
+| base_current       | least average base current of the eight cells, positive into the base, at the drive giving 6 dBm on a 1.26 V rail | >= 0 uA           | 2.788 (-20 C, 1.26 V) / 6.379 (85 C, 1.26 V) | 4.723 (-20 C, 1.26 V) / 10.7 (85 C, 1.26 V) | 1.458 (-20 C, 1.26 V) / 3.434 (85 C, 1.26 V) | extracted array, ci12               | met          |
+| mismatch           | standard deviation of the eight cell currents over their mean, each fixed-seed sample, no trim                    | <= 5 %            | 0.821 to 2.67 (30 samples)                   | -                                           | -                                            | extracted array, ci12               | met          |
+| loop_pm            | replica-bias loop phase margin, with the array's base current as load                                             | >= 50 deg         | 79.56 (-20 C) / 80.43 (85 C)                 | 80.65 (-20 C) / 81.81 (85 C)                | 78.61 (-20 C) / 79.15 (85 C)                 | extracted array, ci12               | met          |
+| wake               | from enable until the quiescent current stays within 2% of its final value                                        | <= 2 us           | 0.8457 (-20 C) / 0.7601 (85 C)               | 1.064 (-20 C) / 0.9761 (85 C)               | 0.6708 (-20 C) / 0.5944 (85 C)               | extracted array, ci12               | met          |
+| test_healthy       | 8-bit pass word (bit k is cell k) with every cell healthy, sequencer co-simulated                                 | >= 255 and <= 255 | 255                                          | 255                                         | 255                                          | extracted array, ci12               | met          |
+| test_short         | pass word with the emitter resistor of cell 2 shorted: bit 2 alone clear                                          | >= 251 and <= 251 | 251                                          | 251                                         | 251                                          | extracted array, ci12               | met          |
+| test_double        | pass word with the emitter resistor of cell 5 doubled: bit 5 alone clear                                          | >= 223 and <= 223 | 223                                          | 223                                         | 223                                          | extracted array, ci12               | met          |
+| quiescent_power    | quiescent power from both rails, taken from a transient after settling                                            | <= 72 mW          | 49.44                                        | -                                           | -                                            | extracted array, ci12               | met          |
+| oip3               | figure twotone.oip3_dbm                                                                                           | >= 16 dBm         | 18.98                                        | -                                           | -                                            | extracted array, ci12               | stretch, met |
+| efficiency         | collector efficiency of the array at P1dB                                                                         | >= 18 %           | 22.54                                        | 22.61                                       | 22.2                                         | extracted array, ci12               | stretch, met |
+| main_tt            | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.775                                        | -                                           | -                                            | extracted array, ci12               | met          |
+| main               | output power at 1 dB compression into 50 ohm, whole circuit                                                       | >= 6 dBm          | 8.775                                        | 8.078                                       | 9.48                                         | extracted array, ci12               | met          |
+| rf_stability       | least Edwards-Sinsky mu factor from 10 MHz to 20 GHz                                                              | >= 1              | 1.058                                        | 1.048                                       | 1.072                                        | extracted array, ci12               | met          |
+| nodeset            | largest difference of any cell's current between operating points from cold and hot nodesets                      | <= 1 %            | 3.71e-05                                     | 2.301e-05                                   | 2.607e-05                                    | extracted array, ci12               | met          |
+| model_p1db         | \|model P1dB - transistor P1dB\|, model parameters from block runs at the same corner                             | <= 0.5 dB         | 0.002991                                     | 0.03792                                     | 0.02285                                      | model against the transistors, ci12 | met          |
+| seq_bench_failures | self-checking Icarus bench around the model, with a reset test failing on any unknown output                      | <= 0              | 0                                            | -                                           | -                                            | model (Icarus), ci12                | met          |
+| seq_bench_checks   | checks that the bench made                                                                                        | >= 8              | 78                                           | -                                           | -                                            | model (Icarus), ci12                | met          |
+| seq_setup          | worst setup slack at the slow and fast corners with a 5% derate, stock OpenROAD flow                              | >= 0 ns           | 77.55                                        | -                                           | -                                            | routed logic, ci12                  | met          |
+| seq_hold           | worst hold slack at the slow and fast corners with a 5% derate                                                    | >= 0 ns           | 0.09071                                      | -                                           | -                                            | routed logic, ci12                  | met          |
+| seq_route          | violations left after detailed routing                                                                            | <= 0              | 0                                            | -                                           | -                                            | routed logic, ci12                  | met          |
 <!-- end generated -->
 
 ### 5.3 The project's own rows
@@ -256,31 +257,31 @@ same run.
 <!-- generated: tools/datasheet_tables.py project -->
 | row                        | parameter                                                                                                                           | limit         | tt                                 | slow_cold                          | fast_hot                           | from                  | status |
 |----------------------------|-------------------------------------------------------------------------------------------------------------------------------------|---------------|------------------------------------|------------------------------------|------------------------------------|-----------------------|--------|
-| wake_peak                  | peak array current over its final value, IO rail first then a fast vcc step, and en before the IO rail                              | <= 1.5        | 1.017 (-20 C) / 1.004 (85 C)       | 1.003 (-20 C) / 1 (85 C)           | 1.04 (-20 C) / 1.017 (85 C)        | extracted array, ci11 | met    |
-| wake_final                 | array current after wake-up from discharged supplies, distance from 26.9 mA                                                         | <= 20 %       | 1.808 (-20 C) / 1.796 (85 C)       | 10.78 (-20 C) / 7.661 (85 C)       | 8.977 (-20 C) / 13.2 (85 C)        | extracted array, ci11 | met    |
-| mission_after_test         | least cell current after reset and after done, sequencer co-simulated                                                               | >= 2.4 mA     | 3.357                              | 3                                  | 3.806                              | extracted array, ci11 | met    |
-| edge_repeat                | 1 when a cell set at a window edge gives the same word twice with no unknown bit                                                    | >= 1 and <= 1 | 1                                  | -                                  | -                                  | extracted array, ci11 | met    |
-| wake_order_settle          | from the last supply good until the array current stays within 2 % of its final value, en high before vddio or tied to dvdd         | <= 2 us       | 0.5418 (-20 C) / 0.4975 (85 C)     | 0.7928 (-20 C) / 0.7231 (85 C)     | 0.3401 (-20 C) / 0.3222 (85 C)     | extracted array, ci11 | met    |
-| wake_order_final           | array current at the end of the late-supply runs, distance from 26.9 mA                                                             | <= 20 %       | 1.808 (-20 C) / 1.796 (85 C)       | 10.78 (-20 C) / 7.661 (85 C)       | 8.977 (-20 C) / 13.2 (85 C)        | extracted array, ci11 | met    |
-| wake_order_settle_mismatch | as wake_order_settle, every sample of a fixed-seed mismatch run                                                                     | <= 2 us       | -                                  | 0.776 to 0.856 (10 samples)        | -                                  | extracted array, ci11 | met    |
-| wake_order_final_mismatch  | as wake_order_final, every sample of a fixed-seed mismatch run                                                                      | <= 20 %       | -                                  | 8.63 to 13.1 (10 samples)          | -                                  | extracted array, ci11 | met    |
-| bias_off                   | largest array current while the bias is meant to be off (en low or vddio under a third), over 26.9 mA, four supply orders           | <= 1 %        | 0.004699 (-20 C) / 0.002392 (85 C) | 0.004855 (-20 C) / 0.002776 (85 C) | 0.004149 (-20 C) / 0.01899 (85 C)  | extracted array, ci11 | met    |
-| bias_mismatch              | sigma over mean of the mean cell current, fixed-seed mismatch samples (a ratio)                                                     | <= 0.04       | 0.02033 (sigma/mean of 30 samples) | -                                  | -                                  | extracted array, ci11 | met    |
-| plain_op                   | array quiescent current of a plain deck (ideal rails, 50 ohm ports, no nodeset), distance from the mission benches' operating point | <= 2 %        | 0.5032 (-20 C) / 0.4102 (85 C)     | 0.5312 (-20 C) / 0.4308 (85 C)     | 0.4714 (-20 C) / 0.3846 (85 C)     | extracted array, ci11 | met    |
-| mismatch_corners           | as mismatch, every fixed-seed sample at slow_cold and fast_hot                                                                      | <= 5 %        | -                                  | 0.872 to 2.86 (30 samples)         | 0.785 to 2.52 (30 samples)         | extracted array, ci11 | met    |
-| bias_mismatch_corners      | as bias_mismatch, fixed-seed samples at slow_cold and fast_hot (a ratio)                                                            | <= 0.04       | -                                  | 0.02087 (sigma/mean of 30 samples) | 0.02033 (sigma/mean of 30 samples) | extracted array, ci11 | met    |
-| mu_temps                   | least Edwards-Sinsky mu factor from 10 MHz to 20 GHz, rails stiff at the pins, each corner at -20 C and 85 C                        | >= 1          | 1.058 (-20 C) / 1.059 (85 C)       | 1.048 (-20 C) / 1.049 (85 C)       | 1.072 (-20 C) / 1.073 (85 C)       | extracted array, ci11 | met    |
-| p1db_temps_tt              | output power at 1 dB compression into 50 ohm, whole circuit, tt at -20 C and 85 C                                                   | >= 6 dBm      | 9.119 (-20 C) / 8.36 (85 C)        | -                                  | -                                  | extracted array, ci11 | met    |
-| p1db_temps_slow            | output power at 1 dB compression into 50 ohm, whole circuit, slow_cold at 85 C                                                      | >= 6 dBm      | -                                  | 7.141 (85 C)                       | -                                  | extracted array, ci11 | met    |
-| p1db_temps_fast            | output power at 1 dB compression into 50 ohm, whole circuit, fast_hot at -20 C                                                      | >= 6 dBm      | -                                  | -                                  | 10.11 (-20 C)                      | extracted array, ci11 | met    |
+| wake_peak                  | peak array current over its final value, IO rail first then a fast vcc step, and en before the IO rail                              | <= 1.5        | 1.017 (-20 C) / 1.004 (85 C)       | 1.003 (-20 C) / 1 (85 C)           | 1.04 (-20 C) / 1.017 (85 C)        | extracted array, ci12 | met    |
+| wake_final                 | array current after wake-up from discharged supplies, distance from 26.9 mA                                                         | <= 20 %       | 1.808 (-20 C) / 1.796 (85 C)       | 10.78 (-20 C) / 7.661 (85 C)       | 8.977 (-20 C) / 13.2 (85 C)        | extracted array, ci12 | met    |
+| mission_after_test         | least cell current after reset and after done, sequencer co-simulated                                                               | >= 2.4 mA     | 3.357                              | 3                                  | 3.806                              | extracted array, ci12 | met    |
+| edge_repeat                | 1 when a cell set at a window edge gives the same word twice with no unknown bit                                                    | >= 1 and <= 1 | 1                                  | -                                  | -                                  | extracted array, ci12 | met    |
+| wake_order_settle          | from the last supply good until the array current stays within 2 % of its final value, en high before vddio or tied to dvdd         | <= 2 us       | 0.5411 (-20 C) / 0.4955 (85 C)     | 0.7928 (-20 C) / 0.7232 (85 C)     | 0.3402 (-20 C) / 0.3221 (85 C)     | extracted array, ci12 | met    |
+| wake_order_final           | array current at the end of the late-supply runs, distance from 26.9 mA                                                             | <= 20 %       | 1.808 (-20 C) / 1.796 (85 C)       | 10.78 (-20 C) / 7.661 (85 C)       | 8.977 (-20 C) / 13.2 (85 C)        | extracted array, ci12 | met    |
+| wake_order_settle_mismatch | as wake_order_settle, every sample of a fixed-seed mismatch run                                                                     | <= 2 us       | -                                  | 0.777 to 0.856 (10 samples)        | -                                  | extracted array, ci12 | met    |
+| wake_order_final_mismatch  | as wake_order_final, every sample of a fixed-seed mismatch run                                                                      | <= 20 %       | -                                  | 8.63 to 13.1 (10 samples)          | -                                  | extracted array, ci12 | met    |
+| bias_off                   | largest array current while the bias is meant to be off (en low or vddio under a third), over 26.9 mA, four supply orders           | <= 1 %        | 0.004694 (-20 C) / 0.002394 (85 C) | 0.004853 (-20 C) / 0.002777 (85 C) | 0.004143 (-20 C) / 0.01898 (85 C)  | extracted array, ci12 | met    |
+| bias_mismatch              | sigma over mean of the mean cell current, fixed-seed mismatch samples (a ratio)                                                     | <= 0.04       | 0.02033 (sigma/mean of 30 samples) | -                                  | -                                  | extracted array, ci12 | met    |
+| plain_op                   | array quiescent current of a plain deck (ideal rails, 50 ohm ports, no nodeset), distance from the mission benches' operating point | <= 2 %        | 0.5032 (-20 C) / 0.4102 (85 C)     | 0.5312 (-20 C) / 0.4308 (85 C)     | 0.4714 (-20 C) / 0.3846 (85 C)     | extracted array, ci12 | met    |
+| mismatch_corners           | as mismatch, every fixed-seed sample at slow_cold and fast_hot                                                                      | <= 5 %        | -                                  | 0.872 to 2.86 (30 samples)         | 0.785 to 2.52 (30 samples)         | extracted array, ci12 | met    |
+| bias_mismatch_corners      | as bias_mismatch, fixed-seed samples at slow_cold and fast_hot (a ratio)                                                            | <= 0.04       | -                                  | 0.02087 (sigma/mean of 30 samples) | 0.02033 (sigma/mean of 30 samples) | extracted array, ci12 | met    |
+| mu_temps                   | least Edwards-Sinsky mu factor from 10 MHz to 20 GHz, rails stiff at the pins, each corner at -20 C and 85 C                        | >= 1          | 1.058 (-20 C) / 1.059 (85 C)       | 1.048 (-20 C) / 1.049 (85 C)       | 1.072 (-20 C) / 1.072 (85 C)       | extracted array, ci12 | met    |
+| p1db_temps_tt              | output power at 1 dB compression into 50 ohm, whole circuit, tt at -20 C and 85 C                                                   | >= 6 dBm      | 9.084 (-20 C) / 8.333 (85 C)       | -                                  | -                                  | extracted array, ci12 | met    |
+| p1db_temps_slow            | output power at 1 dB compression into 50 ohm, whole circuit, slow_cold at 85 C                                                      | >= 6 dBm      | -                                  | 7.12 (85 C)                        | -                                  | extracted array, ci12 | met    |
+| p1db_temps_fast            | output power at 1 dB compression into 50 ohm, whole circuit, fast_hot at -20 C                                                      | >= 6 dBm      | -                                  | -                                  | 10.08 (-20 C)                      | extracted array, ci12 | met    |
 <!-- end generated -->
 
 ### 5.4 Efficiency at both temperature ends
 
 Collector efficiency of the array at P1dB is a stretch figure (18 %). It is given below at both
 temperature ends of every corner, from each rf_p1db run of the main and p1db_temps rows, and the
-last column says where it falls under 18 %. In ci11 it falls under at slow_cold, 85 C alone
-(17.84 %), where the rail is lowest and the junctions hottest. The redrawn array had given 18.18 %
+last column says where it falls under 18 %. In ci12 it falls under at slow_cold, 85 C alone
+(17.75 %), where the rail is lowest and the junctions hottest. The redrawn array had given 18.18 %
 there in ci9, and R_PF's damping (section 3.1) took P1dB there down by 0.085 dB and the efficiency
 with it. On the first drawing (ci7) it was 17.67 %, and the independent measurement of the design
 review gave 17.6 % on that drawing.
@@ -288,15 +289,15 @@ review gave 17.6 % on that drawing.
 <!-- generated: tools/datasheet_tables.py efficiency -->
 | corner    | temperature | vcc    | P1dB (dBm) | collector efficiency (%) | against 18 % |
 |-----------|-------------|--------|------------|--------------------------|--------------|
-| tt        | -20 C       | 1.2 V  | 9.12       | 24.68                    | at or above  |
-| tt        | 27 C        | 1.2 V  | 8.80       | 22.69                    | at or above  |
-| tt        | 85 C        | 1.2 V  | 8.36       | 20.19                    | at or above  |
-| slow_cold | -20 C       | 1.14 V | 8.11       | 22.75                    | at or above  |
-| slow_cold | 85 C        | 1.14 V | 7.14       | 17.84                    | UNDER        |
-| fast_hot  | -20 C       | 1.26 V | 10.11      | 26.52                    | at or above  |
-| fast_hot  | 85 C        | 1.26 V | 9.51       | 22.34                    | at or above  |
+| tt        | -20 C       | 1.2 V  | 9.08       | 24.49                    | at or above  |
+| tt        | 27 C        | 1.2 V  | 8.77       | 22.54                    | at or above  |
+| tt        | 85 C        | 1.2 V  | 8.33       | 20.07                    | at or above  |
+| slow_cold | -20 C       | 1.14 V | 8.08       | 22.61                    | at or above  |
+| slow_cold | 85 C        | 1.14 V | 7.12       | 17.75                    | UNDER        |
+| fast_hot  | -20 C       | 1.26 V | 10.08      | 26.34                    | at or above  |
+| fast_hot  | 85 C        | 1.26 V | 9.48       | 22.20                    | at or above  |
 
-From rf_p1db on the extracted array in ci11, every corner and temperature that the main and
+From rf_p1db on the extracted array in ci12, every corner and temperature that the main and
 p1db_temps rows ran.
 <!-- end generated -->
 
@@ -306,26 +307,26 @@ The curves are drawn by tools/plots.py (section 11). Each title names its bench,
 and run.
 
 Transducer gain, input and output match and the mu factor from 10 MHz to 20 GHz at tt, 27 C, from
-rf_sp in ci11, with the rails stiff.
+rf_sp in ci12, with the rails stiff.
 
 ![S-parameters and mu at tt](plots/gain_tt.png)
 
 Output power and gain against available input power at tt, 27 C, from rf_p1db's two passes (the
-first pass's 21-period levels and the settled pair around P1dB) in ci11, with the model's own sweep from the model bench of the same run (section 7) on the same axes.
+first pass's 21-period levels and the settled pair around P1dB) in ci12, with the model's own sweep from the model bench of the same run (section 7) on the same axes.
 The red line is 1 dB under the small-signal gain.
 
 ![output power and gain against input power at tt](plots/compression_tt.png)
 
 Collector current of every cell against temperature at tt, with cell 3 10 K hotter than the
 others, from the hotcell bench run at -20, 0, 27, 55 and 85 C on the extracted array
-(`signoff sim signoff/leybal.toml hotcell --corner tt --at temp=-20,0,27,55,85 -j 2`, run of
-2026-12-24 on the circuit of ci11). The hot cell carries 5.7 % more than the median of the
+(`signoff sim signoff/leybal.toml hotcell --corner tt --at temp=-20,0,27,55,85 -j 5`, run of
+2026-12-25 on the circuit of ci12). The hot cell carries 5.7 % more than the median of the
 others at -20 C, 5.1 % at 27 C and 4.5 % at 85 C. The seven others share one current, since the
 bench draws no mismatch.
 
 ![cell currents against temperature, one cell hot](plots/hotcell_tt.png)
 
-Start-up from discharged supplies at tt, 27 C, from the wake bench's main run in ci11. The supplies
+Start-up from discharged supplies at tt, 27 C, from the wake bench's main run in ci12. The supplies
 ramp over 1 us and en rises at 2 us. The array current settles within 2 % by 0.79 us after en.
 
 ![wake-up at tt](plots/wake_tt.png)
@@ -475,16 +476,16 @@ The table below gives every figure that the model bench printed at each corner i
 section 5.
 
 <!-- generated: tools/datasheet_tables.py model -->
-| figure                         | tt        | slow_cold | fast_hot |
-|--------------------------------|-----------|-----------|----------|
-| model.cell_ic_err_pct          | 0.008676  | -0.1679   | 0.3971   |
-| model.hot_cell_err_pct         | 0.3875    | 0.4469    | 0.3515   |
-| model.p1db_delta_db            | 9.025e-05 | 0.03542   | 0.001395 |
-| model.p1db_model_dbm           | 8.805     | 8.141     | 9.505    |
-| model.p1db_transistor_dbm      | 8.805     | 8.106     | 9.506    |
-| rf_p1db.p1db_dbm (transistors) | 8.805     | 8.106     | 9.506    |
+| figure                         | tt       | slow_cold | fast_hot |
+|--------------------------------|----------|-----------|----------|
+| model.cell_ic_err_pct          | 0.008646 | -0.168    | 0.3971   |
+| model.hot_cell_err_pct         | 0.3875   | 0.4468    | 0.3515   |
+| model.p1db_delta_db            | 0.002991 | 0.03792   | 0.02285  |
+| model.p1db_model_dbm           | 8.778    | 8.116     | 9.457    |
+| model.p1db_transistor_dbm      | 8.775    | 8.078     | 9.48     |
+| rf_p1db.p1db_dbm (transistors) | 8.775    | 8.078     | 9.48     |
 
-The model's figures as its bench printed them, and the extracted array's P1dB, ci11.
+The model's figures as its bench printed them, and the extracted array's P1dB, ci12.
 <!-- end generated -->
 
 Two records are too long for the transistors and come from the model with model/params_tt.txt
@@ -518,6 +519,7 @@ the middle.
 | aspect ratio            | 2.94                                   |
 | devices                 | 16 npn13G2 Nx 4, 16 rsil, 34 rppd, 34 cap_cmim; 4 dummy npn13G2 |
 | tie contacts            | 36 on each live npn13G2's ring, strapped to the rows' substrate rails |
+| TopMetal2 spacing       | 5 um between the collector bus, the shield, the drive bus and the ground plane's bands (TM2.bR) |
 
 The size is the one the script prints. The picture below is generated by `make layout-plot` from
 the drawn GDS: row A above the collector bus, row B below it.
@@ -526,16 +528,18 @@ the drawn GDS: row A above the collector bus, row B below it.
 
 ### 8.2 Sign-off of the array
 
-In ci9 and again in ci11 the array's own configuration (`signoff run signoff/pa_array.toml`, kind analog) ended in
-SIGNOFF PASS with the results below.
+In ci12 the array's own configuration (`signoff run signoff/pa_array.toml`, kind analog) ended in
+SIGNOFF PASS with the results below, and make wide-space, in the same run, found no place under the
+kit's rules on the space beside wide metal.
 
-| check        | result                                                                        |
-|--------------|-------------------------------------------------------------------------------|
-| DRC          | no violation (KLayout, the kit's deck, no density or antenna rules)           |
-| LVS          | 100 devices and 11 ports match, every tie ring and dummy on gnd               |
-| extraction   | 2788 fF of wiring capacitance, no resistors (capacitance only)             |
-| array_spread | 1.5e-9 % at most over the three corners against 1 %, eight cells on one bias line |
-| layout fault | R_E drawn at half its length in every half-cell, caught by LVS                |
+| check        | result                                                                                                                    |
+|--------------|---------------------------------------------------------------------------------------------------------------------------|
+| DRC          | no violation (KLayout, the kit's deck, no density or antenna rules)                                                       |
+| wide metal   | no place under M1.e, M1.f, M2.e to M5.f or TM2.bR (tools/wide_space.py), which the kit's deck does not report (section 9) |
+| LVS          | 100 devices and 11 ports match, every tie ring and dummy on gnd                                                           |
+| extraction   | 2672 fF of wiring capacitance, no resistors (capacitance only)                                                            |
+| array_spread | 2.3e-9 % at most over the three corners against 1 %, eight cells on one bias line                                         |
+| layout fault | R_E drawn at half its length in every half-cell, caught by LVS                                                            |
 
 ### 8.3 Paths and current densities
 
@@ -550,10 +554,10 @@ fast_hot, -20 C); C_E and C_F carry no DC, C_F's RF current is bounded by 1.2 V 
 plane's row is that of the half of row B next to the centre, whose current goes round an end to
 the gnd port, with every half's current on the segments it shares.
 
-Each half's C_E branch (0.666 ohm), emitter DC path (0.964 ohm) and RF feed (1.714 ohm) is within
+Each half's C_E branch (0.666 ohm), emitter DC path (0.964 ohm) and RF feed (1.753 ohm) is within
 its limit (1, 1 and 2 ohm), and every wire and via is within the kit's DC limits. The shared
-ground plane adds 0.576 ohm for that farthest half, counted as every half's current flowing
-through it; with it, that half's C_E branch to the gnd port is 1.242 ohm. The PCell's own 32 Via1
+ground plane adds 0.601 ohm for that farthest half, counted as every half's current flowing
+through it; with it, that half's C_E branch to the gnd port is 1.267 ohm. The PCell's own 32 Via1
 from the emitter fingers to its strap are the largest share of both emitter paths. At the RF
 peak R_E's contacts (1.11 mA/um) and R_G's Metal1 link (6.2 mA/um) are over the DC figures,
 which the kit gives for average current only.
@@ -565,9 +569,9 @@ The tables below were generated by tools/path_table.py from the via counts and w
 |---|---|---|---|---|
 | C_E branch | 0.666 | 1 | met | emitter fingers to strap, in the PCell (42 %) |
 | emitter DC path | 0.964 | 1 | met | emitter fingers to strap, in the PCell (29 %) |
-| RF feed | 1.714 | 2 | met | drive trunk to row B (22 %) |
+| RF feed | 1.753 | 2 | met | drive trunk to row B (21 %) |
 | collector riser | 0.746 | none | no limit | collector stack, TopVia2 (25 %) |
-| ground bus, the farthest half to the gnd port | 0.576 | none | no limit | ground vertical, row B to row A (29 %) |
+| ground bus, the farthest half to the gnd port | 0.601 | none | no limit | ground vertical, row B to row A (27 %) |
 
 Every segment carries the current of the halves it serves, 2 mA each at DC and 4.4 mA at the RF peak. Because the kit's limits are electromigration figures, which the average current sets, only DC is a failure and an RF peak over the limit is marked.
 The C_E branch carries its own currents, 0 mA at DC and 4.4 mA at the RF peak.
@@ -602,10 +606,10 @@ The RF feed carries its own currents, 0 mA at DC and 8.16327 mA at the RF peak.
 | RF feed | drive bus to row A's island | TopVia2 | 8 | 66 vias | 0.017 | 0.133 | 0.000 mA/via | 0.989 mA/via | 10 mA/via | 0.10 (RF peak) | met |
 | RF feed | drive trunk to row B | TopMetal1 | 8 | 16.6 um (43 um long) | 0.047 | 0.373 | 0.000 mA/um | 3.934 mA/um | 15 mA/um | 0.26 (RF peak) | met |
 | RF feed | row B's island to its drive bus | TopVia2 | 8 | 66 vias | 0.017 | 0.133 | 0.000 mA/via | 0.989 mA/via | 10 mA/via | 0.10 (RF peak) | met |
-| RF feed | drive bus to the first half | TopMetal2 | 4 | 13 um (35.55 um long) | 0.030 | 0.120 | 0.000 mA/um | 2.512 mA/um | 16 mA/um | 0.16 (RF peak) | met |
-| RF feed | drive bus, half 2 from the centre | TopMetal2 | 3 | 13 um (70 um long) | 0.059 | 0.178 | 0.000 mA/um | 1.884 mA/um | 16 mA/um | 0.12 (RF peak) | met |
-| RF feed | drive bus, half 3 from the centre | TopMetal2 | 2 | 13 um (70 um long) | 0.059 | 0.118 | 0.000 mA/um | 1.256 mA/um | 16 mA/um | 0.08 (RF peak) | met |
-| RF feed | drive bus, half 4 from the centre | TopMetal2 | 1 | 13 um (70 um long) | 0.059 | 0.059 | 0.000 mA/um | 0.628 mA/um | 16 mA/um | 0.04 (RF peak) | met |
+| RF feed | drive bus to the first half | TopMetal2 | 4 | 12 um (35.55 um long) | 0.033 | 0.130 | 0.000 mA/um | 2.721 mA/um | 16 mA/um | 0.17 (RF peak) | met |
+| RF feed | drive bus, half 2 from the centre | TopMetal2 | 3 | 12 um (70 um long) | 0.064 | 0.193 | 0.000 mA/um | 2.041 mA/um | 16 mA/um | 0.13 (RF peak) | met |
+| RF feed | drive bus, half 3 from the centre | TopMetal2 | 2 | 12 um (70 um long) | 0.064 | 0.128 | 0.000 mA/um | 1.361 mA/um | 16 mA/um | 0.09 (RF peak) | met |
+| RF feed | drive bus, half 4 from the centre | TopMetal2 | 1 | 12 um (70 um long) | 0.064 | 0.064 | 0.000 mA/um | 0.680 mA/um | 16 mA/um | 0.04 (RF peak) | met |
 | RF feed | drive bus to C_F's top plate | TopVia2 | 1 | 66 vias | 0.017 | 0.017 | 0.000 mA/via | 0.124 mA/via | 10 mA/via | 0.01 (RF peak) | met |
 | RF feed | C_F bottom plate | Metal5 | 1 | 25.5 um (12.75 um long) | 0.044 | 0.044 | 0.000 mA/um | 0.320 mA/um | 2 mA/um | 0.16 (RF peak) | met |
 | RF feed | C_F bottom plate to its stack | Metal5 | 1 | 4.8 um (5.1 um long) | 0.093 | 0.093 | 0.000 mA/um | 1.701 mA/um | 2 mA/um | 0.85 (RF peak) | met |
@@ -621,24 +625,26 @@ The RF feed carries its own currents, 0 mA at DC and 8.16327 mA at the RF peak.
 | collector riser | collector stack, Via4 | Via4 | 1 | 90 vias | 0.100 | 0.100 | 0.022 mA/via | 0.049 mA/via | 0.4 mA/via | 0.12 (RF peak) | met |
 | collector riser | collector stack, TopVia1 | TopVia1 | 1 | 24 vias | 0.092 | 0.092 | 0.083 mA/via | 0.183 mA/via | 1.4 mA/via | 0.13 (RF peak) | met |
 | collector riser | collector stack, TopVia2 | TopVia2 | 1 | 6 vias | 0.183 | 0.183 | 0.333 mA/via | 0.733 mA/via | 10 mA/via | 0.07 (RF peak) | met |
-| ground bus, the farthest half to the gnd port | row B's ground plane, half 1 to 2 from the centre | TopMetal2 | 1 | 79 um (70 um long) | 0.010 | 0.010 | 0.025 mA/um | 0.056 mA/um | 16 mA/um | 0.00 (RF peak) | met |
-| ground bus, the farthest half to the gnd port | row B's ground plane, half 2 to 3 from the centre | TopMetal2 | 2 | 79 um (70 um long) | 0.010 | 0.019 | 0.051 mA/um | 0.111 mA/um | 16 mA/um | 0.01 (RF peak) | met |
-| ground bus, the farthest half to the gnd port | row B's ground plane, half 3 to 4 from the centre | TopMetal2 | 3 | 79 um (70 um long) | 0.010 | 0.029 | 0.076 mA/um | 0.167 mA/um | 16 mA/um | 0.01 (RF peak) | met |
-| ground bus, the farthest half to the gnd port | row B's ground plane to the end | TopMetal2 | 4 | 79 um (79.5 um long) | 0.011 | 0.044 | 0.101 mA/um | 0.223 mA/um | 16 mA/um | 0.01 (RF peak) | met |
-| ground bus, the farthest half to the gnd port | ground vertical, row B to row A | TopMetal2 | 4 | 41 um (155 um long) | 0.042 | 0.166 | 0.195 mA/um | 0.429 mA/um | 16 mA/um | 0.03 (RF peak) | met |
-| ground bus, the farthest half to the gnd port | row A's ground plane, the end to its last half | TopMetal2 | 4 | 79 um (79.5 um long) | 0.011 | 0.044 | 0.101 mA/um | 0.223 mA/um | 16 mA/um | 0.01 (RF peak) | met |
-| ground bus, the farthest half to the gnd port | row A's ground plane, half 4 to 3 from the centre | TopMetal2 | 5 | 79 um (70 um long) | 0.010 | 0.049 | 0.127 mA/um | 0.278 mA/um | 16 mA/um | 0.02 (RF peak) | met |
-| ground bus, the farthest half to the gnd port | row A's ground plane, half 3 to 2 from the centre | TopMetal2 | 6 | 79 um (70 um long) | 0.010 | 0.058 | 0.152 mA/um | 0.334 mA/um | 16 mA/um | 0.02 (RF peak) | met |
-| ground bus, the farthest half to the gnd port | row A's ground plane, half 2 to 1 from the centre | TopMetal2 | 7 | 79 um (70 um long) | 0.010 | 0.068 | 0.177 mA/um | 0.390 mA/um | 16 mA/um | 0.02 (RF peak) | met |
-| ground bus, the farthest half to the gnd port | row A's ground plane to the feedback column | TopMetal2 | 8 | 79 um (35 um long) | 0.005 | 0.039 | 0.203 mA/um | 0.446 mA/um | 16 mA/um | 0.03 (RF peak) | met |
-| ground bus, the farthest half to the gnd port | ground plane over the feedback column to the port | TopMetal2 | 8 | 40.5 um (22 um long) | 0.006 | 0.048 | 0.395 mA/um | 0.869 mA/um | 16 mA/um | 0.05 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | row B's ground plane, half 1 to 2 from the centre | TopMetal2 | 1 | 73 um (70 um long) | 0.011 | 0.011 | 0.027 mA/um | 0.060 mA/um | 16 mA/um | 0.00 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | row B's ground plane, half 2 to 3 from the centre | TopMetal2 | 2 | 73 um (70 um long) | 0.011 | 0.021 | 0.055 mA/um | 0.121 mA/um | 16 mA/um | 0.01 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | row B's ground plane, half 3 to 4 from the centre | TopMetal2 | 3 | 73 um (70 um long) | 0.011 | 0.032 | 0.082 mA/um | 0.181 mA/um | 16 mA/um | 0.01 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | row B's ground plane to the end | TopMetal2 | 4 | 73 um (79.5 um long) | 0.012 | 0.048 | 0.110 mA/um | 0.241 mA/um | 16 mA/um | 0.02 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | ground vertical, row B to row A | TopMetal2 | 4 | 41 um (149 um long) | 0.040 | 0.160 | 0.195 mA/um | 0.429 mA/um | 16 mA/um | 0.03 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | row A's ground plane, the end to its last half | TopMetal2 | 4 | 73 um (79.5 um long) | 0.012 | 0.048 | 0.110 mA/um | 0.241 mA/um | 16 mA/um | 0.02 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | row A's ground plane, half 4 to 3 from the centre | TopMetal2 | 5 | 73 um (70 um long) | 0.011 | 0.053 | 0.137 mA/um | 0.301 mA/um | 16 mA/um | 0.02 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | row A's ground plane, half 3 to 2 from the centre | TopMetal2 | 6 | 73 um (70 um long) | 0.011 | 0.063 | 0.164 mA/um | 0.362 mA/um | 16 mA/um | 0.02 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | row A's ground plane, half 2 to 1 from the centre | TopMetal2 | 7 | 73 um (70 um long) | 0.011 | 0.074 | 0.192 mA/um | 0.422 mA/um | 16 mA/um | 0.03 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | row A's ground plane to the feedback column | TopMetal2 | 8 | 73 um (35 um long) | 0.005 | 0.042 | 0.219 mA/um | 0.482 mA/um | 16 mA/um | 0.03 (RF peak) | met |
+| ground bus, the farthest half to the gnd port | ground plane over the feedback column to the port | TopMetal2 | 8 | 38.5 um (22 um long) | 0.006 | 0.050 | 0.416 mA/um | 0.914 mA/um | 16 mA/um | 0.06 (RF peak) | met |
 <!-- end of tools/path_table.py -->
 
 ### 8.4 The rc extraction, read
 
-signoff's rc extraction of the drawing (a copy of signoff/pa_array.toml with parasitics = "rc",
-then `make` and the benches below, outside CI) gave the figures below beside those of the
-capacitance-only extraction in ci9.
+signoff's rc extraction of the drawing that ci9 and ci11 signed off (a copy of
+signoff/pa_array.toml with parasitics = "rc", then `make` and the benches below, outside CI) gave
+the figures below beside those of the capacitance-only extraction in ci9. That drawing had
+TopMetal2 2 to 4 um apart where section 8.1 now gives 5 um, and the run was not repeated on the
+present one.
 
 | figure                         | capacitance only | rc       | difference |
 |--------------------------------|------------------|----------|------------|
@@ -666,13 +672,14 @@ CI stays on the capacitance-only extraction.
 
 ### 8.5 One device hotter, and half-cell defects
 
-`make hotcell-half` (tt, 85 C, outside CI) gave one device of cell 3, XQ3a, a 10 K instance offset
-on top of its self-heating: it took 1.796 mA against its partner's 1.718 mA, 4.49 % apart,
-where the first drawing's shared emitter gave 23 %; the other fourteen devices took 1.719 mA on
-average. `make testmode-halves` (tt, 27 C, outside CI) ran the production test with one half's
-R_E edited in a copy of the netlist. The specification's cases are a cell's whole R_E shorted and
-doubled, both halves, which the test catches (section 5.2). The half-cell cases are listed below
-with the words they gave; the doubled half is a listed miss, in signoff/pending.
+`make hotcell-half` (tt, 85 C, outside CI, 2026-12-25) gave one device of cell 3, XQ3a, a 10 K
+instance offset on top of its self-heating: it took 1.796 mA against its partner's 1.718 mA,
+4.49 % apart, where the first drawing's shared emitter gave 23 %; the other fourteen devices took
+1.719 mA on average. `make testmode-halves` (tt, 27 C, outside CI, 2026-12-25) ran the production
+test with one half's R_E edited in a copy of the netlist. The specification's cases are a cell's
+whole R_E shorted and doubled, both halves, which the test catches (section 5.2). The half-cell
+cases are listed below with the words they gave; the doubled half is a listed miss, in
+signoff/pending.
 
 | case                   | word  | the cell's comparator input from the window's edge | result                        |
 |------------------------|-------|----------------------------------------------------|-------------------------------|
@@ -686,22 +693,25 @@ was met, and every planted fault was caught. signoff/pending holds no row of the
 holds the project's own items, given below: one half's R_E doubled, which the production test lets
 pass (section 8.5, a listed miss; the specification's cases are the whole cell's), the supply
 sweep's bond wire, under which the driver is not stable (section 3.1, a recorded run outside CI),
-design review E1 to E3, not built yet, and the two-core CI run of this tree, not yet recorded.
-Collector efficiency at P1dB, a stretch figure, falls under its 18 % at slow_cold, 85 C (section
-5.4), a condition that its row does not run. The farthest half's C_E branch to the gnd port, with the shared
-ground plane counted at every half's current, is 1.242 ohm (section 8.3); the path table's limit of
-1 ohm is the half's own branch, 0.666 ohm.
+design review E1 to E3, not built yet, CI's CPU time on two cores, over its 120 CPU-minutes
+(125.7 in ci12), and the kit's rules on the space beside wide metal, which signoff's DRC does not
+report and tools/wide_space.py checks instead (section 8.2). Collector efficiency at P1dB, a
+stretch figure, falls under its 18 % at slow_cold, 85 C (section 5.4), a condition that its row
+does not run. The farthest half's C_E branch to the gnd port, with the shared ground plane counted
+at every half's current, is 1.267 ohm (section 8.3); the path table's limit of 1 ohm is the half's
+own branch, 0.666 ohm.
 
 <!-- generated: tools/datasheet_tables.py pending -->
-| open item              | reason                                                                                                                                                                                                                                                                                                                                                                                                                                                                                               |
-|------------------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| review_d5_half_double  | design review D5: one half's R_E doubled passes the production test (word 255, its cell 7.9 mV inside the window at tt, 27 C, make testmode-halves); the test's cases are the whole cell's R_E shorted and doubled, which it catches; one half's R_E shorted is caught (word 251)                                                                                                                                                                                                                    |
-| review_r5_check        | tool: `signoff sim benches/review.toml testmode_check` (in make testmode-margins, on the redrawn array) left r5_check_short and r5_check_double unmeasured because both samples printed the same figure, 0.05 uV shorted and 0 uV doubled, though the bench lists them as_printed; meas.testmode_run's printed figures stand in, both under the rows' 100 uV                                                                                                                                         |
-| review_e1_model_blocks | design review E1: the model's parameters are still fitted to the whole driver's rf_p1db sweep, not taken from block runs of the pre-driver and the array at each corner, and the block-change run (every R_E 30 % longer) is not made yet                                                                                                                                                                                                                                                            |
-| review_e2_summary      | design review E2: the datasheet's summary row for efficiency and tools/sim_table.py's rows by condition are not reworked yet                                                                                                                                                                                                                                                                                                                                                                         |
-| review_e3_front_page   | design review E3: the README does not yet open with the IP's paragraph, block diagram and generated table of main results                                                                                                                                                                                                                                                                                                                                                                            |
-| review_e4_bond_wire    | design review E4, unmet: with a 1 nH bond wire and 0.2 ohm in each rail mu is -0.237 at 1.47 GHz at fast_hot, -20 C and under 1 at every corner (make supply-sweep, row e4_mu_supply; stiff and 0.1 ohm give 1.048 or more); vcc alone causes it (0.944 at 0.1 nH, 1.072 at 0.05 nH), through the pre-driver's load returned to vcc; three attempts recorded in Leybal design failures, entry 79, best 0.53 (a 2 ohm, 118 pF snubber on vcc); the datasheet states that vcc must be stiff at the pin |
-| ci_budget_two_cores    | the fresh-clone CI run of this tree ran green on six cores only (ci11: 137.2 CPU-minutes, 27 min 39 s); on two cores the tree before the model bench's wake-deck mend (ci10) took 96.5 CPU-minutes and 50 min 13 s and failed that deck at slow_cold; a two-core run of this tree against the 120 CPU-minute budget is not yet made                                                                                                                                                                  |
+| open item              | reason                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                          |
+|------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| review_d5_half_double  | design review D5: one half's R_E doubled passes the production test (word 255, its cell 7.9 mV inside the window at tt, 27 C, make testmode-halves); the test's cases are the whole cell's R_E shorted and doubled, which it catches; one half's R_E shorted is caught (word 251)                                                                                                                                                                                                                                                                                                                                               |
+| review_r5_check        | tool: `signoff sim benches/review.toml testmode_check` (in make testmode-margins, on the redrawn array) left r5_check_short and r5_check_double unmeasured because both samples printed the same figure, 0.05 uV shorted and 0 uV doubled, though the bench lists them as_printed; meas.testmode_run's printed figures stand in, both under the rows' 100 uV                                                                                                                                                                                                                                                                    |
+| drc_wide_space         | tool: signoff's drc runs the kit's KLayout deck, which checks the space beside wide metal (M1.e, M1.f, M2.e to M5.f, TM2.bR) as a two-layer check of each metal against its own wide part with KLayout's shielding on, so the wide part's edges, which lie on the metal's own, shield every pair: run by hand (the kit's run_drc.py, every rule but density) it reported no TM2.bR on two 10 um TopMetal2 lines 3 um apart over 100 um and no M2.f on two 12 um Metal2 lines 0.4 um apart over 20 um; tools/wide_space.py, the same check with shielding off (make wide-space, in CI), stands in and finds no place on pa_array |
+| review_e1_model_blocks | design review E1: the model's parameters are still fitted to the whole driver's rf_p1db sweep, not taken from block runs of the pre-driver and the array at each corner, and the block-change run (every R_E 30 % longer) is not made yet                                                                                                                                                                                                                                                                                                                                                                                       |
+| review_e2_summary      | design review E2: the datasheet's summary row for efficiency and tools/sim_table.py's rows by condition are not reworked yet                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                    |
+| review_e3_front_page   | design review E3: the README does not yet open with the IP's paragraph, block diagram and generated table of main results                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                       |
+| review_e4_bond_wire    | design review E4, unmet: with a 1 nH bond wire and 0.2 ohm in each rail mu is -0.233 at 1.47 GHz at fast_hot, -20 C and under 1 at every corner (make supply-sweep, row e4_mu_supply; stiff and 0.1 ohm give 1.048 or more); vcc alone causes it (0.944 at 0.1 nH, 1.072 at 0.05 nH, runs on the drawing of ci11), through the pre-driver's load returned to vcc; three attempts recorded in Leybal design failures, entry 79, best 0.53 (a 2 ohm, 118 pF snubber on vcc); the datasheet states that vcc must be stiff at the pin                                                                                               |
+| ci_budget_two_cores    | over budget: the fresh-clone CI run of this tree on two cores (ci12, taskset -c 0,1, empty HOME) ran green in 125.7 CPU-minutes (7481 s user, 61 s system) and 65 min 39 s of wall time, against CI's 120 CPU-minutes; its signoff run of leybal took 3429 s for the specification's rows and 430 s for the faults                                                                                                                                                                                                                                                                                                              |
 <!-- end generated -->
 
 ## 10. Runs outside CI

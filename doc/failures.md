@@ -566,3 +566,19 @@ decks with 200 ohm pull-ups, the later ones copies of the plain_op bench's deck.
     (5.083 us, at the array's XQ0b); 50 ns edges on the test-mode inputs ran through at all
     three. Fix: 50 ns edges (benches/model_wake.sp). The rail's settling is timed from the edge's
     start, so the model's rail_tau_ns grows by up to about 10 ns.
+
+## 22. Space beside wide TopMetal2
+
+84. **TopMetal2 under 5 um beside wide lines** (TM2.bR, SG13G2 Layout Rules, section 5.25: 5 um
+    beside a line wider than 5 um over a parallel run of more than 50 um). The floor plan held
+    TM2.b's 2 um only: the collector bus 2 um from the shield, the shield 3 um from the drive
+    bus, the drive bus 4 um from the ground plane and the plane's bands 3 um apart, over runs of
+    60 to 604 um; 64 places (tools/wide_space.py on the drawing of ci11). signoff's drc passed
+    that drawing, as the kit's deck reports none of its wide-metal space rules (signoff/pending,
+    drc_wide_space). Fix: the shield 2 um wide (from 7), 5 um from the collector bus and from the
+    drive bus, which is 12 um wide (from 13) and ends 5 um under the plane; the plane's bands
+    5 um apart, 17 to 21.5 um wide. The RF feed's path went from 1.714 to 1.753 ohm and the
+    ground bus's from 0.576 to 0.601 ohm (make paths), and the wiring capacitance from 2788 to
+    2672 fF (`signoff run signoff/pa_array.toml`). A first try with a 3 um shield and an 11 um
+    drive bus, which took a row off the drive bus's TopVia2 arrays, gave 1.874 ohm and was
+    dropped. make wide-space now holds the drawing to those rules in CI.
