@@ -74,11 +74,13 @@ def places(layout, top, rule):
     checked = metal.separation_check(wide, round(space / dbu), False, db.Metrics.Projection, None,
                                      round(run / dbu) + 1, None, False)
     # one place for the pairs whose gaps overlap: a pair between two wide lines comes twice
-    gaps = [(pair, db.Region(pair.polygon(1))) for pair in checked.each()]
+    pairs = list(checked.each())
+    gaps = [pair.polygon(1) for pair in pairs]
+    areas = [db.Region(gap) for gap in gaps]
     found = []
-    for place in db.Region([pair.polygon(1) for pair, _ in gaps]).merged().each():
+    for place in db.Region(gaps).merged().each():
         area = db.Region(place)
-        inside = [pair for pair, gap in gaps if not (area & gap).is_empty()]
+        inside = [pair for pair, gap in zip(pairs, areas) if not (area & gap).is_empty()]
         run_um = max(min(pair.first.length(), pair.second.length()) for pair in inside) * dbu
         centre = place.bbox().center()
         found.append((round(centre.x * dbu, 3), round(centre.y * dbu, 3),
